@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all ctrl word quiet current signoff pending test sweeps clean
+.PHONY: all ctrl word quiet current signoff crossings pending test clean
 
 all: ctrl
 
@@ -34,7 +34,14 @@ quiet current: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# crossings of the specification's ranges, outside CI: nominal, then two mismatch samples of the slicer
+CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
+
+crossings: all
+	signoff sim sweeps/crossings.toml rf slicer word quiet --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim sweeps/crossings.toml slicer --corner $(CROSSINGS) --samples 2 --out build/crossings/mismatch
 
 pending:
 	@cat signoff/pending
