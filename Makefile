@@ -40,11 +40,12 @@ pending:
 	@cat signoff/pending
 
 # tests
-$(VENV)/bin/pytest:
+$(VENV)/installed:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q pytest numpy
+	$(VENV)/bin/pip install --no-cache-dir -q pytest numpy klayout==0.30.12
+	touch $@
 
-test: all $(VENV)/bin/pytest
+test: all $(VENV)/installed
 	$(VENV)/bin/pytest -q tests
 
 clean:
