@@ -29,7 +29,8 @@ REQUIRED = ("Activ", "pSD", "Cont", "Metal1")
 
 TIE_REACH_UM = 20.0
 
-# rule, layer, space below which it fails, width to exceed, run to exceed (um)
+# rule, layer, space below which it fails, width to exceed, run to exceed (um), as in
+# SG13G2 Layout Rules, 5.16, 5.17 and 5.25
 WIDE_SPACE_RULES = [
     ("M1.e", "Metal1", 0.22, 0.3, 1.0),
     ("M1.f", "Metal1", 0.6, 10.0, 10.0),
@@ -38,7 +39,7 @@ WIDE_SPACE_RULES = [
     ("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0),
 ]
 
-# an inscribed 512-gon falls short of the circle by under 1 nm at 20 um
+# an inscribed 512-gon falls short of the circle by about 1 nm at 20 um
 CIRCLE_VERTICES = 512
 
 LISTED = 20
