@@ -7,9 +7,9 @@ export TMPDIR ?= /tmp
 CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all ctrl word quiet current signoff pending test sweeps clean
+.PHONY: all ctrl gds word quiet current signoff pending test sweeps clean
 
-all: ctrl
+all: ctrl gds
 
 # controller views
 ctrl: build/ctrl/farwake_ctrl_gates.spice build/ctrl/farwake_ctrl_cosim.vvp
@@ -24,6 +24,13 @@ build/ctrl/farwake_ctrl_gates.spice: build/ctrl/farwake_ctrl.v scripts/ctrl_spic
 build/ctrl/farwake_ctrl_cosim.vvp: $(CTRL_RTL) rtl/farwake_ctrl_cosim.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -s farwake_ctrl_cosim -o $@ rtl/farwake_ctrl_cosim.sv $(CTRL_RTL)
+
+# slicer core layout
+gds: build/gds/fw_core.gds
+
+build/gds/fw_core.gds: layout/fw_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_core.py
 
 # main job: the word record at one corner
 word: all

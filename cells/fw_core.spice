@@ -28,8 +28,6 @@ XD0P GP E0B GP VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u 
 XD0N GN E0B GN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
 XD0PP GP E0 GP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
 XD0NP GN E0 GN VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=0.98u ps=0.98u
-Cw0p GP VSS 5f
-Cw0n GN VSS 5f
 
 * tails, 4 uA each
 XT1 s1 tr VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
@@ -39,8 +37,9 @@ XT2 s2 tr VSS VSS sg13_lv_nmos w=32u l=2u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.
 XM1P o1n GP s1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM1N o1p GN s1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 270 kOhm loads, as much drop as the slow corner leaves the input pair
-XR1P VDD o1p VSS rppd w=0.5u l=530u
-XR1N VDD o1n VSS rppd w=0.5u l=530u
+* 14 stripes of 37.18 um and 13 bends make the 530 um that the model takes as the effective length
+XR1P VDD o1p VSS rppd w=0.5u l=37.18u b=13 ps=0.18u
+XR1N VDD o1n VSS rppd w=0.5u l=37.18u b=13 ps=0.18u
 
 * output offset storage, stage 1
 XC1P o1p i2p cap_cmim w=8.1u l=8.1u
@@ -50,14 +49,12 @@ XS1PP i2p R1B ICORE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28
 XS1N i2n R1 ICORE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS1NP i2n R1B ICORE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XE1 i2p R1 i2n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-Cw1p o1p VSS 5f
-Cw1n o1n VSS 5f
 
 * stage 2
 XM2P o2n i2p s2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2N o2p i2n s2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XR2P VDD o2p VSS rppd w=0.5u l=530u
-XR2N VDD o2n VSS rppd w=0.5u l=530u
+XR2P VDD o2p VSS rppd w=0.5u l=37.18u b=13 ps=0.18u
+XR2N VDD o2n VSS rppd w=0.5u l=37.18u b=13 ps=0.18u
 
 * output offset storage, stage 2
 XC2P o2p lp cap_cmim w=8.1u l=8.1u
@@ -67,8 +64,6 @@ XS2PP lp R2B vcml VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u 
 XS2N ln R2 vcml VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS2NP ln R2B vcml VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XE2 lp R2 ln VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-Cw2p o2p VSS 5f
-Cw2n o2n VSS 5f
 
 * strongarm latch, regenerates while LCK is high
 XL0 lt LCK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
