@@ -114,9 +114,9 @@ class Space:
 class Row:
     """devices placed left to right on y = base, each terminal stubbed to a horizontal metal2 track of its net"""
 
-    def __init__(self, name, elements, well=False):
-        self.name, self.elements, self.well = name, elements, well
-        self.up, self.down = [], []
+    def __init__(self, name, elements, up=(), down=()):
+        self.name, self.elements = name, elements
+        self.up, self.down = list(up), list(down)
 
     def build(self, x, base):
         self.base = base
@@ -178,8 +178,8 @@ class Row:
         self.top = base + height
 
         # tracks
-        self.up = list(dict.fromkeys(net for net, *_ in up))
-        self.down = list(dict.fromkeys(net for net, *_ in down))
+        self.up = list(dict.fromkeys(self.up + [net for net, *_ in up]))
+        self.down = list(dict.fromkeys(self.down + [net for net, *_ in down]))
         lowest = min((y for _, _, y, _ in down), default=base)
         self.track = {}
         for index, net in enumerate(self.up):
@@ -198,7 +198,7 @@ class Row:
                     via(2, 4, centre, track)
                 self.taps.setdefault((side, net), []).append(centre)
 
-        if self.well:
+        if actives:
             left = min(a[0] for a in actives) - 0.31
             right = max(a[2] for a in actives) + 0.31
             box("nwell", left, base - 0.31, right, max(a[3] for a in actives) + 0.31)
@@ -226,7 +226,7 @@ class Row:
         return min([self.base - 0.75] + [y for y in self.track.values()]) - 0.15
 
 
-# bias mirrors and tails
+# bias mirrors, tails and the latch common-mode pmos
 bias = Row("bias", [
     Tap("ptap1", "VSS"),
     nmos(2, 0.5, "tr", "ICORE", "ICORE"),
@@ -239,43 +239,28 @@ bias = Row("bias", [
     Tap("ptap1", "VSS"),
     nmos(32, 2, "VSS", "s2", "tr", ng=8),
     Tap("ptap1", "VSS"),
+    Space(1.5),
+    Tap("ntap1", "VDD"),
+    pmos(2, 2, "VDD", "pb", "pb"),
+    pmos(2, 2, "VDD", "vcml", "pb"),
+    Tap("ntap1", "VDD"),
 ])
 
-# input pairs, each split in two and placed abba between shorted dummies
-pairs = Row("pairs", [
-    Tap("ptap1", "VSS"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    nmos(2, 0.5, "s1", "o1n", "GP"),
-    nmos(2, 0.5, "s1", "o1p", "GN"),
-    nmos(2, 0.5, "s1", "o1p", "GN"),
-    nmos(2, 0.5, "s1", "o1n", "GP"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    Tap("ptap1", "VSS"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    nmos(2, 0.5, "s2", "o2n", "i2p"),
-    nmos(2, 0.5, "s2", "o2p", "i2n"),
-    nmos(2, 0.5, "s2", "o2p", "i2n"),
-    nmos(2, 0.5, "s2", "o2n", "i2p"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    Tap("ptap1", "VSS"),
-])
-
-# reset, equalise and charge dummy switches, nmos halves
-switches_n = Row("switches_n", [
-    Tap("ptap1", "VSS"),
-    nmos(0.3, 0.13, "ICORE", "GP", "R0"),
-    nmos(0.3, 0.13, "ICORE", "GN", "R0"),
-    nmos(0.15, 0.13, "GP", "GP", "E0B"),
-    nmos(0.3, 0.13, "GN", "GP", "E0"),
-    nmos(0.15, 0.13, "GN", "GN", "E0B"),
-    Tap("ptap1", "VSS"),
-    nmos(0.3, 0.13, "ICORE", "i2p", "R1"),
-    nmos(0.3, 0.13, "ICORE", "i2n", "R1"),
-    nmos(0.3, 0.13, "i2n", "i2p", "R1"),
-    nmos(0.3, 0.13, "vcml", "lp", "R2"),
-    nmos(0.3, 0.13, "vcml", "ln", "R2"),
-    nmos(0.3, 0.13, "ln", "lp", "R2"),
-    Tap("ptap1", "VSS"),
+# strongarm pull-up and precharge, sr latch pull-ups
+latch_p = Row("latch_p", [
+    Tap("ntap1", "VDD"),
+    pmos(0.5, 0.13, "VDD", "x1", "LCK"),
+    pmos(0.5, 0.13, "VDD", "sn", "LCK"),
+    pmos(1, 0.13, "VDD", "sn", "rn"),
+    pmos(1, 0.13, "VDD", "rn", "sn"),
+    pmos(0.5, 0.13, "VDD", "rn", "LCK"),
+    pmos(0.5, 0.13, "VDD", "x2", "LCK"),
+    Tap("ntap1", "VDD"),
+    pmos(0.3, 0.13, "VDD", "Q", "sn"),
+    pmos(0.3, 0.13, "VDD", "Q", "QB"),
+    pmos(0.3, 0.13, "VDD", "QB", "Q"),
+    pmos(0.3, 0.13, "VDD", "QB", "rn"),
+    Tap("ntap1", "VDD"),
 ])
 
 # strongarm pull-down, abba inputs about the clocked tail, then the sr latch pull-downs
@@ -296,53 +281,21 @@ latch_n = Row("latch_n", [
     nmos(0.3, 0.13, "VSS", "q2", "Q"),
     nmos(0.3, 0.13, "q2", "QB", "rn"),
     Tap("ptap1", "VSS"),
-])
+], down=["VSS", "lp", "ln"])
 
-# strongarm pull-up and precharge, sr latch pull-ups
-latch_p = Row("latch_p", [
+# latch input reset to vcml and equaliser
+reset_two = Row("reset_two", [
+    Tap("ptap1", "VSS"),
+    nmos(0.3, 0.13, "vcml", "lp", "R2"),
+    nmos(0.3, 0.13, "vcml", "ln", "R2"),
+    nmos(0.3, 0.13, "ln", "lp", "R2"),
+    Tap("ptap1", "VSS"),
+    Space(1.5),
     Tap("ntap1", "VDD"),
-    pmos(0.5, 0.13, "VDD", "x1", "LCK"),
-    pmos(0.5, 0.13, "VDD", "sn", "LCK"),
-    pmos(1, 0.13, "VDD", "sn", "rn"),
-    pmos(1, 0.13, "VDD", "rn", "sn"),
-    pmos(0.5, 0.13, "VDD", "rn", "LCK"),
-    pmos(0.5, 0.13, "VDD", "x2", "LCK"),
-    Tap("ntap1", "VDD"),
-    pmos(0.3, 0.13, "VDD", "Q", "sn"),
-    pmos(0.3, 0.13, "VDD", "Q", "QB"),
-    pmos(0.3, 0.13, "VDD", "QB", "Q"),
-    pmos(0.3, 0.13, "VDD", "QB", "rn"),
-    Tap("ntap1", "VDD"),
-], well=True)
-
-# pmos switch halves, then the latch common-mode mirror
-switches_p = Row("switches_p", [
-    Tap("ntap1", "VDD"),
-    pmos(0.3, 0.13, "ICORE", "GP", "R0B"),
-    pmos(0.3, 0.13, "ICORE", "GN", "R0B"),
-    pmos(0.15, 0.13, "GP", "GP", "E0"),
-    pmos(0.3, 0.13, "GN", "GP", "E0B"),
-    pmos(0.15, 0.13, "GN", "GN", "E0"),
-    pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
-    pmos(0.3, 0.13, "ICORE", "i2n", "R1B"),
     pmos(0.3, 0.13, "vcml", "lp", "R2B"),
     pmos(0.3, 0.13, "vcml", "ln", "R2B"),
     Tap("ntap1", "VDD"),
-    pmos(2, 2, "VDD", "pb", "pb"),
-    pmos(2, 2, "VDD", "vcml", "pb"),
-    Tap("ntap1", "VDD"),
-], well=True)
-
-# load resistors, common centroid between shorted dummies, every one from VDD on its left end
-BENDS, STRIPE = 13, 37.18
-loads = Row("loads", [
-    Resistor("VSS", "VSS", BENDS, STRIPE),
-    Resistor("VDD", "o1p", BENDS, STRIPE),
-    Resistor("VDD", "o2n", BENDS, STRIPE),
-    Resistor("VDD", "o2p", BENDS, STRIPE),
-    Resistor("VDD", "o1n", BENDS, STRIPE),
-    Resistor("VSS", "VSS", BENDS, STRIPE),
-])
+], up=["vcml", "lp", "ln"])
 
 # offset storage, common centroid between shorted dummies, then the bias caps
 capacitors = Row("capacitors", [
@@ -355,19 +308,96 @@ capacitors = Row("capacitors", [
     Space(1.0),
     Capacitor("ICORE", "VSS", 11.5),
     Capacitor("vcml", "VSS", 8.0),
-])
+], down=["lp", "o2p", "i2p", "o1p", "VSS", "ICORE", "vcml", "o1n", "i2n", "o2n", "ln"])
 
-rows = [bias, pairs, switches_n, latch_n, latch_p, switches_p, loads, capacitors]
+# second stage input reset to vcm and equaliser
+reset_one = Row("reset_one", [
+    Tap("ptap1", "VSS"),
+    nmos(0.3, 0.13, "ICORE", "i2p", "R1"),
+    nmos(0.3, 0.13, "ICORE", "i2n", "R1"),
+    nmos(0.3, 0.13, "i2n", "i2p", "R1"),
+    Tap("ptap1", "VSS"),
+    Space(1.5),
+    Tap("ntap1", "VDD"),
+    pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
+    pmos(0.3, 0.13, "ICORE", "i2n", "R1B"),
+    Tap("ntap1", "VDD"),
+], up=["ICORE", "i2p", "i2n"])
 
-# trunks in the left channel, differential nets side by side
-TRUNK_ORDER = [
-    "VSS", "VDD", "ICORE", "tr", "pb", "vcml", "tl", "s1", "s2", "GP", "GN", "o1p", "o1n", "i2p", "i2n",
-    "o2p", "o2n", "lp", "ln", "lt", "x1", "x2", "sn", "rn", "Q", "QB", "q1", "q2",
-    "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK",
-]
-channel = 0.5 + PITCH * len(TRUNK_ORDER) + 1.0
+# input pairs, each split in two and placed abba between shorted dummies
+pairs = Row("pairs", [
+    Tap("ptap1", "VSS"),
+    nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    nmos(2, 0.5, "s2", "o2n", "i2p"),
+    nmos(2, 0.5, "s2", "o2p", "i2n"),
+    nmos(2, 0.5, "s2", "o2p", "i2n"),
+    nmos(2, 0.5, "s2", "o2n", "i2p"),
+    nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    Tap("ptap1", "VSS"),
+    nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    nmos(2, 0.5, "s1", "o1n", "GP"),
+    nmos(2, 0.5, "s1", "o1p", "GN"),
+    nmos(2, 0.5, "s1", "o1p", "GN"),
+    nmos(2, 0.5, "s1", "o1n", "GP"),
+    nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    Tap("ptap1", "VSS"),
+], up=["o2p", "o1p", "s2", "VSS", "s1", "o1n", "o2n"], down=["i2p", "GP", "VSS", "GN", "i2n"])
 
-# rows are drawn bottom up, each one clear of the last
+# input reset to vcm, equaliser and its charge dummies
+reset_zero = Row("reset_zero", [
+    Tap("ptap1", "VSS"),
+    nmos(0.3, 0.13, "ICORE", "GP", "R0"),
+    nmos(0.15, 0.13, "GP", "GP", "E0B"),
+    nmos(0.3, 0.13, "GP", "GN", "E0"),
+    nmos(0.15, 0.13, "GN", "GN", "E0B"),
+    nmos(0.3, 0.13, "GN", "ICORE", "R0"),
+    Tap("ptap1", "VSS"),
+    Space(1.5),
+    Tap("ntap1", "VDD"),
+    pmos(0.3, 0.13, "ICORE", "GP", "R0B"),
+    pmos(0.15, 0.13, "GP", "GP", "E0"),
+    pmos(0.3, 0.13, "GP", "GN", "E0B"),
+    pmos(0.15, 0.13, "GN", "GN", "E0"),
+    pmos(0.3, 0.13, "GN", "ICORE", "R0B"),
+    Tap("ntap1", "VDD"),
+], up=["ICORE", "GP", "GN"])
+
+# load resistors, common centroid between shorted dummies, every one from VDD on its left end
+BENDS, STRIPE = 13, 37.18
+loads = Row("loads", [
+    Resistor("VSS", "VSS", BENDS, STRIPE),
+    Resistor("VDD", "o1p", BENDS, STRIPE),
+    Resistor("VDD", "o2n", BENDS, STRIPE),
+    Resistor("VDD", "o2p", BENDS, STRIPE),
+    Resistor("VDD", "o1n", BENDS, STRIPE),
+    Resistor("VSS", "VSS", BENDS, STRIPE),
+], down=["o2p", "o1p", "VSS", "VDD", "o1n", "o2n"])
+
+rows = [bias, latch_p, latch_n, reset_two, capacitors, reset_one, pairs, reset_zero, loads]
+
+# trunks in the left channel: quiet nets first, then each polarity of the signal path as a group,
+# so that no signal trunk runs beside its complement or a node of the opposite sign
+QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK", "Q", "QB", "q1", "q2",
+         "sn", "rn", "x1", "x2", "lt", "tr", "pb", "tl", "s1", "s2", "ICORE"]
+POSITIVE = ["lp", "o2p", "i2p", "o1p", "GP"]
+NEGATIVE = ["GN", "o1n", "i2n", "o2n", "ln"]
+SIGNAL_PITCH = 1.0
+trunk_x = {}
+x = 0.5
+for net in QUIET:
+    trunk_x[net] = x
+    x += PITCH
+x += SIGNAL_PITCH - PITCH
+for net in POSITIVE:
+    trunk_x[net] = x
+    x += SIGNAL_PITCH
+trunk_x["vcml"] = x + 0.5
+x += 2 * SIGNAL_PITCH
+for net in NEGATIVE:
+    trunk_x[net] = x
+    x += SIGNAL_PITCH
+channel = x + 0.5
+
 y = 0.0
 for row in rows:
     row.build(channel, y + row.depth())
@@ -382,7 +412,7 @@ for row in rows:
 ports = "GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS".split()
 for net, found in tracks.items():
     if len(found) > 1:
-        x = 0.5 + PITCH * TRUNK_ORDER.index(net)
+        x = trunk_x[net]
         low = min(t for _, _, t in found)
         high = max(t for _, _, t in found)
         box("metal3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
