@@ -181,6 +181,9 @@ class Row:
         self.up = list(dict.fromkeys(self.up + [net for net, *_ in up]))
         self.down = list(dict.fromkeys(self.down + [net for net, *_ in down]))
         lowest = min((y for _, _, y, _ in down), default=base)
+        if any(isinstance(element, Capacitor) for element in self.elements):
+            # keep the tracks clear of the plates' landing pads, which would couple every plate to the first track
+            lowest = min(lowest, base - 3.6)
         self.track = {}
         for index, net in enumerate(self.up):
             self.track[("up", net)] = self.top + 0.9 + index * PITCH
@@ -281,7 +284,7 @@ latch_n = Row("latch_n", [
     nmos(0.3, 0.13, "VSS", "q2", "Q"),
     nmos(0.3, 0.13, "q2", "QB", "rn"),
     Tap("ptap1", "VSS"),
-], down=["VSS", "lp", "ln"])
+], down=["VSS", "lp", "LCK", "ln"])
 
 # latch input reset to vcml and equaliser
 reset_two = Row("reset_two", [
@@ -295,7 +298,7 @@ reset_two = Row("reset_two", [
     pmos(0.3, 0.13, "vcml", "lp", "R2B"),
     pmos(0.3, 0.13, "vcml", "ln", "R2B"),
     Tap("ntap1", "VDD"),
-], up=["vcml", "lp", "ln"])
+], up=["vcml", "lp", "VSS", "ln", "VDD"])
 
 # offset storage, common centroid between shorted dummies, then the bias caps
 capacitors = Row("capacitors", [
@@ -308,7 +311,7 @@ capacitors = Row("capacitors", [
     Space(1.0),
     Capacitor("ICORE", "VSS", 11.5),
     Capacitor("vcml", "VSS", 8.0),
-], down=["lp", "o2p", "i2p", "o1p", "VSS", "ICORE", "vcml", "o1n", "i2n", "o2n", "ln"])
+], down=["lp", "o2p", "i2p", "o1p", "VSS", "o1n", "i2n", "o2n", "ln", "ICORE", "vcml"])
 
 # second stage input reset to vcm and equaliser
 reset_one = Row("reset_one", [
@@ -322,7 +325,7 @@ reset_one = Row("reset_one", [
     pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
     pmos(0.3, 0.13, "ICORE", "i2n", "R1B"),
     Tap("ntap1", "VDD"),
-], up=["ICORE", "i2p", "i2n"])
+], up=["ICORE", "i2p", "VSS", "i2n", "VDD"])
 
 # input pairs, each split in two and placed abba between shorted dummies
 pairs = Row("pairs", [
@@ -341,7 +344,7 @@ pairs = Row("pairs", [
     nmos(2, 0.5, "s1", "o1n", "GP"),
     nmos(2, 0.5, "VSS", "VSS", "VSS"),
     Tap("ptap1", "VSS"),
-], up=["o2p", "o1p", "s2", "VSS", "s1", "o1n", "o2n"], down=["i2p", "GP", "VSS", "GN", "i2n"])
+], up=["VSS", "o2p", "o1p", "s2", "s1", "o1n", "o2n"], down=["i2p", "GP", "VSS", "GN", "i2n"])
 
 # input reset to vcm, equaliser and its charge dummies
 reset_zero = Row("reset_zero", [
@@ -360,7 +363,7 @@ reset_zero = Row("reset_zero", [
     pmos(0.15, 0.13, "GN", "GN", "E0"),
     pmos(0.3, 0.13, "GN", "ICORE", "R0B"),
     Tap("ntap1", "VDD"),
-], up=["ICORE", "GP", "GN"])
+], up=["ICORE", "GP", "VSS", "GN", "VDD"])
 
 # load resistors, common centroid between shorted dummies, every one from VDD on its left end
 BENDS, STRIPE = 13, 37.18
