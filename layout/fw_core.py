@@ -178,17 +178,20 @@ class Row:
         self.top = base + height
 
         # tracks
-        self.up = list(dict.fromkeys(self.up + [net for net, *_ in up]))
-        self.down = list(dict.fromkeys(self.down + [net for net, *_ in down]))
+        self.up += [net for net in dict.fromkeys(net for net, *_ in up) if net not in self.up]
+        self.down += [net for net in dict.fromkeys(net for net, *_ in down) if net not in self.down]
         lowest = min((y for _, _, y, _ in down), default=base)
         if any(isinstance(element, Capacitor) for element in self.elements):
             # keep the tracks clear of the plates' landing pads, which would couple every plate to the first track
             lowest = min(lowest, base - 3.6)
-        self.track = {}
-        for index, net in enumerate(self.up):
-            self.track[("up", net)] = self.top + 0.9 + index * PITCH
-        for index, net in enumerate(self.down):
-            self.track[("down", net)] = lowest - 0.6 - index * PITCH
+        # a net named twice gets a second track, a shield that runs the row's length
+        self.track, self.shields = {}, []
+        for side, order, start, step in (("up", self.up, self.top + 0.9, PITCH), ("down", self.down, lowest - 0.6, -PITCH)):
+            for index, net in enumerate(order):
+                if (side, net) in self.track:
+                    self.shields.append((net, start + index * step))
+                else:
+                    self.track[(side, net)] = start + index * step
         self.taps = {}
         for side, terminals in (("up", up), ("down", down)):
             for net, centre, y, metal in terminals:
@@ -218,15 +221,12 @@ class Row:
             elif isinstance(element, Capacitor):
                 nets += [element.top_plate, element.bottom_plate]
                 reach = max(reach, 3.4)
-        return reach + 0.6 + PITCH * len(dict.fromkeys(nets)) + 0.3
+        count = len(self.down) + len([net for net in dict.fromkeys(nets) if net not in self.down])
+        return reach + 0.6 + PITCH * count + 0.3
 
     @property
     def ceiling(self):
-        return max([self.top] + [y for y in self.track.values()]) + 0.15
-
-    @property
-    def floor(self):
-        return min([self.base - 0.75] + [y for y in self.track.values()]) - 0.15
+        return max([self.top] + list(self.track.values()) + [y for _, y in self.shields]) + 0.15
 
 
 # bias mirrors, tails and the latch common-mode pmos
@@ -284,19 +284,19 @@ latch_n = Row("latch_n", [
     nmos(0.3, 0.13, "VSS", "q2", "Q"),
     nmos(0.3, 0.13, "q2", "QB", "rn"),
     Tap("ptap1", "VSS"),
-], down=["VSS", "lp", "LCK", "ln"])
+], down=["VSS", "lp", "VSS", "ln", "VSS"])
 
 # latch input reset to vcml and equaliser
 reset_two = Row("reset_two", [
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "vcml", "lp", "R2"),
-    nmos(0.3, 0.13, "vcml", "ln", "R2"),
-    nmos(0.3, 0.13, "ln", "lp", "R2"),
+    nmos(0.3, 0.13, "lp", "ln", "R2"),
+    nmos(0.3, 0.13, "ln", "vcml", "R2"),
     Tap("ptap1", "VSS"),
     Space(1.5),
     Tap("ntap1", "VDD"),
     pmos(0.3, 0.13, "vcml", "lp", "R2B"),
-    pmos(0.3, 0.13, "vcml", "ln", "R2B"),
+    pmos(0.3, 0.13, "ln", "vcml", "R2B"),
     Tap("ntap1", "VDD"),
 ], up=["vcml", "lp", "VSS", "ln", "VDD"])
 
@@ -317,13 +317,13 @@ capacitors = Row("capacitors", [
 reset_one = Row("reset_one", [
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "ICORE", "i2p", "R1"),
-    nmos(0.3, 0.13, "ICORE", "i2n", "R1"),
-    nmos(0.3, 0.13, "i2n", "i2p", "R1"),
+    nmos(0.3, 0.13, "i2p", "i2n", "R1"),
+    nmos(0.3, 0.13, "i2n", "ICORE", "R1"),
     Tap("ptap1", "VSS"),
     Space(1.5),
     Tap("ntap1", "VDD"),
     pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
-    pmos(0.3, 0.13, "ICORE", "i2n", "R1B"),
+    pmos(0.3, 0.13, "i2n", "ICORE", "R1B"),
     Tap("ntap1", "VDD"),
 ], up=["ICORE", "i2p", "VSS", "i2n", "VDD"])
 
@@ -379,11 +379,12 @@ loads = Row("loads", [
 rows = [bias, latch_p, latch_n, reset_two, capacitors, reset_one, pairs, reset_zero, loads]
 
 # trunks in the left channel: quiet nets first, then each polarity of the signal path as a group,
-# so that no signal trunk runs beside its complement or a node of the opposite sign
+# so that no signal trunk runs beside its complement or a node of the opposite sign; the groups
+# mirror each other about vcml, the latch inputs innermost, so a pair's tracks differ little in length
 QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK", "Q", "QB", "q1", "q2",
          "sn", "rn", "x1", "x2", "lt", "tr", "pb", "tl", "s1", "s2", "ICORE"]
-POSITIVE = ["lp", "o2p", "i2p", "o1p", "GP"]
-NEGATIVE = ["GN", "o1n", "i2n", "o2n", "ln"]
+POSITIVE = ["GP", "o1p", "o2p", "i2p", "lp"]
+NEGATIVE = ["ln", "i2n", "o2n", "o1n", "GN"]
 SIGNAL_PITCH = 1.0
 trunk_x = {}
 x = 0.5
@@ -411,6 +412,9 @@ tracks = {}
 for row in rows:
     for (side, net), track in row.track.items():
         tracks.setdefault(net, []).append((row, side, track))
+    for net, track in row.shields:
+        row.taps[("shield", net, track)] = [row.right]
+        tracks.setdefault(net, []).append((row, ("shield", net, track), track))
 
 ports = "GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS".split()
 for net, found in tracks.items():
@@ -420,7 +424,7 @@ for net, found in tracks.items():
         high = max(t for _, _, t in found)
         box("metal3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
         for row, side, track in found:
-            right = max(row.taps[(side, net)])
+            right = max(row.taps[side if isinstance(side, tuple) else (side, net)])
             box("metal2", x - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
             via(2, 3, x, track)
         if net in ports:
