@@ -29,7 +29,7 @@ XBsmp SMP smp_in VDD 0 sg13g2_buf_1
 XBlatr LATR latr_in VDD 0 sg13g2_buf_1
 XBazr AZR azr_in VDD 0 sg13g2_buf_1
 
-* threshold code, 0 until the search moves to code 4
+* threshold code 0
 Vthr2 thr2_src 0 dc 0
 Vthr1 thr1_src 0 dc 0
 Vthr0 thr0_src 0 dc 0
@@ -50,26 +50,5 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * rshunt keeps the floating sampled nodes from stalling the step control at the strobe
 .options method=gear reltol=1e-4 rshunt=1e12
 
-.control
-set num_threads=1
-save v(GP) v(GN) v(xcore.lp) v(xcore.ln)
-tran 2n 1.45u
-
-* the rising edge at 750 ns amplifies no input and the one at 1250 ns amplifies 1 mV,
-* so the difference leaves out what the switches inject unequally
-let dg = v(GP) - v(GN)
-let dl = v(xcore.lp) - v(xcore.ln)
-meas tran in_zero_before find dg at=749n
-meas tran in_zero_after find dg at=870n
-meas tran in_step_before find dg at=1249n
-meas tran in_step_after find dg at=1370n
-meas tran zero_before find dl at=749n
-meas tran zero_after find dl at=870n
-meas tran step_before find dl at=1249n
-meas tran step_after find dl at=1370n
-let out = (step_after - step_before) - (zero_after - zero_before)
-let in = (in_step_after - in_step_before) - (in_zero_after - in_zero_before)
-let gain = out / in
-echo "gain = $&gain"
-.endc
+.include benches/core_gain_measure.inc
 .end
