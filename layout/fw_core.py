@@ -209,6 +209,24 @@ class Row:
             right = max(a[2] for a in actives) + 0.31
             box("nwell", left, base - 0.31, right, max(a[3] for a in actives) + 0.31)
 
+    def slots(self):
+        """(side, net) of every track the row will draw, a shield once more for each repeat"""
+        up, down = list(self.up), list(self.down)
+        for element in self.elements:
+            if isinstance(element, Mos):
+                up += [element.source, element.drain]
+                down.append(element.gate)
+            elif isinstance(element, Tap):
+                up.append(element.net)
+            elif isinstance(element, Resistor):
+                down += [element.one, element.two]
+            elif isinstance(element, Capacitor):
+                down += [element.top_plate, element.bottom_plate]
+        slots = [("up", net) for net in dict.fromkeys(up)] + [("down", net) for net in dict.fromkeys(down)]
+        for order in (self.up, self.down):
+            slots += [("shield", net) for index, net in enumerate(order) if net in order[:index]]
+        return slots
+
     def depth(self):
         """room below the base for the gate or terminal tracks"""
         nets, reach = [], 0.45
@@ -229,7 +247,7 @@ class Row:
         return max([self.top] + list(self.track.values()) + [y for _, y in self.shields]) + 0.15
 
 
-# bias mirrors, tails and the latch common-mode pmos
+# bias mirrors, the latch common-mode pmos and the bias caps
 bias = Row("bias", [
     Tap("ptap1", "VSS"),
     nmos(2, 0.5, "tr", "ICORE", "ICORE"),
@@ -238,15 +256,14 @@ bias = Row("bias", [
     nmos(1, 0.5, "tl", "vcml", "vcml"),
     nmos(8, 2, "VSS", "tl", "tl", ng=2),
     Tap("ptap1", "VSS"),
-    nmos(32, 2, "VSS", "s1", "tr", ng=8),
-    Tap("ptap1", "VSS"),
-    nmos(32, 2, "VSS", "s2", "tr", ng=8),
-    Tap("ptap1", "VSS"),
     Space(1.5),
     Tap("ntap1", "VDD"),
     pmos(2, 2, "VDD", "pb", "pb"),
     pmos(2, 2, "VDD", "vcml", "pb"),
     Tap("ntap1", "VDD"),
+    Space(1.0),
+    Capacitor("ICORE", "VSS", 11.5),
+    Capacitor("vcml", "VSS", 8.0),
 ])
 
 # strongarm pull-up and precharge, sr latch pull-ups
@@ -300,7 +317,7 @@ reset_two = Row("reset_two", [
     Tap("ntap1", "VDD"),
 ], up=["vcml", "lp", "VSS", "ln", "VDD"])
 
-# offset storage, common centroid between shorted dummies, then the bias caps
+# offset storage, common centroid between shorted dummies
 capacitors = Row("capacitors", [
     Capacitor("VSS", "VSS", 8.1),
     Capacitor("o1p", "i2p", 8.1),
@@ -308,10 +325,7 @@ capacitors = Row("capacitors", [
     Capacitor("o2p", "lp", 8.1),
     Capacitor("o1n", "i2n", 8.1),
     Capacitor("VSS", "VSS", 8.1),
-    Space(1.0),
-    Capacitor("ICORE", "VSS", 11.5),
-    Capacitor("vcml", "VSS", 8.0),
-], down=["lp", "o2p", "i2p", "o1p", "VSS", "o1n", "i2n", "o2n", "ln", "ICORE", "vcml"])
+], down=["lp", "o2p", "i2p", "o1p", "VSS", "o1n", "i2n", "o2n", "ln"])
 
 # second stage input reset to vcm and equaliser
 reset_one = Row("reset_one", [
@@ -327,7 +341,7 @@ reset_one = Row("reset_one", [
     Tap("ntap1", "VDD"),
 ], up=["ICORE", "i2p", "VSS", "i2n", "VDD"])
 
-# input pairs, each split in two and placed abba between shorted dummies
+# input pairs, each split in two and placed abba between shorted dummies, then their tails
 pairs = Row("pairs", [
     Tap("ptap1", "VSS"),
     nmos(2, 0.5, "VSS", "VSS", "VSS"),
@@ -343,6 +357,10 @@ pairs = Row("pairs", [
     nmos(2, 0.5, "s1", "o1p", "GN"),
     nmos(2, 0.5, "s1", "o1n", "GP"),
     nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    Tap("ptap1", "VSS"),
+    nmos(32, 2, "VSS", "s2", "tr", ng=8),
+    Tap("ptap1", "VSS"),
+    nmos(32, 2, "VSS", "s1", "tr", ng=8),
     Tap("ptap1", "VSS"),
 ], up=["VSS", "o2p", "o1p", "s2", "s1", "o1n", "o2n"], down=["i2p", "GP", "VSS", "GN", "i2n"])
 
@@ -386,11 +404,15 @@ QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK"
 POSITIVE = ["GP", "o1p", "o2p", "i2p", "lp"]
 NEGATIVE = ["ln", "i2n", "o2n", "o1n", "GN"]
 SIGNAL_PITCH = 1.0
+# only a net with tracks in more than one place gets a trunk
+slots = [net for row in rows for _, net in row.slots()]
+trunked = {net for net in slots if slots.count(net) > 1}
 trunk_x = {}
 x = 0.5
 for net in QUIET:
-    trunk_x[net] = x
-    x += PITCH
+    if net in trunked:
+        trunk_x[net] = x
+        x += PITCH
 x += SIGNAL_PITCH - PITCH
 for net in POSITIVE:
     trunk_x[net] = x
