@@ -2,7 +2,7 @@ import os
 
 import pya
 
-OUTPUT = os.environ.get("FW_CORE_GDS", "build/gds/fw_core.gds")
+OUTPUT = "build/gds/fw_core.gds"
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -238,7 +238,7 @@ class Row:
                 reach = max(reach, 0.5)
             elif isinstance(element, Capacitor):
                 nets += [element.top_plate, element.bottom_plate]
-                reach = max(reach, 3.4)
+                reach = max(reach, 3.6)
         count = len(self.down) + len([net for net in dict.fromkeys(nets) if net not in self.down])
         return reach + 0.6 + PITCH * count + 0.3
 
