@@ -7,7 +7,7 @@ Iref 0 IREF 1u
 Rref IREF 0 100meg
 
 Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
-Vbrx VBR VB PWL(0 0 500n 0 501n 1m)
+Vbrx VBR VB PWL(0 0 880n 0 881n 1m)
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
 
 * phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into the top-level buffers
@@ -45,35 +45,51 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(DET) v(REP) v(GP) v(GN) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n) v(xcore.o2p) v(xcore.o2n) v(xcore.lp) v(xcore.ln)
-tran 2n 1.2u
+tran 2n 1.45u
 
-* third rising edge at 750 ns, 1 mV applied since 500 ns
-let before = 749n
-let after = 870n
+* the edge at 750 ns amplifies no input and the one at 1250 ns amplifies 1 mV, applied at 880 ns,
+* so each swing is the difference of the two and leaves out what the switches inject
 let din = v(REP) - v(DET)
 let dgp = v(GP) - v(GN)
 let do1 = v(xcore.o1p) - v(xcore.o1n)
 let di2 = v(xcore.i2p) - v(xcore.i2n)
 let do2 = v(xcore.o2p) - v(xcore.o2n)
 let dl = v(xcore.lp) - v(xcore.ln)
-meas tran in_a find din at=751n
-meas tran gp_a find dgp at=$&before
-meas tran gp_b find dgp at=$&after
-meas tran o1_a find do1 at=$&before
-meas tran o1_b find do1 at=$&after
-meas tran i2_a find di2 at=$&before
-meas tran i2_b find di2 at=$&after
-meas tran o2_a find do2 at=$&before
-meas tran o2_b find do2 at=$&after
-meas tran l_a find dl at=$&before
-meas tran l_b find dl at=$&after
-let cs_divider = (gp_b - gp_a) / in_a
-let gain_one = (o1_b - o1_a) / (gp_b - gp_a)
-let c1_divider = (i2_b - i2_a) / (o1_b - o1_a)
-let gain_two = (o2_b - o2_a) / (i2_b - i2_a)
-let c2_divider = (l_b - l_a) / (o2_b - o2_a)
+meas tran in_zero find din at=749n
+meas tran in_step find din at=1249n
+meas tran gp_a0 find dgp at=749n
+meas tran gp_b0 find dgp at=870n
+meas tran gp_a1 find dgp at=1249n
+meas tran gp_b1 find dgp at=1370n
+meas tran o1_a0 find do1 at=749n
+meas tran o1_b0 find do1 at=870n
+meas tran o1_a1 find do1 at=1249n
+meas tran o1_b1 find do1 at=1370n
+meas tran i2_a0 find di2 at=749n
+meas tran i2_b0 find di2 at=870n
+meas tran i2_a1 find di2 at=1249n
+meas tran i2_b1 find di2 at=1370n
+meas tran o2_a0 find do2 at=749n
+meas tran o2_b0 find do2 at=870n
+meas tran o2_a1 find do2 at=1249n
+meas tran o2_b1 find do2 at=1370n
+meas tran l_a0 find dl at=749n
+meas tran l_b0 find dl at=870n
+meas tran l_a1 find dl at=1249n
+meas tran l_b1 find dl at=1370n
+let swing_in = in_step - in_zero
+let swing_gp = (gp_b1 - gp_a1) - (gp_b0 - gp_a0)
+let swing_o1 = (o1_b1 - o1_a1) - (o1_b0 - o1_a0)
+let swing_i2 = (i2_b1 - i2_a1) - (i2_b0 - i2_a0)
+let swing_o2 = (o2_b1 - o2_a1) - (o2_b0 - o2_a0)
+let swing_l = (l_b1 - l_a1) - (l_b0 - l_a0)
+let cs_divider = swing_gp / swing_in
+let gain_one = swing_o1 / swing_gp
+let c1_divider = swing_i2 / swing_o1
+let gain_two = swing_o2 / swing_i2
+let c2_divider = swing_l / swing_o2
 let gain_product = gain_one * gain_two
-let gain_total = (l_b - l_a) / in_a
+let gain_total = swing_l / swing_in
 echo "cs_divider = $&cs_divider"
 echo "gain_one = $&gain_one"
 echo "c1_divider = $&c1_divider"
