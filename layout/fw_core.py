@@ -18,6 +18,7 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 text_layer = {name: layout.layer(LAYERS[name][0], 25) for name in ("metal2", "metal3")}
 
 PITCH = 0.6
+SIGNAL_SPACING = 1.2
 WIRE = 0.3
 GAP = 0.6
 
@@ -63,8 +64,40 @@ def shapes_of(cell, name):
     return sorted(found, key=lambda b: (b.left, b.bottom))
 
 
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(dbu(x), dbu(y))))
+def placement(cell, x, y, mirror=False):
+    """the transformation that puts the cell's left edge at x, mirrored left to right if asked"""
+    if not mirror:
+        return pya.Trans(dbu(x), dbu(y))
+    bbox = cell.bbox()
+    return pya.Trans(pya.Trans.M90, bbox.left + bbox.right + dbu(x), dbu(y))
+
+
+def place(cell, x, y, mirror=False):
+    trans = placement(cell, x, y, mirror)
+    top.insert(pya.CellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+# each net of a differential pair and its complement
+PARTNER = {}
+for one, other in (("GP", "GN"), ("o1p", "o1n"), ("i2p", "i2n"), ("o2p", "o2n"), ("lp", "ln"),
+                   ("x1", "x2"), ("sn", "rn"), ("Q", "QB"), ("q1", "q2")):
+    PARTNER[one], PARTNER[other] = other, one
+
+
+# the other plate of the offset capacitor on each second-stage and latch input, the one neighbour that
+# such a net may couple to freely, since that capacitance adds to C1 or C2
+PLATE = {}
+for one, other in (("i2p", "o1p"), ("i2n", "o1n"), ("lp", "o2p"), ("ln", "o2n")):
+    PLATE[one], PLATE[other] = other, one
+
+
+def spacing(one, other):
+    if PLATE.get(one) == other:
+        return PITCH
+    if one in PARTNER or other in PARTNER:
+        return SIGNAL_SPACING
+    return PITCH
 
 
 # row elements
@@ -93,15 +126,19 @@ class Tap:
 
 
 class Resistor:
-    def __init__(self, one, two, bends, length):
-        self.one, self.two = one, two
+    """one and two are the left and right ends as placed"""
+
+    def __init__(self, one, two, bends, length, mirror=False):
+        self.one, self.two, self.mirror = one, two, mirror
         self.cell = pcell("rppd", w="0.5u", l=f"{length}u", b=str(bends), ps="0.18u")
         self.width = self.cell.bbox().width() * layout.dbu
 
 
 class Capacitor:
-    def __init__(self, top_plate, bottom_plate, side):
-        self.top_plate, self.bottom_plate, self.side = top_plate, bottom_plate, side
+    """a mirrored one has its bottom plate tab on the right and its top plate landing on the left"""
+
+    def __init__(self, top_plate, bottom_plate, side, mirror=False):
+        self.top_plate, self.bottom_plate, self.side, self.mirror = top_plate, bottom_plate, side, mirror
         self.cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
         self.width = side + 1.2
 
@@ -112,11 +149,38 @@ class Space:
 
 
 class Row:
-    """devices placed left to right on y = base, each terminal stubbed to a horizontal metal2 track of its net"""
+    """devices placed left to right on y = base, each terminal stubbed to a horizontal metal2 track of its net;
+    up and down order the tracks from the devices outwards, and a net named where it has no terminal, or named
+    again, gets a shield track that runs the row's length"""
 
     def __init__(self, name, elements, up=(), down=()):
         self.name, self.elements = name, elements
         self.up, self.down = list(up), list(down)
+
+    def terminal_nets(self):
+        up, down = [], []
+        for element in self.elements:
+            if isinstance(element, Mos):
+                up += [element.source, element.drain]
+                down.append(element.gate)
+            elif isinstance(element, Tap):
+                up.append(element.net)
+            elif isinstance(element, Resistor):
+                down += [element.one, element.two]
+            elif isinstance(element, Capacitor):
+                down += [element.top_plate, element.bottom_plate]
+        return list(dict.fromkeys(up)), list(dict.fromkeys(down))
+
+    def plan(self):
+        """(side, net, shield) of every track, from the devices outwards on each side"""
+        found = dict(zip(("up", "down"), self.terminal_nets()))
+        plan = []
+        for side, order in (("up", self.up), ("down", self.down)):
+            seen = set()
+            for net in order + [net for net in found[side] if net not in order]:
+                plan.append((side, net, net in seen or net not in found[side]))
+                seen.add(net)
+        return plan
 
     def build(self, x, base):
         self.base = base
@@ -131,10 +195,10 @@ class Row:
                 x += 0.6
             if isinstance(element, Resistor):
                 x += 0.2
-            place(element.cell, x, base)
+            trans = place(element.cell, x, base, getattr(element, "mirror", False))
             if isinstance(element, Mos):
-                strips = [b.transformed(pya.Trans(dbu(x), dbu(base))) for b in shapes_of(element.cell, "metal1")]
-                gates = [b.transformed(pya.Trans(dbu(x), dbu(base))) for b in shapes_of(element.cell, "poly")]
+                strips = [b.transformed(trans) for b in shapes_of(element.cell, "metal1")]
+                gates = [b.transformed(trans) for b in shapes_of(element.cell, "poly")]
                 for index, strip in enumerate(strips):
                     net = element.source if index % 2 == 0 else element.drain
                     centre = strip.center().x * layout.dbu
@@ -155,22 +219,26 @@ class Row:
                 if element.kind == "ntap1":
                     actives.append((x, base, x + 1.0, base + 1.0))
             elif isinstance(element, Resistor):
-                ends = shapes_of(element.cell, "metal1")
+                ends = sorted((b.transformed(trans) for b in shapes_of(element.cell, "metal1")), key=lambda b: b.left)
                 for net, end in zip((element.one, element.two), ends):
-                    down.append((net, x + end.center().x * layout.dbu, base + end.top * layout.dbu, "metal1"))
+                    down.append((net, end.center().x * layout.dbu, end.top * layout.dbu, "metal1"))
                 height = max(height, element.cell.bbox().top * layout.dbu)
                 x -= 0.2
             elif isinstance(element, Capacitor):
                 side = element.side
+
+                def across(value, left=x, side=side, mirror=element.mirror):
+                    return left + left + side - value if mirror else value
+
                 # bottom plate tab on metal5, top plate brought out on topmetal1 to its own metal5 landing
-                box("metal5", x + 0.4, base - 0.6, x + 1.6, base - 2.6)
-                via(4, 5, x + 1.0, base - 2.2)
-                box("topmetal1", x + side - 2.27, base + 0.27, x + side - 0.27, base - 3.4)
-                box("metal5", x + side - 1.8, base - 1.2, x + side - 0.6, base - 3.2)
-                square("topvia1", x + side - 1.2, base - 2.6, 0.21)
-                via(4, 5, x + side - 1.2, base - 1.6)
-                down.append((element.bottom_plate, x + 1.0, base - 2.2, "metal4"))
-                down.append((element.top_plate, x + side - 1.2, base - 1.6, "metal4"))
+                box("metal5", across(x + 0.4), base - 0.6, across(x + 1.6), base - 2.6)
+                via(4, 5, across(x + 1.0), base - 2.2)
+                box("topmetal1", across(x + side - 2.27), base + 0.27, across(x + side - 0.27), base - 3.4)
+                box("metal5", across(x + side - 1.8), base - 1.2, across(x + side - 0.6), base - 3.2)
+                square("topvia1", across(x + side - 1.2), base - 2.6, 0.21)
+                via(4, 5, across(x + side - 1.2), base - 1.6)
+                down.append((element.bottom_plate, across(x + 1.0), base - 2.2, "metal4"))
+                down.append((element.top_plate, across(x + side - 1.2), base - 1.6, "metal4"))
                 height = max(height, side)
                 x -= 0.6
             x += element.width + GAP
@@ -178,29 +246,34 @@ class Row:
         self.top = base + height
 
         # tracks
-        self.up += [net for net in dict.fromkeys(net for net, *_ in up) if net not in self.up]
-        self.down += [net for net in dict.fromkeys(net for net, *_ in down) if net not in self.down]
         lowest = min((y for _, _, y, _ in down), default=base)
         if any(isinstance(element, Capacitor) for element in self.elements):
             # keep the tracks clear of the plates' landing pads, which would couple every plate to the first track
             lowest = min(lowest, base - 3.6)
-        # a net named twice gets a second track, a shield that runs the row's length
         self.track, self.shields = {}, []
-        for side, order, start, step in (("up", self.up, self.top + 0.9, PITCH), ("down", self.down, lowest - 0.6, -PITCH)):
-            for index, net in enumerate(order):
-                if (side, net) in self.track:
-                    self.shields.append((net, start + index * step))
-                else:
-                    self.track[(side, net)] = start + index * step
+        start = {"up": (self.top + 0.9, 1), "down": (lowest - 0.6, -1)}
+        for (side, net, shield), offset in zip(self.plan(), self.offsets()):
+            y = start[side][0] + offset * start[side][1]
+            if shield:
+                self.shields.append((net, y))
+            else:
+                self.track[(side, net)] = y
+
+        # the input pair's stubs all reach the farther of its two tracks, so both nets carry the same metal
         self.taps = {}
         for side, terminals in (("up", up), ("down", down)):
             for net, centre, y, metal in terminals:
                 track = self.track[(side, net)]
+                reach = track
+                if net in ("GP", "GN") and (side, PARTNER[net]) in self.track:
+                    other = self.track[(side, PARTNER[net])]
+                    reach = max(track, other) if side == "up" else min(track, other)
+                end = reach + (0.15 if side == "up" else -0.15)
                 if metal == "metal1":
-                    box("metal1", centre - WIRE / 2, y, centre + WIRE / 2, track + (0.15 if side == "up" else -0.15))
+                    box("metal1", centre - WIRE / 2, y, centre + WIRE / 2, end)
                     via(1, 2, centre, track)
                 else:
-                    box("metal4", centre - WIRE / 2, y, centre + WIRE / 2, track - 0.15)
+                    box("metal4", centre - WIRE / 2, y, centre + WIRE / 2, end)
                     via(2, 4, centre, track)
                 self.taps.setdefault((side, net), []).append(centre)
 
@@ -209,38 +282,44 @@ class Row:
             right = max(a[2] for a in actives) + 0.31
             box("nwell", left, base - 0.31, right, max(a[3] for a in actives) + 0.31)
 
+    def offsets(self):
+        """each track's distance from the first on its side, wider beside the nets of a pair"""
+        offsets, last = [], {}
+        for side, net, _ in self.plan():
+            if side in last:
+                offset, previous = last[side]
+                offset += spacing(net, previous)
+            else:
+                offset = 0.0
+            last[side] = (offset, net)
+            offsets.append(offset)
+        return offsets
+
+    def span(self, side, net):
+        """the x range of a track, the same for both nets of a pair"""
+        taps = list(self.taps[(side, net)])
+        taps += self.taps.get((side, PARTNER.get(net)), [])
+        return min(taps), max(taps)
+
+    def shield_end(self):
+        """shields reach as far as the row's pair tracks, or the whole row where it has none"""
+        ends = [self.span(side, net)[1] for side, net in self.track if net in PARTNER]
+        return max(ends, default=self.right)
+
     def slots(self):
-        """(side, net) of every track the row will draw, a shield once more for each repeat"""
-        up, down = list(self.up), list(self.down)
-        for element in self.elements:
-            if isinstance(element, Mos):
-                up += [element.source, element.drain]
-                down.append(element.gate)
-            elif isinstance(element, Tap):
-                up.append(element.net)
-            elif isinstance(element, Resistor):
-                down += [element.one, element.two]
-            elif isinstance(element, Capacitor):
-                down += [element.top_plate, element.bottom_plate]
-        slots = [("up", net) for net in dict.fromkeys(up)] + [("down", net) for net in dict.fromkeys(down)]
-        for order in (self.up, self.down):
-            slots += [("shield", net) for index, net in enumerate(order) if net in order[:index]]
-        return slots
+        """(side, net) of every track the row will draw, with side "shield" for a shield"""
+        return [("shield" if shield else side, net) for side, net, shield in self.plan()]
 
     def depth(self):
         """room below the base for the gate or terminal tracks"""
-        nets, reach = [], 0.45
+        reach = 0.45
         for element in self.elements:
-            if isinstance(element, Mos):
-                nets.append(element.gate)
-            elif isinstance(element, Resistor):
-                nets += [element.one, element.two]
+            if isinstance(element, Resistor):
                 reach = max(reach, 0.5)
             elif isinstance(element, Capacitor):
-                nets += [element.top_plate, element.bottom_plate]
                 reach = max(reach, 3.6)
-        count = len(self.down) + len([net for net in dict.fromkeys(nets) if net not in self.down])
-        return reach + 0.6 + PITCH * count + 0.3
+        down = [offset for (side, _, _), offset in zip(self.plan(), self.offsets()) if side == "down"]
+        return reach + 0.6 + max(down, default=-PITCH) + PITCH + 0.3
 
     @property
     def ceiling(self):
@@ -266,42 +345,49 @@ bias = Row("bias", [
     Capacitor("vcml", "VSS", 8.0),
 ])
 
-# strongarm pull-up and precharge, sr latch pull-ups
+# Every differential row below is its own mirror image with each net exchanged for its complement: the right
+# half repeats the left half backwards with source and drain swapped (a resistor or capacitor is placed mirrored).
+# Each pair's tracks lie side by side between shields, span the same length and take the same stubs.
+
+# strongarm pull-up and precharge, then the sr latch pull-ups
 latch_p = Row("latch_p", [
     Tap("ntap1", "VDD"),
     pmos(0.5, 0.13, "VDD", "x1", "LCK"),
     pmos(0.5, 0.13, "VDD", "sn", "LCK"),
     pmos(1, 0.13, "VDD", "sn", "rn"),
-    pmos(1, 0.13, "VDD", "rn", "sn"),
-    pmos(0.5, 0.13, "VDD", "rn", "LCK"),
-    pmos(0.5, 0.13, "VDD", "x2", "LCK"),
+    pmos(1, 0.13, "rn", "VDD", "sn"),
+    pmos(0.5, 0.13, "rn", "VDD", "LCK"),
+    pmos(0.5, 0.13, "x2", "VDD", "LCK"),
     Tap("ntap1", "VDD"),
     pmos(0.3, 0.13, "VDD", "Q", "sn"),
     pmos(0.3, 0.13, "VDD", "Q", "QB"),
-    pmos(0.3, 0.13, "VDD", "QB", "Q"),
-    pmos(0.3, 0.13, "VDD", "QB", "rn"),
+    pmos(0.3, 0.13, "QB", "VDD", "Q"),
+    pmos(0.3, 0.13, "QB", "VDD", "rn"),
     Tap("ntap1", "VDD"),
-])
+], up=["VDD", "x1", "VDD", "x2", "VDD", "sn", "VDD", "rn", "VDD", "Q", "VDD", "QB", "VDD"],
+   down=["VDD", "sn", "VDD", "rn", "VDD", "Q", "VDD", "QB", "VDD", "LCK"])
 
-# strongarm pull-down, abba inputs about the clocked tail, then the sr latch pull-downs
+# strongarm pull-down, each input in four fingers (abba, baab) about the clocked tail, then the sr latch pull-downs
+LATCH_IN = [("lt", "x1", "lp"), ("lt", "x2", "ln"), ("lt", "x2", "ln"), ("lt", "x1", "lp")]
 latch_n = Row("latch_n", [
     Tap("ptap1", "VSS"),
     nmos(1, 0.13, "x1", "sn", "rn"),
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
-    nmos(1, 0.5, "lt", "x1", "lp"),
-    nmos(1, 0.5, "lt", "x2", "ln"),
+    *[nmos(0.5, 0.5, *terminals) for terminals in LATCH_IN],
     nmos(2, 0.13, "VSS", "lt", "LCK", ng=2),
-    nmos(1, 0.5, "lt", "x2", "ln"),
-    nmos(1, 0.5, "lt", "x1", "lp"),
+    *[nmos(0.5, 0.5, drain, source, gate) for source, drain, gate in
+      [(PARTNER.get(s, s), PARTNER.get(d, d), PARTNER.get(g, g)) for s, d, g in reversed(LATCH_IN)]],
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
-    nmos(1, 0.13, "x2", "rn", "sn"),
+    nmos(1, 0.13, "rn", "x2", "sn"),
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "q1", "Q", "sn"),
     nmos(0.3, 0.13, "VSS", "q1", "QB"),
-    nmos(0.3, 0.13, "VSS", "q2", "Q"),
-    nmos(0.3, 0.13, "q2", "QB", "rn"),
+    nmos(0.3, 0.13, "q2", "VSS", "Q"),
+    nmos(0.3, 0.13, "QB", "q2", "rn"),
     Tap("ptap1", "VSS"),
-], down=["VSS", "lp", "VSS", "ln", "VSS"])
+], up=["VSS", "x1", "VSS", "x2", "VSS", "sn", "VSS", "rn", "VSS", "Q", "VSS", "QB", "VSS", "q1", "q2", "lt"],
+   down=["o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "sn", "VSS", "rn", "VSS", "Q", "VSS", "QB", "VSS",
+         "LCK"])
 
 # latch input reset to vcml and equaliser
 reset_two = Row("reset_two", [
@@ -315,17 +401,17 @@ reset_two = Row("reset_two", [
     pmos(0.3, 0.13, "vcml", "lp", "R2B"),
     pmos(0.3, 0.13, "ln", "vcml", "R2B"),
     Tap("ntap1", "VDD"),
-], up=["vcml", "lp", "VSS", "ln", "VDD"])
+], up=["o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "vcml", "VDD"])
 
 # offset storage, common centroid between shorted dummies
 capacitors = Row("capacitors", [
     Capacitor("VSS", "VSS", 8.1),
     Capacitor("o1p", "i2p", 8.1),
     Capacitor("o2n", "ln", 8.1),
-    Capacitor("o2p", "lp", 8.1),
-    Capacitor("o1n", "i2n", 8.1),
-    Capacitor("VSS", "VSS", 8.1),
-], down=["lp", "o2p", "i2p", "o1p", "VSS", "o1n", "i2n", "o2n", "ln"])
+    Capacitor("o2p", "lp", 8.1, mirror=True),
+    Capacitor("o1n", "i2n", 8.1, mirror=True),
+    Capacitor("VSS", "VSS", 8.1, mirror=True),
+], down=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS"])
 
 # second stage input reset to vcm and equaliser
 reset_one = Row("reset_one", [
@@ -339,30 +425,32 @@ reset_one = Row("reset_one", [
     pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
     pmos(0.3, 0.13, "i2n", "ICORE", "R1B"),
     Tap("ntap1", "VDD"),
-], up=["ICORE", "i2p", "VSS", "i2n", "VDD"])
+], up=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "ICORE", "VDD"])
 
-# input pairs, each split in two and placed abba between shorted dummies, then their tails
+
+def pair_fingers(tail, positive, negative):
+    """a pair in four fingers a side, abba then baab, between shorted dummies; positive is (drain, gate)"""
+    a = nmos(1, 0.5, tail, *positive)
+    b = nmos(1, 0.5, tail, *negative)
+    flipped_a = nmos(1, 0.5, positive[0], tail, positive[1])
+    flipped_b = nmos(1, 0.5, negative[0], tail, negative[1])
+    dummy = nmos(1, 0.5, "VSS", "VSS", "VSS")
+    return [dummy, a, b, b, a, flipped_b, flipped_a, flipped_a, flipped_b, dummy]
+
+
+# input pairs, the second stage nearer the channel, then their tails
 pairs = Row("pairs", [
     Tap("ptap1", "VSS"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    nmos(2, 0.5, "s2", "o2n", "i2p"),
-    nmos(2, 0.5, "s2", "o2p", "i2n"),
-    nmos(2, 0.5, "s2", "o2p", "i2n"),
-    nmos(2, 0.5, "s2", "o2n", "i2p"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
+    *pair_fingers("s2", ("o2n", "i2p"), ("o2p", "i2n")),
     Tap("ptap1", "VSS"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    nmos(2, 0.5, "s1", "o1n", "GP"),
-    nmos(2, 0.5, "s1", "o1p", "GN"),
-    nmos(2, 0.5, "s1", "o1p", "GN"),
-    nmos(2, 0.5, "s1", "o1n", "GP"),
-    nmos(2, 0.5, "VSS", "VSS", "VSS"),
-    Tap("ptap1", "VSS"),
-    nmos(32, 2, "VSS", "s2", "tr", ng=8),
+    *pair_fingers("s1", ("o1n", "GP"), ("o1p", "GN")),
     Tap("ptap1", "VSS"),
     nmos(32, 2, "VSS", "s1", "tr", ng=8),
     Tap("ptap1", "VSS"),
-], up=["VSS", "o2p", "o1p", "s2", "s1", "o1n", "o2n"], down=["i2p", "GP", "VSS", "GN", "i2n"])
+    nmos(32, 2, "VSS", "s2", "tr", ng=8),
+    Tap("ptap1", "VSS"),
+], up=["VSS", "o1p", "VSS", "o1n", "VSS", "o2p", "VSS", "o2n", "VSS", "s1", "s2"],
+   down=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "GP", "VSS", "GN", "VSS", "tr"])
 
 # input reset to vcm, equaliser and its charge dummies
 reset_zero = Row("reset_zero", [
@@ -381,48 +469,50 @@ reset_zero = Row("reset_zero", [
     pmos(0.15, 0.13, "GN", "GN", "E0"),
     pmos(0.3, 0.13, "GN", "ICORE", "R0B"),
     Tap("ntap1", "VDD"),
-], up=["ICORE", "GP", "VSS", "GN", "VDD"])
+], up=["VSS", "GP", "VSS", "GN", "VSS", "ICORE", "VDD"])
 
-# load resistors, common centroid between shorted dummies, every one from VDD on its left end
+# load resistors, common centroid between shorted dummies, each from VDD on its outer end
 BENDS, STRIPE = 13, 37.18
 loads = Row("loads", [
     Resistor("VSS", "VSS", BENDS, STRIPE),
     Resistor("VDD", "o1p", BENDS, STRIPE),
     Resistor("VDD", "o2n", BENDS, STRIPE),
-    Resistor("VDD", "o2p", BENDS, STRIPE),
-    Resistor("VDD", "o1n", BENDS, STRIPE),
-    Resistor("VSS", "VSS", BENDS, STRIPE),
-], down=["o2p", "o1p", "VSS", "VDD", "o1n", "o2n"])
+    Resistor("o2p", "VDD", BENDS, STRIPE, mirror=True),
+    Resistor("o1n", "VDD", BENDS, STRIPE, mirror=True),
+    Resistor("VSS", "VSS", BENDS, STRIPE, mirror=True),
+], down=["VSS", "o1p", "VSS", "o1n", "VSS", "o2p", "VSS", "o2n", "VSS", "VDD"])
 
-rows = [bias, latch_p, latch_n, reset_two, capacitors, reset_one, pairs, reset_zero, loads]
+rows = [bias, latch_p, latch_n, reset_two, reset_one, capacitors, reset_zero, pairs, loads]
 
-# trunks in the left channel: quiet nets first, then each polarity of the signal path as a group,
-# so that no signal trunk runs beside its complement or a node of the opposite sign; the groups
-# mirror each other about vcml, the latch inputs innermost, so a pair's tracks differ little in length
-QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK", "Q", "QB", "q1", "q2",
-         "sn", "rn", "x1", "x2", "lt", "tr", "pb", "tl", "s1", "s2", "ICORE"]
-POSITIVE = ["GP", "o1p", "o2p", "i2p", "lp"]
-NEGATIVE = ["ln", "i2n", "o2n", "o1n", "GN"]
-SIGNAL_PITCH = 1.0
-# only a net with tracks in more than one place gets a trunk
+# trunks in the left channel: quiet and clock nets first, then every net of a pair between two shields
+QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK", "lt", "tr", "pb", "tl",
+         "s1", "s2", "ICORE", "vcml"]
+# "|" is a grounded shield, "|net" a second line of that net
+CHANNEL = ["|", "GP", "|", "GN", "|", "Q", "|", "QB", "|", "sn", "|", "rn", "|", "x1", "|", "x2", "|",
+           "o2p", "lp", "|o2p", "|", "|o2n", "ln", "o2n", "|", "o1p", "i2p", "|o1p", "|", "|o1n", "i2n", "o1n", "|"]
+SIGNAL_PITCH = 0.8
 slots = [net for row in rows for _, net in row.slots()]
 trunked = {net for net in slots if slots.count(net) > 1}
-trunk_x = {}
+trunk_x, channel_shields, lines = {}, [], {}
 x = 0.5
 for net in QUIET:
     if net in trunked:
         trunk_x[net] = x
         x += PITCH
 x += SIGNAL_PITCH - PITCH
-for net in POSITIVE:
-    trunk_x[net] = x
-    x += SIGNAL_PITCH
-trunk_x["vcml"] = x + 0.5
-x += 2 * SIGNAL_PITCH
-for net in NEGATIVE:
-    trunk_x[net] = x
-    x += SIGNAL_PITCH
-channel = x + 0.5
+previous = None
+for entry in [entry for entry in CHANNEL if entry.strip("|") in trunked or entry == "|"]:
+    net = entry.strip("|")
+    if previous is not None:
+        x += PITCH if PLATE.get(net) == previous else SIGNAL_PITCH
+    if entry == "|":
+        channel_shields.append(x)
+    else:
+        lines.setdefault(net, []).append(x)
+        if entry == net:
+            trunk_x[net] = x
+    previous = net
+channel = x + 1.0
 
 y = 0.0
 for row in rows:
@@ -435,28 +525,38 @@ for row in rows:
     for (side, net), track in row.track.items():
         tracks.setdefault(net, []).append((row, side, track))
     for net, track in row.shields:
-        row.taps[("shield", net, track)] = [row.right]
-        tracks.setdefault(net, []).append((row, ("shield", net, track), track))
+        tracks.setdefault(net, []).append((row, "shield", track))
 
 ports = "GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS".split()
 for net, found in tracks.items():
     if len(found) > 1:
-        x = trunk_x[net]
-        low = min(t for _, _, t in found)
-        high = max(t for _, _, t in found)
-        box("metal3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
+        heights = [t for _, _, t in found] + [t for _, _, t in tracks.get(PARTNER.get(net), [])]
+        low, high = min(heights), max(heights)
+        for x in lines.get(net, [trunk_x[net]]):
+            box("metal3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
+        # a pair's tracks start together at the leftmost line of the pair
+        left = min(lines.get(net, [trunk_x[net]]) + lines.get(PARTNER.get(net), []))
         for row, side, track in found:
-            right = max(row.taps[side if isinstance(side, tuple) else (side, net)])
-            box("metal2", x - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
-            via(2, 3, x, track)
+            right = row.shield_end() if side == "shield" else row.span(side, net)[1]
+            box("metal2", left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+            for x in lines.get(net, [trunk_x[net]]):
+                via(2, 3, x, track)
         if net in ports:
-            top.shapes(text_layer["metal3"]).insert(pya.Text(net, dbu(x), dbu(low)))
+            top.shapes(text_layer["metal3"]).insert(pya.Text(net, dbu(trunk_x[net]), dbu(low)))
     else:
         row, side, track = found[0]
-        taps = row.taps[(side, net)]
-        box("metal2", min(taps) - 0.15, track - WIRE / 2, max(taps) + 0.15, track + WIRE / 2)
+        left, right = row.span(side, net)
+        box("metal2", left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
         if net in ports:
-            top.shapes(text_layer["metal2"]).insert(pya.Text(net, dbu(min(taps)), dbu(track)))
+            top.shapes(text_layer["metal2"]).insert(pya.Text(net, dbu(left), dbu(track)))
+
+# grounded shields between the pairs' trunks, tied to every VSS track that crosses them
+heights = [t for found in tracks.values() for _, _, t in found]
+grounds = [t for _, _, t in tracks["VSS"]]
+for x in channel_shields:
+    box("metal3", x - WIRE / 2, min(heights) - 0.15, x + WIRE / 2, max(heights) + 0.15)
+    for track in grounds:
+        via(2, 3, x, track)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
