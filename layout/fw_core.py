@@ -92,6 +92,12 @@ for one, other in (("i2p", "o1p"), ("i2n", "o1n"), ("lp", "o2p"), ("ln", "o2n"))
     PLATE[one], PLATE[other] = other, one
 
 
+INPUTS = ("GP", "GN")
+# nets whose stubs all reach the farther track of their pair; the second stage and latch inputs keep short stubs,
+# because each crossing of the other track costs gain and what they see unequally is divided by the gain ahead
+LEVELLED = tuple(net for net in PARTNER if net not in ("i2p", "i2n", "lp", "ln"))
+
+
 def spacing(one, other):
     if PLATE.get(one) == other:
         return PITCH
@@ -183,7 +189,7 @@ class Row:
         return plan
 
     def build(self, x, base):
-        self.base = base
+        self.base, self.left = base, x
         up, down = [], []
         height = 0.0
         actives = []
@@ -251,25 +257,33 @@ class Row:
             # keep the tracks clear of the plates' landing pads, which would couple every plate to the first track
             lowest = min(lowest, base - 3.6)
         self.track, self.shields = {}, []
-        start = {"up": (self.top + 0.9, 1), "down": (lowest - 0.6, -1)}
+        start = {"up": (self.top + 0.9 + self.clearance("up"), 1), "down": (lowest - 0.6 - self.clearance("down"), -1)}
         for (side, net, shield), offset in zip(self.plan(), self.offsets()):
             y = start[side][0] + offset * start[side][1]
             if shield:
-                self.shields.append((net, y))
+                self.shields.append((net, y, side))
             else:
                 self.track[(side, net)] = y
 
-        # the input pair's stubs all reach the farther of its two tracks, so both nets carry the same metal
+        # both nets of a levelled pair carry the same metal and cross the same tracks
         self.taps = {}
         for side, terminals in (("up", up), ("down", down)):
             for net, centre, y, metal in terminals:
                 track = self.track[(side, net)]
                 reach = track
-                if net in ("GP", "GN") and (side, PARTNER[net]) in self.track:
+                if net in LEVELLED and (side, PARTNER[net]) in self.track:
                     other = self.track[(side, PARTNER[net])]
                     reach = max(track, other) if side == "up" else min(track, other)
                 end = reach + (0.15 if side == "up" else -0.15)
-                if metal == "metal1":
+                if metal == "metal1" and net in INPUTS:
+                    # metal3 from right beside the device, because Magic gives a shorted dummy the metal1 area
+                    # of its node as junction area
+                    turn = self.top + 0.3 if side == "up" else base - 0.6
+                    box("metal1", centre - WIRE / 2, y, centre + WIRE / 2, turn + (0.15 if side == "up" else -0.15))
+                    via(1, 3, centre, turn)
+                    box("metal3", centre - WIRE / 2, turn, centre + WIRE / 2, end)
+                    via(2, 3, centre, track)
+                elif metal == "metal1":
                     box("metal1", centre - WIRE / 2, y, centre + WIRE / 2, end)
                     via(1, 2, centre, track)
                 else:
@@ -281,6 +295,11 @@ class Row:
             left = min(a[0] for a in actives) - 0.31
             right = max(a[2] for a in actives) + 0.31
             box("nwell", left, base - 0.31, right, max(a[3] for a in actives) + 0.31)
+
+    def clearance(self, side):
+        """room for the via stacks of the input nets between the devices and the first track"""
+        nets = self.terminal_nets()[0 if side == "up" else 1]
+        return 0.45 if any(net in INPUTS for net in nets) else 0.0
 
     def offsets(self):
         """each track's distance from the first on its side, wider beside the nets of a pair"""
@@ -301,8 +320,11 @@ class Row:
         taps += self.taps.get((side, PARTNER.get(net)), [])
         return min(taps), max(taps)
 
-    def shield_end(self):
-        """shields reach as far as the row's pair tracks, or the whole row where it has none"""
+    def shield_end(self, net=None, side=None):
+        """shields reach as far as the row's pair tracks, or the whole row where it has none; a second line of a
+        capacitor plate beside the other plate's track ends with that track"""
+        if (side, PLATE.get(net)) in self.track:
+            return self.span(side, PLATE[net])[1]
         ends = [self.span(side, net)[1] for side, net in self.track if net in PARTNER]
         return max(ends, default=self.right)
 
@@ -319,11 +341,11 @@ class Row:
             elif isinstance(element, Capacitor):
                 reach = max(reach, 3.6)
         down = [offset for (side, _, _), offset in zip(self.plan(), self.offsets()) if side == "down"]
-        return reach + 0.6 + max(down, default=-PITCH) + PITCH + 0.3
+        return reach + 0.6 + self.clearance("down") + max(down, default=-PITCH) + PITCH + 0.3
 
     @property
     def ceiling(self):
-        return max([self.top] + list(self.track.values()) + [y for _, y in self.shields]) + 0.15
+        return max([self.top] + list(self.track.values()) + [y for _, y, _ in self.shields]) + 0.15
 
 
 # bias mirrors, the latch common-mode pmos and the bias caps
@@ -524,8 +546,8 @@ tracks = {}
 for row in rows:
     for (side, net), track in row.track.items():
         tracks.setdefault(net, []).append((row, side, track))
-    for net, track in row.shields:
-        tracks.setdefault(net, []).append((row, "shield", track))
+    for net, track, side in row.shields:
+        tracks.setdefault(net, []).append((row, ("shield", side), track))
 
 ports = "GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS".split()
 for net, found in tracks.items():
@@ -537,7 +559,10 @@ for net, found in tracks.items():
         # a pair's tracks start together at the leftmost line of the pair
         left = min(lines.get(net, [trunk_x[net]]) + lines.get(PARTNER.get(net), []))
         for row, side, track in found:
-            right = row.shield_end() if side == "shield" else row.span(side, net)[1]
+            right = row.shield_end(net, side[1]) if isinstance(side, tuple) else row.span(side, net)[1]
+            # every other track runs under the whole of the row's pairs, so that each net of a pair sees as much
+            if net not in PARTNER:
+                right = max(right, row.shield_end())
             box("metal2", left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
             for x in lines.get(net, [trunk_x[net]]):
                 via(2, 3, x, track)
@@ -546,6 +571,7 @@ for net, found in tracks.items():
     else:
         row, side, track = found[0]
         left, right = row.span(side, net)
+        left, right = min(left, row.left), max(right, row.shield_end())
         box("metal2", left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
         if net in ports:
             top.shapes(text_layer["metal2"]).insert(pya.Text(net, dbu(left), dbu(track)))
