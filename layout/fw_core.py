@@ -367,9 +367,9 @@ bias = Row("bias", [
     Capacitor("vcml", "VSS", 8.0),
 ])
 
-# Every differential row below is its own mirror image with each net exchanged for its complement: the right
-# half repeats the left half backwards with source and drain swapped (a resistor or capacitor is placed mirrored).
-# Each pair's tracks lie side by side between shields, span the same length and take the same stubs.
+# In every differential row below, each group of devices is its own mirror image with each net exchanged for its
+# complement: the right half repeats the left half backwards with source and drain swapped (a resistor or capacitor
+# is placed mirrored). The two tracks of a pair span the same length between like neighbours.
 
 # strongarm pull-up and precharge, then the sr latch pull-ups
 latch_p = Row("latch_p", [
@@ -389,14 +389,17 @@ latch_p = Row("latch_p", [
 ], up=["VDD", "x1", "VDD", "x2", "VDD", "sn", "VDD", "rn", "VDD", "Q", "VDD", "QB", "VDD"],
    down=["VDD", "sn", "VDD", "rn", "VDD", "Q", "VDD", "QB", "VDD", "LCK"])
 
-# strongarm pull-down, each input in four fingers (abba, baab) about the clocked tail, then the sr latch pull-downs
+# strongarm pull-down, each input in four fingers (abba, baab) about the clocked tail, then the sr latch pull-downs;
+# shorted dummies keep the tail's clock gate away from the input gates
 LATCH_IN = [("lt", "x1", "lp"), ("lt", "x2", "ln"), ("lt", "x2", "ln"), ("lt", "x1", "lp")]
 latch_n = Row("latch_n", [
     Tap("ptap1", "VSS"),
     nmos(1, 0.13, "x1", "sn", "rn"),
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
     *[nmos(0.5, 0.5, *terminals) for terminals in LATCH_IN],
+    nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
     nmos(2, 0.13, "VSS", "lt", "LCK", ng=2),
+    nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
     *[nmos(0.5, 0.5, drain, source, gate) for source, drain, gate in
       [(PARTNER.get(s, s), PARTNER.get(d, d), PARTNER.get(g, g)) for s, d, g in reversed(LATCH_IN)]],
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
@@ -411,7 +414,7 @@ latch_n = Row("latch_n", [
    down=["o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "sn", "VSS", "rn", "VSS", "Q", "VSS", "QB", "VSS",
          "LCK"])
 
-# latch input reset to vcml and equaliser
+# latch input reset to vcml and equaliser, with a grounded track between the switch gates and the plates' lines
 reset_two = Row("reset_two", [
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "vcml", "lp", "R2"),
@@ -423,7 +426,7 @@ reset_two = Row("reset_two", [
     pmos(0.3, 0.13, "vcml", "lp", "R2B"),
     pmos(0.3, 0.13, "ln", "vcml", "R2B"),
     Tap("ntap1", "VDD"),
-], up=["o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "vcml", "VDD"])
+], up=["VSS", "o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "vcml", "VDD"])
 
 # offset storage, common centroid between shorted dummies
 capacitors = Row("capacitors", [
@@ -435,7 +438,7 @@ capacitors = Row("capacitors", [
     Capacitor("VSS", "VSS", 8.1, mirror=True),
 ], down=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS"])
 
-# second stage input reset to vcm and equaliser
+# second stage input reset to vcm and equaliser, with a grounded track between the switch gates and the plates' lines
 reset_one = Row("reset_one", [
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "ICORE", "i2p", "R1"),
@@ -447,7 +450,7 @@ reset_one = Row("reset_one", [
     pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
     pmos(0.3, 0.13, "i2n", "ICORE", "R1B"),
     Tap("ntap1", "VDD"),
-], up=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "ICORE", "VDD"])
+], up=["VSS", "o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "ICORE", "VDD"])
 
 
 def pair_fingers(tail, positive, negative):
