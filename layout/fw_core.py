@@ -509,7 +509,8 @@ loads = Row("loads", [
 
 rows = [bias, latch_p, latch_n, reset_two, reset_one, capacitors, reset_zero, pairs, loads]
 
-# trunks in the left channel: quiet and clock nets first, then every net of a pair between two shields
+# trunks in the left channel: quiet and clock nets first, then every net of a pair between two shields, or between
+# lines of its capacitor's other plate
 QUIET = ["VSS", "VDD", "R0", "R0B", "E0", "E0B", "R1", "R1B", "R2", "R2B", "LCK", "lt", "tr", "pb", "tl",
          "s1", "s2", "ICORE", "vcml"]
 # "|" is a grounded shield, "|net" a second line of that net
