@@ -8,6 +8,7 @@ two carrier-free bits. The controller's co-simulation can run one analysis
 only, which is why the calibration runs as decks of its own.
 """
 
+import argparse
 import math
 import os
 import pathlib
@@ -23,7 +24,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORD = 0xB4
 LEAD_IN = 2
 BIT_TIME = 1e-6
-FIRST_BIT = 1.09e-6
+CLOCK_EDGE = 1e-6
+BIT_DELAY = 90e-9
 TAIL = 1e-6
 CARRIER_EDGE = 2e-9
 
@@ -138,9 +140,9 @@ def calibrate(header, folder):
     raise BenchError(f"100 MHz step did not reach {target:.3f} mV in {CALIBRATION_TRIES} runs")
 
 
-def record_deck(header, amplitude):
-    stop = FIRST_BIT + (LEAD_IN + 8) * BIT_TIME + TAIL
-    pwl = " ".join(f"{t:.6g} {v}" for t, v in envelope(WORD, LEAD_IN, FIRST_BIT, BIT_TIME, CARRIER_EDGE))
+def record_deck(header, amplitude, first_bit):
+    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
+    pwl = " ".join(f"{t:.6g} {v}" for t, v in envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE))
     record = (ROOT / "benches" / "record.inc").read_text().replace("$ROOT", str(ROOT))
     return (
         "word record of the whole circuit, the controller in Icarus\n"
@@ -154,15 +156,21 @@ def record_deck(header, amplitude):
         + "set num_threads=1\n"
         + "set wr_singlescale\n"
         + "set wr_vecnames\n"
-        + "save clk dout wake\n"
+        + "save clk latr dout wake\n"
         + f"tran 0.2n {stop:.6g} 0 1n\n"
-        + "wrdata word.dat v(clk) v(dout) v(wake)\n"
+        + "wrdata word.dat v(clk) v(latr) v(dout) v(wake)\n"
         + ".endc\n"
         + ".end\n"
     )
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bit-delay", type=float, default=BIT_DELAY * 1e9,
+                        help="delay of the bit edges after a clock edge, ns")
+    args = parser.parse_args(argv)
+    first_bit = CLOCK_EDGE + args.bit_delay * 1e-9
+
     try:
         environment = os.environ
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
@@ -177,15 +185,14 @@ def main():
         print(f"step_100m_mv = {step:.4f}")
         print(f"amp100_mv = {amplitude * 1000:.4f}")
 
-        simulate(record_deck(header, amplitude), "record", folder)
+        simulate(record_deck(header, amplitude, first_bit), "record", folder)
         columns = word_bits.read_columns(pathlib.Path(folder) / "word.dat")
-        sent, received, errors, flag, rose = word_bits.decide(
-            columns, WORD, LEAD_IN + 8, FIRST_BIT, BIT_TIME, vdd)
+        result = word_bits.decide(columns, WORD, LEAD_IN + 8, first_bit, BIT_TIME, vdd)
     except (BenchError, word_bits.RecordError, OSError, ValueError) as error:
         print(f"word: {error}", file=sys.stderr)
         return 1
 
-    word_bits.report(sent, received, errors, flag, rose)
+    word_bits.report(result)
     return 0
 
 

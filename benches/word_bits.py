@@ -2,14 +2,26 @@
 """Bit decisions and wake flag of a word record, from the deck's wrdata file.
 
 Each sample is taken at a rising clock edge, and its decision appears on DOUT
-one period later. A bit is voted one when the last two of its four samples are
-ones, as the controller votes.
+one period later. The decisions are replayed through the controller's window
+and correlator, so the bits are voted on the same two samples as the ones on
+which the controller matched the word.
 """
 
 import argparse
 import math
 import os
 import sys
+
+WINDOW = 32
+SAMPLES_PER_BIT = 4
+
+# sample pairs of a bit by the position of the newest voted sample in its bit
+PAIR_NAMES = {
+    1: "samples 1 and 2",
+    2: "samples 2 and 3",
+    3: "samples 3 and 4",
+    0: "sample 4 and the next bit's sample 1",
+}
 
 
 class RecordError(Exception):
@@ -68,44 +80,127 @@ def value_at(time, signal, instant):
     return signal[low]
 
 
-def decide(columns, word, bits_sent, record_start, bit_time, vdd):
+def decisions(columns, vdd):
+    """Sample edges and their decisions, DOUT read one period after each sample."""
     time = column(columns, "time")
-    clock = column(columns, "clk")
     dout = column(columns, "dout")
-    wake = column(columns, "wake")
     level = vdd / 2
 
-    edges = rising_edges(time, clock, level)
+    edges = rising_edges(time, column(columns, "clk"), level)
     if len(edges) < 3:
         raise RecordError("fewer than three clock edges")
+    decided = [int(value_at(time, dout, (edges[k + 1] + edges[k + 2]) / 2) > level)
+               for k in range(len(edges) - 2)]
+    return edges, decided
 
-    decisions = {}
-    for index in range(len(edges) - 2):
-        later, last = edges[index + 1], edges[index + 2]
-        decisions[edges[index]] = value_at(time, dout, (later + last) / 2) > level
+
+def takes(columns, edges, count, vdd):
+    """Whether the controller took each sample: LATR high a quarter period before its register edge."""
+    time = column(columns, "time")
+    latr = column(columns, "latr")
+    return [value_at(time, latr, edges[k + 1] - (edges[k + 1] - edges[k]) / 4) > vdd / 2
+            for k in range(count)]
+
+
+def first_match(decided, taken, word):
+    """Index of the sample at which the controller's correlator first sees the word, or None."""
+    window = [0] * WINDOW
+    count = 0
+    for index, (decision, take) in enumerate(zip(decided, taken)):
+        window = [decision if take else 0] + window[:-1]
+        if take and count < WINDOW:
+            count += 1
+        if not take or count < WINDOW:
+            continue
+        votes = [window[SAMPLES_PER_BIT * group] & window[SAMPLES_PER_BIT * group + 1]
+                 for group in range(8)]
+        if all(votes[group] == (word >> group) & 1 for group in range(8)):
+            return index
+    return None
+
+
+def bit_samples(edges, record_start, bit_time, bits):
+    """Sample indices of each bit of the record, and the first sample after it."""
+    samples = []
+    for bit in range(bits):
+        start = record_start + bit * bit_time
+        inside = [k for k, edge in enumerate(edges) if start <= edge < start + bit_time]
+        if len(inside) != SAMPLES_PER_BIT:
+            raise RecordError(f"bit {bit} holds {len(inside)} decided samples, not {SAMPLES_PER_BIT}")
+        samples.append(inside)
+    following = samples[-1][-1] + 1
+    if following >= len(edges) or edges[following] >= record_start + (bits + 1) * bit_time:
+        raise RecordError("no decided sample after the last bit")
+    return samples, following
+
+
+def position(edges, index, record_start, bit_time):
+    bit = math.floor((edges[index] - record_start) / bit_time)
+    start = record_start + bit * bit_time
+    return sum(1 for edge in edges[:index] if start <= edge)
+
+
+def votes_at(decided, samples, following, pair):
+    received = []
+    for bit, inside in enumerate(samples):
+        if pair == 0:
+            after = samples[bit + 1][0] if bit + 1 < len(samples) else following
+            received.append(decided[inside[3]] & decided[after])
+        else:
+            received.append(decided[inside[pair - 1]] & decided[inside[pair]])
+    return received
+
+
+def decide(columns, word, bits_sent, record_start, bit_time, vdd):
+    edges, decided = decisions(columns, vdd)
+    taken = takes(columns, edges, len(decided), vdd)
+    edges = edges[:len(decided)]
+    samples, following = bit_samples(edges, record_start, bit_time, bits_sent)
 
     sent = [0] * (bits_sent - 8) + [(word >> shift) & 1 for shift in range(7, -1, -1)]
-    received = []
-    for bit in range(bits_sent):
-        start = record_start + bit * bit_time
-        samples = [edge for edge in sorted(decisions) if start <= edge < start + bit_time]
-        if len(samples) != 4:
-            raise RecordError(f"bit {bit} holds {len(samples)} decided samples, not 4")
-        received.append(int(decisions[samples[2]] and decisions[samples[3]]))
+    received = {pair: votes_at(decided, samples, following, pair) for pair in PAIR_NAMES}
+    errors = {pair: sum(1 for a, b in zip(sent, bits) if a != b) for pair, bits in received.items()}
 
-    errors = sum(1 for a, b in zip(sent, received) if a != b)
-    flag = int(wake[-1] > level)
-    rose = next((t for t, v in zip(time, wake) if v > level), None)
-    return sent, received, errors, flag, rose
+    match = first_match(decided, taken, word)
+    if match is not None:
+        pair = position(edges, match, record_start, bit_time)
+        matched_at = edges[match]
+    else:
+        pair = min(PAIR_NAMES, key=lambda key: (errors[key], list(PAIR_NAMES).index(key)))
+        matched_at = None
+
+    wake = column(columns, "wake")
+    time = column(columns, "time")
+    level = vdd / 2
+    return {
+        "sent": sent,
+        "received": received[pair],
+        "pair": pair,
+        "matched_at": matched_at,
+        "errors": errors[pair],
+        "flag": int(wake[-1] > level),
+        "rose": next((t for t, v in zip(time, wake) if v > level), None),
+    }
 
 
-def report(sent, received, errors, flag, rose):
-    print("sent:     " + "".join(map(str, sent)))
-    print("received: " + "".join(map(str, received)))
-    print(f"bit_errors = {errors}")
-    print(f"wake = {flag}")
-    if rose is not None:
-        print(f"wake_time_us = {rose * 1e6:.4f}")
+def ones(columns, vdd):
+    return sum(decisions(columns, vdd)[1])
+
+
+def report(result):
+    print("sent:     " + "".join(map(str, result["sent"])))
+    print("received: " + "".join(map(str, result["received"])))
+    name = PAIR_NAMES[result["pair"]]
+    if result["matched_at"] is not None:
+        print(f"votes on {name} of each bit, where the correlator first matched, "
+              f"at {result['matched_at'] * 1e6:.4f} us")
+    else:
+        print(f"no sample matched the word; bit errors counted on {name} of each bit, "
+              "the pair with the fewest")
+    print(f"bit_errors = {result['errors']}")
+    print(f"wake = {result['flag']}")
+    if result["rose"] is not None:
+        print(f"wake_time_us = {result['rose'] * 1e6:.4f}")
 
 
 def main(argv=None):
@@ -128,13 +223,12 @@ def main(argv=None):
 
     try:
         columns = read_columns(args.data)
-        sent, received, errors, flag, rose = decide(
-            columns, args.word, args.bits, args.record_start, args.bit_time, vdd)
+        result = decide(columns, args.word, args.bits, args.record_start, args.bit_time, vdd)
     except (OSError, RecordError) as error:
         print(f"word_bits: {error}", file=sys.stderr)
         return 1
 
-    report(sent, received, errors, flag, rose)
+    report(result)
     return 0
 
 

@@ -58,7 +58,7 @@ def test_bad_trials_fail(trials):
 def test_missing_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert word.main() == 1
+    assert word.main([]) == 1
     assert "not set" in capsys.readouterr().err
 
 
@@ -70,5 +70,5 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert word.main() == 1
+    assert word.main([]) == 1
     assert "missing" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import pytest
 
@@ -19,34 +20,52 @@ def sent_bits(word, lead_in=2):
     return [0] * lead_in + [(word >> shift) & 1 for shift in range(7, -1, -1)]
 
 
-def sample_decisions(bits):
+def sample_decisions(bits, pattern=None):
     # a bit starts 90 ns after edge EDGES_BEFORE, so its samples are the next four edges.
-    # The first two carry the opposite value, so a vote on the wrong samples shows up as errors.
+    # By default the first two carry the opposite value, so only samples 3 and 4 match.
+    pattern = pattern or (lambda bit: [1 - bit, 1 - bit, bit, bit])
     decisions = [0] * (EDGES_BEFORE + 1)
     for bit in bits:
-        decisions += [1 - bit, 1 - bit, bit, bit]
+        decisions += pattern(bit)
     return decisions + [0, 0, 0]
 
 
-def write_record(path, decisions, delay_periods=1, wake_at=None, step=5e-9, drop=None, garble=False):
+def pair_decisions(bits, pair):
+    # ones only on the voted pair of each one bit, so no other pair matches
+    decisions = [0] * (EDGES_BEFORE + 1 + 4 * len(bits) + 3)
+    for index, bit in enumerate(bits):
+        if bit:
+            first = EDGES_BEFORE + 1 + 4 * index
+            voted = [first + 3, first + 4] if pair == 0 else [first + pair - 1, first + pair]
+            for sample in voted:
+                decisions[sample] = 1
+    return decisions
+
+
+def write_record(path, decisions, delay_periods=1, wake_at=None, step=5e-9, drop=None, garble=False,
+                 take_from=0):
     edges = [FIRST_EDGE + k * PERIOD for k in range(len(decisions))]
     end = edges[-1] + PERIOD
-    names = ["time", "v(clk)", "v(dout)", "v(wake)"]
+    names = ["time", "v(clk)", "v(latr)", "v(dout)", "v(wake)"]
     if drop:
         names.remove(drop)
     rows = []
     t = 0.0
     while t <= end:
+        cycles = (t - FIRST_EDGE) // PERIOD
         phase = (t - FIRST_EDGE) % PERIOD
         clock = VDD if 0 <= phase < PERIOD / 2 and t >= FIRST_EDGE else 0.0
-        held = int((t - FIRST_EDGE) // PERIOD) - delay_periods
-        dout = VDD * decisions[held] if 0 <= held < len(decisions) else 0.0
+        # latr before the edge that registers sample k decides whether it is taken
+        latr = VDD if phase >= PERIOD / 2 and cycles >= take_from else 0.0
+        held = int(cycles) - delay_periods
+        taken = held >= take_from
+        dout = VDD * decisions[held] if 0 <= held < len(decisions) and taken else 0.0
         wake = VDD if wake_at is not None and t >= wake_at else 0.0
-        values = {"time": t, "v(clk)": clock, "v(dout)": dout, "v(wake)": wake}
+        values = {"time": t, "v(clk)": clock, "v(latr)": latr, "v(dout)": dout, "v(wake)": wake}
         rows.append(" ".join(f"{values[name]:.6e}" for name in names))
         t += step
     if garble:
-        rows[len(rows) // 2] = "1.0e-6 nan 0.0 0.0"
+        rows[len(rows) // 2] = "1.0e-6 nan 0.0 0.0 0.0"
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     return path
 
@@ -62,8 +81,48 @@ def test_clean_record_has_no_errors(tmp_path, capsys):
     assert run(path) == 0
     out = capsys.readouterr().out
     assert "received: " + "".join(map(str, bits)) in out
+    assert "votes on samples 3 and 4 of each bit, where the correlator first matched" in out
     assert "bit_errors = 0" in out
     assert "wake = 1" in out
+
+
+@pytest.mark.parametrize("pair", [1, 2, 3, 0])
+def test_each_pair_is_found(tmp_path, capsys, pair):
+    bits = sent_bits(0xB4)
+    path = write_record(tmp_path / "word.dat", pair_decisions(bits, pair))
+    assert run(path) == 0
+    out = capsys.readouterr().out
+    assert f"votes on {word_bits.PAIR_NAMES[pair]} of each bit, where" in out
+    assert "received: " + "".join(map(str, bits)) in out
+    assert "bit_errors = 0" in out
+
+
+def test_earliest_of_several_matches_wins(tmp_path, capsys):
+    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4))
+    assert run(path) == 0
+    out = capsys.readouterr().out
+    assert "votes on samples 1 and 2 of each bit, where" in out
+    # the newest voted sample is sample 2 of the last bit
+    matched = RECORD_START + 9e-6 + 160e-9 + PERIOD
+    assert float(re.search(r"matched, at (\S+) us", out).group(1)) == pytest.approx(matched * 1e6, abs=0.01)
+
+
+def test_no_match_before_32_taken_samples(tmp_path, capsys):
+    # samples 1 and 2 of the last bit come one sample before 32 are taken, samples 2 and 3 just after
+    first_match = EDGES_BEFORE + 1 + 4 * 9 + 1
+    decisions = sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4)
+    path = write_record(tmp_path / "word.dat", decisions, take_from=first_match - 30)
+    assert run(path) == 0
+    assert "votes on samples 2 and 3 of each bit, where" in capsys.readouterr().out
+
+
+def test_record_that_never_matches(tmp_path, capsys):
+    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0x00), lambda bit: [0] * 4))
+    assert run(path) == 0
+    out = capsys.readouterr().out
+    assert "no sample matched the word; bit errors counted on samples 1 and 2" in out
+    assert f"bit_errors = {bin(0xB4).count('1')}" in out
+    assert "wake = 0" in out
 
 
 def test_one_bad_sample_in_a_one_is_an_error(tmp_path, capsys):
@@ -74,6 +133,7 @@ def test_one_bad_sample_in_a_one_is_an_error(tmp_path, capsys):
     path = write_record(tmp_path / "word.dat", decisions)
     assert run(path) == 0
     out = capsys.readouterr().out
+    assert "no sample matched the word; bit errors counted on samples 3 and 4" in out
     assert "bit_errors = 1" in out
     assert "wake = 0" in out
 
@@ -88,19 +148,26 @@ def test_one_stray_sample_in_a_zero_is_no_error(tmp_path, capsys):
 
 
 def test_other_word_counts_each_differing_bit(tmp_path, capsys):
-    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0x4B)))
+    path = write_record(tmp_path / "word.dat", pair_decisions(sent_bits(0xA5), 3))
     assert run(path, "--word", "0xB4") == 0
-    assert f"bit_errors = {bin(0x4B ^ 0xB4).count('1')}" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "no sample matched the word" in out
+    assert f"bit_errors = {bin(0xA5 ^ 0xB4).count('1')}" in out
 
 
-def test_dout_read_one_period_early_gives_errors(tmp_path, capsys):
+def test_dout_read_one_period_early_moves_the_pair(tmp_path, capsys):
     path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4)), delay_periods=0)
     assert run(path) == 0
-    out = capsys.readouterr().out
-    assert "bit_errors = 0" not in out
+    assert "votes on samples 3 and 4" not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("drop", ["v(clk)", "v(dout)", "v(wake)"])
+def test_ones_counts_one_decisions(tmp_path):
+    decisions = sample_decisions(sent_bits(0xB4))
+    path = write_record(tmp_path / "word.dat", decisions)
+    assert word_bits.ones(word_bits.read_columns(path), VDD) == sum(decisions)
+
+
+@pytest.mark.parametrize("drop", ["v(clk)", "v(latr)", "v(dout)", "v(wake)"])
 def test_missing_column_fails(tmp_path, drop):
     path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4)), drop=drop)
     assert run(path) == 1
