@@ -32,6 +32,11 @@ let width_b = sentinel
 let stored = sentinel
 let gain_one = sentinel
 let gain_input = 0
+let fit_n = 0
+let fit_x = 0
+let fit_s = 0
+let fit_xx = 0
+let fit_xs = 0
 let lo_known = 0
 let hi_known = 0
 let lo = 0
@@ -137,7 +142,8 @@ while k <= edges
       let stored = (o1p_before - o1n_before) - (i2p_before - i2n_before)
     end
 
-    * first-stage gain from the search period with the largest input below 3 mV
+    * first-stage gain from the search period with the largest input below 3 mV, and the
+    * sampler divider from REP - DET to GP - GN as the slope over the code-0 search periods
     if k >= start_a
       if k < start_b
         let swing_in = (gp_after - gn_after) - (gp_before - gn_before)
@@ -148,6 +154,11 @@ while k <= edges
             let gain_one = swing_out / swing_in
           end
         end
+        let fit_n = fit_n + 1
+        let fit_x = fit_x + x_now
+        let fit_s = fit_s + swing_in
+        let fit_xx = fit_xx + x_now * x_now
+        let fit_xs = fit_xs + x_now * swing_in
       end
     end
 
@@ -235,14 +246,21 @@ if failed = 0
   echo "offset_mv = $&offset_mv"
   echo "threshold_mv = $&threshold_mv"
   echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
-  if gain_input > 50e-6
-    let offset_raw_mv = -stored / gain_one * 1e3
-    echo "offset_raw_mv = $&offset_raw_mv"
-    echo "first-stage gain: $&gain_one"
-  else
+  let fit_spread = sqrt(abs(fit_n * fit_xx - fit_x * fit_x)) / fit_n
+  if gain_input <= 50e-6
     echo "no search period drove the first stage far enough to read its gain"
     quit 1
   end
+  if fit_spread <= 50e-6
+    echo "the code-0 search periods spread too little to read the sampler divider"
+    quit 1
+  end
+  let divider = (fit_n * fit_xs - fit_x * fit_s) / (fit_n * fit_xx - fit_x * fit_x)
+  let offset_raw_mv = -stored / (gain_one * divider) * 1e3
+  echo "offset before autozero, referred to REP - DET through the sampler divider"
+  echo "offset_raw_mv = $&offset_raw_mv"
+  echo "divider = $&divider"
+  echo "first-stage gain: $&gain_one"
 else
   echo "slicer search failed: a measure found nothing or the decision never flipped"
   quit 1

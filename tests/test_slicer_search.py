@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(offset_mv|offset_raw_mv|threshold_mv) = (\S+)$")
+FIGURE = re.compile(r"^(offset_mv|offset_raw_mv|threshold_mv|divider) = (\S+)$")
 
 
 def run_search(case):
@@ -28,20 +28,21 @@ def run_search(case):
     return result.returncode, figures
 
 
-# offset and stage offset of each ideal case, and the idle difference set in its deck
+# offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case
 @pytest.mark.parametrize(
-    "case, offset, stage_offset, idle",
+    "case, offset, stage_offset, divider, idle",
     [
-        ("slicer_ideal_pos.sp", 0.8, -2.0, 0.2),
-        ("slicer_ideal_neg.sp", -1.3, 3.0, -0.4),
+        ("slicer_ideal_pos.sp", 0.8, -2.0, 1.0, 0.2),
+        ("slicer_ideal_neg.sp", -1.3, 3.0, 0.6, -0.4),
     ],
 )
-def test_search_finds_known_offset(case, offset, stage_offset, idle):
+def test_search_finds_known_offset(case, offset, stage_offset, divider, idle):
     code, figures = run_search(case)
     assert code == 0
     assert figures["offset_mv"] == pytest.approx(offset, abs=0.05)
     assert figures["threshold_mv"] == pytest.approx(offset + 3.0 - idle, abs=0.05)
-    assert figures["offset_raw_mv"] == pytest.approx(-stage_offset, abs=0.05)
+    assert figures["divider"] == pytest.approx(divider, rel=0.01)
+    assert figures["offset_raw_mv"] == pytest.approx(-stage_offset / divider, rel=0.02)
 
 
 @pytest.mark.parametrize("case", ["slicer_no_flip.sp", "slicer_no_decision.sp"])

@@ -20,17 +20,17 @@ Ssample diff held 0 SMP sample_switch
 Chold held 0 1p
 .model sample_switch sw vt=-0.6 vh=0 ron=10 roff=1e12
 
-* inputs of the first stage, 0.9 of the held difference less the code threshold
-Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.45 * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
-Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.45 * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
+* inputs of the first stage, the held difference less the code threshold times the divider
+Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
+Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
 
 
-.subckt ideal_core GP GN SMP Q gain=8 stage_offset=0 offset=0
+.subckt ideal_core GP GN SMP Q gain=8 stage_offset=0 offset=0 divider=1
 Bo1p o1p 0 V = 0.7 + 0.5 * gain * (v(GP) - v(GN) + stage_offset)
 Bo1n o1n 0 V = 0.7 - 0.5 * gain * (v(GP) - v(GN) + stage_offset)
 Vi2p i2p 0 0.5
 Vi2n i2n 0 0.5
-Bcmp cmp 0 V = (v(GP) - v(GN) - 0.9 * offset > 0) ? 1.2 : 0
+Bcmp cmp 0 V = (v(GP) - v(GN) - divider * offset > 0) ? 1.2 : 0
 Sdecide cmp Q SMP 0 decide_switch
 Cq Q 0 1p
 .model decide_switch sw vt=0.6 vh=0 ron=10 roff=1e12
