@@ -22,13 +22,15 @@ Rthr1 0 THR1 1k
 Rthr0 0 THR0 1k
 
 * antiphase 100 MHz OOK carrier through the matching network's output impedance
-* (1.1 kOhm a pin at 2.4 GHz) and a dc block, since VB biases the gates
+* (1.1 kOhm a pin at 2.4 GHz) and a dc block, since VB biases the gates.
+* The block is the network's 201 fF series cap, so the gates' common mode moves as in the
+* rf bench and the gate dip, the DET overshoot and the replica tail are kept.
 Bcarp carp 0 V = {amp100} * sin(2 * pi * 100e6 * time) * v(env)
 Bcarn carn 0 V = -{amp100} * sin(2 * pi * 100e6 * time) * v(env)
 Rsrcp carp carp_r 1.1k
 Rsrcn carn carn_r 1.1k
-Cblkp carp_r RFP 20p
-Cblkn carn_r RFN 20p
+Cblkp carp_r RFP 201f
+Cblkn carn_r RFN 201f
 
 Xafe RFP RFN IREF smp latr azr THR2 THR1 THR0 Q VDD 0 farwake_afe
 

@@ -29,7 +29,8 @@ BIT_DELAY = 90e-9
 TAIL = 1e-6
 CARRIER_EDGE = 2e-9
 
-FIRST_AMPLITUDE = 0.040
+# the 201 fF dc block and the gate capacitance divide the source by about 2
+FIRST_AMPLITUDE = 0.090
 CALIBRATION_TRIES = 5
 CALIBRATION_TOLERANCE = 0.003
 

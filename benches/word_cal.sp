@@ -2,13 +2,14 @@ detector step at 100 MHz through the matching network's output impedance
 
 .include $ROOT/benches/det_fixture.inc
 
-* antiphase carrier from 0.3 us, amp100 a pin, as the word record drives it
+* antiphase carrier from 0.3 us, amp100 a pin, as the word record drives it, through the
+* network's 201 fF series cap
 Vsrcp SRCP 0 dc 0 sin(0 {amp100} 100meg 300n)
 Vsrcn SRCN 0 dc 0 sin(0 {-amp100} 100meg 300n)
 Rsrcp SRCP SRCP_R 1.1k
 Rsrcn SRCN SRCN_R 1.1k
-Cblkp SRCP_R RFP 20p
-Cblkn SRCN_R RFN 20p
+Cblkp SRCP_R RFP 201f
+Cblkn SRCN_R RFN 201f
 
 .options method=gear reltol=1e-4
 .control
