@@ -9,8 +9,11 @@ Venv env 0 0
 
 .control
 set num_threads=1
-save wake vdd
+set wr_singlescale
+set wr_vecnames
+save clk latr dout wake vdd
 tran 0.2n 12.09u 0 1n
+wrdata quiet.dat v(clk) v(latr) v(dout) v(wake)
 meas tran supply find v(vdd) at=12.08u
 meas tran wake_end find v(wake) at=12.08u
 let wake = wake_end gt 0.5 * supply

@@ -183,10 +183,6 @@ def decide(columns, word, bits_sent, record_start, bit_time, vdd):
     }
 
 
-def ones(columns, vdd):
-    return sum(decisions(columns, vdd)[1])
-
-
 def report(result):
     print("sent:     " + "".join(map(str, result["sent"])))
     print("received: " + "".join(map(str, result["received"])))

@@ -8,6 +8,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("word_bits", ROOT / "benches" / "word_bits.py")
 word_bits = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(word_bits)
+spec = importlib.util.spec_from_file_location("quiet_ones", ROOT / "benches" / "quiet_ones.py")
+quiet_ones = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(quiet_ones)
 
 PERIOD = 250e-9
 FIRST_EDGE = 20e-9
@@ -161,10 +164,37 @@ def test_dout_read_one_period_early_moves_the_pair(tmp_path, capsys):
     assert "votes on samples 3 and 4" not in capsys.readouterr().out
 
 
-def test_ones_counts_one_decisions(tmp_path):
-    decisions = sample_decisions(sent_bits(0xB4))
-    path = write_record(tmp_path / "word.dat", decisions)
-    assert word_bits.ones(word_bits.read_columns(path), VDD) == sum(decisions)
+def run_quiet(path, *extra):
+    return quiet_ones.main(["--data", str(path), "--vdd", f"{VDD}", *extra])
+
+
+def test_quiet_counts_one_decisions(tmp_path, capsys):
+    decisions = [0] * 30
+    for sample in (3, 17, 18):
+        decisions[sample] = 1
+    path = write_record(tmp_path / "quiet.dat", decisions)
+    assert run_quiet(path) == 0
+    out = capsys.readouterr().out
+    assert "ones = 3" in out
+    # the last two samples are decided after the record ends
+    assert f"decisions = {len(decisions) - 2}" in out
+
+
+@pytest.mark.parametrize("drop", ["v(clk)", "v(dout)"])
+def test_quiet_missing_column_fails(tmp_path, drop):
+    path = write_record(tmp_path / "quiet.dat", [0] * 30, drop=drop)
+    assert run_quiet(path) == 1
+
+
+def test_quiet_garbled_or_missing_record_fails(tmp_path):
+    assert run_quiet(write_record(tmp_path / "quiet.dat", [0] * 30, garble=True)) == 1
+    assert run_quiet(tmp_path / "absent.dat") == 1
+
+
+def test_quiet_without_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write_record(tmp_path / "quiet.dat", [0] * 30)
+    assert quiet_ones.main(["--data", str(path)]) == 2
 
 
 @pytest.mark.parametrize("drop", ["v(clk)", "v(latr)", "v(dout)", "v(wake)"])
