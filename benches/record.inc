@@ -12,9 +12,9 @@ Aout [smp_l latr_l azr_l wake_l dout_l] [smp latr azr wake_c dout_c] to_analog
 
 * Seeded noise at DET and REP in place of the detector's and the slicer's own noise, which
 * transient analysis leaves out. Its size is a .noise estimate (sizing/noise.sp, tt, schematic):
-* 17 nA rms in 2 ns steps at each node gives 0.34 mV rms of REP - DET on the sampling caps.
-Inoisedet xafe.DET 0 dc 0 trrandom(2 2n 0 17n 0)
-Inoiserep xafe.REP 0 dc 0 trrandom(2 2n 0 17n 0)
+* 10.8 nA rms in 5 ns steps at each node gives 0.34 mV rms of REP - DET on the sampling caps.
+Inoisedet xafe.DET 0 dc 0 trrandom(2 5n 0 10.8n 0)
+Inoiserep xafe.REP 0 dc 0 trrandom(2 5n 0 10.8n 0)
 
 .ic v(Q)=0 v(xafe.QB)={vdd}
 * reltol is left at its default: at 1e-4 the operating point fails once the dac bridges are in.

@@ -63,9 +63,11 @@ Cplain plain_out 0 300f
 Eplate held_p 0 xsampler.xp GP 1
 Eheld held held_p xsampler.xn GN -1
 
-* trial noise currents at DET and REP, which the transient below scales to the estimate
-Inoisedet DET 0 dc 0 trrandom(2 2n 0 15n 0)
-Inoiserep REP 0 dc 0 trrandom(2 2n 0 15n 0)
+* trial noise currents at DET and REP in steps of the records' length, which the transient
+* below scales to the estimate
+.param noise_step=5n noise_trial=10n
+Inoisedet DET 0 dc 0 trrandom(2 {noise_step} 0 {noise_trial} 0)
+Inoiserep REP 0 dc 0 trrandom(2 {noise_step} 0 {noise_trial} 0)
 
 .nodeset v(Q)=0 v(QB)={vdd} v(Q2)=0 v(QB2)={vdd}
 * KLU breaks .noise
@@ -126,7 +128,8 @@ tran 1n 50u
 meas tran held_avg avg v(held) from=2u to=50u
 meas tran held_rms rms v(held) from=2u to=50u
 let trial_uv = sqrt(held_rms^2 - held_avg^2) * 1e6
-let noise_na = 15 * noise12.total_uv / trial_uv
+* 10 nA is noise_trial above
+let noise_na = 10 * noise12.total_uv / trial_uv
 echo "trial_noise_uv = $&trial_uv"
 echo "noise_current_na = $&noise_na"
 .endc
