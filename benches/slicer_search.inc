@@ -13,6 +13,7 @@ let edge_first = 250e-9
 let decide_delay = 140e-9
 let sense_delay = 1e-9
 let amplify_end = 120e-9
+let input_window = 20e-9
 let edges = 19
 let start_a = 2
 let start_b = 11
@@ -55,6 +56,8 @@ while k <= edges
     let t_sense = edge + sense_delay
     let t_before = edge - sense_delay
     let t_amplify = edge + amplify_end
+    let t_reset_from = t_before - input_window
+    let t_amplify_from = t_amplify - input_window
     let t_decide = edge + decide_delay
 
     * sample and decision of this period
@@ -95,10 +98,11 @@ while k <= edges
     let o1n_after = sentinel
     let i2p_before = sentinel
     let i2n_before = sentinel
-    meas tran gp_before find v(GP) at=$&t_before
-    meas tran gn_before find v(GN) at=$&t_before
-    meas tran gp_after find v(GP) at=$&t_amplify
-    meas tran gn_after find v(GN) at=$&t_amplify
+    * GP and GN float while amplifying, so they are averaged to keep integration ripple out
+    meas tran gp_before avg v(GP) from=$&t_reset_from to=$&t_before
+    meas tran gn_before avg v(GN) from=$&t_reset_from to=$&t_before
+    meas tran gp_after avg v(GP) from=$&t_amplify_from to=$&t_amplify
+    meas tran gn_after avg v(GN) from=$&t_amplify_from to=$&t_amplify
     meas tran o1p_before find v(xcore.o1p) at=$&t_before
     meas tran o1n_before find v(xcore.o1n) at=$&t_before
     meas tran o1p_after find v(xcore.o1p) at=$&t_amplify
