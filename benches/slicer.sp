@@ -19,16 +19,16 @@ Cwvref VREF 0 10f
 Cwdet DET 0 5f
 Cwrep REP 0 5f
 
-* phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into the top-level buffers
+* phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into buffers as at the top level
 Vsmp smp_src 0 PULSE(0 {vdd} 250n 0.5n 0.5n 124.5n 250n)
 Vlatr latr_src 0 PULSE({vdd} 0 250n 0.5n 0.5n 124.5n 250n)
 Vazr azr_src 0 PULSE({vdd} 0 250n 0.5n 0.5n 124.5n 250n)
 Rsmp smp_src smp_in 1k
 Rlatr latr_src latr_in 1k
 Razr azr_src azr_in 1k
-XBsmp SMP smp_in VDD 0 sg13g2_buf_1
-XBlatr LATR latr_in VDD 0 sg13g2_buf_1
-XBazr AZR azr_in VDD 0 sg13g2_buf_1
+XBsmp SMP smp_in VDD 0 sg13g2_buf_2
+XBlatr LATR latr_in VDD 0 sg13g2_buf_2
+XBazr AZR azr_in VDD 0 sg13g2_buf_2
 
 * threshold code, 0 until the search moves to code 4
 Vthr2 thr2_src 0 dc 0
@@ -49,9 +49,9 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * defined latch state at the operating point
 .ic v(Q)=0 v(QB)={vdd}
 * rshunt keeps the floating sampled nodes from stalling the step control at the strobe.
-* The tighter abstol and chgtol stop 5 of 120 mismatch runs from stalling on the bias diodes
-* (iref, idet) at a clock edge.
-.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13 chgtol=1e-16
+* With gear, a few mismatch runs stop 0.15 ns into a phase-request edge, where Newton fails
+* at every step size; trapezoidal integration does not stop there.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .include benches/slicer_search.inc
 .end
