@@ -63,8 +63,8 @@ Cplain plain_out 0 300f
 Eplate held_p 0 xsampler.xp GP 1
 Eheld held held_p xsampler.xn GN -1
 
-* trial noise currents at DET and REP in steps of the records' length, which the transient
-* below scales to the estimate
+* trial noise currents at DET and REP in the records' 5 ns steps, which the transient below
+* scales to the estimate
 .param noise_step=5n noise_trial=10n
 Inoisedet DET 0 dc 0 trrandom(2 {noise_step} 0 {noise_trial} 0)
 Inoiserep REP 0 dc 0 trrandom(2 {noise_step} 0 {noise_trial} 0)
@@ -80,8 +80,8 @@ set num_threads=1
 * removes in the slicer and the detector_match row bounds in the detector
 let f_low = 100e3
 let f_high = 10e9
-* sampler divider from REP - DET to GP - GN, the slicer bench's figure at tt
-let divider = 0.8
+* sampler divider from REP - DET to GP - GN, the slicer bench's figure at tt (0.805)
+let divider = 0.805
 
 * poly resistors of the kit must make their thermal noise
 noise v(plain_out) Vdd dec 20 1 100e9 1
@@ -119,7 +119,7 @@ echo "first-stage gain: $&stage_gain"
 echo "stage_noise_uv = $&stage_uv"
 
 * autozero stores one copy of the first stage's noise on C1 and the amplify phase adds
-* another, so it counts twice in power; divider is the slicer bench's figure at tt
+* another, so it counts twice in power
 let total_uv = sqrt(sampled_uv^2 + 2 * (stage_uv / divider)^2)
 echo "slicer_input_noise_uv = $&total_uv"
 
