@@ -52,7 +52,7 @@ Step control stalled on the bias diodes
    In the first sign-off run, 5 of 120 slicer mismatch runs (one at tt, four at fast) stopped with a time step too small on IREF or IDET just after a clock edge. The slicer bench had none of the top level's wire estimates on the bias nodes. It now has them, with abstol of 1e-13 A and chgtol of 1e-16 C, and each of the five failing runs completed when repeated by hand with them, as did all 120 in the next sign-off run. The charge tolerance is what mends the runs, and it costs time: a slicer run now takes about 88 s against 33 s before and the 40 s budgeted for it. A chgtol of 1e-15 C also mended the five runs at about 72 s each, but was not tried on the other 115.
 
 Gain to the latch overstated by the gain run
-   The first gain run read REP - DET 1 ns after the sampling edge, where it had already fallen to 0.946 mV of its 0.997 mV, and counted the switches' unequal injection (2.15 mV at the latch inputs at fast) as gain. It gave 41.1, 44.2 and 37.8 at tt, slow and fast. ``benches/core_gain.sp`` now amplifies a zero-input period and a 1 mV period and takes the difference, with the input read before the edge. On the schematic it gives 41.5, 45.1 and 35.7 (``signoff sim sweeps/core.toml core_gain --schematic``), so the fast corner is 1% under the 36 that the plan budgets. A latch offset sigma of 8 mV then refers to 0.224 mV at the input against the 0.22 mV budgeted, and the offset and threshold rows, which measure the whole slicer, judge the result. No circuit change was made for it.
+   The first gain run read REP - DET 1 ns after the sampling edge, where it had already fallen to 0.946 mV of its 0.997 mV, and counted the switches' unequal injection (2.15 mV at the latch inputs at fast) as gain. It gave 41.1, 44.2 and 37.8 at tt, slow and fast. ``benches/core_gain.sp`` now amplifies a zero-input period and a 1 mV period and takes the difference, with the input read before the edge. On the schematic it gives 41.5, 45.1 and 35.7 (``signoff sim sweeps/design.toml core_gain --schematic``), so the fast corner is 1% under the 36 that the plan budgets. A latch offset sigma of 8 mV then refers to 0.224 mV at the input against the 0.22 mV budgeted, and the offset and threshold rows, which measure the whole slicer, judge the result. No circuit change was made for it.
 
 NMOS reset switches off when cold
    At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET there.
