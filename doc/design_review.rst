@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. Each row names the test or run that now covers the case, and says so plainly where that part is not built yet.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. Each row names the test or run that now covers the case, and says so plainly where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,42 @@ The plan was checked against the specification before design work began, by work
    * - S1
      - high
      - The word, quiet and offset rows are bound to the extracted core, but the benches include the hand-written schematic of fw_core, so lost gain from routing at C1 and C2 would go unseen while every row passes.
-     - Once fw_core is drawn, the word, quiet and slicer benches include its extracted netlist in place of the schematic and fail when it is missing, and the slicer runs are timed again with it.
-     - Not built yet. The layout and the extracted core stand in signoff/pending, and the word, quiet and slicer figures are marked as schematic figures.
+     - fw_core is drawn, and the word, quiet, slicer and current benches include its extracted netlist in place of the schematic.
+     - ``signoff/farwake.toml`` gives fw_core its layout with capacitance extraction, so the slicer, word, carrier-free and current benches simulate the extracted netlist, and a missing netlist fails them. ``signoff/fw_core.toml`` holds the gain from GP - GN to the latch on the extracted core at tt, slow and fast.
+   * - V1
+     - medium
+     - The carrier-free record had no noise, so every sample saw the same input. With the threshold array disconnected, inverted or at code 0 the decisions were all 0 or all 1, the votes 0x00 or 0xFF, never the word, and the flag stayed low.
+     - The word and carrier-free records inject a seeded Gaussian current (trrandom, 10.8 nA rms in 5 ns steps) at DET and REP, sized from the .noise estimate of ``sizing/noise.sp`` (335 uV rms at the slicer input at tt). The carrier-free record prints its one-decisions, and the row asleep_ones holds them to 0.
+     - The quiet bench and row asleep_ones at tt, slow and fast. On copies of the tree, quiet at tt (schematic) gave 26 ones of 46 decisions with the code at 0, and 23 of 46 with the threshold array removed, while the flag stayed low in both.
+   * - V2
+     - low
+     - The word bench voted on the last two samples of each bit, but the correlator accepts the first of the four alignments that matches, and at tt it matched on the first two.
+     - ``benches/word_bits.py`` replays the controller's 32-sample window, votes and gate, prints the pair of samples that matched and counts bit errors on that pair. With no match it counts the pair with the fewest errors and says so.
+     - ``tests/test_word_bits.py`` on records with a known alignment. A word record with the bit edges 240 ns after a clock edge (``benches/word.py --bit-delay 240``, outside CI, tt, schematic) woke with no bit error on samples 2 and 3.
+   * - V3
+     - low
+     - The 100 MHz records used 20 pF dc blocks, 100 times stiffer on the gates' common mode than the matching network, so the gate dip, the DET overshoot and the replica tail were absent.
+     - The dc blocks are the network's 201 fF series capacitance, and the amplitude is calibrated as before (88.4 mV a pin at tt against 41.3 mV with 20 pF, schematic).
+     - The word bench's calibration at every corner.
+   * - V4
+     - low
+     - tau_ns is the attack time constant, but the decay after a one is slower (about 3.5 time constants to fall to 0.3 mV at fast), and a model would take the wrong one.
+     - The decay time constant is to be printed by the rf bench and used by the model.
+     - Not built yet. It comes with the model, which stands in signoff/pending.
+   * - V5
+     - low
+     - offset_raw_mv was the first stage's stored offset referred to GP, without the divider from REP - DET to GP - GN.
+     - The slicer search measures the divider in the same run and refers offset_raw_mv to REP - DET.
+     - The slicer bench, and ``tests/test_slicer_search.py`` with dividers of 1 and 0.6.
+   * - V6
+     - medium
+     - A slicer run took 88 s against 40 s, because a charge tolerance of 1e-16 C was set for the whole run to cure stalls in 5 of 120 runs.
+     - The stall was found not to start at the bias diodes (see the design notes). The slicer deck uses trapezoidal integration without tightened tolerances.
+     - All 120 slicer runs of the sign-off run, and its CPU time in the README.
+   * - V7
+     - low
+     - The controller's SPICE view is written by a 417-line parser of Yosys's Verilog, where Yosys's own write_spice gives the kit's pin order.
+     - The script is to be cut down to what write_spice leaves out.
+     - Not built yet. It comes with the controller's flow, which stands in signoff/pending.
 
 The review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET (schematic, slow corner).

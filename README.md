@@ -30,7 +30,7 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
 
 ## Blocks
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/farwake.spice` is the analog top level (`farwake_afe`), which the benches include together with the controller. The controller is `rtl/farwake_ctrl.sv`. The sizing decks are in `sizing/`.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/farwake.spice` is the analog top level (`farwake_afe`), which the benches include together with the controller. The controller is `rtl/farwake_ctrl.sv`. The sizing decks are in `sizing/`. fw_core is drawn (see Layout), and every bench that instantiates it simulates its extracted netlist. The other blocks are simulated from their schematics.
 
 | Block | Contents |
 |---|---|
@@ -40,7 +40,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reas
 | fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS |
 | fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
 | fw_phase | orders the switch edges from the controller's three phase requests with long-channel delay taps |
-| farwake_ctrl | phase requests, 32-sample decision window, votes on the last two samples of each bit, correlator against WORD at every sample, WAKE |
+| farwake_ctrl | phase requests, 32-sample decision window, a vote on the two newest samples of each group of four, correlator against WORD at every sample, WAKE |
 
 The controller's phase requests are each the XOR of two flops clocked on opposite edges, so no request can glitch. fw_phase releases the GP/GN reset (the sampling instant), the C1 reset, the C2 reset and the track switches in that order at the rising edge, at least 1 ns apart, then closes the short switch and steps the threshold array. The latch regenerates at the falling edge, and autozero starts 5 to 6 ns after it.
 
@@ -48,19 +48,21 @@ No block contains a feedback amplifier or a self-biased loop. Every current is a
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`, except the word record, which is a command. Signals, the clock and IREF reach the circuit through a source impedance with real edges, and each block is loaded by its next stage or by a stand-in of it.
+The benches are plain ngspice decks in `benches/`, except the word record and the rule measurement, which are commands. Signals, the clock and IREF reach the circuit through a source impedance with real edges, and each block is loaded by its next stage or by a stand-in of it. The word and carrier-free records inject a seeded Gaussian noise current at DET and REP (10.8 nA rms in 5 ns steps), sized from the .noise estimate of `sizing/noise.sp` (335 uV rms at the slicer input at tt), so that a threshold error shows as one-decisions.
 
 | Bench | Record | Figures |
 |---|---|---|
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 1 us, 40 mV peak on each pin from 0.3 us, set by an .ac run and trimmed on a 150 ns trial | step_mv, tau_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
-| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient of 20 clocks finds the flip at code 0 and at code 4 | offset_mv, offset_raw_mv, threshold_mv |
-| word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail | wake, bit_errors |
-| quiet | the same record with no carrier | wake |
+| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient of 20 clocks finds the flip at code 0 and at code 4 | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
+| word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors |
+| quiet | the same record with no carrier | wake, ones |
 | current | the whole circuit with the controller as the kit's transistor cells, no carrier, averaged from 1 to 4 us; IREF's 1 uA is counted as supply current | idd_ua |
 | ctrl, ctrlreset | self-checking Icarus bench of the controller against its own reference model, and a reset test that counts unknown outputs | failures, unknown_outputs |
+| rules | `scripts/kit_rules.py` on the drawn core: N+ areas outside a well farther than 20 um from a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines | lu_b_violations, wide_space_violations |
+| core_gain (in `signoff/fw_core.toml`) | the extracted core between its real neighbours, a zero-input period and a 1 mV period, from GP - GN to the latch inputs | gain |
 
-The word bench counts a bit as received when the last two of its four registered decisions (read on DOUT one period after each sample) are ones, as the controller votes, and counts the two lead-in bits as well as the eight word bits.
+The word bench reads each registered decision on DOUT one period after its sample and replays the controller's window, votes and correlator on them. It prints which two samples of each bit the matching alignment voted on, and counts bit errors on that pair over the two lead-in bits and the eight word bits. Where nothing matched, it counts the pair with the fewest errors and says so. The carrier-free record counts its one-decisions the same way.
 
 ## Results
 
