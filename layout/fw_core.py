@@ -367,16 +367,17 @@ bias = Row("bias", [
     Capacitor("vcml", "VSS", 8.0),
 ])
 
-# In every differential row below, each group of devices is its own mirror image with each net exchanged for its
-# complement: the right half repeats the left half backwards with source and drain swapped (a resistor or capacitor
-# is placed mirrored). The two tracks of a pair span the same length between like neighbours.
+# Every matched device carries its current from right to left: nmos fingers have their source on the left, and pmos
+# fingers and load resistors have their VDD end on the right. The order of each differential row is still symmetric
+# about its centre with each net exchanged for its complement, so the two tracks of a pair span the same length
+# between like neighbours. Only the offset capacitors, which carry no current, are placed mirrored.
 
 # strongarm pull-up and precharge, then the sr latch pull-ups
 latch_p = Row("latch_p", [
     Tap("ntap1", "VDD"),
-    pmos(0.5, 0.13, "VDD", "x1", "LCK"),
-    pmos(0.5, 0.13, "VDD", "sn", "LCK"),
-    pmos(1, 0.13, "VDD", "sn", "rn"),
+    pmos(0.5, 0.13, "x1", "VDD", "LCK"),
+    pmos(0.5, 0.13, "sn", "VDD", "LCK"),
+    pmos(1, 0.13, "sn", "VDD", "rn"),
     pmos(1, 0.13, "rn", "VDD", "sn"),
     pmos(0.5, 0.13, "rn", "VDD", "LCK"),
     pmos(0.5, 0.13, "x2", "VDD", "LCK"),
@@ -400,10 +401,9 @@ latch_n = Row("latch_n", [
     nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
     nmos(2, 0.13, "VSS", "lt", "LCK", ng=2),
     nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
-    *[nmos(0.5, 0.5, drain, source, gate) for source, drain, gate in
-      [(PARTNER.get(s, s), PARTNER.get(d, d), PARTNER.get(g, g)) for s, d, g in reversed(LATCH_IN)]],
+    *[nmos(0.5, 0.5, *[PARTNER.get(net, net) for net in terminals]) for terminals in LATCH_IN],
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
-    nmos(1, 0.13, "rn", "x2", "sn"),
+    nmos(1, 0.13, "x2", "rn", "sn"),
     Tap("ptap1", "VSS"),
     nmos(0.3, 0.13, "q1", "Q", "sn"),
     nmos(0.3, 0.13, "VSS", "q1", "QB"),
@@ -457,10 +457,9 @@ def pair_fingers(tail, positive, negative):
     """a pair in four fingers a side, abba then baab, between shorted dummies; positive is (drain, gate)"""
     a = nmos(1, 0.5, tail, *positive)
     b = nmos(1, 0.5, tail, *negative)
-    flipped_a = nmos(1, 0.5, positive[0], tail, positive[1])
-    flipped_b = nmos(1, 0.5, negative[0], tail, negative[1])
     dummy = nmos(1, 0.5, "VSS", "VSS", "VSS")
-    return [dummy, a, b, b, a, flipped_b, flipped_a, flipped_a, flipped_b, dummy]
+    # the dummy between the halves gives a and b one drain each beside a dummy instead of the tail
+    return [dummy, a, b, b, a, dummy, b, a, a, b, dummy]
 
 
 # input pairs, the second stage nearer the channel, then their tails
@@ -496,15 +495,15 @@ reset_zero = Row("reset_zero", [
     Tap("ntap1", "VDD"),
 ], up=["VSS", "GP", "VSS", "GN", "VSS", "ICORE", "VDD"])
 
-# load resistors, common centroid between shorted dummies, each from VDD on its outer end
+# load resistors, abba between shorted dummies
 BENDS, STRIPE = 13, 37.18
 loads = Row("loads", [
     Resistor("VSS", "VSS", BENDS, STRIPE),
-    Resistor("VDD", "o1p", BENDS, STRIPE),
-    Resistor("VDD", "o2n", BENDS, STRIPE),
-    Resistor("o2p", "VDD", BENDS, STRIPE, mirror=True),
-    Resistor("o1n", "VDD", BENDS, STRIPE, mirror=True),
-    Resistor("VSS", "VSS", BENDS, STRIPE, mirror=True),
+    Resistor("o1p", "VDD", BENDS, STRIPE),
+    Resistor("o2n", "VDD", BENDS, STRIPE),
+    Resistor("o2p", "VDD", BENDS, STRIPE),
+    Resistor("o1n", "VDD", BENDS, STRIPE),
+    Resistor("VSS", "VSS", BENDS, STRIPE),
 ], down=["VSS", "o1p", "VSS", "o1n", "VSS", "o2p", "VSS", "o2n", "VSS", "VDD"])
 
 rows = [bias, latch_p, latch_n, reset_two, reset_one, capacitors, reset_zero, pairs, loads]
