@@ -391,11 +391,14 @@ latch_p = Row("latch_p", [
    down=["VDD", "sn", "VDD", "rn", "VDD", "Q", "VDD", "QB", "VDD", "LCK"])
 
 # strongarm pull-down, each input in four fingers (abba, baab) about the clocked tail, then the sr latch pull-downs;
-# shorted dummies keep the tail's clock gate away from the input gates
+# shorted dummies keep the tail's clock gate away from the input gates. The cross-coupled pair turns sn on the left
+# and x2 on the right towards the inputs, so both stand 3 um off to keep sn and rn equally coupled to lt, and the sr
+# latch stands 2 um off rn.
 LATCH_IN = [("lt", "x1", "lp"), ("lt", "x2", "ln"), ("lt", "x2", "ln"), ("lt", "x1", "lp")]
 latch_n = Row("latch_n", [
     Tap("ptap1", "VSS"),
     nmos(1, 0.13, "x1", "sn", "rn"),
+    Space(3.0),
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
     *[nmos(0.5, 0.5, *terminals) for terminals in LATCH_IN],
     nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
@@ -403,8 +406,10 @@ latch_n = Row("latch_n", [
     nmos(0.5, 0.5, "VSS", "VSS", "VSS"),
     *[nmos(0.5, 0.5, *[PARTNER.get(net, net) for net in terminals]) for terminals in LATCH_IN],
     nmos(1, 0.5, "VSS", "VSS", "VSS"),
+    Space(3.0),
     nmos(1, 0.13, "x2", "rn", "sn"),
     Tap("ptap1", "VSS"),
+    Space(2.0),
     nmos(0.3, 0.13, "q1", "Q", "sn"),
     nmos(0.3, 0.13, "VSS", "q1", "QB"),
     nmos(0.3, 0.13, "q2", "VSS", "Q"),
