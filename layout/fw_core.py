@@ -368,9 +368,10 @@ bias = Row("bias", [
 ])
 
 # Every matched device carries its current from right to left: nmos fingers have their source on the left, and pmos
-# fingers and load resistors have their VDD end on the right. The order of each differential row is still symmetric
-# about its centre with each net exchanged for its complement, so the two tracks of a pair span the same length
-# between like neighbours. Only the offset capacitors, which carry no current, are placed mirrored.
+# fingers and load resistors have their VDD end on the right. Each differential group is still placed in an order
+# that is symmetric about its centre with each net exchanged for its complement, so the two tracks of a pair span the
+# same length between like neighbours. The switches, the sr latch and the offset capacitors are still drawn as their
+# own mirror images.
 
 # strongarm pull-up and precharge, then the sr latch pull-ups
 latch_p = Row("latch_p", [
