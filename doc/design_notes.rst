@@ -64,10 +64,13 @@ Offset from tracks beside the switch rows
    In the first drawing the Metal2 track nearest each switch row coupled 0.15 to 0.19 fF to that row's NMOS gate lines (E0B, R0), which step at every phase edge, and left 0.79 mV between GP and GN. The tracks were reordered so that no signal track runs beside a switch gate line, which brought it to 0.06 mV (zero-input period of ``benches/fw_core_gain.sp``, extracted, tt).
 
 Systematic offset of the extracted core
-   The first extracted core gave a slicer offset of -0.594 mV and a threshold of 2.43 mV at tt with no mismatch (slicer bench, nominal), against about 0 and 3.07 mV on the schematic. The coupling of the pairs was unequal, for example 6.53 fF from GP to ICORE against 1.12 fF from GN, and ICORE (VCM) moves at the phase edges. Every differential row is now drawn as its own mirror image, both tracks of a pair run the same length between grounded shields, and every other track runs under the whole of each pair. GP and GN now see 26.44 and 26.45 fF in all, and 0.751 and 0.755 fF to ICORE. The slicer gives +0.029 mV and 3.062 mV at tt, -0.017 mV and 2.813 mV at fast, and -0.053 mV and 3.247 mV at slow (extracted, nominal). The area grew from 13,918 to 27,719 um2.
+   The first extracted core gave a slicer offset of -0.594 mV and a threshold of 2.43 mV at tt with no mismatch (slicer bench, nominal), against about 0 and 3.07 mV on the schematic. The coupling of the pairs was unequal, for example 6.53 fF from GP to ICORE against 1.12 fF from GN, and ICORE (VCM) moves at the phase edges. Every differential row is now drawn so that each net's neighbours are its complement's neighbours. Both tracks of a pair run the same length between grounded shields, and every other track runs under the whole of each pair. GP and GN see 26.76 and 26.78 fF in all, and 0.751 and 0.755 fF to ICORE (``signoff extract signoff/fw_core.toml``). Smaller differences are left on the second-stage and latch inputs, which follow a stage of gain (1.50 against 2.94 fF from i2p and i2n to ICORE, 1.47 against 2.92 fF from lp and ln to vcml), because evening them out cost about 1.3 of gain at fast. The slicer gives +0.029 mV and 3.060 mV at tt, -0.004 mV and 2.808 mV at fast, and -0.057 mV and 3.242 mV at slow (slicer bench, extracted, nominal). The area grew from 13,918 to 28,592 um2.
+
+Matched devices drawn in both directions
+   The mirrored rows first drew the right half of each pair backwards, so half of each matched device's fingers carried current one way and half the other. The input pairs, the latch inputs, the cross-coupled latch devices and the four load resistors are now repeated by translation, with every finger's source on the same side, as ``dummy a b b a dummy b a a b dummy`` in the input pairs. The dummy between the halves keeps each pair's last drain beside the same neighbour: without it o2p and o2n differed by 0.70 fF to the tail node s2, and with it by 0.10 fF. The tails, the switches, the SR latch and the offset capacitors stay mirrored, since they carry no matched current or none in a set direction.
 
 Gain lost with the stray feedback
-   The first drawing had 4.8 and 6.4 fF between each second-stage input and the output of its own side (i2p to o2p, i2n to o2n), which raised the gain by accident. Without it the gain from GP - GN to the latch fell to between 23 and 30 at fast in trial drawings. The second-stage and latch inputs now run between two lines of their offset capacitor's other plate, whose coupling adds to C1 and C2. The core row gives 43.75, 48.56 and 36.88 at tt, slow and fast (``signoff run signoff/fw_core.toml``, extracted), so the fast corner has 2% margin over the 36 that the row asks.
+   The first drawing had 4.8 and 6.4 fF between each second-stage input and the output of its own side (i2p to o2p, i2n to o2n), which raised the gain by accident. Without it the gain from GP - GN to the latch fell to between 23 and 30 at fast in trial drawings. The second-stage and latch inputs now run between two lines of their offset capacitor's other plate, whose coupling adds to C1 and C2. The core row gives 43.82, 48.61 and 36.94 at tt, slow and fast (``signoff run signoff/fw_core.toml``, extracted), so the fast corner has 2.6% margin over the 36 that the row asks.
 
 Junctions of the shorted dummy switches
    The four dummies beside the equalising switch have their source tied to their drain. Magic then writes that terminal with no area, and its SPICE writer gives the whole Metal1 area of the node to the first such dummy that it visits and none to the other. In the first drawing this put 10.75 um2 on XD0N (on GN) and 7.15 um2 on XD0PP (on GP). GP and GN are now wired identically, so both nodes carry the same 3.82 um2 on their NMOS dummies. Which device type receives the area still depends on the visiting order, so the case stays in signoff/pending, and the slicer's offset on the extracted core is what would show an imbalance.
