@@ -50,8 +50,9 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 .ic v(Q)=0 v(QB)={vdd}
 * rshunt keeps the floating sampled nodes from stalling the step control at the strobe.
 * With gear, a few mismatch runs stop 0.15 ns into a phase-request edge, where Newton fails
-* at every step size; trapezoidal integration does not stop there.
-.options method=trap reltol=1e-4 rshunt=1e12
+* at every step size. Trapezoidal integration passes those, and abstol of 0.1 pA passes the one
+* run of the extracted core that still stopped at the autozero edge (fast, sample 16).
+.options method=trap reltol=1e-4 rshunt=1e12 abstol=1e-13
 
 .include benches/slicer_search.inc
 .end

@@ -49,7 +49,7 @@ Release gap under 1 ns at the fast corner
    One gap of the ordered release was 0.92 ns at fast. The delay devices of fw_phase were lengthened from 1 um to 1.3 um, and the gaps are now 1.46 to 1.76 ns at fast.
 
 Step control stalled at a phase-request edge
-   In the first sign-off run, 5 of 120 slicer mismatch runs stopped with a time step too small just after a clock edge, and ngspice named IREF or IDET. A charge tolerance of 1e-16 C cured them but took a run from 33 s to 88 s. Without it, 3 of 40 runs at fast stalled again (seeds 27, 28 and 40), each 0.15 ns into a phase-request edge, with Newton failing at every step size. The bias nodes are not the cause: 1 or 5 pF on IREF, IDET and PDIODE only moved the named node from one bias node to the next, and a 1% change in one request's source resistance named another node at the same instant. A charge tolerance of 1e-15 C or less, gear of order 1, a 0.5 ns step limit, a 0.05 ns shift of one edge or trapezoidal integration each avoided the stall, and the device behind it was not found. The slicer deck now uses trapezoidal integration with the default tolerances, and reads GP and GN as 20 ns averages, because point readings under trapezoidal integration scattered the divider from 0.73 to 0.92. Offsets and thresholds agree with gear within a few microvolts, and all 40 runs complete at tt, slow and fast in 31 to 42 s each (schematic).
+   In the first sign-off run, 5 of 120 slicer mismatch runs stopped with a time step too small just after a clock edge, and ngspice named IREF or IDET. A charge tolerance of 1e-16 C cured them but took a run from 33 s to 88 s. Without it, 3 of 40 runs at fast stalled again (seeds 27, 28 and 40), each 0.15 ns into a phase-request edge, with Newton failing at every step size. The bias nodes are not the cause: 1 or 5 pF on IREF, IDET and PDIODE only moved the named node from one bias node to the next, and a 1% change in one request's source resistance named another node at the same instant. A charge tolerance of 1e-15 C or less, gear of order 1, a 0.5 ns step limit, a 0.05 ns shift of one edge or trapezoidal integration each avoided the stall, and the device behind it was not found. The slicer deck now uses trapezoidal integration with the default tolerances, and reads GP and GN as 20 ns averages, because point readings under trapezoidal integration scattered the divider from 0.73 to 0.92. Offsets and thresholds agree with gear within a few microvolts, and all 40 runs completed at tt, slow and fast in 31 to 42 s each (schematic). On the extracted core one run of 120 still stopped in the first CI run of the drawn core (fast, sample 16, 7 ns after the strobe, ngspice naming IREF). An abstol of 0.1 pA carried it through, at 50 s against 33 s for that run, as did a charge tolerance of 1e-15 C (84 s) and gear of order 1 (182 s), so the slicer deck now sets abstol to 1e-13.
 
 Gain to the latch overstated by the gain run
    The first gain run read REP - DET 1 ns after the sampling edge, where it had already fallen to 0.946 mV of its 0.997 mV, and counted the switches' unequal injection (2.15 mV at the latch inputs at fast) as gain. It gave 41.1, 44.2 and 37.8 at tt, slow and fast. ``benches/core_gain.sp`` now amplifies a zero-input period and a 1 mV period and takes the difference, with the input read before the edge. On the schematic it gives 41.5, 45.1 and 35.7 (``signoff sim sweeps/design.toml core_gain --schematic``), so the fast corner is 1% under the 36 that the plan budgets. A latch offset sigma of 8 mV then refers to 0.224 mV at the input against the 0.22 mV budgeted, and the offset and threshold rows, which measure the whole slicer, judge the result. No circuit change was made for it.

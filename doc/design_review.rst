@@ -85,7 +85,7 @@ The plan was checked against the specification before design work began, by work
    * - V6
      - medium
      - A slicer run took 88 s against 40 s, because a charge tolerance of 1e-16 C was set for the whole run to cure stalls in 5 of 120 runs.
-     - The stall was found not to start at the bias diodes (see the design notes). The slicer deck uses trapezoidal integration without tightened tolerances.
+     - The stall was found not to start at the bias diodes, and the device behind it was not found (see the design notes). The slicer deck uses trapezoidal integration and an abstol of 0.1 pA in place of the charge tolerance.
      - All 120 slicer runs of the sign-off run, and its CPU time in the README.
    * - V7
      - low

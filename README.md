@@ -46,6 +46,14 @@ The controller's phase requests are each the XOR of two flops clocked on opposit
 
 No block contains a feedback amplifier or a self-biased loop. Every current is a mirror of IREF and the preamplifiers are open loop with resistor loads, so no stability or start-up figure applies.
 
+## Layout
+
+fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/fw_core.gds`, which is not committed). The devices stand in nine rows, each terminal on a Metal2 track of its net, and the nets meet on Metal3 trunks in a channel on the left. The input pairs of both stages are split into four fingers a side as `dummy a b b a dummy b a a b dummy`, and the latch inputs likewise, so each pair has a common centroid and dummies at its ends. Every finger of a matched device, and each of the four load resistors, carries its current in the same direction. C1 and C2 share one common-centroid row between dummy capacitors. Each net of a pair has its complement's neighbours, its two tracks run side by side between grounded shields, and every clock and bias track runs under the whole of the pair, so the extracted core adds no systematic offset.
+
+![fw_core layout](doc/fw_core_layout.png)
+
+`signoff/fw_core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an LVS match, the capacitance extraction that every other bench simulates, the gain row and a planted layout fault. `scripts/kit_rules.py` measures two of the kit's rules on the same GDS as a second check: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/`, except the word record and the rule measurement, which are commands. Signals, the clock and IREF reach the circuit through a source impedance with real edges, and each block is loaded by its next stage or by a stand-in of it. The word and carrier-free records inject a seeded Gaussian noise current at DET and REP (10.8 nA rms in 5 ns steps), sized from the .noise estimate of `sizing/noise.sp` (335 uV rms at the slicer input at tt), so that a threshold error shows as one-decisions.
