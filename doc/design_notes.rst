@@ -75,6 +75,47 @@ Gain lost with the stray feedback
 Junctions of the shorted dummy switches
    The four dummies beside the equalising switch have their source tied to their drain. Magic then writes that terminal with no area, and its SPICE writer gives the whole Metal1 area of the node to the first such dummy that it visits and none to the other. In the first drawing this put 10.75 um2 on XD0N (on GN) and 7.15 um2 on XD0PP (on GP). GP and GN are now wired identically, so both nodes carry the same 3.82 um2 on their NMOS dummies. Which device type receives the area still depends on the visiting order, so the case stays in signoff/pending, and the slicer's offset on the extracted core is what would show an imbalance.
 
+Crossings
+---------
+
+The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (``sweeps/crossings.toml``), with fw_core extracted and the other blocks from their schematics. The corners are slow MOS and passives cold at 1.32 V (slow_cold_high), fast MOS and passives hot at 1.08 V (fast_hot_low), slow MOS with fast passives at 1.08 V and -20 C (slow_passives_fast), and fast MOS with slow passives at 1.32 V and 85 C (fast_passives_slow). No block stopped working and no row was missed there, so no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rf step, tau
+     - slicer offset, threshold (nominal)
+     - slicer threshold (samples 1 and 2)
+     - word
+     - carrier-free
+   * - slow_cold_high
+     - 12.11 mV, 28.8 ns
+     - -0.029 mV, 3.27 mV
+     - 3.26, 3.78 mV
+     - woke, 0 bit errors
+     - no wake, 0 ones
+   * - fast_hot_low
+     - 9.15 mV, 40.2 ns
+     - +0.038 mV, 2.80 mV
+     - 2.65, 3.46 mV
+     - woke, 0 bit errors
+     - no wake, 0 ones
+   * - slow_passives_fast
+     - 12.07 mV, 26.5 ns
+     - -0.031 mV, 3.61 mV
+     - 3.32, 3.98 mV
+     - woke, 0 bit errors
+     - no wake, 0 ones
+   * - fast_passives_slow
+     - 9.17 mV, 42.3 ns
+     - -0.022 mV, 3.38 mV
+     - 3.25, 3.92 mV
+     - woke, 0 bit errors
+     - no wake, 0 ones
+
+The slicer offsets of the two mismatch samples lay between -0.353 and +0.350 mV, and the nominal threshold between 2.80 and 3.61 mV over the four crossings.
+
 Controller
 ----------
 
