@@ -97,14 +97,16 @@ Runs outside the sign-off, each on the schematic with `signoff sim`: the preampl
 
 ## Running
 
-The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog, Yosys with read_slang, Python 3, and `signoff`, the project's sign-off tool. Two commands do all set-up on a fresh machine:
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog, Yosys with read_slang, KLayout, Python 3, and `signoff`, the project's sign-off tool. Two commands do all set-up on a fresh machine:
 
 ```
 make word     # the word record at typical, printing WAKE and the bit decisions
 make test     # the project's own tests, as CI runs them
 ```
 
-`make signoff` runs `signoff run signoff/farwake.toml` over every row, corner and mismatch sample, and `CORNER=slow make word` runs the word record at another corner. CI (`.ci/run`) builds the controller's views from source, runs the whole sign-off, prints `signoff/pending` and runs `make test`.
+`make all` builds the controller's views and draws the core into `build/gds/fw_core.gds`. `make signoff` runs `signoff run` on each configuration in `signoff/` (`farwake.toml` for every row, corner and mismatch sample, `fw_core.toml` for the drawn core), and `CORNER=slow make word` runs the word record at another corner. CI (`.ci/run`) builds everything from source, runs the whole sign-off on both configurations, prints `signoff/pending` and runs `make test`.
+
+Runs outside CI have configurations of their own in `sweeps/`, so that CI does not run them. `make crossings` runs the rf, slicer, word and carrier-free benches at the crossings of the specification's ranges, and `signoff sim sweeps/design.toml BENCH` runs the noise deck and the slicer core's gain, switch, phase and injection runs.
 
 ## Sign-off
 
