@@ -19,8 +19,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
 
-    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
+    vdd = word_bits.supply(args.vdd)
+    if vdd is None:
         print("quiet_ones: no supply voltage given", file=sys.stderr)
         return 2
 

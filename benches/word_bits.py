@@ -199,6 +199,12 @@ def report(result):
         print(f"wake_time_us = {result['rose'] * 1e6:.4f}")
 
 
+def supply(given):
+    """the supply voltage given, or else signoff's SIGNOFF_VDD; None when neither is a positive number"""
+    vdd = given if given is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    return vdd if vdd > 0 else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "word.dat"))
@@ -209,8 +215,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
 
-    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
+    vdd = supply(args.vdd)
+    if vdd is None:
         print("word_bits: no supply voltage given", file=sys.stderr)
         return 2
     if args.bits < 8:

@@ -1,27 +1,15 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from conftest import run_case
+
 FIGURE = re.compile(r"^gain = (\S+)$")
 
 
 def run_measure(case):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    result = subprocess.run(
-        [ngspice, "-b", str(CASES / case)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    figures = [float(match.group(1)) for line in result.stdout.splitlines() if (match := FIGURE.match(line.strip()))]
-    return result.returncode, figures
+    code, lines = run_case(case)
+    return code, [float(match.group(1)) for line in lines if (match := FIGURE.match(line))]
 
 
 # each ideal core injects 50 uV at its input and 5 mV at its output in every amplify phase

@@ -1,31 +1,20 @@
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from conftest import run_case
+
 FIGURE = re.compile(r"^(offset_mv|offset_raw_mv|threshold_mv|divider) = (\S+)$")
 
 
 def run_search(case):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    result = subprocess.run(
-        [ngspice, "-b", str(CASES / case)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
+    code, lines = run_case(case)
     figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
+    for line in lines:
+        match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures
+    return code, figures
 
 
 # offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case
