@@ -420,19 +420,25 @@ latch_n = Row("latch_n", [
    down=["o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "sn", "VSS", "rn", "VSS", "Q", "VSS", "QB", "VSS",
          "LCK"])
 
-# latch input reset to vcml and equaliser, with a grounded track between the switch gates and the plates' lines
-reset_two = Row("reset_two", [
-    Tap("ptap1", "VSS"),
-    nmos(0.3, 0.13, "vcml", "lp", "R2"),
-    nmos(0.3, 0.13, "lp", "ln", "R2"),
-    nmos(0.3, 0.13, "ln", "vcml", "R2"),
-    Tap("ptap1", "VSS"),
-    Space(1.5),
-    Tap("ntap1", "VDD"),
-    pmos(0.3, 0.13, "vcml", "lp", "R2B"),
-    pmos(0.3, 0.13, "ln", "vcml", "R2B"),
-    Tap("ntap1", "VDD"),
-], up=["VSS", "o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS", "vcml", "VDD"])
+def reset_row(name, level, plus, minus, gate, gate_bar, plus_plate, minus_plate):
+    """input reset of one stage to its level and its equaliser, with a grounded track between the switch gates
+    and the plates' lines"""
+    return Row(name, [
+        Tap("ptap1", "VSS"),
+        nmos(0.3, 0.13, level, plus, gate),
+        nmos(0.3, 0.13, plus, minus, gate),
+        nmos(0.3, 0.13, minus, level, gate),
+        Tap("ptap1", "VSS"),
+        Space(1.5),
+        Tap("ntap1", "VDD"),
+        pmos(0.3, 0.13, level, plus, gate_bar),
+        pmos(0.3, 0.13, minus, level, gate_bar),
+        Tap("ntap1", "VDD"),
+    ], up=["VSS", plus_plate, plus, plus_plate, "VSS", minus_plate, minus, minus_plate, "VSS", level, "VDD"])
+
+
+# latch inputs reset to vcml
+reset_two = reset_row("reset_two", "vcml", "lp", "ln", "R2", "R2B", "o2p", "o2n")
 
 # offset storage, common centroid between shorted dummies
 capacitors = Row("capacitors", [
@@ -444,20 +450,8 @@ capacitors = Row("capacitors", [
     Capacitor("VSS", "VSS", 8.1, mirror=True),
 ], down=["o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "o2p", "lp", "o2p", "VSS", "o2n", "ln", "o2n", "VSS"])
 
-# second stage input reset to vcm and equaliser, with a grounded track between the switch gates and the plates' lines
-reset_one = Row("reset_one", [
-    Tap("ptap1", "VSS"),
-    nmos(0.3, 0.13, "ICORE", "i2p", "R1"),
-    nmos(0.3, 0.13, "i2p", "i2n", "R1"),
-    nmos(0.3, 0.13, "i2n", "ICORE", "R1"),
-    Tap("ptap1", "VSS"),
-    Space(1.5),
-    Tap("ntap1", "VDD"),
-    pmos(0.3, 0.13, "ICORE", "i2p", "R1B"),
-    pmos(0.3, 0.13, "i2n", "ICORE", "R1B"),
-    Tap("ntap1", "VDD"),
-], up=["VSS", "o1p", "i2p", "o1p", "VSS", "o1n", "i2n", "o1n", "VSS", "ICORE", "VDD"])
-
+# second stage inputs reset to vcm
+reset_one = reset_row("reset_one", "ICORE", "i2p", "i2n", "R1", "R1B", "o1p", "o1n")
 
 def pair_fingers(tail, positive, negative):
     """a pair in four fingers a side, abba then baab, between shorted dummies; positive is (drain, gate)"""
