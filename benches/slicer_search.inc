@@ -32,7 +32,11 @@ let width_a = sentinel
 let width_b = sentinel
 let stored = sentinel
 let gain_one = sentinel
-let gain_input = 0
+let gain_n = 0
+let gain_x = 0
+let gain_y = 0
+let gain_xx = 0
+let gain_xy = 0
 let fit_n = 0
 let fit_x = 0
 let fit_s = 0
@@ -146,17 +150,19 @@ while k <= edges
       let stored = (o1p_before - o1n_before) - (i2p_before - i2n_before)
     end
 
-    * first-stage gain from the search period with the largest input below 3 mV, and the
-    * sampler divider from REP - DET to GP - GN as the slope over the code-0 search periods
+    * first-stage gain and the sampler divider from REP - DET to GP - GN, each as the slope over
+    * the code-0 search periods, so that what the switches inject in every period drops out;
+    * the gain takes only inputs below 3 mV, where the stage is linear
     if k >= start_a
       if k < start_b
         let swing_in = (gp_after - gn_after) - (gp_before - gn_before)
         let swing_out = (o1p_after - o1n_after) - (o1p_before - o1n_before)
-        if abs(swing_in) > gain_input
-          if abs(swing_in) < 3e-3
-            let gain_input = abs(swing_in)
-            let gain_one = swing_out / swing_in
-          end
+        if abs(swing_in) < 3e-3
+          let gain_n = gain_n + 1
+          let gain_x = gain_x + swing_in
+          let gain_y = gain_y + swing_out
+          let gain_xx = gain_xx + swing_in * swing_in
+          let gain_xy = gain_xy + swing_in * swing_out
         end
         let fit_n = fit_n + 1
         let fit_x = fit_x + x_now
@@ -251,10 +257,15 @@ if failed = 0
   echo "threshold_mv = $&threshold_mv"
   echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
   let fit_spread = sqrt(abs(fit_n * fit_xx - fit_x * fit_x)) / fit_n
-  if gain_input <= 50e-6
-    echo "no search period drove the first stage far enough to read its gain"
+  let gain_spread = 0
+  if gain_n > 1
+    let gain_spread = sqrt(abs(gain_n * gain_xx - gain_x * gain_x)) / gain_n
+  end
+  if gain_spread <= 50e-6
+    echo "the code-0 search periods spread too little to read the first-stage gain"
     quit 1
   end
+  let gain_one = (gain_n * gain_xy - gain_x * gain_y) / (gain_n * gain_xx - gain_x * gain_x)
   if fit_spread <= 50e-6
     echo "the code-0 search periods spread too little to read the sampler divider"
     quit 1

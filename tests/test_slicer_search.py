@@ -17,7 +17,8 @@ def run_search(case):
     return code, figures
 
 
-# offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case
+# offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case;
+# the negative case also injects 2 mV at the first stage's output in every amplify phase
 @pytest.mark.parametrize(
     "case, offset, stage_offset, divider, idle",
     [

@@ -25,9 +25,10 @@ Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ?
 Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
 
 
-.subckt ideal_core GP GN SMP Q gain=8 stage_offset=0 offset=0 divider=1
-Bo1p o1p 0 V = 0.7 + 0.5 * gain * (v(GP) - v(GN) + stage_offset)
-Bo1n o1n 0 V = 0.7 - 0.5 * gain * (v(GP) - v(GN) + stage_offset)
+* inject is a step on the first stage's output difference in every amplify phase, as the switches give
+.subckt ideal_core GP GN SMP Q gain=8 stage_offset=0 offset=0 divider=1 inject=0
+Bo1p o1p 0 V = 0.7 + 0.5 * gain * (v(GP) - v(GN) + stage_offset) + (v(SMP) > 0.6 ? 0.5 * inject : 0)
+Bo1n o1n 0 V = 0.7 - 0.5 * gain * (v(GP) - v(GN) + stage_offset) - (v(SMP) > 0.6 ? 0.5 * inject : 0)
 Vi2p i2p 0 0.5
 Vi2n i2n 0 0.5
 Bcmp cmp 0 V = (v(GP) - v(GN) - divider * offset > 0) ? 1.2 : 0
