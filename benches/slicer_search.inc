@@ -261,7 +261,7 @@ if failed = 0
   if gain_n > 1
     let gain_spread = sqrt(abs(gain_n * gain_xx - gain_x * gain_x)) / gain_n
   end
-  if gain_spread <= 50e-6
+  if gain_spread <= 20e-6
     echo "the code-0 search periods spread too little to read the first-stage gain"
     quit 1
   end

@@ -74,26 +74,30 @@ The word bench reads each registered decision on DOUT one period after its sampl
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`signoff run signoff/farwake.toml` by `.ci/run` on a clean clone) and is a schematic figure: the blocks are hand-written netlists with junction areas and estimated wire loads, and nothing is extracted yet.
+Every figure below comes from the sign-off run of 2026-12-25 (`.ci/run` on a clean clone, `signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block.
 
-| Row | Limit | Result | Corners and samples |
-|---|---|---|---|
-| wake_typical, wake | flag raised | raised in each run, at 10.75 us of the 12.09 us record | tt, slow, fast |
-| bit_errors | 0 | no error in the 10 bits | tt, slow, fast |
-| asleep | no wake | no wake | tt, slow, fast |
-| detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | tt, slow, fast |
-| detector_match | sigma 0.4 mV or less | 0.284 mV | tt, 40 samples |
-| offset | sigma 0.6 mV or less | 0.173 mV | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | 2.30 to 4.18 mV | tt, slow, fast, 40 samples each |
-| supply_current | 60 uA or less | 21.7 uA | tt |
-| logic_bench | 0 failures | 0 of 310 records | RTL |
-| logic_reset | 0 unknown outputs | 0 of 83 checks | RTL |
-| model_yield, model_false_wakes, model_agreement | | not built | |
-| flow_routing, flow_slack_slow, flow_slack_fast | | not built | |
+| Row | Limit | Result | Netlist | Corners and samples |
+|---|---|---|---|---|
+| wake_typical, wake | flag raised | raised in each run, at 10.75 us of the 12.09 us record | extracted | tt, slow, fast |
+| bit_errors | 0 | no error in the 10 bits, votes on samples 1 and 2 of each bit | extracted | tt, slow, fast |
+| asleep | no wake | no wake | extracted | tt, slow, fast |
+| asleep_ones (project row) | 0 | 0 of 46 decisions | extracted | tt, slow, fast |
+| detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | schematic | tt, slow, fast |
+| detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
+| offset | sigma 0.6 mV or less | OFFSET_SIGMA mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | THRESHOLD_RANGE | extracted | tt, slow, fast, 40 samples each |
+| supply_current | 60 uA or less | 22.4 uA | extracted | tt |
+| logic_bench | 0 failures | 0 of 310 records | RTL | |
+| logic_reset | 0 unknown outputs | 0 of 83 checks | RTL | |
+| latchup_ties, wide_metal_space (project rows) | 0 | 0 and 0 | drawn core | |
+| preamp_gain (project row, `fw_core.toml`) | 36 or more | 43.8, 48.6 and 36.9 | extracted | tt, slow, fast |
+| fw_core drc, lvs | zero errors, a match | zero errors, 62 devices and 16 ports matched | drawn core | |
+| model_yield, model_false_wakes, model_agreement | | not built | | |
+| flow_routing, flow_slack_slow, flow_slack_fast | | not built | | |
 
-The same run printed these figures that gate nothing: the offset before autozero has a sigma of 3.78 mV at tt, the detector's time constant (tau_ns) is 33.1, 29.2 and 39.6 ns at tt, slow and fast, and the 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak is 41.3, 41.2 and 41.5 mV a pin. Both planted faults were caught: a detector tail drawn four times too wide (step 7.22 to 7.74 mV) and a controller voting on the wrong pair of samples (135 failures).
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with OFFSET_SIGMA mV, the offset before autozero, referred to REP - DET, has a sigma of RAW_SIGMA mV at tt (extracted), the detector's time constant (tau_ns) is 33.1, 29.2 and 39.6 ns at tt, slow and fast, and the 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring. All three planted faults were caught: a detector tail drawn four times too wide (detector_step), a controller voting on the wrong pair of samples (logic_bench), and a latch cross-coupling wired to its own drain in the layout (lvs).
 
-Runs outside the sign-off, each on the schematic with `signoff sim`: the preamplifier gain run (`benches/core_gain.sp`) gives 8.31 and 8.30 for the two stages at tt and 41.1 from REP - DET to the latch (44.2 at slow, 37.8 at fast). The latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm and the track switch at DET 58 kOhm (`benches/core_switch_ron.sp`). The rf bench at the crossings gives 9.15 mV at fast and 1.08 V, and 12.11 mV at slow and 1.32 V. The controller as kit cells draws 4.69 uA of the supply current at tt (`tests/cases/ctrl_gates.sp`).
+Runs outside the sign-off, each with `signoff sim`: the gain run (`signoff sim sweeps/design.toml core_gain`) gives 40.2, 44.0 and 33.5 from REP - DET to the latch at tt, slow and fast on the first extracted drawing, against 41.5, 45.1 and 35.7 on the schematic, so the fast corner is under the 36 that the plan budgets (see the design notes). The latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm and the track switch at DET 58 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The .noise estimate of the detector and slicer (`sizing/noise.sp`, tt, schematic) is 335 uV rms at the slicer input. A word record with the bit edges 240 ns after a clock edge (`benches/word.py --bit-delay 240`, tt, schematic) woke with no bit error on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges with no failure (figures in the design notes). The controller as kit cells draws 4.69 uA of the supply current at tt (`tests/cases/ctrl_gates.sp`).
 
 ## Running
 
@@ -110,23 +114,17 @@ Runs outside CI have configurations of their own in `sweeps/`, so that CI does n
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. The project is not signed off yet. Its verdict is SIGNOFF OPEN, and every row, cell and fault of the specification that is not built or not met stands in `signoff/pending` with its reason: the Python model and its rows, the controller's OpenROAD flow, the drawn and extracted core, the layout and model faults, the crossing runs of the slicer and the datasheet.
-
-The word, carrier-free and slicer records run on the schematic of fw_core. The specification binds them to the extracted core, which does not exist yet. The word bench takes fw_core from signoff's netlist, like the decks, so the drawn core replaces the schematic there once it is configured with its layout.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. `signoff/fw_core.toml` ends in SIGNOFF PASS. The project is not signed off yet, since `signoff/farwake.toml` ends in SIGNOFF OPEN, and every row, cell and fault of the specification that is not built or not met stands in `signoff/pending` with its reason: the Python model and its rows, the controller's OpenROAD flow, the model fault and the datasheet. One row there starts with 'tool:', for a fault of the extraction around the shorted dummy switches.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of a bench in parallel on every core. The times are wall-clock times of single runs in the sign-off run above, on 8 cores. The whole CI run took 30 minutes.
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted. The whole CI run took CI_MINUTES minutes.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-| slicer | 120 | 88 s | 176 |
-| word | 3 | 148 s | 7.4 |
-| quiet | 3 | 93 s | 4.6 |
-| current | 1 | 356 s | 5.9 |
-| rf | 3 | 34 s | 1.7 |
-| detmatch | 40 | 0.5 s | 0.3 |
-| ctrl, ctrlreset | 1 each | 2 s | 0.1 |
-| planted faults | 4 | as above | 1 |
+CPU_ROWS
+| ctrl, ctrlreset, rules | 1 each | 2 to 10 s | 0.3 |
+| fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 30 s | 1 |
+| planted faults | 3 | as their benches | 2 |
 
-The slicer run takes 88 s, against the 40 s budgeted for it, because its charge tolerance was tightened to 1e-16 C to stop mismatch runs from stalling at a clock edge (see the design notes). The word bench's time includes its calibration runs.
+A slicer run takes SLICER_MEAN s on average with all cores loaded, against the 40 s budgeted. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The word bench's time includes its calibration runs.
