@@ -54,6 +54,9 @@ Step control stalled at a phase-request edge
 Gain to the latch overstated by the gain run
    The first gain run read REP - DET 1 ns after the sampling edge, where it had already fallen to 0.946 mV of its 0.997 mV, and counted the switches' unequal injection (2.15 mV at the latch inputs at fast) as gain. It gave 41.1, 44.2 and 37.8 at tt, slow and fast. ``benches/core_gain.sp`` now amplifies a zero-input period and a 1 mV period and takes the difference, with the input read before the edge. On the schematic it gives 41.5, 45.1 and 35.7 (``signoff sim sweeps/design.toml core_gain --schematic``), so the fast corner is 1% under the 36 that the plan budgets. A latch offset sigma of 8 mV then refers to 0.224 mV at the input against the 0.22 mV budgeted, and the offset and threshold rows, which measure the whole slicer, judge the result. No circuit change was made for it.
 
+First-stage gain read from one period
+   The slicer search read the first stage's gain, which refers the offset before autozero to the input, from the one search period with the largest input below 3 mV. The switches' injection at the stage output (about 0.5 mV at fast) was then divided by a small input, and in the first sign-off run with the drawn core three of 40 runs at fast gave gains of 1.0, 2.3 and -1.4, and offsets before autozero up to 114 mV. The gain is now the slope of output against input over the nine code-0 periods, whose intercept takes the injection. The same three runs then read 6.9, 8.2 and 6.4, and the test case with 2 mV of injection, which the old reading failed, passes.
+
 NMOS reset switches off when cold
    At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET there.
 
@@ -71,6 +74,9 @@ Matched devices drawn in both directions
 
 Gain lost with the stray feedback
    The first drawing had 4.8 and 6.4 fF between each second-stage input and the output of its own side (i2p to o2p, i2n to o2n), which raised the gain by accident. Without it the gain from GP - GN to the latch fell to between 23 and 30 at fast in trial drawings. The second-stage and latch inputs now run between two lines of their offset capacitor's other plate, whose coupling adds to C1 and C2. The core row gives 43.82, 48.61 and 36.94 at tt, slow and fast (``signoff run signoff/fw_core.toml``, extracted), so the fast corner has 2.6% margin over the 36 that the row asks.
+
+Gain to the latch lost to the input wiring
+   On the extracted core the gain from REP - DET to the latch inputs is 32.2, 36.0 and 26.7 at tt, slow and fast (``signoff sim sweeps/design.toml core_gain``), against 41.5, 45.1 and 35.7 on the schematic and the 36 that the plan budgets. The 26.8 fF of wiring and shields on each of GP and GN take the Cs divider from 0.82 to 0.73, and the wiring on the second-stage and latch inputs lowers the C1 and C2 dividers. The latch offset is then divided by less, but the offset sigma on the extracted core is 0.225 mV and the threshold stays within 1.95 to 3.79 mV over 120 runs, so the rows that gate the slicer are met. No fix has been made yet. Larger sampling capacitors or a shorter route from the sampler to the core would restore the divider, at the cost of the detector's time constant or the layout's symmetry, and the case stands in signoff/pending.
 
 Junctions of the shorted dummy switches
    The four dummies beside the equalising switch have their source tied to their drain. Magic then writes that terminal with no area, and its SPICE writer gives the whole Metal1 area of the node to the first such dummy that it visits and none to the other. In the first drawing this put 10.75 um2 on XD0N (on GN) and 7.15 um2 on XD0PP (on GP). GP and GN are now wired identically, so both nodes carry the same 3.82 um2 on their NMOS dummies. Which device type receives the area still depends on the visiting order, so the case stays in signoff/pending, and the slicer's offset on the extracted core is what would show an imbalance.

@@ -36,7 +36,7 @@ The plan was checked against the specification before design work began, by work
      - medium
      - Stage gains of 7 and the Cs, C1 and C2 dividers leave only 32 to 36 from REP - DET to the latch, so a 12.5 mV latch offset is 0.35 mV at the input and the threshold window edge is only 3 sigma away.
      - Each stage has a gain of 7.1 or more, the effective gain is 36 or more and the latch offset sigma is 8 mV or less.
-     - The preamp gain run ``benches/core_gain.sp`` at tt, slow and fast; the slicer threshold over 40 runs at three corners.
+     - The preamp gain run ``benches/core_gain.sp`` at tt, slow and fast, which gives 32.2, 36.0 and 26.7 on the extracted core, so the effective gain of 36 is not held there (listed in signoff/pending); the slicer offset over 40 runs and threshold over 40 runs at three corners, which are met on the extracted core.
    * - R6
      - medium
      - Ramped slicer runs, a 10 us current record with the controller as transistors, a long agreement bisection and unbudgeted faults would take far more CPU time than CI has.

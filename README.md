@@ -84,8 +84,8 @@ Every figure below comes from the sign-off run of 2026-12-25 (`.ci/run` on a cle
 | asleep_ones (project row) | 0 | 0 of 46 decisions | extracted | tt, slow, fast |
 | detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | schematic | tt, slow, fast |
 | detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
-| offset | sigma 0.6 mV or less | OFFSET_SIGMA mV | extracted | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | THRESHOLD_RANGE | extracted | tt, slow, fast, 40 samples each |
+| offset | sigma 0.6 mV or less | 0.225 mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.72, 2.16 to 3.79 and 1.95 to 3.65 mV | extracted | tt, slow, fast, 40 samples each |
 | supply_current | 60 uA or less | 22.4 uA | extracted | tt |
 | logic_bench | 0 failures | 0 of 310 records | RTL | |
 | logic_reset | 0 unknown outputs | 0 of 83 checks | RTL | |
@@ -95,9 +95,9 @@ Every figure below comes from the sign-off run of 2026-12-25 (`.ci/run` on a cle
 | model_yield, model_false_wakes, model_agreement | | not built | | |
 | flow_routing, flow_slack_slow, flow_slack_fast | | not built | | |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with OFFSET_SIGMA mV, the offset before autozero, referred to REP - DET, has a sigma of RAW_SIGMA mV at tt (extracted), the detector's time constant (tau_ns) is 33.1, 29.2 and 39.6 ns at tt, slow and fast, and the 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring. All three planted faults were caught: a detector tail drawn four times too wide (detector_step), a controller voting on the wrong pair of samples (logic_bench), and a latch cross-coupling wired to its own drain in the layout (lvs).
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.225 mV, the offset before autozero, referred to REP - DET, has a sigma of 7.24 mV at tt (extracted), the detector's time constant (tau_ns) is 33.1, 29.2 and 39.6 ns at tt, slow and fast, and the 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring. All three planted faults were caught: a detector tail drawn four times too wide (detector_step), a controller voting on the wrong pair of samples (logic_bench), and a latch cross-coupling wired to its own drain in the layout (lvs).
 
-Runs outside the sign-off, each with `signoff sim`: the gain run (`signoff sim sweeps/design.toml core_gain`) gives 40.2, 44.0 and 33.5 from REP - DET to the latch at tt, slow and fast on the first extracted drawing, against 41.5, 45.1 and 35.7 on the schematic, so the fast corner is under the 36 that the plan budgets (see the design notes). The latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm and the track switch at DET 58 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The .noise estimate of the detector and slicer (`sizing/noise.sp`, tt, schematic) is 335 uV rms at the slicer input. A word record with the bit edges 240 ns after a clock edge (`benches/word.py --bit-delay 240`, tt, schematic) woke with no bit error on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges with no failure (figures in the design notes). The controller as kit cells draws 4.69 uA of the supply current at tt (`tests/cases/ctrl_gates.sp`).
+Runs outside the sign-off, each with `signoff sim`: the gain run (`signoff sim sweeps/design.toml core_gain`) gives 32.2, 36.0 and 26.7 from REP - DET to the latch at tt, slow and fast on the extracted core, against 41.5, 45.1 and 35.7 on the schematic, so it falls short of the 36 that the plan budgets (see the design notes and `signoff/pending`). The latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm and the track switch at DET 58 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The .noise estimate of the detector and slicer (`sizing/noise.sp`, tt, schematic) is 335 uV rms at the slicer input. A word record with the bit edges 240 ns after a clock edge (`benches/word.py --bit-delay 240`, tt, schematic) woke with no bit error on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges with no failure (figures in the design notes). The controller as kit cells draws 4.69 uA of the supply current at tt (`tests/cases/ctrl_gates.sp`).
 
 ## Running
 
@@ -114,17 +114,22 @@ Runs outside CI have configurations of their own in `sweeps/`, so that CI does n
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. `signoff/fw_core.toml` ends in SIGNOFF PASS. The project is not signed off yet, since `signoff/farwake.toml` ends in SIGNOFF OPEN, and every row, cell and fault of the specification that is not built or not met stands in `signoff/pending` with its reason: the Python model and its rows, the controller's OpenROAD flow, the model fault and the datasheet. One row there starts with 'tool:', for a fault of the extraction around the shorted dummy switches.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. `signoff/fw_core.toml` ends in SIGNOFF PASS. The project is not signed off yet, since `signoff/farwake.toml` ends in SIGNOFF OPEN, and every row, cell and fault of the specification that is not built or not met stands in `signoff/pending` with its reason: the Python model and its rows, the controller's OpenROAD flow, the model fault and the datasheet. The gain from REP - DET to the latch, which the plan budgets but no row gates, stands there too. One row there starts with 'tool:', for a fault of the extraction around the shorted dummy switches.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted. The whole CI run took CI_MINUTES minutes.
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted. The whole CI run took 22 minutes.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-CPU_ROWS
+| slicer | 120 | 49 s | 97 |
+| word | 3 | 238 s | 11.9 |
+| quiet | 3 | 175 s | 8.7 |
+| current | 1 | 335 s | 5.6 |
+| rf | 3 | 36 s | 1.8 |
+| detmatch | 40 | 0.5 s | 0.3 |
 | ctrl, ctrlreset, rules | 1 each | 2 to 10 s | 0.3 |
 | fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 30 s | 1 |
 | planted faults | 3 | as their benches | 2 |
 
-A slicer run takes SLICER_MEAN s on average with all cores loaded, against the 40 s budgeted. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The word bench's time includes its calibration runs.
+A slicer run takes 49 s on average with all cores loaded (84 s at most), against the 40 s budgeted and the 45 s aimed at for the extracted core. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The word bench's time includes its calibration runs.
