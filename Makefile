@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all ctrl gds word quiet current signoff crossings pending test clean
+.PHONY: all ctrl gds flow word quiet current signoff crossings pending test clean
 
 all: ctrl gds
 
@@ -31,6 +31,10 @@ gds: build/gds/fw_core.gds
 build/gds/fw_core.gds: layout/fw_core.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_core.py
+
+# controller through the kit's OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # main job: the word record at one corner
 word: all
