@@ -6,6 +6,7 @@ export TMPDIR ?= /tmp
 
 CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
 .PHONY: all ctrl gds flow word quiet current signoff crossings pending test clean
 
@@ -18,8 +19,11 @@ build/ctrl/farwake_ctrl.v: $(CTRL_RTL) scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl
 	yosys -q -c scripts/ctrl_synth.tcl -l build/ctrl/synth.log
 
-build/ctrl/farwake_ctrl_gates.spice: build/ctrl/farwake_ctrl.v scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py --cells $(KIT_CELLS) build/ctrl/farwake_ctrl.v -o $@
+build/ctrl/farwake_ctrl_yosys.spice: build/ctrl/farwake_ctrl.v scripts/ctrl_spice.tcl
+	yosys -q -l build/ctrl/spice.log -c scripts/ctrl_spice.tcl -- $< $@
+
+build/ctrl/farwake_ctrl_gates.spice: build/ctrl/farwake_ctrl_yosys.spice scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py --cells $(KIT_CELLS) --models $(KIT_MODELS) $< -o $@
 
 build/ctrl/farwake_ctrl_cosim.vvp: $(CTRL_RTL) rtl/farwake_ctrl_cosim.sv
 	mkdir -p build/ctrl
