@@ -90,7 +90,7 @@ The plan was checked against the specification before design work began, by work
    * - V7
      - low
      - The controller's SPICE view is written by a 417-line parser of Yosys's Verilog, where Yosys's own write_spice gives the kit's pin order.
-     - The script is to be cut down to what write_spice leaves out.
-     - Not built yet. It comes with the controller's flow, which stands in signoff/pending.
+     - Yosys's write_spice writes the view (``scripts/ctrl_spice.tcl``), over port-only stubs of the kit's Verilog cell models so that each instance keeps the kit's pin order. ``scripts/ctrl_spice.py`` (149 lines) only appends VDD and VSS and the wire load estimate, refuses a cell whose Verilog and SPICE port orders differ (sg13g2_slgcp_1), and refuses an input that write_spice has left on a supply, since it writes an empty pin onto ground.
+     - ``tests/test_ctrl_spice.py``, which runs Yosys on a small case and compares the result. The current bench gave 22.419 uA at tt with the new view (``signoff sim``, extracted), against 22.4 uA with the old one.
 
 The review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET (schematic, slow corner).
