@@ -1,0 +1,128 @@
+slicer held still for the model: VREF, .noise, and the threshold array's share of GP
+
+Vdd VDD 0 {vdd}
+
+* reference current with 100 Mohm source resistance
+Iref 0 IREF 1u
+Rref IREF 0 100meg
+
+Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
+Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
+
+* carrier-free network and ports as the detector's source impedance
+.include $ROOT/benches/match_net.inc
+Rportp INP 0 50
+Rportn INN 0 50
+Xmatch INP INN RFP RFN fw_match_net
+
+* wire estimates, as at the top level
+Cwiref IREF 0 10f
+Cwidet IDET 0 5f
+Cwicore ICORE 0 10f
+Cwvb VB 0 10f
+Cwvref VREF 0 10f
+Cwdet DET 0 5f
+Cwrep REP 0 5f
+
+* phase requests held through buffers, first as just before a rising edge (tracking, inputs
+* reset, autozero on), then in the amplify phase
+Vsmp smp_src 0 dc 0
+Vlatr latr_src 0 dc {vdd}
+Vazr azr_src 0 dc {vdd}
+Rsmp smp_src smp_in 1k
+Rlatr latr_src latr_in 1k
+Razr azr_src azr_in 1k
+XBsmp SMP smp_in VDD 0 sg13g2_buf_1
+XBlatr LATR latr_in VDD 0 sg13g2_buf_1
+XBazr AZR azr_in VDD 0 sg13g2_buf_1
+
+* threshold code, 0 until the .ac runs step it
+Vthr2 thr2_src 0 dc 0
+Vthr0 thr0_src 0 dc 0
+Rthr2 thr2_src THR2 1k
+Rthr1 0 THR1 1k
+Rthr0 thr0_src THR0 1k
+
+Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
+Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
+* zero-volt probe on the array's reference, the .ac input
+Vrefac VREFA VREF dc 0 ac 1
+Xthresh GP GN THR2 THR1 THR0 VREFA SH VDD 0 fw_thresh
+Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
+XBq q_load Q VDD 0 sg13g2_buf_1
+
+* In a real amplify phase GP and GN keep their reset level, which leakage would move in a dc
+* solution, so 1 GOhm to ICORE holds them there; at 100 kHz that is 180 times GP's own impedance.
+Rholdp GP ICORE 1g
+Rholdn GN ICORE 1g
+
+* second bias tree, detector and core, with the core's inputs held at vcm by the analysis input
+* Vin, so the first stage's own noise is read input-referred without the reset switches' part
+Iref2 0 IREF2 1u
+Rref2 IREF2 0 100meg
+Xbias2 IREF2 IDET2 ICORE2 VB2 VREF2 VDD 0 fw_bias
+Xdet2 RFP2 RFN2 VB2 VB2 IDET2 DET2 REP2 VDD 0 fw_det
+Vin GPH ICORE2 dc 0 ac 1
+Vgn GNH ICORE2 dc 0
+Xcore2 GPH GNH ICORE2 R0 R0B E0 E0B R1 R1B R2 R2B LCK Q2 QB2 VDD 0 fw_core
+
+* probes for the copies of the sampling caps (cs_top) and the threshold array (ct_top), which
+* the model places from the netlist
+Vcs cs_top 0 dc 0 ac 1
+Vct ct_top 0 dc 0 ac 1
+
+.nodeset v(Q)=0 v(QB)={vdd} v(Q2)=0 v(QB2)={vdd}
+* KLU breaks .noise; rshunt gives GP and GN a dc path once their reset opens
+.options sparse rshunt=1e12
+
+.control
+set num_threads=1
+
+* 100 kHz is about the record's length; slower noise acts as offset
+let f_low = 100e3
+let f_high = 10e9
+let f_ac = 100e3
+
+op
+let vref_mv = v(VREF) * 1000
+echo "vref_mv = $&vref_mv"
+let supply = v(VDD)
+set supply = "$&supply"
+
+* detector and replica at their outputs
+noise v(REP, DET) Vin dec 10 $&f_low $&f_high 1
+let det_noise_uv = noise2.onoise_total * 1e6
+echo "det_noise_uv = $&det_noise_uv"
+
+* first stage at GP - GN, referred by its gain at f_low
+noise v(xcore2.o1p, xcore2.o1n) Vin dec 10 $&f_low $&f_high 1
+let stage_gain = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
+let stage_noise_uv = noise4.onoise_total / stage_gain * 1e6
+echo "stage_gain = $&stage_gain"
+echo "stage_noise_uv = $&stage_noise_uv"
+
+* capacitance of the copies
+ac lin 1 $&f_ac $&f_ac
+let sampling_ff = abs(i(Vcs)) / (2 * pi * f_ac) * 1e15
+let array_ff = abs(i(Vct)) / (2 * pi * f_ac) * 1e15
+echo "sampling_ff = $&sampling_ff"
+echo "array_ff = $&array_ff"
+
+* amplify phase: the plates of the code's bits sit at VSS and the rest at VREF, and GP - GN
+* takes the charge of those at VREF over the differential capacitance of GP
+alter Vazr dc = 0
+alter Vlatr dc = 0
+alter Vsmp dc = $supply
+ac lin 1 $&f_ac $&f_ac
+let share_code0 = abs(v(GP) - v(GN))
+echo "share_code0 = $&share_code0"
+alter Vthr2 dc = $supply
+ac lin 1 $&f_ac $&f_ac
+let share_code4 = abs(v(GP) - v(GN))
+echo "share_code4 = $&share_code4"
+alter Vthr0 dc = $supply
+ac lin 1 $&f_ac $&f_ac
+let share_code5 = abs(v(GP) - v(GN))
+echo "share_code5 = $&share_code5"
+.endc
+.end

@@ -1,0 +1,554 @@
+#!/usr/bin/env python3
+"""Behavioural model of farwake at one corner: missed words, sensitivity and false wakes.
+
+The block parameters come from short simulations of the corner's netlists (detector steps and
+time constants, VREF, the threshold capacitors and .noise), unless a parameter file is given.
+"""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import word  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# specification
+WORD = 0xB4
+WORD_BITS = 8
+AMPLITUDE_MV = 40.0
+WORDS = 10_000
+MISSED_PER_WORD = 1e-3
+OFFSET_SIGMA_MV = math.hypot(0.6, 0.4)
+FALSE_WAKE_THRESHOLD_MV = 1.0
+
+# controller and record timing, as the word bench runs it
+CLOCK_PERIOD_NS = 250.0
+SAMPLES_PER_BIT = 4
+BIT_NS = SAMPLES_PER_BIT * CLOCK_PERIOD_NS
+WINDOW = 32
+CHECKS_PER_SECOND = 1e9 / CLOCK_PERIOD_NS
+LEAD_IN = 2
+FIRST_SAMPLE_NS = 1000.0
+RECORD_START_NS = 1000.0
+BENCH_PHASE_NS = 90.0
+TAIL_NS = 1000.0
+
+# Samples at 1.0 to 11.75 us: for any bit phase under one clock period the record ends at
+# 12.0 us or later, which registers the 11.75 us sample and no later one.
+RECORD_SAMPLES = 44
+
+# two-bit record shared with the agreement bench: vote samples 660 and 910 ns into the one bit
+TWO_BIT_VOTES_NS = (660.0, 910.0)
+
+SEED = 20261225
+SENSITIVITY_STEPS = 14
+BRACKET_DOUBLINGS = 5
+
+# block simulations
+DETECTOR_DECK = ROOT / "benches" / "model_det.sp"
+SLICER_DECK = ROOT / "benches" / "model_slicer.sp"
+CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh", "fw_core"]
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STAIRS_MV = (15, 25, 40, 60)
+
+PARAMETERS = (
+    "slope_factor", "step_scale", "ut_mv", "tau_attack_ns", "tau_decay_ns",
+    "vref_mv", "threshold_mv", "code_step_mv", "divider",
+    "det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv",
+)
+
+
+class ModelError(Exception):
+    pass
+
+
+# detector step law
+
+def log_i0(x):
+    """ln I0(x), with the asymptotic series where I0 would overflow"""
+    x = np.abs(np.asarray(x, dtype=float))
+    result = np.empty_like(x)
+    small = x < 500
+    result[small] = np.log(np.i0(x[small]))
+    large = x[~small]
+    result[~small] = large - 0.5 * np.log(2 * np.pi * large) + np.log1p(1 / (8 * large) + 9 / (128 * large**2))
+    return result
+
+
+def step_mv(amplitude_mv, params):
+    # step = k n UT ln I0(A / n UT)
+    nut = params["slope_factor"] * params["ut_mv"]
+    return params["step_scale"] * nut * log_i0(np.asarray(amplitude_mv, dtype=float) / nut)
+
+
+def fit_step_law(amplitudes_mv, steps_mv, ut_mv):
+    """slope factor n and scale k that fit the simulated steps, least squares on log step"""
+    amplitudes = np.asarray(amplitudes_mv, dtype=float)
+    steps = np.asarray(steps_mv, dtype=float)
+    if len(amplitudes) < 2 or len(amplitudes) != len(steps):
+        raise ModelError("the step law needs two or more amplitudes with their steps")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(steps))):
+        raise ModelError("a detector step or amplitude is not a number")
+    if np.any(amplitudes <= 0) or np.any(steps <= 0):
+        raise ModelError("detector steps and amplitudes must be positive")
+
+    # for each n, log k is the mean residual; n on a grid, then refined around the best point
+    def residual(n):
+        nut = n * ut_mv
+        shape = np.log(nut * log_i0(amplitudes / nut))
+        log_k = np.mean(np.log(steps) - shape)
+        return np.sum((np.log(steps) - shape - log_k) ** 2), math.exp(log_k)
+
+    grid = np.linspace(0.5, 4.0, 351)
+    errors = [residual(n)[0] for n in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise ModelError(f"slope factor fit ran to the edge of its range ({grid[best]:.2f})")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if residual(left)[0] < residual(right)[0]:
+            high = right
+        else:
+            low = left
+    n = (low + high) / 2
+    return n, residual(n)[1]
+
+
+def amplitude_for_step_mv(target_mv, params):
+    """peak amplitude whose settled step is target_mv, by bisection on the monotonic law"""
+    if not target_mv > 0:
+        raise ModelError("a target step must be positive")
+    low, high = 0.0, 10.0
+    for _ in range(40):
+        if step_mv(high, params) >= target_mv:
+            break
+        high *= 2
+    else:
+        raise ModelError(f"no amplitude gives a {target_mv} mV step")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if step_mv(middle, params) < target_mv:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+# envelope at DET - REP
+
+def envelope_mv(sample_ns, bit_start_ns, bits, step, params):
+    """first-order envelope of an OOK record at the sample times.
+
+    sample_ns holds the sample times of each word (words x samples), bit_start_ns the start of
+    each word's first bit, bits the record's bits. Before the first bit and after the last there
+    is no carrier.
+    """
+    attack = params["tau_attack_ns"]
+    decay = params["tau_decay_ns"]
+    bits = np.asarray(bits, dtype=int)
+    sample_ns = np.atleast_2d(np.asarray(sample_ns, dtype=float))
+    bit_start_ns = np.asarray(bit_start_ns, dtype=float).reshape(-1, 1)
+    count = len(bits)
+
+    # level at the start of each bit and of the tail
+    start_level = np.zeros((sample_ns.shape[0], count + 1))
+    for index, bit in enumerate(bits):
+        before = start_level[:, index]
+        if bit:
+            start_level[:, index + 1] = step + (before - step) * math.exp(-BIT_NS / attack)
+        else:
+            start_level[:, index + 1] = before * math.exp(-BIT_NS / decay)
+
+    since_start = sample_ns - bit_start_ns
+    index = np.floor(since_start / BIT_NS).astype(int)
+    inside = index >= 0
+    index = np.clip(index, 0, count)
+    elapsed = since_start - index * BIT_NS
+    level = np.take_along_axis(start_level, index, axis=1)
+    carrier = np.append(bits, 0)[index].astype(bool) & (index < count)
+
+    rising = step + (level - step) * np.exp(-elapsed / attack)
+    falling = level * np.exp(-elapsed / decay)
+    return np.where(inside, np.where(carrier, rising, falling), 0.0)
+
+
+# controller
+
+def word_bits_of(value):
+    """the word's bits as compared with the votes, newest group first"""
+    return [(value >> group) & 1 for group in range(WORD_BITS)]
+
+
+def first_match(decisions, word_value=WORD):
+    """index of the first taken decision at which the correlator matches, -1 for none.
+
+    decisions holds the taken decisions of each word in order (words x samples), the first one
+    being the first after reset. The window of 32 decisions is full from index 31 on. Group g's
+    vote is the AND of decisions j - 4g and j - 4g - 1, newest group for the word's bit 0.
+    """
+    decisions = np.atleast_2d(np.asarray(decisions)).astype(bool)
+    count = decisions.shape[1]
+    if count < WINDOW:
+        return np.full(decisions.shape[0], -1)
+    pairs = decisions[:, 1:] & decisions[:, :-1]
+    checks = count - WINDOW + 1
+    match = np.ones((decisions.shape[0], checks), dtype=bool)
+    for group, bit in enumerate(word_bits_of(word_value)):
+        start = WINDOW - 2 - SAMPLES_PER_BIT * group
+        match &= pairs[:, start:start + checks] == bool(bit)
+    found = match.any(axis=1)
+    return np.where(found, np.argmax(match, axis=1) + WINDOW - 1, -1)
+
+
+# threshold, noise and offsets
+
+def gaussian_tail(x):
+    """Q(x), the probability that a unit Gaussian exceeds x"""
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def false_wakes_per_minute(sigma_mv, threshold_mv=FALSE_WAKE_THRESHOLD_MV):
+    # rate = f_check max_k p^2k (1 - p^2)^(8 - k), k = 4..8
+    p = gaussian_tail(threshold_mv / sigma_mv)
+    worst = max(p ** (2 * ones) * (1 - p**2) ** (WORD_BITS - ones) for ones in range(4, WORD_BITS + 1))
+    return CHECKS_PER_SECOND * worst * 60
+
+
+def word_record_bits(word_value=WORD):
+    return [0] * LEAD_IN + [(word_value >> shift) & 1 for shift in range(WORD_BITS - 1, -1, -1)]
+
+
+class Draws:
+    """fixed-seed parts, bit phases and sample noise, shared by every amplitude tried"""
+
+    def __init__(self, words=WORDS, seed=SEED):
+        generator = np.random.default_rng(seed)
+        self.offset = generator.standard_normal(words)
+        self.phase_ns = generator.uniform(0.0, CLOCK_PERIOD_NS, words)
+        self.noise = generator.standard_normal((words, RECORD_SAMPLES))
+
+
+def missed_words(amplitude_mv, params, draws, offset_mv=None):
+    """words of the draw that raise no wake; offset_mv fixes every part's offset"""
+    sample_ns = FIRST_SAMPLE_NS + CLOCK_PERIOD_NS * np.arange(RECORD_SAMPLES)
+    bit_start = RECORD_START_NS + draws.phase_ns
+    signal = envelope_mv(np.broadcast_to(sample_ns, draws.noise.shape), bit_start,
+                         word_record_bits(), float(step_mv(amplitude_mv, params)), params)
+    if offset_mv is None:
+        offset = OFFSET_SIGMA_MV * draws.offset
+    else:
+        offset = np.full(len(draws.offset), float(offset_mv))
+
+    # per sample: envelope + offset + noise > threshold
+    decisions = signal + offset[:, None] + params["noise_uv"] / 1000 * draws.noise > params["threshold_mv"]
+    return int(np.count_nonzero(first_match(decisions) < 0))
+
+
+def sensitivity_mv(params, draws, limit=None):
+    """smallest amplitude missing no more than one word in 1000 of the draw, or None"""
+    limit = MISSED_PER_WORD * len(draws.offset) if limit is None else limit
+    low, high = 0.0, AMPLITUDE_MV
+    for _ in range(BRACKET_DOUBLINGS):
+        if missed_words(high, params, draws) <= limit:
+            break
+        low, high = high, 2 * high
+    else:
+        return None
+    for _ in range(SENSITIVITY_STEPS):
+        middle = (low + high) / 2
+        if missed_words(middle, params, draws) <= limit:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def phase_margins_mv(params, amplitude_mv=AMPLITUDE_MV, phase_ns=BENCH_PHASE_NS):
+    """noise-free margins of one bit phase against the clock, for ones and for zeros.
+
+    With the bit edges phase_ns after a clock edge, no offset and no noise, each of the four
+    sample pairs is scored over the record's ten bits by how far the lower voted sample of a one
+    bit lies above the threshold, and how far the lower voted sample of a zero bit lies below it.
+    The pair with the larger of the two worst scores is kept. Its two margins are the negative and
+    positive offset that this phase takes before it stops matching, noise aside.
+    """
+    bits = word_record_bits()
+    start = RECORD_START_NS + phase_ns
+    first = math.ceil(start / CLOCK_PERIOD_NS)
+    sample_ns = CLOCK_PERIOD_NS * np.arange(first, first + SAMPLES_PER_BIT * (len(bits) + 1))
+    signal = envelope_mv(sample_ns, [start], bits, float(step_mv(amplitude_mv, params)), params)[0]
+    above = signal - params["threshold_mv"]
+
+    best = None
+    for pair in range(SAMPLES_PER_BIT):
+        lower = [min(above[SAMPLES_PER_BIT * index + pair], above[SAMPLES_PER_BIT * index + pair + 1])
+                 for index in range(len(bits))]
+        ones = min(value for value, bit in zip(lower, bits) if bit)
+        zeros = min(-value for value, bit in zip(lower, bits) if not bit)
+        if best is None or min(ones, zeros) > min(best):
+            best = (ones, zeros)
+    return best
+
+
+def min_detected_amplitude_mv(params):
+    """smallest amplitude that the two-bit record detects, noise-free and with zero offset.
+
+    The one bit's carrier starts 90 ns after a clock edge and its vote samples fall 660 and
+    910 ns later. The zero bit before it carries nothing, so its vote is zero at any amplitude
+    and the earlier vote sample decides.
+    """
+    check(params)
+    rise = 1 - math.exp(-min(TWO_BIT_VOTES_NS) / params["tau_attack_ns"])
+    return amplitude_for_step_mv(params["threshold_mv"] / rise, params)
+
+
+# block simulations
+
+def netlist_subcircuits(text):
+    """subcircuit bodies by lower-case name, continuation lines joined"""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    bodies = {}
+    current = None
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            current = fields[1].lower()
+            bodies[current] = [fields]
+        elif keyword == ".ends":
+            current = None
+        elif current:
+            bodies[current].append(fields)
+    return bodies
+
+
+def capacitors_on_port(bodies, cell, port):
+    """parameter text of each cap_cmim instance of cell that has a plate on the given port"""
+    if cell not in bodies:
+        raise ModelError(f"{cell} is not in the netlist")
+    header = [field.lower() for field in bodies[cell][0][2:]]
+    if port not in header:
+        raise ModelError(f"{cell} has no port {port}")
+    found = []
+    for fields in bodies[cell][1:]:
+        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim":
+            if port in (fields[1].lower(), fields[2].lower()):
+                found.append(" ".join(fields[4:]))
+    if not found:
+        raise ModelError(f"{cell} has no cap_cmim on {port}")
+    return found
+
+
+def capacitor_copies(netlist_text):
+    """deck lines that place the sampling caps and the threshold array on the probes cs_top and ct_top"""
+    bodies = netlist_subcircuits(netlist_text)
+    lines = []
+    for probe, cell in (("cs_top", "fw_sampler"), ("ct_top", "fw_thresh")):
+        for number, parameters in enumerate(capacitors_on_port(bodies, cell, "gp")):
+            lines.append(f"Xcopy_{probe}_{number} {probe} 0 cap_cmim {parameters}\n")
+    return "".join(lines)
+
+
+def includes(environment):
+    netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+    kit = pathlib.Path(environment["PDK_ROOT"]) / KIT_CELLS
+    for path in (pathlib.Path(environment["SIGNOFF_HEADER"]), netlist, kit):
+        if not path.is_file():
+            raise ModelError(f"missing {path}")
+    defined = netlist_subcircuits(netlist.read_text())
+    absent = [cell for cell in CELLS if cell not in defined]
+    if absent:
+        raise ModelError(f"{', '.join(absent)} not in $SIGNOFF_NETLIST, which the bench's cell list must name")
+    return "".join(f".include {path}\n" for path in (environment["SIGNOFF_HEADER"], netlist, kit))
+
+
+def thermal_voltage_mv(temperature_c):
+    return BOLTZMANN * (temperature_c + 273.15) / CHARGE * 1000
+
+
+def parameters_from_runs(detector, slicer, temperature_c):
+    """model parameters from the figures of the two block decks"""
+    ut_mv = thermal_voltage_mv(temperature_c)
+    amplitudes = [detector[f"pin_{stair}_mv"] for stair in STAIRS_MV]
+    steps = [detector[f"step_{stair}_mv"] for stair in STAIRS_MV]
+    n, k = fit_step_law(amplitudes, steps, ut_mv)
+
+    # GP - GN per volt on the plates left at VREF at codes 0, 4 and 5, and the copies' capacitance
+    shares = [slicer[f"share_code{code}"] for code in (0, 4, 5)]
+    if not shares[0] > shares[1] > shares[2] > 0:
+        raise ModelError(f"threshold array shares of GP out of order: {shares}")
+    array_ff, sampling_ff = slicer["array_ff"], slicer["sampling_ff"]
+    differential_ff = array_ff / shares[0]
+    middle_ff = (shares[0] - shares[1]) * differential_ff
+    unit_ff = (shares[1] - shares[2]) * differential_ff
+    divider = sampling_ff / differential_ff
+
+    # The GP/GN release freezes kT C_GP of charge on each node, which refers to the input
+    # through Cs. The track switches open later, and the short then moves both plates alike,
+    # so their own kT/C leaves GP - GN alone.
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    ktc_uv = math.sqrt(2 * kt / (sampling_ff * 1e-15 * divider)) * 1e6
+
+    # autozero stores one copy of the first stage's noise and the amplify phase adds another
+    stage_uv = slicer["stage_noise_uv"] / divider
+    noise_uv = math.sqrt(slicer["det_noise_uv"] ** 2 + 2 * stage_uv**2 + ktc_uv**2)
+
+    params = {
+        "slope_factor": n,
+        "step_scale": k,
+        "ut_mv": ut_mv,
+        "tau_attack_ns": detector["tau_attack_ns"],
+        "tau_decay_ns": detector["tau_decay_ns"],
+        "vref_mv": slicer["vref_mv"],
+        "threshold_mv": slicer["vref_mv"] * middle_ff / sampling_ff,
+        "code_step_mv": slicer["vref_mv"] * unit_ff / sampling_ff,
+        "divider": divider,
+        "det_noise_uv": slicer["det_noise_uv"],
+        "stage_noise_uv": slicer["stage_noise_uv"],
+        "ktc_noise_uv": ktc_uv,
+        "noise_uv": noise_uv,
+        "stairs": {str(stair): [a, s] for stair, a, s in zip(STAIRS_MV, amplitudes, steps)},
+    }
+    check(params)
+    return params
+
+
+def deck_figures(text, names, deck):
+    found = word.figures(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{deck} printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def block_parameters(environment):
+    """run the detector and slicer decks at the corner that signoff set, and fit the model"""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "PDK_ROOT"):
+        if not environment.get(name):
+            raise ModelError(f"{name} is not set")
+    folder = environment["SIGNOFF_DIR"]
+    header = includes(environment)
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise ModelError("SIGNOFF_TEMP is not a number") from None
+
+    detector_names = [f"{kind}_{stair}_mv" for stair in STAIRS_MV for kind in ("pin", "step")]
+    detector_names += ["tau_attack_ns", "tau_decay_ns"]
+    output = word.simulate(word.compose(DETECTOR_DECK.read_text(), header), "model_det", folder)
+    detector = deck_figures(output, detector_names, "model_det")
+
+    copies = capacitor_copies(pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text())
+    slicer_names = ["vref_mv", "det_noise_uv", "stage_noise_uv", "sampling_ff", "array_ff",
+                    "share_code0", "share_code4", "share_code5"]
+    output = word.simulate(word.compose(SLICER_DECK.read_text(), header, copies), "model_slicer", folder)
+    slicer = deck_figures(output, slicer_names, "model_slicer")
+
+    return parameters_from_runs(detector, slicer, temperature)
+
+
+# parameter files
+
+def check(params):
+    for name in PARAMETERS:
+        value = params.get(name) if isinstance(params, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"parameter {name} is missing or not a positive number")
+    return params
+
+
+def read_parameters(path):
+    try:
+        params = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read parameters from {path}: {error}") from None
+    return check(params)
+
+
+# report
+
+def run_model(params, draws=None):
+    draws = draws or Draws()
+    sigma = params["noise_uv"] / 1000
+    three_sigma = 3 * OFFSET_SIGMA_MV
+    return {
+        "missed_words": missed_words(AMPLITUDE_MV, params, draws),
+        "false_wakes_per_min": false_wakes_per_minute(sigma),
+        "sensitivity_mv": sensitivity_mv(params, draws),
+        "missed_words_offset_plus_3sigma": missed_words(AMPLITUDE_MV, params, draws, three_sigma),
+        "missed_words_offset_minus_3sigma": missed_words(AMPLITUDE_MV, params, draws, -three_sigma),
+        "phase_margins_mv": phase_margins_mv(params),
+        "two_bit_min_mv": min_detected_amplitude_mv(params),
+    }
+
+
+def report(params, results):
+    print(f"step law: k n UT ln I0(A / n UT), n = {params['slope_factor']:.4f}, k = {params['step_scale']:.4f}")
+    for stair, (amplitude, step) in sorted(params.get("stairs", {}).items(), key=lambda item: float(item[0])):
+        law = float(step_mv(amplitude, params))
+        print(f"stair {stair} mV: {amplitude:.3f} mV at the pins, step {step:.4f} mV simulated, {law:.4f} mV by the law")
+    for name in ("slope_factor", "step_scale", "ut_mv"):
+        print(f"{name} = {params[name]:.5g}")
+    print(f"step_40_mv = {float(step_mv(AMPLITUDE_MV, params)):.4f}")
+    for name in ("tau_attack_ns", "tau_decay_ns", "vref_mv", "threshold_mv", "code_step_mv", "divider"):
+        print(f"{name} = {params[name]:.5g}")
+    print("noise at the slicer input, a .noise estimate (detector, first stage) with kT/C by formula:")
+    for name in ("det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv"):
+        print(f"{name} = {params[name]:.5g}")
+
+    print(f"offset sigma of the parts: {OFFSET_SIGMA_MV:.4f} mV")
+    print(f"missed_words = {results['missed_words']}")
+    print(f"false_wakes_per_min = {results['false_wakes_per_min']:.4g}")
+    if results["sensitivity_mv"] is not None:
+        print(f"sensitivity_mv = {results['sensitivity_mv']:.3f}")
+    print(f"missed_words_offset_plus_3sigma = {results['missed_words_offset_plus_3sigma']}")
+    print(f"missed_words_offset_minus_3sigma = {results['missed_words_offset_minus_3sigma']}")
+    ones, zeros = results["phase_margins_mv"]
+    print(f"phase_margin_mv = {min(ones, zeros):.4f}")
+    print(f"phase_margin_ones_mv = {ones:.4f}")
+    print(f"phase_margin_zeros_mv = {zeros:.4f}")
+    print(f"two_bit_min_mv = {results['two_bit_min_mv']:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", help="parameter file in place of the block simulations")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.parameters:
+            params = read_parameters(args.parameters)
+        else:
+            params = block_parameters(os.environ)
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            (folder / "parameters.json").write_text(json.dumps(params, indent=2) + "\n")
+        results = run_model(params)
+    except (ModelError, word.BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    report(params, results)
+    if results["sensitivity_mv"] is None:
+        print(f"model: no amplitude up to {AMPLITUDE_MV * 2 ** (BRACKET_DOUBLINGS - 1):g} mV "
+              "misses one word in 1000 or fewer", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

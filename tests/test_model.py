@@ -1,0 +1,329 @@
+import importlib.util
+import itertools
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+import farwake_model as model  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("word_bits", ROOT / "benches" / "word_bits.py")
+word_bits = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(word_bits)
+
+UT = 25.85
+
+
+def law(n=1.2, k=1.0):
+    return {"slope_factor": n, "step_scale": k, "ut_mv": UT}
+
+
+def params(**changes):
+    values = {
+        "slope_factor": 1.4, "step_scale": 1.0, "ut_mv": UT, "tau_attack_ns": 30.0,
+        "tau_decay_ns": 60.0, "vref_mv": 75.0, "threshold_mv": 3.0, "code_step_mv": 0.75,
+        "divider": 0.75, "det_noise_uv": 300.0, "stage_noise_uv": 60.0, "ktc_noise_uv": 230.0,
+        "noise_uv": 400.0,
+    }
+    values.update(changes)
+    return values
+
+
+# step law
+
+def test_small_signal_limit():
+    for n, k in ((1.2, 1.0), (1.5, 0.8)):
+        assert model.step_mv(0.5, law(n, k)) == pytest.approx(k * 0.5**2 / (4 * n * UT), rel=1e-3)
+
+
+def test_large_signal_slope_is_the_scale():
+    nut = 1.3 * UT
+    slope = (model.step_mv(201 * nut, law(1.3, 0.9)) - model.step_mv(200 * nut, law(1.3, 0.9))) / nut
+    assert slope == pytest.approx(0.9 * (1 - 1 / 400), rel=1e-3)
+
+
+def test_log_i0_is_finite_and_continuous():
+    assert model.log_i0(0.0) == pytest.approx(0.0)
+    assert model.log_i0(2.0) == pytest.approx(math.log(2.2795853), rel=1e-6)
+    # the asymptotic series takes over at 500, where numpy's I0 is still finite
+    assert model.log_i0(600.0) == pytest.approx(math.log(np.i0(600.0)), rel=1e-12)
+    assert np.isfinite(model.log_i0(1e6))
+
+
+def test_fit_recovers_the_law():
+    truth = law(1.37, 1.02)
+    amplitudes = [15.0, 25.0, 40.0, 60.0]
+    steps = model.step_mv(amplitudes, truth)
+    n, k = model.fit_step_law(amplitudes, steps, UT)
+    assert n == pytest.approx(1.37, rel=1e-4)
+    assert k == pytest.approx(1.02, rel=1e-4)
+
+
+@pytest.mark.parametrize("steps", [[1.5, 4.2, -10.5, 21.6], [1.5, 4.2, float("nan"), 21.6], [1.5, 4.2, 10.5]])
+def test_fit_refuses_bad_steps(steps):
+    with pytest.raises(model.ModelError):
+        model.fit_step_law([15.0, 25.0, 40.0, 60.0], steps, UT)
+
+
+def test_amplitude_for_step_inverts_the_law():
+    amplitude = model.amplitude_for_step_mv(5.0, law(1.3, 0.95))
+    assert model.step_mv(amplitude, law(1.3, 0.95)) == pytest.approx(5.0, rel=1e-9)
+
+
+# envelope
+
+def test_envelope_attack_and_decay():
+    values = params(tau_attack_ns=30.0, tau_decay_ns=90.0)
+    samples = [[-10.0, 30.0, 1000.0, 1090.0]]
+    envelope = model.envelope_mv(samples, [0.0], [1], 8.0, values)[0]
+    end = 8.0 * (1 - math.exp(-1000 / 30))
+    assert envelope[0] == 0.0
+    assert envelope[1] == pytest.approx(8.0 * (1 - math.exp(-1)))
+    assert envelope[2] == pytest.approx(end)
+    assert envelope[3] == pytest.approx(end * math.exp(-1))
+
+
+def test_envelope_carries_over_whole_bits():
+    values = params(tau_attack_ns=30.0, tau_decay_ns=500.0)
+    envelope = model.envelope_mv([[2000.0, 2030.0]], [0.0], [1, 0, 1], 6.0, values)[0]
+    left = 6.0 * (1 - math.exp(-1000 / 30)) * math.exp(-2)
+    assert envelope[0] == pytest.approx(left)
+    assert envelope[1] == pytest.approx(6.0 + (left - 6.0) * math.exp(-1))
+
+
+def test_envelope_per_word_start():
+    values = params(tau_attack_ns=50.0)
+    envelope = model.envelope_mv([[100.0], [100.0]], [0.0, 50.0], [1], 4.0, values)
+    assert envelope[0, 0] == pytest.approx(4.0 * (1 - math.exp(-2)))
+    assert envelope[1, 0] == pytest.approx(4.0 * (1 - math.exp(-1)))
+
+
+# controller against the word bench's replay
+
+def record_decisions(word, pair, lead=5, lead_in=2):
+    """decisions of a word record whose ones sit only on the voted pair of each one bit"""
+    bits = [0] * lead_in + [(word >> shift) & 1 for shift in range(7, -1, -1)]
+    decisions = [0] * (lead + 4 * len(bits) + 4)
+    for index, bit in enumerate(bits):
+        if bit:
+            first = lead + 4 * index
+            decisions[first + pair] = decisions[first + pair + 1] = 1
+    return decisions
+
+
+@pytest.mark.parametrize("pair", [0, 1, 2, 3])
+@pytest.mark.parametrize("word", [0xB4, 0xB5])
+def test_first_match_agrees_with_word_bits(pair, word):
+    decisions = record_decisions(word, pair)
+    expected = word_bits.first_match(decisions, [True] * len(decisions), 0xB4)
+    found = int(model.first_match([decisions], 0xB4)[0])
+    assert found == (-1 if expected is None else expected)
+    assert (found >= 0) == (word == 0xB4)
+
+
+def test_first_match_on_random_records():
+    generator = np.random.default_rng(7)
+    clean = np.array(record_decisions(0xB4, 1))
+    rows = np.where(generator.random((300, len(clean))) < 0.04, 1 - clean, clean)
+    found = model.first_match(rows, 0xB4)
+    for row, index in zip(rows, found):
+        expected = word_bits.first_match(list(row), [True] * len(row), 0xB4)
+        assert index == (-1 if expected is None else expected)
+    assert 0 < np.count_nonzero(found >= 0) < len(rows)
+
+
+def test_no_match_before_a_full_window():
+    decisions = record_decisions(0xB4, 1, lead=0, lead_in=0)[:32]
+    assert model.first_match([decisions[:31]], 0xB4)[0] == -1
+    assert model.first_match([[0] * 20 + [1, 1]], 0xB4)[0] == -1
+
+
+# noise and false wakes
+
+@pytest.mark.parametrize("x, q", [(0.0, 0.5), (1.0, 0.158655254), (3.0, 1.349898e-3), (6.0, 9.865876e-10)])
+def test_gaussian_tail(x, q):
+    assert model.gaussian_tail(x) == pytest.approx(q, rel=1e-6)
+
+
+def test_false_wakes_against_every_pattern():
+    p = 0.3
+    sigma = model.FALSE_WAKE_THRESHOLD_MV / 0.5244005127080407
+    assert model.gaussian_tail(model.FALSE_WAKE_THRESHOLD_MV / sigma) == pytest.approx(p, rel=1e-9)
+
+    # 16 vote samples; a word of k ones matches when each one bit has two ones and each zero bit not
+    worst = 0.0
+    for ones in range(4, 9):
+        word = (1 << ones) - 1
+        chance = 0.0
+        for pattern in itertools.product((0, 1), repeat=16):
+            votes = [pattern[2 * bit] & pattern[2 * bit + 1] for bit in range(8)]
+            if all(votes[bit] == (word >> bit) & 1 for bit in range(8)):
+                count = sum(pattern)
+                chance += p**count * (1 - p) ** (16 - count)
+        worst = max(worst, chance)
+    assert model.false_wakes_per_minute(sigma) == pytest.approx(4e6 * 60 * worst, rel=1e-9)
+
+
+def test_false_wakes_grow_with_noise():
+    assert model.false_wakes_per_minute(0.2) < model.false_wakes_per_minute(0.4) < 1
+
+
+# offsets and misses
+
+@pytest.fixture(scope="module")
+def draws():
+    return model.Draws(words=600, seed=3)
+
+
+def test_offsets_of_both_signs(draws):
+    values = params(noise_uv=300.0)
+    near = model.amplitude_for_step_mv(3.4, values)
+    centre = model.missed_words(near, values, draws, 0.0)
+    assert model.missed_words(near, values, draws, 0.5) < centre < model.missed_words(near, values, draws, -0.5)
+
+    # far above the threshold a positive offset turns the zeros into ones
+    assert model.missed_words(40.0, values, draws, 0.0) == 0
+    assert model.missed_words(40.0, values, draws, 4.0) == len(draws.offset)
+    assert model.missed_words(40.0, values, draws, -2.0) == 0
+
+
+def test_draws_hold_both_signs(draws):
+    assert draws.offset.min() < -2 and draws.offset.max() > 2
+
+
+def test_sensitivity_is_the_edge_of_the_limit(draws):
+    values = params()
+    found = model.sensitivity_mv(values, draws, limit=6)
+    assert model.missed_words(found, values, draws) <= 6
+    assert model.missed_words(found * 0.99, values, draws) > 6
+
+
+def test_phase_margins():
+    # a fast detector reaches its step in every voted sample and drops to zero in every zero bit
+    values = params(tau_attack_ns=1.0, tau_decay_ns=1.0, threshold_mv=2.5)
+    ones, zeros = model.phase_margins_mv(values, amplitude_mv=40.0)
+    assert ones == pytest.approx(float(model.step_mv(40.0, values)) - 2.5)
+    assert zeros == pytest.approx(2.5)
+
+
+def test_two_bit_record_uses_the_earlier_vote_sample():
+    values = params(tau_attack_ns=300.0, threshold_mv=3.0)
+    amplitude = model.min_detected_amplitude_mv(values)
+    assert float(model.step_mv(amplitude, values)) * (1 - math.exp(-660 / 300)) == pytest.approx(3.0, rel=1e-9)
+
+
+# block parameters
+
+def slicer_figures(**changes):
+    figures = {"vref_mv": 80.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
+               "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02}
+    figures.update(changes)
+    return figures
+
+
+def detector_figures():
+    truth = law(1.3, 1.0)
+    figures = {"tau_attack_ns": 33.0, "tau_decay_ns": 40.0}
+    for stair in model.STAIRS_MV:
+        figures[f"pin_{stair}_mv"] = float(stair)
+        figures[f"step_{stair}_mv"] = float(model.step_mv(stair, {**truth, "ut_mv": model.thermal_voltage_mv(27)}))
+    return figures
+
+
+def test_parameters_from_known_runs():
+    values = model.parameters_from_runs(detector_figures(), slicer_figures(), 27.0)
+    # 14 fF at 0.07 a volt is 200 fF of differential capacitance, so the divider is 1
+    assert values["divider"] == pytest.approx(1.0)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
+    assert values["code_step_mv"] == pytest.approx(80.0 * 2.0 / 200.0)
+    kt = model.BOLTZMANN * 300.15
+    assert values["ktc_noise_uv"] == pytest.approx(math.sqrt(2 * kt / 200e-15) * 1e6)
+    total = math.sqrt(300.0**2 + 2 * 50.0**2 + values["ktc_noise_uv"] ** 2)
+    assert values["noise_uv"] == pytest.approx(total)
+    assert values["slope_factor"] == pytest.approx(1.3, rel=1e-4)
+
+
+def test_divider_refers_the_stage_and_reset_noise():
+    values = model.parameters_from_runs(detector_figures(), slicer_figures(share_code0=0.035,
+                                        share_code4=0.015, share_code5=0.01), 27.0)
+    assert values["divider"] == pytest.approx(0.5)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
+    kt = model.BOLTZMANN * 300.15
+    assert values["ktc_noise_uv"] == pytest.approx(math.sqrt(2 * kt / (200e-15 * 0.5)) * 1e6)
+    total = math.sqrt(300.0**2 + 2 * 100.0**2 + values["ktc_noise_uv"] ** 2)
+    assert values["noise_uv"] == pytest.approx(total)
+
+
+def test_shares_out_of_order_fail():
+    with pytest.raises(model.ModelError):
+        model.parameters_from_runs(detector_figures(), slicer_figures(share_code4=0.08), 27.0)
+
+
+def test_truncated_deck_output_fails():
+    text = (CASES / "model_slicer_truncated.log").read_text()
+    with pytest.raises(model.ModelError, match="stage_noise_uv.*share_code0|share_code0"):
+        model.deck_figures(text, ["vref_mv", "stage_noise_uv", "share_code0"], "model_slicer")
+
+
+def test_capacitor_copies_from_the_netlist():
+    lines = model.capacitor_copies((CASES / "model_netlist.spice").read_text()).splitlines()
+    sampling = [line.split(None, 4)[4] for line in lines if " cs_top " in line]
+    array = [line.split(None, 4)[4] for line in lines if " ct_top " in line]
+    assert sampling == ["w=10u l=10u", "w=5u l=4u"]
+    assert array == ["w=1u l=1u", "w=2u l=1u", "w=3u l=1u"]
+
+
+def test_netlist_without_the_array_fails():
+    text = (CASES / "model_netlist.spice").read_text()
+    with pytest.raises(model.ModelError, match="fw_thresh"):
+        model.capacitor_copies(text.split(".subckt fw_thresh")[0])
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_netlist_missing_a_cell_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(CASES / "model_netlist.spice"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PDK_ROOT": str(tmp_path)}
+    kit = tmp_path / model.KIT_CELLS
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* kit cells\n")
+    with pytest.raises(model.ModelError, match="fw_bias"):
+        model.block_parameters(environment)
+
+
+# parameter files
+
+def test_parameter_file_runs(capsys):
+    assert model.main(["--parameters", str(CASES / "model_parameters_tt.json")]) == 0
+    printed = capsys.readouterr().out
+    for name in ("missed_words", "false_wakes_per_min", "sensitivity_mv", "noise_uv"):
+        assert f"\n{name} = " in printed
+
+
+@pytest.mark.parametrize("case", ["model_parameters_garbled.json", "absent.json"])
+def test_bad_parameter_file_fails(case, capsys):
+    assert model.main(["--parameters", str(CASES / case)]) == 1
+    assert "model:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, value", [("threshold_mv", -3.0), ("noise_uv", float("nan")), ("tau_decay_ns", None)])
+def test_bad_parameter_values_fail(name, value):
+    values = params()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(model.ModelError, match=name):
+        model.check(values)
