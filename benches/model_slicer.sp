@@ -89,7 +89,7 @@ echo "vref_mv = $&vref_mv"
 let supply = v(VDD)
 set supply = "$&supply"
 
-* detector and replica at their outputs
+* .noise estimates, the detector and replica at their outputs
 noise v(REP, DET) Vin dec 10 $&f_low $&f_high 1
 let det_noise_uv = noise2.onoise_total * 1e6
 echo "det_noise_uv = $&det_noise_uv"

@@ -28,8 +28,10 @@ WORD_BITS = 8
 AMPLITUDE_MV = 40.0
 WORDS = 10_000
 MISSED_PER_WORD = 1e-3
-OFFSET_SIGMA_MV = math.hypot(0.6, 0.4)
 FALSE_WAKE_THRESHOLD_MV = 1.0
+
+# each part's offset, the root sum of squares of the offset and detector_match limits
+OFFSET_SIGMA_MV = math.hypot(0.6, 0.4)
 
 # controller and record timing, as the word bench runs it
 CLOCK_PERIOD_NS = 250.0
@@ -41,7 +43,6 @@ LEAD_IN = 2
 FIRST_SAMPLE_NS = 1000.0
 RECORD_START_NS = 1000.0
 BENCH_PHASE_NS = 90.0
-TAIL_NS = 1000.0
 
 # Samples at 1.0 to 11.75 us: for any bit phase under one clock period the record ends at
 # 12.0 us or later, which registers the 11.75 us sample and no later one.
@@ -178,7 +179,7 @@ def envelope_mv(sample_ns, bit_start_ns, bits, step, params):
     index = np.clip(index, 0, count)
     elapsed = since_start - index * BIT_NS
     level = np.take_along_axis(start_level, index, axis=1)
-    carrier = np.append(bits, 0)[index].astype(bool) & (index < count)
+    carrier = np.append(bits, 0)[index].astype(bool)
 
     rising = step + (level - step) * np.exp(-elapsed / attack)
     falling = level * np.exp(-elapsed / decay)
@@ -282,8 +283,8 @@ def phase_margins_mv(params, amplitude_mv=AMPLITUDE_MV, phase_ns=BENCH_PHASE_NS)
     With the bit edges phase_ns after a clock edge, no offset and no noise, each of the four
     sample pairs is scored over the record's ten bits by how far the lower voted sample of a one
     bit lies above the threshold, and how far the lower voted sample of a zero bit lies below it.
-    The pair with the larger of the two worst scores is kept. Its two margins are the negative and
-    positive offset that this phase takes before it stops matching, noise aside.
+    The pair with the larger of the two worst scores is kept. Its two margins are how far a
+    negative and a positive offset can go before that pair fails, noise aside.
     """
     bits = word_record_bits()
     start = RECORD_START_NS + phase_ns
@@ -384,19 +385,25 @@ def thermal_voltage_mv(temperature_c):
 def parameters_from_runs(detector, slicer, temperature_c):
     """model parameters from the figures of the two block decks"""
     ut_mv = thermal_voltage_mv(temperature_c)
+
+    # step law through the stairs
     amplitudes = [detector[f"pin_{stair}_mv"] for stair in STAIRS_MV]
     steps = [detector[f"step_{stair}_mv"] for stair in STAIRS_MV]
     n, k = fit_step_law(amplitudes, steps, ut_mv)
 
-    # GP - GN per volt on the plates left at VREF at codes 0, 4 and 5, and the copies' capacitance
+    # GP's differential capacitance, from GP - GN per volt on the plates left at VREF
     shares = [slicer[f"share_code{code}"] for code in (0, 4, 5)]
     if not shares[0] > shares[1] > shares[2] > 0:
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
-    array_ff, sampling_ff = slicer["array_ff"], slicer["sampling_ff"]
-    differential_ff = array_ff / shares[0]
+    sampling_ff = slicer["sampling_ff"]
+    differential_ff = slicer["array_ff"] / shares[0]
+    divider = sampling_ff / differential_ff
+
+    # threshold VREF Ct / Cs at the middle code, and one code's step
     middle_ff = (shares[0] - shares[1]) * differential_ff
     unit_ff = (shares[1] - shares[2]) * differential_ff
-    divider = sampling_ff / differential_ff
+    threshold_mv = slicer["vref_mv"] * middle_ff / sampling_ff
+    code_step_mv = slicer["vref_mv"] * unit_ff / sampling_ff
 
     # The GP/GN release freezes kT C_GP of charge on each node, which refers to the input
     # through Cs. The track switches open later, and the short then moves both plates alike,
@@ -415,8 +422,8 @@ def parameters_from_runs(detector, slicer, temperature_c):
         "tau_attack_ns": detector["tau_attack_ns"],
         "tau_decay_ns": detector["tau_decay_ns"],
         "vref_mv": slicer["vref_mv"],
-        "threshold_mv": slicer["vref_mv"] * middle_ff / sampling_ff,
-        "code_step_mv": slicer["vref_mv"] * unit_ff / sampling_ff,
+        "threshold_mv": threshold_mv,
+        "code_step_mv": code_step_mv,
         "divider": divider,
         "det_noise_uv": slicer["det_noise_uv"],
         "stage_noise_uv": slicer["stage_noise_uv"],
@@ -424,8 +431,7 @@ def parameters_from_runs(detector, slicer, temperature_c):
         "noise_uv": noise_uv,
         "stairs": {str(stair): [a, s] for stair, a, s in zip(STAIRS_MV, amplitudes, steps)},
     }
-    check(params)
-    return params
+    return check(params)
 
 
 def deck_figures(text, names, deck):
