@@ -6,6 +6,7 @@ Venv env 0 0
 .include $ROOT/cells/farwake.spice
 .include $ROOT/benches/whole.inc
 .include $ROOT/benches/record.inc
+.include $ROOT/benches/record_noise.inc
 
 .control
 set num_threads=1

@@ -10,12 +10,6 @@ Actrl [clk_l rst_l q_l w7 w6 w5 w4 w3 w2 w1 w0] [smp_l latr_l azr_l wake_l dout_
 Aout [smp_l latr_l azr_l wake_l dout_l] [smp latr azr wake_c dout_c] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
 
-* Seeded noise at DET and REP in place of the detector's and the slicer's own noise, which
-* transient analysis leaves out. Its size is a .noise estimate (sizing/noise.sp, tt, schematic):
-* 10.8 nA rms in 5 ns steps at each node gives 0.34 mV rms of REP - DET on the sampling caps.
-Inoisedet xafe.DET 0 dc 0 trrandom(2 5n 0 10.8n 0)
-Inoiserep xafe.REP 0 dc 0 trrandom(2 5n 0 10.8n 0)
-
 .ic v(Q)=0 v(xafe.QB)={vdd}
 * reltol is left at its default: at 1e-4 the operating point fails once the dac bridges are in.
 * rshunt lets the slow corner's operating point converge with the latch started by .ic

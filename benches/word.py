@@ -34,6 +34,10 @@ FIRST_AMPLITUDE = 0.090
 CALIBRATION_TRIES = 5
 CALIBRATION_TOLERANCE = 0.003
 
+# rf.sp's 2.4 GHz peak a pin, V, and how far its measured pin amplitude may stray
+RF_AMPLITUDE = "amp2g4"
+PIN_TOLERANCE = 0.05
+
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -124,9 +128,24 @@ def simulate(deck, name, folder):
     return result.stdout
 
 
-def calibrate(header, folder):
+def after_netlist(deck, lines):
+    """deck with lines placed just before its control block, where they override the deck's own .param"""
+    position = re.search(r"^\.(control|end)\b", deck, re.MULTILINE | re.IGNORECASE)
+    if not position:
+        raise BenchError("deck has no .control or .end line")
+    return deck[:position.start()] + lines + deck[position.start():]
+
+
+def calibrate(header, folder, pin_amplitude=None):
     rf = compose((ROOT / "benches" / "rf.sp").read_text(), header)
-    target = figure(simulate(rf, "cal_2g4", folder), "step_mv")
+    if pin_amplitude is not None:
+        rf = after_netlist(rf, f".param {RF_AMPLITUDE}={pin_amplitude:.6g}\n")
+    rf_log = simulate(rf, "cal_2g4", folder)
+    target = figure(rf_log, "step_mv")
+    if pin_amplitude is not None:
+        pin = figure(rf_log, "pin_mv") / 1000
+        if abs(pin / pin_amplitude - 1) > PIN_TOLERANCE:
+            raise BenchError(f"rf.sp ran at {pin * 1000:.2f} mV a pin, not {pin_amplitude * 1000:.2f} mV")
 
     source = (ROOT / "benches" / "word_cal.sp").read_text()
     trials = []
@@ -141,12 +160,12 @@ def calibrate(header, folder):
     raise BenchError(f"100 MHz step did not reach {target:.3f} mV in {CALIBRATION_TRIES} runs")
 
 
-def record_deck(header, amplitude, first_bit):
-    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
-    pwl = " ".join(f"{t:.6g} {v}" for t, v in envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE))
-    record = (ROOT / "benches" / "record.inc").read_text().replace("$ROOT", str(ROOT))
+def whole_deck(title, header, amplitude, points, stop, data, noise=True):
+    pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
+    parts = ["record.inc"] + (["record_noise.inc"] if noise else [])
+    record = "\n".join((ROOT / "benches" / part).read_text().replace("$ROOT", str(ROOT)) for part in parts)
     return (
-        "word record of the whole circuit, the controller in Icarus\n"
+        title + "\n"
         + header
         + f".param amp100={amplitude:.6g}\n"
         + f"Venv env 0 PWL({pwl})\n"
@@ -159,10 +178,17 @@ def record_deck(header, amplitude, first_bit):
         + "set wr_vecnames\n"
         + "save clk latr dout wake\n"
         + f"tran 0.2n {stop:.6g} 0 1n\n"
-        + "wrdata word.dat v(clk) v(latr) v(dout) v(wake)\n"
+        + f"wrdata {data} v(clk) v(latr) v(dout) v(wake)\n"
         + ".endc\n"
         + ".end\n"
     )
+
+
+def record_deck(header, amplitude, first_bit):
+    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
+    points = envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE)
+    return whole_deck("word record of the whole circuit, the controller in Icarus",
+                      header, amplitude, points, stop, "word.dat")
 
 
 def main(argv=None):
