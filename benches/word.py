@@ -35,7 +35,7 @@ CALIBRATION_TRIES = 5
 CALIBRATION_TOLERANCE = 0.003
 
 # rf.sp's 2.4 GHz peak a pin, V, and how far its measured pin amplitude may stray
-RF_AMPLITUDE = "amp2g4"
+RF_AMPLITUDE = "pin_amplitude"
 PIN_TOLERANCE = 0.05
 
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted

@@ -138,10 +138,10 @@ def test_quiet_deck_keeps_its_noise():
 
 
 @pytest.mark.parametrize("text, expected", [
-    ("rf\n.param amp2g4=0.04\n.end\n", True),
-    ("rf\n.PARAM other=1 amp2g4 = 40m\n.end\n", True),
+    ("rf\n.param pin_amplitude=0.04\n.end\n", True),
+    ("rf\n.PARAM other=1 pin_amplitude = 40m\n.end\n", True),
     ("rf\n.param amp100=0.04\n.end\n", False),
-    ("rf\n* .param amp2g4=0.04\n.end\n", False),
+    ("rf\n* .param pin_amplitude=0.04\n.end\n", False),
 ])
 def test_rf_amplitude_parameter_is_recognised(text, expected):
     assert agreement.rf_takes_amplitude(text) is expected
@@ -151,12 +151,13 @@ def test_parameter_line_overrides_the_deck_default(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
     deck = word.after_netlist((ROOT / "tests" / "cases" / "param_override.sp").read_text(),
-                              ".param amp2g4=0.025\n")
+                              ".param pin_amplitude=0.025\n")
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0
     assert word.figure(result.stdout, "pin") == pytest.approx(0.025)
+    assert word.figure(result.stdout, "target") == pytest.approx(0.025)
 
 
 def test_deck_without_control_block_fails():
@@ -178,7 +179,7 @@ def test_calibration_passes_the_pin_amplitude(tmp_path, monkeypatch):
     monkeypatch.setattr(word, "simulate", calibration_simulate(30.2, decks))
     assert word.calibrate("* header\n", tmp_path, 0.030) == (6.0, word.FIRST_AMPLITUDE, 6.0)
     rf = decks["cal_2g4"]
-    assert rf.index(".param amp2g4=0.03\n") < rf.index(".control")
+    assert rf.index(".param pin_amplitude=0.03\n") < rf.index(".control")
 
 
 @pytest.mark.parametrize("pin_mv", [40.0, 15.0])
