@@ -43,6 +43,7 @@ OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -103,8 +104,16 @@ def next_amplitude(trials, target):
 
 def includes(environment):
     kit = pathlib.Path(environment["PDK_ROOT"]) / KIT_CELLS
-    files = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]]
-    files += [str(ROOT / "cells" / f"{cell}.spice") for cell in OTHER_CELLS]
+    netlist = environment["SIGNOFF_NETLIST"]
+    for path in (environment["SIGNOFF_HEADER"], netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+
+    # a block that the bench's cell list put in signoff's netlist is not included twice
+    with open(netlist) as handle:
+        defined = {name.lower() for name in SUBCIRCUIT.findall(handle.read())}
+    files = [environment["SIGNOFF_HEADER"], netlist]
+    files += [str(ROOT / "cells" / f"{cell}.spice") for cell in OTHER_CELLS if cell not in defined]
     files.append(str(kit))
     for path in files:
         if not os.path.isfile(path):

@@ -72,3 +72,30 @@ def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert word.main([]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def include_environment(tmp_path, netlist_text):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    kit = tmp_path / word.KIT_CELLS
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* kit cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "PDK_ROOT": str(tmp_path)}
+
+
+def test_includes_every_other_cell_beside_the_core(tmp_path):
+    text = word.includes(include_environment(tmp_path, ".subckt fw_core GP GN\n.ends fw_core\n"))
+    for cell in word.OTHER_CELLS:
+        assert f"cells/{cell}.spice" in text
+    assert text.index("header.spice") < text.index("cells.spice") < text.index("fw_bias.spice")
+
+
+def test_cells_in_the_netlist_are_not_included_twice(tmp_path):
+    netlist = ".subckt fw_core GP GN\n.ends\n.SUBCKT FW_DET a b\n.ends\n  .subckt fw_bias a\n.ends\n"
+    text = word.includes(include_environment(tmp_path, netlist))
+    assert "cells/fw_det.spice" not in text
+    assert "cells/fw_bias.spice" not in text
+    for cell in ("fw_phase", "fw_sampler", "fw_thresh"):
+        assert f"cells/{cell}.spice" in text
