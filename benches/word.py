@@ -34,11 +34,16 @@ FIRST_AMPLITUDE = 0.090
 CALIBRATION_TRIES = 5
 CALIBRATION_TOLERANCE = 0.003
 
+# rf.sp's 2.4 GHz peak a pin, V, and how far its measured pin amplitude may stray
+RF_AMPLITUDE = "pin_amplitude"
+PIN_TOLERANCE = 0.05
+
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -99,8 +104,16 @@ def next_amplitude(trials, target):
 
 def includes(environment):
     kit = pathlib.Path(environment["PDK_ROOT"]) / KIT_CELLS
-    files = [environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]]
-    files += [str(ROOT / "cells" / f"{cell}.spice") for cell in OTHER_CELLS]
+    netlist = environment["SIGNOFF_NETLIST"]
+    for path in (environment["SIGNOFF_HEADER"], netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+
+    # a block that the bench's cell list put in signoff's netlist is not included twice
+    with open(netlist) as handle:
+        defined = {name.lower() for name in SUBCIRCUIT.findall(handle.read())}
+    files = [environment["SIGNOFF_HEADER"], netlist]
+    files += [str(ROOT / "cells" / f"{cell}.spice") for cell in OTHER_CELLS if cell not in defined]
     files.append(str(kit))
     for path in files:
         if not os.path.isfile(path):
@@ -124,9 +137,24 @@ def simulate(deck, name, folder):
     return result.stdout
 
 
-def calibrate(header, folder):
+def after_netlist(deck, lines):
+    """deck with lines placed just before its control block, where they override the deck's own .param"""
+    position = re.search(r"^\.(control|end)\b", deck, re.MULTILINE | re.IGNORECASE)
+    if not position:
+        raise BenchError("deck has no .control or .end line")
+    return deck[:position.start()] + lines + deck[position.start():]
+
+
+def calibrate(header, folder, pin_amplitude=None):
     rf = compose((ROOT / "benches" / "rf.sp").read_text(), header)
-    target = figure(simulate(rf, "cal_2g4", folder), "step_mv")
+    if pin_amplitude is not None:
+        rf = after_netlist(rf, f".param {RF_AMPLITUDE}={pin_amplitude:.6g}\n")
+    rf_log = simulate(rf, "cal_2g4", folder)
+    target = figure(rf_log, "step_mv")
+    if pin_amplitude is not None:
+        pin = figure(rf_log, "pin_mv") / 1000
+        if abs(pin / pin_amplitude - 1) > PIN_TOLERANCE:
+            raise BenchError(f"rf.sp ran at {pin * 1000:.2f} mV a pin, not {pin_amplitude * 1000:.2f} mV")
 
     source = (ROOT / "benches" / "word_cal.sp").read_text()
     trials = []
@@ -141,12 +169,12 @@ def calibrate(header, folder):
     raise BenchError(f"100 MHz step did not reach {target:.3f} mV in {CALIBRATION_TRIES} runs")
 
 
-def record_deck(header, amplitude, first_bit):
-    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
-    pwl = " ".join(f"{t:.6g} {v}" for t, v in envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE))
-    record = (ROOT / "benches" / "record.inc").read_text().replace("$ROOT", str(ROOT))
+def whole_deck(title, header, amplitude, points, stop, data, noise=True):
+    pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
+    parts = ["record.inc"] + (["record_noise.inc"] if noise else [])
+    record = "\n".join((ROOT / "benches" / part).read_text().replace("$ROOT", str(ROOT)) for part in parts)
     return (
-        "word record of the whole circuit, the controller in Icarus\n"
+        title + "\n"
         + header
         + f".param amp100={amplitude:.6g}\n"
         + f"Venv env 0 PWL({pwl})\n"
@@ -159,10 +187,17 @@ def record_deck(header, amplitude, first_bit):
         + "set wr_vecnames\n"
         + "save clk latr dout wake\n"
         + f"tran 0.2n {stop:.6g} 0 1n\n"
-        + "wrdata word.dat v(clk) v(latr) v(dout) v(wake)\n"
+        + f"wrdata {data} v(clk) v(latr) v(dout) v(wake)\n"
         + ".endc\n"
         + ".end\n"
     )
+
+
+def record_deck(header, amplitude, first_bit):
+    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
+    points = envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE)
+    return whole_deck("word record of the whole circuit, the controller in Icarus",
+                      header, amplitude, points, stop, "word.dat")
 
 
 def main(argv=None):
