@@ -8,7 +8,7 @@ CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
-.PHONY: all ctrl gds flow word quiet current signoff crossings pending test clean
+.PHONY: all ctrl gds flow word quiet current signoff crossings pending plots test clean
 
 all: ctrl gds
 
@@ -60,6 +60,15 @@ crossings: all
 
 pending:
 	@cat signoff/pending
+
+# datasheet plots from the last sign-off run of farwake.toml, outside CI
+$(VENV)/plotting: $(VENV)/installed
+	$(VENV)/bin/pip install --no-cache-dir -q matplotlib
+	touch $@
+
+plots: $(VENV)/plotting
+	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/farwake -o doc
+	$(VENV)/bin/python scripts/layout_png.py build/gds/fw_core.gds -o doc/fw_core_layout.png
 
 # tests
 $(VENV)/installed:

@@ -122,6 +122,15 @@ The shortest bench of each block was run once at the crossings of the specificat
 
 The slicer offsets of the two mismatch samples lay between -0.353 and +0.350 mV, and the nominal threshold between 2.80 and 3.61 mV over the four crossings.
 
+Model
+-----
+
+Sampled nodes floating in the held slicer
+   The model reads the threshold array's share of GP from an .ac run of the slicer held in its amplify state, where GP and GN have no dc path. With rshunt alone the operating point left them at 0.17 V, the first stage was off, and the divider from REP - DET to GP - GN read 0.77 against 0.73. ``benches/model_slicer.sp`` holds GP and GN at VCM through 1 GOhm each, 180 times GP's own impedance at the 100 kHz of the .ac run (``signoff sim signoff/farwake.toml model``, tt, extracted).
+
+Deck parameter overridden by the deck's own line
+   ngspice keeps the last definition of a .param. The rf deck defines its pin amplitude itself, so a parameter line inserted after the title, as the word bench inserts its 100 MHz amplitude, was overridden. The agreement bench inserts its line just before the control block, and a test runs ngspice on a small deck to check that the line wins.
+
 Controller
 ----------
 
@@ -142,3 +151,9 @@ Numeric node names in the transistor view
 
 Time step too small on the clock in the gates deck
    The controller as transistors stopped at 7.5 us with the default settings, and at 0.5 us with gear at the default reltol. The decks with the transistor controller use gear, reltol of 1e-4 and KLU.
+
+Pin order of Yosys's SPICE writer
+   With the kit's cells read from Liberty, write_spice wrote the flip-flops' pins as CLK D Q RESET_B, which is not the order of the kit's SPICE subcircuits. ``scripts/ctrl_spice.tcl`` reads port-only stubs made from the kit's Verilog cell models, whose port order is that of the SPICE subcircuits, so write_spice follows it.
+
+Empty pins written onto ground
+   write_spice writes a pin that is listed but left unconnected, such as an unused Q_N, onto VSS. ``scripts/ctrl_spice.py`` gives an output found on a supply its own open node, and refuses an input on a supply, which synthesis never leaves because every constant is a tie cell.

@@ -16,7 +16,7 @@ The plan was checked against the specification before design work began, by work
      - high
      - Adding the slicer and detector offsets linearly at three sigma each puts the zeros' effective threshold below zero at the fast corner, so the model would miss almost every word.
      - The model draws each word's part from one Gaussian offset whose sigma is the root sum of squares of the two limits (0.72 mV), in both signs, and prints the three-sigma part and the one-phase margin without gating them.
-     - Not built yet. The model bench and its unit test with both signs come with the model, and stand in signoff/pending until then.
+     - The model bench at tt, slow and fast in every sign-off run, which prints the misses of parts at +3 and -3 sigma (0 and 0 at tt, 15 and 0 at fast), and ``tests/test_model.py``, where offsets of both signs move the misses the right way.
    * - R2
      - high
      - A slope factor of 1.3 and the deep weak-inversion formula size the detector wrongly. With the kit's n of about 1.12 the step exceeds 13 mV when cold at low inversion, and falls under 8 mV when hot at the inversion coefficient the formula suggests.
@@ -75,8 +75,8 @@ The plan was checked against the specification before design work began, by work
    * - V4
      - low
      - tau_ns is the attack time constant, but the decay after a one is slower (about 3.5 time constants to fall to 0.3 mV at fast), and a model would take the wrong one.
-     - The decay time constant is to be printed by the rf bench and used by the model.
-     - Not built yet. It comes with the model, which stands in signoff/pending.
+     - The rf bench stops the carrier at 1 us and prints the decay time constant (tau_decay_ns, 38.5, 35.7 and 44.2 ns at tt, slow and fast, schematic). The model takes its attack and decay time constants from its own block run, which starts and stops the carrier.
+     - The rf and model benches at every corner in every sign-off run, and ``tests/test_model.py``, which fails if attack and decay are swapped.
    * - V5
      - low
      - offset_raw_mv was the first stage's stored offset referred to GP, without the divider from REP - DET to GP - GN.
