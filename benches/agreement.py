@@ -36,9 +36,6 @@ STOP = 3.51e-6
 RECORDS = 6
 STEP = 1.2
 
-# rf.sp's own pin amplitude where it takes none from the calibration
-RF_DEFAULT_MV = 40.0
-
 
 def load_model(path=None):
     path = path or MODEL
@@ -62,12 +59,6 @@ def predict(model, environment):
     if not (math.isfinite(amplitude) and amplitude > 0):
         raise BenchError(f"the model predicts {amplitude} mV")
     return amplitude
-
-
-def rf_takes_amplitude(text=None):
-    text = text if text is not None else (ROOT / "benches" / "rf.sp").read_text()
-    pattern = rf"^\s*\.param\b.*\b{word.RF_AMPLITUDE}\s*="
-    return re.search(pattern, text, re.MULTILINE | re.IGNORECASE) is not None
 
 
 def record_deck(header, amp100, data):
@@ -139,13 +130,8 @@ def error_pct(model, transistor):
 
 def transistor_bracket(header, folder, vdd, start_mv):
     """calibration, then the records from start_mv; gives the bracket and the calibration figures"""
-    # calibrated at the start where rf.sp takes the amplitude, else at its own 40 mV
-    if rf_takes_amplitude():
-        calibration_mv = start_mv
-        target, amp100, step = word.calibrate(header, folder, calibration_mv / 1000)
-    else:
-        calibration_mv = RF_DEFAULT_MV
-        target, amp100, step = word.calibrate(header, folder)
+    calibration_mv = start_mv
+    target, amp100, step = word.calibrate(header, folder, calibration_mv / 1000)
 
     count = 0
 

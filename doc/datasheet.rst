@@ -307,7 +307,7 @@ Every figure in this section comes from the sign-off run of 2026-12-25 (``.ci/ru
      - 29.1
      - 31.2
      - mV peak
-     - model
+     - model, block runs on the extracted core
 
 The detector step is judged once it has settled. It overshoots for 100 to 140 ns after the carrier starts, by up to 2.3 mV at slow, because the gates dip through their capacitance to DET and recover through the 200 kOhm bias resistors. The overshoot adds signal to a one and takes it from the following zero.
 

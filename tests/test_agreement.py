@@ -137,16 +137,6 @@ def test_quiet_deck_keeps_its_noise():
     assert ".include $ROOT/benches/record_noise.inc" in deck
 
 
-@pytest.mark.parametrize("text, expected", [
-    ("rf\n.param pin_amplitude=0.04\n.end\n", True),
-    ("rf\n.PARAM other=1 pin_amplitude = 40m\n.end\n", True),
-    ("rf\n.param amp100=0.04\n.end\n", False),
-    ("rf\n* .param pin_amplitude=0.04\n.end\n", False),
-])
-def test_rf_amplitude_parameter_is_recognised(text, expected):
-    assert agreement.rf_takes_amplitude(text) is expected
-
-
 def test_parameter_line_overrides_the_deck_default(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not installed"
@@ -249,7 +239,7 @@ THRESHOLD_MV = 33.3
 CALIBRATED_AMP100 = 0.080
 
 
-def bench(monkeypatch, tmp_path, predicted=30.0, rf_takes=True, failing_record=None, model=None):
+def bench(monkeypatch, tmp_path, predicted=30.0, failing_record=None, model=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -262,14 +252,13 @@ def bench(monkeypatch, tmp_path, predicted=30.0, rf_takes=True, failing_record=N
         calibrated_at["v"] = pin_amplitude
         return 6.0, CALIBRATED_AMP100, 6.0
     monkeypatch.setattr(word, "calibrate", calibrate)
-    monkeypatch.setattr(agreement, "rf_takes_amplitude", lambda: rf_takes)
 
     model = model or types.SimpleNamespace(block_parameters=lambda environment: {"vdd": environment["SIGNOFF_VDD"]},
                                            min_detected_amplitude_mv=lambda parameters: predicted)
     monkeypatch.setattr(agreement, "load_model", lambda: model)
 
     # 100 MHz amplitude of the fake circuit's threshold, from the calibration point
-    calibration_mv = predicted if rf_takes else 40.0
+    calibration_mv = predicted
     threshold_amp100 = CALIBRATED_AMP100 * THRESHOLD_MV / calibration_mv if calibration_mv > 0 else 0
     runs = []
 
@@ -282,13 +271,12 @@ def bench(monkeypatch, tmp_path, predicted=30.0, rf_takes=True, failing_record=N
     return calibrated_at, runs
 
 
-@pytest.mark.parametrize("rf_takes", [True, False])
-def test_bench_prints_the_figures(monkeypatch, tmp_path, capsys, rf_takes):
-    calibrated_at, runs = bench(monkeypatch, tmp_path, rf_takes=rf_takes)
+def test_bench_prints_the_figures(monkeypatch, tmp_path, capsys):
+    calibrated_at, runs = bench(monkeypatch, tmp_path)
     assert agreement.main() == 0
     out = capsys.readouterr().out
     found = word.figures(out)
-    assert calibrated_at["v"] == (pytest.approx(0.030) if rf_takes else None)
+    assert calibrated_at["v"] == pytest.approx(0.030)
     assert runs == [1, 2, 3, 4, 5, 6]
     assert found["records"] == 6
     assert found["model_mv"] == pytest.approx(30.0)
