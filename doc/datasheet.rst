@@ -36,7 +36,7 @@ Pins
      - detector gates, driven in antiphase by the matching network and biased through 200 kOhm from VB
    * - IREF
      - analog in
-     - 1 uA reference current, sunk into the bias tree
+     - 1 uA reference current from the bench into the bias tree's NMOS diode
    * - CLK
      - in
      - 4 MHz sample clock, one sample per period, both edges used
@@ -104,7 +104,7 @@ The corners used for every figure below are typical (tt models, 1.2 V, 27 C), sl
 Operation
 ---------
 
-After RST_N is released the controller starts its phases at the second rising edge of CLK. Each 250 ns period holds one sample:
+After RST_N is released, the controller synchronises the release over two rising edges of CLK and then starts its phases. Each 250 ns period holds one sample:
 
 .. list-table::
    :header-rows: 1
