@@ -128,7 +128,7 @@ A bit votes one when both of the two newest samples of its group of four are one
 Threshold codes
 ---------------
 
-The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, and the capacitor ratio moves it by 1.5% at most. The table gives VREF Ct / Cs from the model's block runs (extracted core). The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
+The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, and the capacitor ratio moves it by less than 2%. The table gives VREF Ct / Cs from the model's block runs (extracted core). The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1
