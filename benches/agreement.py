@@ -160,13 +160,7 @@ def transistor_bracket(header, folder, vdd, start_mv):
 def main():
     try:
         environment = os.environ
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
-            if not environment.get(name):
-                raise BenchError(f"{name} is not set")
-        folder = environment["SIGNOFF_DIR"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        header = word.includes(environment)
-
+        folder, vdd, header = word.bench_setup(environment)
         predicted = predict(load_model(), environment)
         lower, upper, found = transistor_bracket(header, folder, vdd, predicted)
         transistor = (lower + upper) / 2

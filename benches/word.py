@@ -200,6 +200,14 @@ def record_deck(header, amplitude, first_bit):
                       header, amplitude, points, stop, "word.dat")
 
 
+def bench_setup(environment):
+    """run folder, supply and include lines of a command bench that signoff started"""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not environment.get(name):
+            raise BenchError(f"{name} is not set")
+    return environment["SIGNOFF_DIR"], float(environment["SIGNOFF_VDD"]), includes(environment)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bit-delay", type=float, default=BIT_DELAY * 1e9,
@@ -208,14 +216,7 @@ def main(argv=None):
     first_bit = CLOCK_EDGE + args.bit_delay * 1e-9
 
     try:
-        environment = os.environ
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
-            if not environment.get(name):
-                raise BenchError(f"{name} is not set")
-        folder = environment["SIGNOFF_DIR"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        header = includes(environment)
-
+        folder, vdd, header = bench_setup(os.environ)
         target, amplitude, step = calibrate(header, folder)
         print(f"step_2g4_mv = {target:.4f}")
         print(f"step_100m_mv = {step:.4f}")
