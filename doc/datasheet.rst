@@ -1,7 +1,9 @@
 farwake datasheet
 =================
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at about 22 uA.
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 22.4 uA (current bench at tt, extracted core).
+
+Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``.ci/run`` on a clean clone, ``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``), and says whether it comes from the model, the schematic or the extracted core.
 
 The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 32 decisions, votes on two samples of each bit and compares the votes with WORD at every sample.
 
@@ -176,7 +178,7 @@ At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET pl
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the sign-off run of 2026-12-25 (``.ci/run`` on a clean clone, ``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``), except the gain from REP - DET to the latch, which comes from an earlier ``signoff sim`` run of the same extracted core. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block.
+Every figure in this section comes from the sign-off run, except the gain from REP - DET to the latch, which comes from an earlier ``signoff sim`` run of the same extracted core. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +325,7 @@ The full-word records use a 100 MHz carrier, which simulates 24 times faster. It
 Layout
 ------
 
-The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches) is drawn in KLayout from the kit's PCells. It measures 28,592 um2 and adds 1,511 fF of extracted wiring. Both input pairs and the latch inputs are split into four fingers a side as ``dummy a b b a dummy b a a b dummy``, every matched device and load resistor carries its current in one direction, and C1 and C2 share one common-centroid row between dummy capacitors. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches) is drawn in KLayout from the kit's PCells. It measures 28,592 um2 and adds 1,511 fF of wiring (capacitance extraction of the sign-off run of ``signoff/fw_core.toml``). Both input pairs and the latch inputs are split into four fingers a side as ``dummy a b b a dummy b a a b dummy``, every matched device and load resistor carries its current in one direction, and C1 and C2 share one common-centroid row between dummy capacitors. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 .. image:: fw_core_layout.png
    :alt: fw_core layout

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. Each row names the test or run that now covers the case, and says so plainly where that part is not built yet.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1

@@ -124,7 +124,7 @@ Runs outside CI have configurations of their own in `sweeps/`, so that CI does n
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. Both configurations ended in SIGNOFF PASS in the sign-off run above, so every row, cell and fault of the specification is built and met there. `signoff/pending` still holds two rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, although no row gates it, and one row starting with 'tool:' records a fault of the extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. Both configurations ended in SIGNOFF PASS in the sign-off run above, so every row, cell and fault of the specification is built and met there. `signoff/pending` still holds three rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, although no row gates it. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. One row starting with 'tool:' records a fault of the extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
