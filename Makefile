@@ -8,7 +8,7 @@ CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
-.PHONY: all ctrl gds flow word quiet current signoff crossings pending plots test clean
+.PHONY: all ctrl gds flow word quiet current manchester signoff crossings pending plots test clean
 
 all: ctrl gds
 
@@ -47,6 +47,10 @@ word: all
 
 quiet current: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the Manchester and constant-carrier records at slow and fast, outside CI
+manchester: all
+	signoff sim $(CONFIG) manchester jam --corner slow,fast --out build/manchester
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

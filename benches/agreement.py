@@ -64,7 +64,7 @@ def predict(model, environment):
 def record_deck(header, amp100, data):
     points = [(0.0, 0), (ONE_BIT_START, 0), (ONE_BIT_START + word.CARRIER_EDGE, 1)]
     return word.whole_deck("two-bit record of the whole circuit without noise, the controller in Icarus",
-                           header, amp100, points, STOP, data, noise=False)
+                           header, amp100, points, STOP, data)
 
 
 def sample_decisions(columns, vdd):

@@ -1,14 +1,15 @@
 average supply current of the whole circuit, the controller as kit cells, no carrier
 
-.param amp100=0
+* the Manchester mode, which keeps the larger window
+.param amp100=0 word_value=180 mode_value=1
 Venv env 0 0
 
 .include $ROOT/cells/farwake.spice
 .include $ROOT/benches/whole.inc
 .include $ROOT/build/ctrl/farwake_ctrl_gates.spice
 
-Xctrl clk rst_n Q pin_high 0 pin_high pin_high 0 pin_high 0 0 smp latr azr wake_c dout_c VDD 0
-+ farwake_ctrl_gates
+Xctrl clk rst_n Q mode_pin word7 word6 word5 word4 word3 word2 word1 word0 smp latr azr wake_c dout_c
++ VDD 0 farwake_ctrl_gates
 
 .ic v(Q)=0 v(xafe.QB)={vdd}
 * the kit's MOS models stop at the clock edges with 'timestep too small' under the default settings

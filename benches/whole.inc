@@ -1,6 +1,6 @@
 * whole circuit around the controller, for the word, carrier-free and current records
-* the deck sets amp100 (carrier per pin, V) and the envelope source Venv, and connects a
-* controller to clk, rst_n, pin_high (word and THR2 pins), Q, smp, latr, azr, wake_c and dout_c
+* the deck sets amp100 (carrier per pin, V), word_value, mode_value and the envelope source Venv,
+* and connects a controller to clk, rst_n, Q, mode_pin, word7 to word0, smp, latr, azr, wake_c and dout_c
 
 * supply and reference current
 Vdd VDD 0 {vdd}
@@ -15,7 +15,16 @@ Vrst rst_src 0 PWL(0 0 400n 0 401n {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 10f
 
-* word 0xB4 and middle threshold code
+* word and mode pins, from the deck's word_value and mode_value, and the middle threshold code
+Vword7 word7 0 {vdd * (floor(word_value / 128) - 2 * floor(word_value / 256))}
+Vword6 word6 0 {vdd * (floor(word_value / 64) - 2 * floor(word_value / 128))}
+Vword5 word5 0 {vdd * (floor(word_value / 32) - 2 * floor(word_value / 64))}
+Vword4 word4 0 {vdd * (floor(word_value / 16) - 2 * floor(word_value / 32))}
+Vword3 word3 0 {vdd * (floor(word_value / 8) - 2 * floor(word_value / 16))}
+Vword2 word2 0 {vdd * (floor(word_value / 4) - 2 * floor(word_value / 8))}
+Vword1 word1 0 {vdd * (floor(word_value / 2) - 2 * floor(word_value / 4))}
+Vword0 word0 0 {vdd * (word_value - 2 * floor(word_value / 2))}
+Vmode mode_pin 0 {vdd * mode_value}
 Vhigh pin_high 0 {vdd}
 Rthr2 pin_high THR2 1k
 Rthr1 0 THR1 1k

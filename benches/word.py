@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Word record of the whole circuit at 40 mV-equivalent.
+"""Records of the whole circuit: the word at 40 mV-equivalent, no carrier, or a constant carrier.
 
 The 100 MHz carrier amplitude is first set so that a detector copy steps as far
 as it does at 2.4 GHz and 40 mV peak through the matching network, at this
-corner. Then the whole circuit, controller in Icarus, receives the word after
-two carrier-free bits. The controller's co-simulation can run one analysis
-only, which is why the calibration runs as decks of its own.
+corner. Then the whole circuit, controller in Icarus, receives the word in
+either mode after two carrier-free bits or chips. The controller's
+co-simulation can run one analysis only, which is why the calibration runs as
+decks of its own.
 """
 
 import argparse
@@ -23,7 +24,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 WORD = 0xB4
 LEAD_IN = 2
-BIT_TIME = 1e-6
+SYMBOL_TIME = 1e-6
 CLOCK_EDGE = 1e-6
 BIT_DELAY = 90e-9
 TAIL = 1e-6
@@ -37,6 +38,9 @@ CALIBRATION_TOLERANCE = 0.003
 # rf.sp's 2.4 GHz peak a pin, V, and how far its measured pin amplitude may stray
 RF_AMPLITUDE = "pin_amplitude"
 PIN_TOLERANCE = 0.05
+
+# rms current of the record noise at DET and REP in 5 ns steps
+RECORD_NOISE = 10.8e-9
 
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
@@ -72,15 +76,15 @@ def figure(text, name):
     return found[name]
 
 
-def envelope(word, lead_in, first_bit, bit_time, edge):
-    bits = [0] * lead_in + [(word >> shift) & 1 for shift in range(7, -1, -1)]
+def envelope(levels, first, symbol_time, edge):
+    """carrier envelope of a record, one level a bit or chip from first on, then no carrier"""
     points = [(0.0, 0.0)]
     level = 0
-    for index, bit in enumerate(bits + [0]):
-        if bit != level:
-            start = first_bit + index * bit_time
-            points += [(start, level), (start + edge, bit)]
-            level = bit
+    for index, value in enumerate(list(levels) + [0]):
+        if value != level:
+            start = first + index * symbol_time
+            points += [(start, level), (start + edge, value)]
+            level = value
     return points
 
 
@@ -169,14 +173,18 @@ def calibrate(header, folder, pin_amplitude=None):
     raise BenchError(f"100 MHz step did not reach {target:.3f} mV in {CALIBRATION_TRIES} runs")
 
 
-def whole_deck(title, header, amplitude, points, stop, data, noise=True):
+def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_value=WORD, mode=0):
+    """whole-circuit record; noise is the rms current of the record noise at DET and REP, A, or None"""
     pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
-    parts = ["record.inc"] + (["record_noise.inc"] if noise else [])
+    parts = ["record.inc"] + (["record_noise.inc"] if noise is not None else [])
     record = "\n".join((ROOT / "benches" / part).read_text().replace("$ROOT", str(ROOT)) for part in parts)
+    parameters = f".param amp100={amplitude:.6g} word_value={word_value} mode_value={mode}\n"
+    if noise is not None:
+        parameters += f".param record_noise={noise:.6g}\n"
     return (
         title + "\n"
         + header
-        + f".param amp100={amplitude:.6g}\n"
+        + parameters
         + f"Venv env 0 PWL({pwl})\n"
         + f".include {ROOT / 'cells' / 'farwake.spice'}\n"
         + f".include {ROOT / 'benches' / 'whole.inc'}\n"
@@ -193,11 +201,22 @@ def whole_deck(title, header, amplitude, points, stop, data, noise=True):
     )
 
 
-def record_deck(header, amplitude, first_bit):
-    stop = first_bit + (LEAD_IN + 8) * BIT_TIME + TAIL
-    points = envelope(WORD, LEAD_IN, first_bit, BIT_TIME, CARRIER_EDGE)
-    return whole_deck("word record of the whole circuit, the controller in Icarus",
-                      header, amplitude, points, stop, "word.dat")
+def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=0, noise=RECORD_NOISE):
+    """the record of one kind: the word sent, no carrier or a constant carrier from the start"""
+    levels = word_bits.sent_symbols(word_value, LEAD_IN, mode)
+    stop = first + len(levels) * SYMBOL_TIME + TAIL
+    if carrier == "word":
+        points = envelope(levels, first, SYMBOL_TIME, CARRIER_EDGE)
+        title = "word record of the whole circuit, the controller in Icarus"
+    elif carrier == "none":
+        points = [(0.0, 0)]
+        title = "carrier-free record of the whole circuit, the controller in Icarus"
+    elif carrier == "constant":
+        points = [(0.0, 1)]
+        title = "constant-carrier record of the whole circuit, the controller in Icarus"
+    else:
+        raise BenchError(f"no record with carrier {carrier}")
+    return whole_deck(title, header, amplitude, points, stop, "word.dat", noise, word_value, mode)
 
 
 def bench_setup(environment):
@@ -210,26 +229,39 @@ def bench_setup(environment):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", type=int, choices=(word_bits.EIGHT_BIT, word_bits.MANCHESTER),
+                        default=word_bits.EIGHT_BIT, help="controller mode: 0 the 8-bit word, 1 Manchester")
+    parser.add_argument("--word", type=lambda text: int(text, 0), default=WORD, help="WORD pins")
+    parser.add_argument("--carrier", choices=("word", "none", "constant"), default="word",
+                        help="the word sent, no carrier, or a constant carrier through the record")
     parser.add_argument("--bit-delay", type=float, default=BIT_DELAY * 1e9,
                         help="delay of the bit edges after a clock edge, ns")
     args = parser.parse_args(argv)
-    first_bit = CLOCK_EDGE + args.bit_delay * 1e-9
+    if not 0 <= args.word <= 0xFF:
+        print("word: WORD holds eight bits", file=sys.stderr)
+        return 2
+    first = CLOCK_EDGE + args.bit_delay * 1e-9
 
     try:
         folder, vdd, header = bench_setup(os.environ)
-        target, amplitude, step = calibrate(header, folder)
-        print(f"step_2g4_mv = {target:.4f}")
-        print(f"step_100m_mv = {step:.4f}")
-        print(f"amp100_mv = {amplitude * 1000:.4f}")
+        amplitude = 0.0
+        if args.carrier != "none":
+            target, amplitude, step = calibrate(header, folder)
+            print(f"step_2g4_mv = {target:.4f}")
+            print(f"step_100m_mv = {step:.4f}")
+            print(f"amp100_mv = {amplitude * 1000:.4f}")
+        noise = RECORD_NOISE
+        print(f"record_noise_na = {noise * 1e9:.4f}")
 
-        simulate(record_deck(header, amplitude, first_bit), "record", folder)
+        simulate(record_deck(header, amplitude, first, args.carrier, args.word, args.mode, noise), "record", folder)
         columns = word_bits.read_columns(pathlib.Path(folder) / "word.dat")
-        result = word_bits.decide(columns, WORD, LEAD_IN + 8, first_bit, BIT_TIME, vdd)
+        if args.carrier == "word":
+            word_bits.report(word_bits.decide(columns, args.word, LEAD_IN, first, SYMBOL_TIME, vdd, args.mode))
+        else:
+            word_bits.report_ones(word_bits.ones(columns, vdd))
     except (BenchError, word_bits.RecordError, OSError, ValueError) as error:
         print(f"word: {error}", file=sys.stderr)
         return 1
-
-    word_bits.report(result)
     return 0
 
 

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Bit decisions and wake flag of a word record, from the deck's wrdata file.
+"""Decisions and wake flag of a word record, from the deck's wrdata file.
 
 Each sample is taken at a rising clock edge, and its decision appears on DOUT
-one period later. The decisions are replayed through the controller's window
-and correlator, so the bits are voted on the same two samples as the ones on
-which the controller matched the word.
+one period later. Every decision whose sample lies 150 ns or more after the
+edge of its bit (or chip) is counted against what was sent. The decisions are
+also replayed through the controller's window, votes and correlator, which
+gives the alignment that matched, printed apart.
 """
 
 import argparse
@@ -12,16 +13,18 @@ import math
 import os
 import sys
 
-WINDOW = 32
-SAMPLES_PER_BIT = 4
+WORD_BITS = 8
+SAMPLES_PER_GROUP = 4
 
-# sample pairs of a bit by the position of the newest voted sample in its bit
-PAIR_NAMES = {
-    1: "samples 1 and 2",
-    2: "samples 2 and 3",
-    3: "samples 3 and 4",
-    0: "sample 4 and the next bit's sample 1",
-}
+# controller modes: the 8-bit word, and the same word Manchester-coded
+EIGHT_BIT = 0
+MANCHESTER = 1
+WINDOW = {EIGHT_BIT: 32, MANCHESTER: 64}
+SYMBOL_NAME = {EIGHT_BIT: "bit", MANCHESTER: "chip"}
+
+# the detector's attack and decay time constants are under 45 ns, so 150 ns after an edge
+# the envelope lies within about 4% of its new level
+SETTLE = 150e-9
 
 
 class RecordError(Exception):
@@ -102,97 +105,159 @@ def takes(columns, edges, count, vdd):
             for k in range(count)]
 
 
-def first_match(decided, taken, word):
+def sent_symbols(word, lead_in, mode):
+    """levels sent, one a bit or chip, lead-in first: a one is carrier then none in Manchester"""
+    bits = [(word >> shift) & 1 for shift in range(WORD_BITS - 1, -1, -1)]
+    if mode == MANCHESTER:
+        return [0] * lead_in + [chip for bit in bits for chip in (bit, 1 - bit)]
+    return [0] * lead_in + bits
+
+
+# controller replay
+
+def group_votes(window, groups):
+    """vote of each group of four, newest first, on its two newest samples"""
+    return [window[SAMPLES_PER_GROUP * group] & window[SAMPLES_PER_GROUP * group + 1]
+            for group in range(groups)]
+
+
+def window_bits(window, mode):
+    """the eight bits that the correlator sees, newest first; None for a chip pair that reads no bit"""
+    if mode == EIGHT_BIT:
+        return group_votes(window, WORD_BITS)
+    chips = group_votes(window, 2 * WORD_BITS)
+    return [chips[2 * bit + 1] if chips[2 * bit + 1] != chips[2 * bit] else None
+            for bit in range(WORD_BITS)]
+
+
+def first_match(decided, taken, word, mode=EIGHT_BIT):
     """Index of the sample at which the controller's correlator first sees the word, or None."""
-    window = [0] * WINDOW
+    size = WINDOW[mode]
+    window = [0] * size
     count = 0
     for index, (decision, take) in enumerate(zip(decided, taken)):
         window = [decision if take else 0] + window[:-1]
-        if take and count < WINDOW:
+        if take and count < size:
             count += 1
-        if not take or count < WINDOW:
+        if not take or count < size:
             continue
-        votes = [window[SAMPLES_PER_BIT * group] & window[SAMPLES_PER_BIT * group + 1]
-                 for group in range(8)]
-        if all(votes[group] == (word >> group) & 1 for group in range(8)):
+        if window_bits(window, mode) == [(word >> bit) & 1 for bit in range(WORD_BITS)]:
             return index
     return None
 
 
-def bit_samples(edges, record_start, bit_time, bits):
-    """Sample indices of each bit of the record, and the first sample after it."""
-    samples = []
-    for bit in range(bits):
-        start = record_start + bit * bit_time
-        inside = [k for k, edge in enumerate(edges) if start <= edge < start + bit_time]
-        if len(inside) != SAMPLES_PER_BIT:
-            raise RecordError(f"bit {bit} holds {len(inside)} decided samples, not {SAMPLES_PER_BIT}")
-        samples.append(inside)
-    following = samples[-1][-1] + 1
-    if following >= len(edges) or edges[following] >= record_start + (bits + 1) * bit_time:
-        raise RecordError("no decided sample after the last bit")
-    return samples, following
+def votes_at(decided, taken, index, mode):
+    """votes that the correlator compared at a sample, oldest first"""
+    size = WINDOW[mode]
+    window = [decided[k] if taken[k] else 0 for k in range(index, index - size, -1)]
+    groups = WORD_BITS if mode == EIGHT_BIT else 2 * WORD_BITS
+    return group_votes(window, groups)[::-1]
 
 
-def position(edges, index, record_start, bit_time):
-    bit = math.floor((edges[index] - record_start) / bit_time)
-    start = record_start + bit * bit_time
-    return sum(1 for edge in edges[:index] if start <= edge)
+# counting against what was sent
+
+def symbol_errors(edges, decided, sent, record_start, symbol_time, settle=SETTLE):
+    """Decisions counted against the level sent and how many differ.
+
+    A sample belongs to the bit or chip in which its edge lies, however many samples that holds,
+    and is counted from settle after the bit's edge.
+    """
+    counted = [0] * len(sent)
+    errors = 0
+    for edge, decision in zip(edges, decided):
+        index = math.floor((edge - record_start) / symbol_time)
+        if not 0 <= index < len(sent):
+            continue
+        if edge - (record_start + index * symbol_time) < settle:
+            continue
+        counted[index] += 1
+        errors += decision != sent[index]
+    empty = [index for index, count in enumerate(counted) if count == 0]
+    if empty:
+        raise RecordError(f"no decision counted in symbol {empty[0]} of {len(sent)}")
+    return sum(counted), errors
 
 
-def votes_at(decided, samples, following, pair):
-    received = []
-    for bit, inside in enumerate(samples):
-        if pair == 0:
-            after = samples[bit + 1][0] if bit + 1 < len(samples) else following
-            received.append(decided[inside[3]] & decided[after])
-        else:
-            received.append(decided[inside[pair - 1]] & decided[inside[pair]])
-    return received
+def pair_name(edges, index, record_start, symbol_time, mode):
+    """where the newest voted sample lies in its bit or chip"""
+    symbol = math.floor((edges[index] - record_start) / symbol_time)
+    start = record_start + symbol * symbol_time
+    position = sum(1 for edge in edges[:index] if start <= edge)
+    name = SYMBOL_NAME[mode]
+    if position == 0:
+        return f"the last sample of each {name} and the first of the next"
+    return f"samples {position} and {position + 1} of each {name}"
 
 
-def decide(columns, word, bits_sent, record_start, bit_time, vdd):
+def decide(columns, word, lead_in, record_start, symbol_time, vdd, mode=EIGHT_BIT):
     edges, decided = decisions(columns, vdd)
     taken = takes(columns, edges, len(decided), vdd)
     edges = edges[:len(decided)]
-    samples, following = bit_samples(edges, record_start, bit_time, bits_sent)
 
-    sent = [0] * (bits_sent - 8) + [(word >> shift) & 1 for shift in range(7, -1, -1)]
-    received = {pair: votes_at(decided, samples, following, pair) for pair in PAIR_NAMES}
-    errors = {pair: sum(1 for a, b in zip(sent, bits) if a != b) for pair, bits in received.items()}
+    sent = sent_symbols(word, lead_in, mode)
+    record_end = record_start + len(sent) * symbol_time
+    if not edges or edges[-1] < record_end:
+        raise RecordError(f"no decided sample after the record's end at {record_end * 1e6:.3f} us")
+    counted, errors = symbol_errors(edges, decided, sent, record_start, symbol_time)
 
-    match = first_match(decided, taken, word)
-    if match is not None:
-        pair = position(edges, match, record_start, bit_time)
-        matched_at = edges[match]
-    else:
-        pair = min(PAIR_NAMES, key=lambda key: (errors[key], list(PAIR_NAMES).index(key)))
-        matched_at = None
-
+    match = first_match(decided, taken, word, mode)
     wake = column(columns, "wake")
     time = column(columns, "time")
     level = vdd / 2
     return {
+        "mode": mode,
         "sent": sent,
-        "received": received[pair],
-        "pair": pair,
-        "matched_at": matched_at,
-        "errors": errors[pair],
+        "by_symbol": by_symbol(edges, decided, len(sent), record_start, symbol_time),
+        "counted": counted,
+        "errors": errors,
+        "matched_at": edges[match] if match is not None else None,
+        "pair": pair_name(edges, match, record_start, symbol_time, mode) if match is not None else None,
+        "votes": votes_at(decided, taken, match, mode) if match is not None else None,
         "flag": int(wake[-1] > level),
         "rose": next((t for t, v in zip(time, wake) if v > level), None),
     }
 
 
+def by_symbol(edges, decided, count, record_start, symbol_time):
+    groups = [[] for _ in range(count)]
+    for edge, decision in zip(edges, decided):
+        index = math.floor((edge - record_start) / symbol_time)
+        if 0 <= index < count:
+            groups[index].append(decision)
+    return groups
+
+
+def ones(columns, vdd):
+    """one-decisions of a record without the word, and its wake flag"""
+    _, decided = decisions(columns, vdd)
+    wake = column(columns, "wake")
+    time = column(columns, "time")
+    return {
+        "decisions": len(decided),
+        "ones": sum(decided),
+        "flag": int(wake[-1] > vdd / 2),
+        "rose": next((t for t, v in zip(time, wake) if v > vdd / 2), None),
+    }
+
+
+def report_ones(result):
+    print(f"decisions = {result['decisions']}")
+    print(f"ones = {result['ones']}")
+    print(f"wake = {result['flag']}")
+    if result["rose"] is not None:
+        print(f"wake_time_us = {result['rose'] * 1e6:.4f}")
+
+
 def report(result):
-    print("sent:     " + "".join(map(str, result["sent"])))
-    print("received: " + "".join(map(str, result["received"])))
-    name = PAIR_NAMES[result["pair"]]
+    name = SYMBOL_NAME[result["mode"]]
+    print(f"sent:      {''.join(map(str, result['sent']))}")
+    print("decisions: " + " ".join("".join(map(str, group)) for group in result["by_symbol"]))
+    print(f"decisions counted from 150 ns after each {name}'s edge: {result['counted']}")
     if result["matched_at"] is not None:
-        print(f"votes on {name} of each bit, where the correlator first matched, "
-              f"at {result['matched_at'] * 1e6:.4f} us")
+        print(f"correlator first matched at {result['matched_at'] * 1e6:.4f} us, "
+              f"votes on {result['pair']}: {''.join(map(str, result['votes']))}")
     else:
-        print(f"no sample matched the word; bit errors counted on {name} of each bit, "
-              "the pair with the fewest")
+        print("no sample matched the word")
     print(f"bit_errors = {result['errors']}")
     print(f"wake = {result['flag']}")
     if result["rose"] is not None:
@@ -209,9 +274,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "word.dat"))
     parser.add_argument("--word", type=lambda text: int(text, 0), default=0xB4)
-    parser.add_argument("--bits", type=int, default=10, help="bits in the record, lead-in included")
-    parser.add_argument("--record-start", type=float, required=True, help="first bit edge, s")
-    parser.add_argument("--bit-time", type=float, default=1e-6)
+    parser.add_argument("--mode", type=int, choices=(EIGHT_BIT, MANCHESTER), default=EIGHT_BIT)
+    parser.add_argument("--lead-in", type=int, default=2, help="carrier-free bits or chips before the word")
+    parser.add_argument("--record-start", type=float, required=True, help="first lead-in edge, s")
+    parser.add_argument("--symbol-time", type=float, default=1e-6, help="bit or chip time, s")
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
 
@@ -219,13 +285,13 @@ def main(argv=None):
     if vdd is None:
         print("word_bits: no supply voltage given", file=sys.stderr)
         return 2
-    if args.bits < 8:
-        print("word_bits: a record holds at least the eight word bits", file=sys.stderr)
+    if args.lead_in < 0 or not args.symbol_time > 0:
+        print("word_bits: lead-in and symbol time out of range", file=sys.stderr)
         return 2
 
     try:
         columns = read_columns(args.data)
-        result = decide(columns, args.word, args.bits, args.record_start, args.bit_time, vdd)
+        result = decide(columns, args.word, args.lead_in, args.record_start, args.symbol_time, vdd, args.mode)
     except (OSError, RecordError) as error:
         print(f"word_bits: {error}", file=sys.stderr)
         return 1

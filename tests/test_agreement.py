@@ -127,14 +127,16 @@ def test_two_bit_deck_has_no_noise_and_one_carrier_edge():
 
 
 def test_word_deck_keeps_its_noise():
-    deck = word.record_deck("* header\n", 0.0884, 1.09e-6)
-    assert deck.count("trrandom(2 5n 0 10.8n 0)") == 2
+    deck = word.record_deck("* header\n", 0.0884, 1.09e-6, noise=12.5e-9)
+    assert deck.count("trrandom(2 5n 0 {record_noise} 0)") == 2
+    assert ".param record_noise=1.25e-08" in deck
     assert "wrdata word.dat" in deck
 
 
 def test_quiet_deck_keeps_its_noise():
-    deck = (ROOT / "benches" / "quiet.sp").read_text()
-    assert ".include $ROOT/benches/record_noise.inc" in deck
+    deck = word.record_deck("* header\n", 0.0, 1.09e-6, carrier="none", noise=12.5e-9)
+    assert deck.count("trrandom(2 5n 0 {record_noise} 0)") == 2
+    assert "Venv env 0 PWL(0 0)" in deck
 
 
 def test_parameter_line_overrides_the_deck_default(tmp_path):

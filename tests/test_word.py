@@ -22,7 +22,8 @@ def test_missing_figure_fails():
 
 
 def test_envelope_of_the_word():
-    points = word.envelope(0xB4, 2, 1e-6, 1e-6, 2e-9)
+    levels = word.word_bits.sent_symbols(0xB4, 2, 0)
+    points = word.envelope(levels, 1e-6, 1e-6, 2e-9)
     # carrier on over bits 2, 4, 5 and 7 of the record (0xB4 after two zeros)
     pairs = list(zip(points, points[1:]))
     rises = [round(t * 1e9) for (_, before), (t, after) in pairs if (before, after) == (0, 1)]
@@ -32,7 +33,31 @@ def test_envelope_of_the_word():
 
 
 def test_envelope_swapped_word_differs():
-    assert word.envelope(0x2D, 2, 1e-6, 1e-6, 2e-9) != word.envelope(0xB4, 2, 1e-6, 1e-6, 2e-9)
+    assert word.envelope(word.word_bits.sent_symbols(0x2D, 2, 0), 1e-6, 1e-6, 2e-9) != \
+        word.envelope(word.word_bits.sent_symbols(0xB4, 2, 0), 1e-6, 1e-6, 2e-9)
+
+
+def test_manchester_envelope_of_the_word():
+    levels = word.word_bits.sent_symbols(0xB4, 2, 1)
+    # 0xB4 is 1 0 1 1 0 1 0 0, so the chips are 10 01 10 10 01 10 01 01 after two empty chips
+    assert levels == [0, 0] + [1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1]
+    points = word.envelope(levels, 1.09e-6, 1e-6, 2e-9)
+    assert points[1:3] == [(pytest.approx(3.09e-6), 0), (pytest.approx(3.092e-6), 1)]
+    assert points[-2:] == [(pytest.approx(19.09e-6), 1), (pytest.approx(19.092e-6), 0)]
+
+
+def test_record_lengths_and_pins():
+    eight = word.record_deck("* header\n", 0.088, 1.09e-6)
+    assert "tran 0.2n 1.209e-05 0 1n" in eight
+    assert "word_value=180 mode_value=0" in eight
+    manchester = word.record_deck("* header\n", 0.088, 1.09e-6, mode=1)
+    assert "tran 0.2n 2.009e-05 0 1n" in manchester
+    assert "word_value=180 mode_value=1" in manchester
+    jam = word.record_deck("* header\n", 0.088, 1.09e-6, carrier="constant", word_value=0xFF, mode=1)
+    assert "Venv env 0 PWL(0 1)" in jam
+    assert "word_value=255 mode_value=1" in jam
+    with pytest.raises(word.BenchError):
+        word.record_deck("* header\n", 0.088, 1.09e-6, carrier="pulsed")
 
 
 def test_one_trial_scales_by_square_root():

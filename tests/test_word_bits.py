@@ -8,9 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("word_bits", ROOT / "benches" / "word_bits.py")
 word_bits = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(word_bits)
-spec = importlib.util.spec_from_file_location("quiet_ones", ROOT / "benches" / "quiet_ones.py")
-quiet_ones = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(quiet_ones)
 
 PERIOD = 250e-9
 FIRST_EDGE = 20e-9
@@ -46,20 +43,20 @@ def pair_decisions(bits, pair):
 
 
 def write_record(path, decisions, delay_periods=1, wake_at=None, step=5e-9, drop=None, garble=False,
-                 take_from=0):
-    edges = [FIRST_EDGE + k * PERIOD for k in range(len(decisions))]
-    end = edges[-1] + PERIOD
+                 take_from=0, period=PERIOD):
+    edges = [FIRST_EDGE + k * period for k in range(len(decisions))]
+    end = edges[-1] + period
     names = ["time", "v(clk)", "v(latr)", "v(dout)", "v(wake)"]
     if drop:
         names.remove(drop)
     rows = []
     t = 0.0
     while t <= end:
-        cycles = (t - FIRST_EDGE) // PERIOD
-        phase = (t - FIRST_EDGE) % PERIOD
-        clock = VDD if 0 <= phase < PERIOD / 2 and t >= FIRST_EDGE else 0.0
+        cycles = (t - FIRST_EDGE) // period
+        phase = (t - FIRST_EDGE) % period
+        clock = VDD if 0 <= phase < period / 2 and t >= FIRST_EDGE else 0.0
         # latr before the edge that registers sample k decides whether it is taken
-        latr = VDD if phase >= PERIOD / 2 and cycles >= take_from else 0.0
+        latr = VDD if phase >= period / 2 and cycles >= take_from else 0.0
         held = int(cycles) - delay_periods
         taken = held >= take_from
         dout = VDD * decisions[held] if 0 <= held < len(decisions) and taken else 0.0
@@ -80,13 +77,32 @@ def run(path, *extra):
 
 def test_clean_record_has_no_errors(tmp_path, capsys):
     bits = sent_bits(0xB4)
-    path = write_record(tmp_path / "word.dat", sample_decisions(bits), wake_at=10.5e-6)
+    path = write_record(tmp_path / "word.dat", sample_decisions(bits, lambda bit: [bit] * 4), wake_at=10.5e-6)
     assert run(path) == 0
     out = capsys.readouterr().out
-    assert "received: " + "".join(map(str, bits)) in out
-    assert "votes on samples 3 and 4 of each bit, where the correlator first matched" in out
+    assert "sent:      " + "".join(map(str, bits)) in out
+    assert "votes on samples 1 and 2 of each bit: 10110100" in out
+    assert "decisions counted from 150 ns after each bit's edge: 40" in out
     assert "bit_errors = 0" in out
     assert "wake = 1" in out
+
+
+def test_wrong_first_sample_of_every_bit_counts_and_still_wakes(tmp_path, capsys):
+    bits = sent_bits(0xB4)
+    path = write_record(tmp_path / "word.dat", sample_decisions(bits, lambda bit: [1 - bit, bit, bit, bit]))
+    assert run(path) == 0
+    out = capsys.readouterr().out
+    assert f"bit_errors = {len(bits)}" in out
+    assert "votes on samples 2 and 3 of each bit: 10110100" in out
+
+
+def test_two_wrong_samples_of_every_bit(tmp_path, capsys):
+    bits = sent_bits(0xB4)
+    path = write_record(tmp_path / "word.dat", sample_decisions(bits))
+    assert run(path) == 0
+    out = capsys.readouterr().out
+    assert f"bit_errors = {2 * len(bits)}" in out
+    assert "votes on samples 3 and 4 of each bit" in out
 
 
 @pytest.mark.parametrize("pair", [1, 2, 3, 0])
@@ -95,19 +111,23 @@ def test_each_pair_is_found(tmp_path, capsys, pair):
     path = write_record(tmp_path / "word.dat", pair_decisions(bits, pair))
     assert run(path) == 0
     out = capsys.readouterr().out
-    assert f"votes on {word_bits.PAIR_NAMES[pair]} of each bit, where" in out
-    assert "received: " + "".join(map(str, bits)) in out
-    assert "bit_errors = 0" in out
+    name = "the last sample of each bit and the first of the next" if pair == 0 else \
+        f"samples {pair} and {pair + 1} of each bit"
+    assert f"votes on {name}: 10110100" in out
+    decisions = pair_decisions(bits, pair)
+    wrong = sum(decisions[EDGES_BEFORE + 1 + 4 * index + sample] != bit
+                for index, bit in enumerate(bits) for sample in range(4))
+    assert wrong >= 8
+    assert f"bit_errors = {wrong}" in out
 
 
 def test_earliest_of_several_matches_wins(tmp_path, capsys):
     path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4))
     assert run(path) == 0
     out = capsys.readouterr().out
-    assert "votes on samples 1 and 2 of each bit, where" in out
     # the newest voted sample is sample 2 of the last bit
     matched = RECORD_START + 9e-6 + 160e-9 + PERIOD
-    assert float(re.search(r"matched, at (\S+) us", out).group(1)) == pytest.approx(matched * 1e6, abs=0.01)
+    assert float(re.search(r"matched at (\S+) us", out).group(1)) == pytest.approx(matched * 1e6, abs=0.01)
 
 
 def test_no_match_before_32_taken_samples(tmp_path, capsys):
@@ -116,85 +136,143 @@ def test_no_match_before_32_taken_samples(tmp_path, capsys):
     decisions = sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4)
     path = write_record(tmp_path / "word.dat", decisions, take_from=first_match - 30)
     assert run(path) == 0
-    assert "votes on samples 2 and 3 of each bit, where" in capsys.readouterr().out
+    assert "votes on samples 2 and 3 of each bit" in capsys.readouterr().out
 
 
 def test_record_that_never_matches(tmp_path, capsys):
     path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0x00), lambda bit: [0] * 4))
     assert run(path) == 0
     out = capsys.readouterr().out
-    assert "no sample matched the word; bit errors counted on samples 1 and 2" in out
-    assert f"bit_errors = {bin(0xB4).count('1')}" in out
+    assert "no sample matched the word" in out
+    assert f"bit_errors = {4 * bin(0xB4).count('1')}" in out
     assert "wake = 0" in out
 
 
-def test_one_bad_sample_in_a_one_is_an_error(tmp_path, capsys):
-    bits = sent_bits(0xB4)
-    decisions = sample_decisions(bits)
-    one = bits.index(1)
-    decisions[EDGES_BEFORE + 1 + 4 * one + 3] = 0
-    path = write_record(tmp_path / "word.dat", decisions)
-    assert run(path) == 0
-    out = capsys.readouterr().out
-    assert "no sample matched the word; bit errors counted on samples 3 and 4" in out
-    assert "bit_errors = 1" in out
-    assert "wake = 0" in out
-
-
-def test_one_stray_sample_in_a_zero_is_no_error(tmp_path, capsys):
-    bits = sent_bits(0xB4)
-    decisions = sample_decisions(bits)
-    decisions[EDGES_BEFORE + 1 + 4 * 0 + 2] = 1
-    path = write_record(tmp_path / "word.dat", decisions)
-    assert run(path) == 0
-    assert "bit_errors = 0" in capsys.readouterr().out
-
-
-def test_other_word_counts_each_differing_bit(tmp_path, capsys):
-    path = write_record(tmp_path / "word.dat", pair_decisions(sent_bits(0xA5), 3))
+def test_other_word_counts_each_differing_sample(tmp_path, capsys):
+    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xA5), lambda bit: [bit] * 4))
     assert run(path, "--word", "0xB4") == 0
     out = capsys.readouterr().out
     assert "no sample matched the word" in out
-    assert f"bit_errors = {bin(0xA5 ^ 0xB4).count('1')}" in out
+    assert f"bit_errors = {4 * bin(0xA5 ^ 0xB4).count('1')}" in out
+
+
+def test_sample_before_the_settling_time_is_not_counted(tmp_path, capsys):
+    # bit edges 200 ns after a clock edge put each bit's first sample 50 ns after its edge
+    bits = sent_bits(0xB4)
+    decisions = sample_decisions(bits, lambda bit: [bit] * 4)
+    for index in range(len(bits)):
+        decisions[EDGES_BEFORE + 1 + 4 * index] = 1 - bits[index]
+    path = write_record(tmp_path / "word.dat", decisions)
+    start = RECORD_START + 110e-9
+    assert word_bits.main(["--data", str(path), "--record-start", f"{start}", "--vdd", f"{VDD}"]) == 0
+    out = capsys.readouterr().out
+    assert "decisions counted from 150 ns after each bit's edge: 30" in out
+    assert "bit_errors = 0" in out
+
+
+@pytest.mark.parametrize("period, per_bit", [(1e-6 / 3, 3), (1e-6 / 5, 5)])
+def test_bits_of_three_or_five_samples(tmp_path, capsys, period, per_bit):
+    bits = sent_bits(0xB4)
+    # every sample of a bit decides its bit, except the last of each one bit
+    decisions = [0] * 6
+    for bit in bits:
+        decisions += [bit] * per_bit
+    decisions += [0] * 4
+    start = FIRST_EDGE + 5 * period + 0.5 * period
+    for index, bit in enumerate(bits):
+        if bit:
+            decisions[6 + per_bit * index + per_bit - 1] = 0
+    path = write_record(tmp_path / "word.dat", decisions, period=period)
+    assert word_bits.main(["--data", str(path), "--record-start", f"{start}", "--vdd", f"{VDD}"]) == 0
+    out = capsys.readouterr().out
+    counted = sum(1 for index in range(len(decisions)) for bit in range(len(bits))
+                  if 0 <= FIRST_EDGE + index * period - start - bit * 1e-6 - 150e-9 < 1e-6 - 150e-9)
+    assert f"decisions counted from 150 ns after each bit's edge: {counted}" in out
+    assert f"bit_errors = {sum(bits)}" in out
+
+
+def manchester_decisions(word, lead_in=2, pattern=None):
+    chips = word_bits.sent_symbols(word, lead_in, word_bits.MANCHESTER)
+    return sample_decisions(chips, pattern or (lambda chip: [chip] * 4)), chips
+
+
+def test_manchester_record_wakes_with_no_chip_error(tmp_path, capsys):
+    decisions, chips = manchester_decisions(0xB4)
+    path = write_record(tmp_path / "word.dat", decisions)
+    assert run(path, "--mode", "1") == 0
+    out = capsys.readouterr().out
+    assert "sent:      " + "".join(map(str, chips)) in out
+    assert chips[2:6] == [1, 0, 0, 1]
+    assert "votes on samples 1 and 2 of each chip: 1001101001100101" in out
+    assert "bit_errors = 0" in out
+
+
+def test_manchester_wrong_first_sample_of_every_chip(tmp_path, capsys):
+    decisions, chips = manchester_decisions(0xB4, pattern=lambda chip: [1 - chip, chip, chip, chip])
+    path = write_record(tmp_path / "word.dat", decisions)
+    assert run(path, "--mode", "1") == 0
+    out = capsys.readouterr().out
+    assert f"bit_errors = {len(chips)}" in out
+    assert "votes on samples 2 and 3 of each chip" in out
+
+
+def test_manchester_read_as_eight_bit_never_matches(tmp_path, capsys):
+    decisions, _ = manchester_decisions(0xB4)
+    path = write_record(tmp_path / "word.dat", decisions)
+    assert run(path, "--mode", "0") == 0
+    assert "no sample matched the word" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_manchester_constant_decisions_never_match(tmp_path, capsys, level):
+    decisions = [level] * 90
+    path = write_record(tmp_path / "word.dat", decisions)
+    word = "0xFF" if level else "0x00"
+    assert run(path, "--mode", "1", "--word", word, "--lead-in", "0", "--symbol-time", "1e-6") == 0
+    assert "no sample matched the word" in capsys.readouterr().out
+
+
+def test_eight_bit_constant_ones_match_0xff(tmp_path, capsys):
+    path = write_record(tmp_path / "word.dat", [1] * 60)
+    assert run(path, "--word", "0xFF", "--lead-in", "0") == 0
+    assert "correlator first matched" in capsys.readouterr().out
 
 
 def test_dout_read_one_period_early_moves_the_pair(tmp_path, capsys):
-    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4)), delay_periods=0)
+    path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4),
+                        delay_periods=0)
     assert run(path) == 0
-    assert "votes on samples 3 and 4" not in capsys.readouterr().out
+    assert "votes on samples 1 and 2" not in capsys.readouterr().out
 
 
-def run_quiet(path, *extra):
-    return quiet_ones.main(["--data", str(path), "--vdd", f"{VDD}", *extra])
+def quiet_result(path):
+    return word_bits.ones(word_bits.read_columns(path), VDD)
 
 
-def test_quiet_counts_one_decisions(tmp_path, capsys):
+def test_quiet_counts_one_decisions(tmp_path):
     decisions = [0] * 30
     for sample in (3, 17, 18):
         decisions[sample] = 1
-    path = write_record(tmp_path / "quiet.dat", decisions)
-    assert run_quiet(path) == 0
-    out = capsys.readouterr().out
-    assert "ones = 3" in out
+    result = quiet_result(write_record(tmp_path / "quiet.dat", decisions, wake_at=3e-6))
+    assert result["ones"] == 3
     # the last two samples are decided after the record ends
-    assert f"decisions = {len(decisions) - 2}" in out
+    assert result["decisions"] == len(decisions) - 2
+    assert result["flag"] == 1
+    assert result["rose"] == pytest.approx(3e-6, abs=10e-9)
 
 
-@pytest.mark.parametrize("drop", ["v(clk)", "v(dout)"])
+@pytest.mark.parametrize("drop", ["v(clk)", "v(dout)", "v(wake)"])
 def test_quiet_missing_column_fails(tmp_path, drop):
     path = write_record(tmp_path / "quiet.dat", [0] * 30, drop=drop)
-    assert run_quiet(path) == 1
+    with pytest.raises(word_bits.RecordError):
+        quiet_result(path)
 
 
 def test_quiet_garbled_or_missing_record_fails(tmp_path):
-    assert run_quiet(write_record(tmp_path / "quiet.dat", [0] * 30, garble=True)) == 1
-    assert run_quiet(tmp_path / "absent.dat") == 1
-
-
-def test_quiet_without_supply_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    path = write_record(tmp_path / "quiet.dat", [0] * 30)
-    assert quiet_ones.main(["--data", str(path)]) == 2
+    with pytest.raises(word_bits.RecordError):
+        quiet_result(write_record(tmp_path / "quiet.dat", [0] * 30, garble=True))
+    with pytest.raises(OSError):
+        quiet_result(tmp_path / "absent.dat")
 
 
 @pytest.mark.parametrize("drop", ["v(clk)", "v(latr)", "v(dout)", "v(wake)"])
