@@ -2,15 +2,19 @@
 """Behavioural model of farwake at one corner: missed words, sensitivity and false wakes.
 
 The block parameters come from short simulations of the corner's netlists (detector steps and
-time constants, VREF, the threshold capacitors and .noise), unless a parameter file is given.
+time constants, VREF, the threshold capacitors, .noise and the slicer's transient divider),
+unless a parameter file is given. Both modes are received: the 8-bit word and the same word
+Manchester-coded.
 """
 
 import argparse
+import collections
 import json
 import math
 import os
 import pathlib
 import re
+import statistics
 import sys
 
 import numpy as np
@@ -33,6 +37,17 @@ FALSE_WAKE_THRESHOLD_MV = 1.0
 # each part's offset, the root sum of squares of the offset and detector_match limits
 OFFSET_SIGMA_MV = math.hypot(0.6, 0.4)
 
+# The smaller spread is the root sum of squares of two sigmas of 40 mismatch runs at tt in the
+# sign-off run of 2026-12-25: the slicer offset on the extracted core (0.225 mV) and
+# detector_match on the schematic (0.284 mV).
+MEASURED_OFFSET_SIGMA_MV = math.hypot(0.225, 0.284)
+SPREADS = (("spec", OFFSET_SIGMA_MV), ("measured", MEASURED_OFFSET_SIGMA_MV))
+
+# threshold code search
+CODES = range(8)
+FALSE_WAKES_LIMIT_PER_MIN = 1.0
+WORST_PART_SIGMAS = 3.0
+
 # controller and record timing, as the word bench runs it
 CLOCK_PERIOD_NS = 250.0
 SAMPLES_PER_BIT = 4
@@ -48,6 +63,11 @@ BENCH_PHASE_NS = 90.0
 # 12.0 us or later, which registers the 11.75 us sample and no later one.
 RECORD_SAMPLES = 44
 
+# Manchester record: 2 us lead-in, 16 chips of 1 us and 1 us of tail, which ends at 20.0 us or
+# later, so the samples run from 1.0 to 19.75 us
+MANCHESTER_WINDOW = 64
+MANCHESTER_RECORD_SAMPLES = 76
+
 # two-bit record shared with the agreement bench: vote samples 660 and 910 ns into the one bit
 TWO_BIT_VOTES_NS = (660.0, 910.0)
 
@@ -58,13 +78,14 @@ BRACKET_DOUBLINGS = 5
 # block simulations
 DETECTOR_DECK = ROOT / "benches" / "model_det.sp"
 SLICER_DECK = ROOT / "benches" / "model_slicer.sp"
+SEARCH_DECK = ROOT / "benches" / "slicer.sp"
 CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh", "fw_core"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
 
 PARAMETERS = (
     "slope_factor", "step_scale", "ut_mv", "tau_attack_ns", "tau_decay_ns",
-    "vref_mv", "threshold_mv", "code_step_mv", "divider",
+    "vref_mv", "threshold_mv", "code_step_mv", "divider_static", "divider",
     "det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv",
 )
 
@@ -154,8 +175,9 @@ def envelope_mv(sample_ns, bit_start_ns, bits, step, params):
     """first-order envelope of an OOK record at the sample times.
 
     sample_ns holds the sample times of each word (words x samples), bit_start_ns the start of
-    each word's first bit, bits the record's bits. Before the first bit and after the last there
-    is no carrier.
+    each word's record, bits the carrier of each 1 us slot of the record (the bits of the 8-bit
+    word or the chips of the Manchester one). Before the first slot and after the last there is
+    no carrier.
     """
     attack = params["tau_attack_ns"]
     decay = params["tau_decay_ns"]
@@ -193,25 +215,54 @@ def word_bits_of(value):
     return [(value >> group) & 1 for group in range(WORD_BITS)]
 
 
-def first_match(decisions, word_value=WORD):
-    """index of the first taken decision at which the correlator matches, -1 for none.
+def group_votes(decisions, window):
+    """votes of every group of four at each check of a full window (words x checks x groups).
 
     decisions holds the taken decisions of each word in order (words x samples), the first one
-    being the first after reset. The window of 32 decisions is full from index 31 on. Group g's
-    vote is the AND of decisions j - 4g and j - 4g - 1, newest group for the word's bit 0.
+    being the first after reset. Check 0 is decision window - 1, the first with a full window.
+    At decision j, group g's vote (g = 0 newest) is the AND of decisions j - 4g and j - 4g - 1.
     """
     decisions = np.atleast_2d(np.asarray(decisions)).astype(bool)
-    count = decisions.shape[1]
-    if count < WINDOW:
-        return np.full(decisions.shape[0], -1)
+    checks = decisions.shape[1] - window + 1
     pairs = decisions[:, 1:] & decisions[:, :-1]
-    checks = count - WINDOW + 1
-    match = np.ones((decisions.shape[0], checks), dtype=bool)
-    for group, bit in enumerate(word_bits_of(word_value)):
-        start = WINDOW - 2 - SAMPLES_PER_BIT * group
-        match &= pairs[:, start:start + checks] == bool(bit)
+    starts = window - 2 - SAMPLES_PER_BIT * np.arange(window // SAMPLES_PER_BIT)
+    return np.stack([pairs[:, start:start + checks] for start in starts], axis=2)
+
+
+def first_check(match, window):
     found = match.any(axis=1)
-    return np.where(found, np.argmax(match, axis=1) + WINDOW - 1, -1)
+    return np.where(found, np.argmax(match, axis=1) + window - 1, -1)
+
+
+def first_match(decisions, word_value=WORD):
+    """index of the first taken decision at which the 8-bit correlator matches, -1 for none.
+
+    Group g's vote is compared with the word's bit g, over a window of 32 decisions.
+    """
+    decisions = np.atleast_2d(np.asarray(decisions))
+    if decisions.shape[1] < WINDOW:
+        return np.full(decisions.shape[0], -1)
+    votes = group_votes(decisions, WINDOW)
+    match = np.all(votes == np.array(word_bits_of(word_value), dtype=bool), axis=2)
+    return first_check(match, WINDOW)
+
+
+def manchester_first_match(decisions, word_value=WORD):
+    """index of the first taken decision at which the Manchester correlator matches, -1 for none.
+
+    The groups of a 64-decision window are chips. Bit b reads chips 2b + 1 (the first) and 2b,
+    counts only when their votes differ and then takes the first chip's vote, which is compared
+    with the word's bit b.
+    """
+    decisions = np.atleast_2d(np.asarray(decisions))
+    if decisions.shape[1] < MANCHESTER_WINDOW:
+        return np.full(decisions.shape[0], -1)
+    chips = group_votes(decisions, MANCHESTER_WINDOW)
+    first = chips[:, :, 1::2]
+    second = chips[:, :, 0::2]
+    bits = np.array(word_bits_of(word_value), dtype=bool)
+    match = np.all((first != second) & (first == bits), axis=2)
+    return first_check(match, MANCHESTER_WINDOW)
 
 
 # threshold, noise and offsets
@@ -228,8 +279,34 @@ def false_wakes_per_minute(sigma_mv, threshold_mv=FALSE_WAKE_THRESHOLD_MV):
     return CHECKS_PER_SECOND * worst * 60
 
 
+def manchester_false_wakes_per_minute(sigma_mv, threshold_mv=FALSE_WAKE_THRESHOLD_MV):
+    """rate = f_check (p^2 (1 - p^2))^8, the same for every word.
+
+    Each bit, one or zero, needs one chip vote of two one-decisions (p^2) beside a chip vote
+    that is not (1 - p^2), on four samples of its own.
+    """
+    p = gaussian_tail(threshold_mv / sigma_mv)
+    return CHECKS_PER_SECOND * (p**2 * (1 - p**2)) ** WORD_BITS * 60
+
+
 def word_record_bits(word_value=WORD):
     return [0] * LEAD_IN + [(word_value >> shift) & 1 for shift in range(WORD_BITS - 1, -1, -1)]
+
+
+def manchester_record_chips(word_value=WORD):
+    chips = [0] * LEAD_IN
+    for bit in word_record_bits(word_value)[LEAD_IN:]:
+        chips += [1, 0] if bit else [0, 1]
+    return chips
+
+
+# peak_sigmas is the threshold, in noise sigmas, at which the mode's false-wake rate peaks
+Mode = collections.namedtuple("Mode", "name record samples match false_wakes peak_sigmas")
+WORD_MODE = Mode("word", word_record_bits, RECORD_SAMPLES, first_match, false_wakes_per_minute, -math.inf)
+MANCHESTER_MODE = Mode("manchester", manchester_record_chips, MANCHESTER_RECORD_SAMPLES,
+                       manchester_first_match, manchester_false_wakes_per_minute,
+                       statistics.NormalDist().inv_cdf(1 - 2 ** -0.5))
+MODES = (WORD_MODE, MANCHESTER_MODE)
 
 
 class Draws:
@@ -240,41 +317,86 @@ class Draws:
         self.offset = generator.standard_normal(words)
         self.phase_ns = generator.uniform(0.0, CLOCK_PERIOD_NS, words)
         self.noise = generator.standard_normal((words, RECORD_SAMPLES))
+        self.chip_noise = generator.standard_normal((words, MANCHESTER_RECORD_SAMPLES))
 
 
-def missed_words(amplitude_mv, params, draws, offset_mv=None):
+def missed_words(amplitude_mv, params, draws, offset_mv=None, mode=WORD_MODE,
+                 offset_sigma_mv=OFFSET_SIGMA_MV):
     """words of the draw that raise no wake; offset_mv fixes every part's offset"""
-    sample_ns = FIRST_SAMPLE_NS + CLOCK_PERIOD_NS * np.arange(RECORD_SAMPLES)
+    noise = draws.chip_noise if mode.samples == MANCHESTER_RECORD_SAMPLES else draws.noise
+    sample_ns = FIRST_SAMPLE_NS + CLOCK_PERIOD_NS * np.arange(mode.samples)
     bit_start = RECORD_START_NS + draws.phase_ns
-    signal = envelope_mv(np.broadcast_to(sample_ns, draws.noise.shape), bit_start,
-                         word_record_bits(), float(step_mv(amplitude_mv, params)), params)
+    signal = envelope_mv(np.broadcast_to(sample_ns, noise.shape), bit_start,
+                         mode.record(), float(step_mv(amplitude_mv, params)), params)
     if offset_mv is None:
-        offset = OFFSET_SIGMA_MV * draws.offset
+        offset = offset_sigma_mv * draws.offset
     else:
         offset = np.full(len(draws.offset), float(offset_mv))
 
     # per sample: envelope + offset + noise > threshold
-    decisions = signal + offset[:, None] + params["noise_uv"] / 1000 * draws.noise > params["threshold_mv"]
-    return int(np.count_nonzero(first_match(decisions) < 0))
+    decisions = signal + offset[:, None] + params["noise_uv"] / 1000 * noise > params["threshold_mv"]
+    return int(np.count_nonzero(mode.match(decisions) < 0))
 
 
-def sensitivity_mv(params, draws, limit=None):
+def sensitivity_mv(params, draws, limit=None, mode=WORD_MODE, offset_sigma_mv=OFFSET_SIGMA_MV):
     """smallest amplitude missing no more than one word in 1000 of the draw, or None"""
     limit = MISSED_PER_WORD * len(draws.offset) if limit is None else limit
+
+    def misses(amplitude):
+        return missed_words(amplitude, params, draws, mode=mode, offset_sigma_mv=offset_sigma_mv)
+
     low, high = 0.0, AMPLITUDE_MV
     for _ in range(BRACKET_DOUBLINGS):
-        if missed_words(high, params, draws) <= limit:
+        if misses(high) <= limit:
             break
         low, high = high, 2 * high
     else:
         return None
     for _ in range(SENSITIVITY_STEPS):
         middle = (low + high) / 2
-        if missed_words(middle, params, draws) <= limit:
+        if misses(middle) <= limit:
             high = middle
         else:
             low = middle
     return high
+
+
+def lowest_code(rates, limit=FALSE_WAKES_LIMIT_PER_MIN):
+    """first code whose false-wake rate is within the limit, or None"""
+    for code, rate in enumerate(rates):
+        if rate <= limit:
+            return code
+    return None
+
+
+def worst_part_false_wakes(mode, sigma_mv, threshold_mv, offset_sigma_mv):
+    """false wakes a minute of the worst part within three sigma of the spread, either sign.
+
+    A part of offset x sees the threshold less x. The 8-bit rate grows as that falls, so its
+    worst part lies three sigma toward more one-decisions. The Manchester rate peaks where p^2 is
+    one half, because a chip pair of two ones never matches, so its worst part is the one whose
+    threshold lies nearest that peak.
+    """
+    spread = WORST_PART_SIGMAS * offset_sigma_mv
+    worst = min(max(mode.peak_sigmas * sigma_mv, threshold_mv - spread), threshold_mv + spread)
+    return mode.false_wakes(sigma_mv, worst)
+
+
+def code_search(params, mode, offset_sigma_mv, draws):
+    """lowest quiet threshold code of a mode under an offset spread, with its sensitivity.
+
+    Code c's threshold is c code steps, and its rate is that of the worst part, with the noise at
+    the slicer input. The sensitivity at the code found is that of the whole draw.
+    """
+    sigma = params["noise_uv"] / 1000
+    rates = [worst_part_false_wakes(mode, sigma, params["code_step_mv"] * code, offset_sigma_mv)
+             for code in CODES]
+    code = lowest_code(rates)
+    if code is None:
+        return {"code": None, "rates": rates}
+    at_code = {**params, "threshold_mv": params["code_step_mv"] * code}
+    return {"code": code, "rates": rates, "false_wakes": rates[code],
+            "sensitivity": sensitivity_mv(at_code, draws, mode=mode, offset_sigma_mv=offset_sigma_mv)}
 
 
 def phase_margins_mv(params, amplitude_mv=AMPLITUDE_MV, phase_ns=BENCH_PHASE_NS):
@@ -382,8 +504,34 @@ def thermal_voltage_mv(temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / CHARGE * 1000
 
 
+def rooted_includes(deck):
+    """deck with each relative .include made absolute, because ngspice runs in the run folder"""
+    def absolute(match):
+        path = ROOT / match.group(2)
+        if not path.is_file():
+            raise ModelError(f"the deck includes {match.group(2)}, which is not in the project")
+        return f"{match.group(1)}{path}"
+
+    return re.sub(r"^(\.include\s+)(?![/$])(\S+)", absolute, deck, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def slicer_noise_uv(slicer, temperature_c, divider):
+    """noise at REP - DET, uV rms, and its kT/C part, from the held slicer's figures.
+
+    The GP/GN release freezes kT C_GP of charge on each node, and the signal reaches GP - GN
+    through the divider. The track switches open later, and the short then moves both plates
+    alike, so their own kT/C leaves GP - GN alone. Autozero stores one copy of the first stage's
+    noise and the amplify phase adds another.
+    """
+    differential_ff = slicer["array_ff"] / slicer["share_code0"]
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    ktc_uv = math.sqrt(2 * kt / (differential_ff * 1e-15)) / divider * 1e6
+    stage_uv = slicer["stage_noise_uv"] / divider
+    return math.sqrt(slicer["det_noise_uv"] ** 2 + 2 * stage_uv**2 + ktc_uv**2), ktc_uv
+
+
 def parameters_from_runs(detector, slicer, temperature_c):
-    """model parameters from the figures of the two block decks"""
+    """model parameters from the figures of the block decks, with the slicer's transient divider"""
     ut_mv = thermal_voltage_mv(temperature_c)
 
     # step law through the stairs
@@ -397,23 +545,20 @@ def parameters_from_runs(detector, slicer, temperature_c):
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
     sampling_ff = slicer["sampling_ff"]
     differential_ff = slicer["array_ff"] / shares[0]
-    divider = sampling_ff / differential_ff
+    divider_static = sampling_ff / differential_ff
+    divider = slicer.get("divider")
+    if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
+        raise ModelError(f"the slicer's transient divider is {divider}, not a number above 0 and up to 1")
 
-    # threshold VREF Ct / Cs at the middle code, and one code's step
+    # The array's step reaches GP - GN as a settled charge share, and the signal through the
+    # transient divider, so VREF Ct / Cs is scaled by the static over the transient divider.
     middle_ff = (shares[0] - shares[1]) * differential_ff
     unit_ff = (shares[1] - shares[2]) * differential_ff
-    threshold_mv = slicer["vref_mv"] * middle_ff / sampling_ff
-    code_step_mv = slicer["vref_mv"] * unit_ff / sampling_ff
+    static_over_transient = divider_static / divider
+    threshold_mv = slicer["vref_mv"] * middle_ff / sampling_ff * static_over_transient
+    code_step_mv = slicer["vref_mv"] * unit_ff / sampling_ff * static_over_transient
 
-    # The GP/GN release freezes kT C_GP of charge on each node, which refers to the input
-    # through Cs. The track switches open later, and the short then moves both plates alike,
-    # so their own kT/C leaves GP - GN alone.
-    kt = BOLTZMANN * (temperature_c + 273.15)
-    ktc_uv = math.sqrt(2 * kt / (sampling_ff * 1e-15 * divider)) * 1e6
-
-    # autozero stores one copy of the first stage's noise and the amplify phase adds another
-    stage_uv = slicer["stage_noise_uv"] / divider
-    noise_uv = math.sqrt(slicer["det_noise_uv"] ** 2 + 2 * stage_uv**2 + ktc_uv**2)
+    noise_uv, ktc_uv = slicer_noise_uv(slicer, temperature_c, divider)
 
     params = {
         "slope_factor": n,
@@ -424,6 +569,7 @@ def parameters_from_runs(detector, slicer, temperature_c):
         "vref_mv": slicer["vref_mv"],
         "threshold_mv": threshold_mv,
         "code_step_mv": code_step_mv,
+        "divider_static": divider_static,
         "divider": divider,
         "det_noise_uv": slicer["det_noise_uv"],
         "stage_noise_uv": slicer["stage_noise_uv"],
@@ -465,6 +611,10 @@ def block_parameters(environment):
     output = word.simulate(word.compose(SLICER_DECK.read_text(), header, copies), "model_slicer", folder)
     slicer = deck_figures(output, slicer_names, "model_slicer")
 
+    # the slicer bench as it stands, nominal, for the divider that its transient measures
+    output = word.simulate(word.compose(rooted_includes(SEARCH_DECK.read_text()), header), "slicer", folder)
+    slicer.update(deck_figures(output, ["divider"], "slicer"))
+
     return parameters_from_runs(detector, slicer, temperature)
 
 
@@ -492,15 +642,30 @@ def run_model(params, draws=None):
     draws = draws or Draws()
     sigma = params["noise_uv"] / 1000
     three_sigma = 3 * OFFSET_SIGMA_MV
-    return {
-        "missed_words": missed_words(AMPLITUDE_MV, params, draws),
+    results = {
         "false_wakes_per_min": false_wakes_per_minute(sigma),
-        "sensitivity_mv": sensitivity_mv(params, draws),
-        "missed_words_offset_plus_3sigma": missed_words(AMPLITUDE_MV, params, draws, three_sigma),
-        "missed_words_offset_minus_3sigma": missed_words(AMPLITUDE_MV, params, draws, -three_sigma),
+        "manchester_false_wakes_per_min": manchester_false_wakes_per_minute(sigma),
         "phase_margins_mv": phase_margins_mv(params),
         "two_bit_min_mv": min_detected_amplitude_mv(params),
     }
+    for mode in MODES:
+        prefix = "" if mode is WORD_MODE else f"{mode.name}_"
+        results[f"{prefix}missed_words"] = missed_words(AMPLITUDE_MV, params, draws, mode=mode)
+        results[f"{prefix}sensitivity_mv"] = sensitivity_mv(params, draws, mode=mode)
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            results[f"{prefix}missed_words_offset_{name}_3sigma"] = missed_words(
+                AMPLITUDE_MV, params, draws, sign * three_sigma, mode=mode)
+        for spread, offset_sigma in SPREADS:
+            results[f"{mode.name}_{spread}"] = code_search(params, mode, offset_sigma, draws)
+    return results
+
+
+def print_sensitivity(name, value):
+    if value is None:
+        print(f"{name}: no amplitude up to {AMPLITUDE_MV * 2 ** (BRACKET_DOUBLINGS - 1):g} mV "
+              "misses one word in 1000 or fewer")
+    else:
+        print(f"{name} = {value:.3f}")
 
 
 def report(params, results):
@@ -511,24 +676,50 @@ def report(params, results):
     for name in ("slope_factor", "step_scale", "ut_mv"):
         print(f"{name} = {params[name]:.5g}")
     print(f"step_40_mv = {float(step_mv(AMPLITUDE_MV, params)):.4f}")
-    for name in ("tau_attack_ns", "tau_decay_ns", "vref_mv", "threshold_mv", "code_step_mv", "divider"):
+    for name in ("tau_attack_ns", "tau_decay_ns", "vref_mv", "threshold_mv", "code_step_mv"):
         print(f"{name} = {params[name]:.5g}")
+
+    # divider from REP - DET to GP - GN, static from the held slicer's capacitances
+    print(f"divider_static = {params['divider_static']:.5g}")
+    print(f"divider = {params['divider']:.5g}")
+    print(f"divider_error_pct = {100 * (params['divider'] / params['divider_static'] - 1):.3f}")
+
     print("noise at the slicer input, a .noise estimate (detector, first stage) with kT/C by formula:")
     for name in ("det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv"):
         print(f"{name} = {params[name]:.5g}")
 
     print(f"offset sigma of the parts: {OFFSET_SIGMA_MV:.4f} mV")
-    print(f"missed_words = {results['missed_words']}")
-    print(f"false_wakes_per_min = {results['false_wakes_per_min']:.4g}")
-    if results["sensitivity_mv"] is not None:
-        print(f"sensitivity_mv = {results['sensitivity_mv']:.3f}")
-    print(f"missed_words_offset_plus_3sigma = {results['missed_words_offset_plus_3sigma']}")
-    print(f"missed_words_offset_minus_3sigma = {results['missed_words_offset_minus_3sigma']}")
+    for mode in MODES:
+        prefix = "" if mode is WORD_MODE else f"{mode.name}_"
+        print(f"{prefix}missed_words = {results[prefix + 'missed_words']}")
+        print(f"{prefix}false_wakes_per_min = {results[prefix + 'false_wakes_per_min']:.4g}")
+        print_sensitivity(f"{prefix}sensitivity_mv", results[prefix + "sensitivity_mv"])
+        for name in ("plus", "minus"):
+            key = f"{prefix}missed_words_offset_{name}_3sigma"
+            print(f"{key} = {results[key]}")
+
     ones, zeros = results["phase_margins_mv"]
     print(f"phase_margin_mv = {min(ones, zeros):.4f}")
     print(f"phase_margin_ones_mv = {ones:.4f}")
     print(f"phase_margin_zeros_mv = {zeros:.4f}")
     print(f"two_bit_min_mv = {results['two_bit_min_mv']:.4f}")
+
+    # lowest quiet code of each mode under each spread
+    print(f"threshold codes at {params['code_step_mv']:.4f} mV a step, false wakes a minute of the worst part "
+          f"within {WORST_PART_SIGMAS:g} sigma of the spread, sensitivity over the whole draw")
+    for spread, offset_sigma in SPREADS:
+        print(f"{spread} spread: offset sigma {offset_sigma:.4f} mV")
+        for mode in MODES:
+            name = f"{mode.name}_{spread}"
+            found = results[name]
+            rates = ", ".join(f"{rate:.3g}" for rate in found["rates"])
+            print(f"{name} false wakes a minute at codes 0 to 7: {rates}")
+            if found["code"] is None:
+                print(f"{name}: no code keeps to {FALSE_WAKES_LIMIT_PER_MIN:g} false wake a minute")
+                continue
+            print(f"{name}_lowest_code = {found['code']}")
+            print(f"{name}_false_wakes_per_min = {found['false_wakes']:.4g}")
+            print_sensitivity(f"{name}_sensitivity_mv", found["sensitivity"])
 
 
 def main(argv=None):

@@ -27,8 +27,8 @@ def params(**changes):
     values = {
         "slope_factor": 1.4, "step_scale": 1.0, "ut_mv": UT, "tau_attack_ns": 30.0,
         "tau_decay_ns": 60.0, "vref_mv": 75.0, "threshold_mv": 3.0, "code_step_mv": 0.75,
-        "divider": 0.75, "det_noise_uv": 300.0, "stage_noise_uv": 60.0, "ktc_noise_uv": 230.0,
-        "noise_uv": 400.0,
+        "divider_static": 0.8, "divider": 0.75, "det_noise_uv": 300.0, "stage_noise_uv": 60.0,
+        "ktc_noise_uv": 230.0, "noise_uv": 400.0,
     }
     values.update(changes)
     return values
@@ -143,6 +143,75 @@ def test_no_match_before_a_full_window():
     assert model.first_match([[0] * 20 + [1, 1]], 0xB4)[0] == -1
 
 
+# Manchester controller
+
+def chip_decisions(word, pair, lead=5):
+    """decisions of a Manchester record whose ones sit only on the voted pair of each carrier chip"""
+    chips = model.manchester_record_chips(word)
+    decisions = [0] * (lead + 4 * len(chips) + 4)
+    for index, chip in enumerate(chips):
+        if chip:
+            decisions[lead + 4 * index + pair] = decisions[lead + 4 * index + pair + 1] = 1
+    return decisions
+
+
+def manchester_reference(decisions, word):
+    """the controller's rule, one decision at a time"""
+    for newest in range(63, len(decisions)):
+        window = [decisions[newest - index] for index in range(64)]
+        chips = [window[4 * chip] & window[4 * chip + 1] for chip in range(16)]
+        bits = [(chips[2 * bit + 1], chips[2 * bit]) for bit in range(8)]
+        if all(first != second and first == (word >> bit) & 1 for bit, (first, second) in enumerate(bits)):
+            return newest
+    return -1
+
+
+def test_manchester_chips():
+    assert model.manchester_record_chips(0xB4) == [0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("pair", [0, 1, 2, 3])
+def test_manchester_record_matches_at_its_last_chip(pair):
+    # the last chip (17 of the record) is voted on decisions 68 + pair and 69 + pair after the lead
+    decisions = chip_decisions(0xB4, pair)
+    assert model.manchester_first_match([decisions], 0xB4)[0] == 5 + 69 + pair
+    assert model.manchester_first_match([[0] * 3 + decisions], 0xB4)[0] == 5 + 69 + pair + 3
+    assert model.manchester_first_match([decisions], 0xB5)[0] == -1
+    assert model.first_match([decisions], 0xB4)[0] == -1
+
+
+def test_manchester_match_on_random_records():
+    generator = np.random.default_rng(11)
+    clean = np.array(chip_decisions(0xB4, 2))
+    rows = np.where(generator.random((300, len(clean))) < 0.03, 1 - clean, clean)
+    found = model.manchester_first_match(rows, 0xB4)
+    for row, index in zip(rows, found):
+        assert index == manchester_reference(list(row), 0xB4)
+    assert 0 < np.count_nonzero(found >= 0) < len(rows)
+
+
+@pytest.mark.parametrize("word", [0xB4, 0xFF, 0x00])
+@pytest.mark.parametrize("level", [0, 1])
+def test_constant_decisions_never_match(word, level):
+    assert model.manchester_first_match([[level] * 200], word)[0] == -1
+
+
+def test_an_on_off_carrier_matches_the_words_one_chip_apart():
+    # 500 kHz on and off: chip 0 is the off chip at decision 63 and an on chip at 65
+    square = [1, 1, 1, 1, 0, 0, 0, 0] * 12
+    assert model.manchester_first_match([square], 0xFF)[0] == 63
+    assert model.manchester_first_match([square], 0x00)[0] == 65
+    assert model.manchester_first_match([square], 0xB4)[0] == -1
+
+
+def test_no_manchester_match_before_64_decisions():
+    # without the lead-in the word's last chip pair is complete at decision 62
+    early = chip_decisions(0xB4, 1, lead=0)[8:]
+    assert manchester_reference([0] + early, 0xB4) == 63
+    assert model.manchester_first_match([early], 0xB4)[0] == -1
+    assert model.manchester_first_match([[0] + early], 0xB4)[0] == 63
+
+
 # noise and false wakes
 
 @pytest.mark.parametrize("x, q", [(0.0, 0.5), (1.0, 0.158655254), (3.0, 1.349898e-3), (6.0, 9.865876e-10)])
@@ -173,6 +242,86 @@ def test_false_wakes_grow_with_noise():
     assert model.false_wakes_per_minute(0.2) < model.false_wakes_per_minute(0.4) < 1
 
 
+def sigma_for(p):
+    return model.FALSE_WAKE_THRESHOLD_MV / model.statistics.NormalDist().inv_cdf(1 - p)
+
+
+@pytest.mark.parametrize("p", [0.2, 0.4])
+def test_manchester_false_wakes_bit_by_bit(p):
+    # four samples a bit; a bit reads its value when the first chip votes it and the second not
+    chance = {0: 0.0, 1: 0.0}
+    for samples in itertools.product((0, 1), repeat=4):
+        first, second = samples[0] & samples[1], samples[2] & samples[3]
+        weight = p ** sum(samples) * (1 - p) ** (4 - sum(samples))
+        if first != second:
+            chance[first] += weight
+    assert chance[0] == pytest.approx(chance[1])
+    expected = 4e6 * 60 * chance[1] ** 8
+    assert model.manchester_false_wakes_per_minute(sigma_for(p)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_manchester_false_wakes_known_values():
+    assert model.manchester_false_wakes_per_minute(sigma_for(0.4)) == pytest.approx(2.4e8 * 0.1344**8, rel=1e-9)
+
+    # one a minute needs p of 0.32 or less, against 0.09 in the 8-bit mode
+    rate = model.manchester_false_wakes_per_minute
+    assert rate(sigma_for(0.31)) < 1 < rate(sigma_for(0.33))
+    assert model.false_wakes_per_minute(sigma_for(0.089)) < 1 < model.false_wakes_per_minute(sigma_for(0.092))
+
+
+def test_manchester_rate_peaks_at_half_p_squared():
+    peak = model.MANCHESTER_MODE.peak_sigmas
+    assert model.gaussian_tail(peak) == pytest.approx(2 ** -0.5, rel=1e-9)
+    rate = model.manchester_false_wakes_per_minute
+    assert rate(1.0, peak) == pytest.approx(2.4e8 / 4**8, rel=1e-9)
+    assert rate(1.0, peak - 0.1) < rate(1.0, peak) > rate(1.0, peak + 0.1)
+
+
+# lowest quiet code
+
+def test_lowest_code_takes_the_first_code_within_the_limit():
+    assert model.lowest_code([5.0, 3.0, 0.5, 0.1]) == 2
+    assert model.lowest_code([5.0, 0.5, 3.0, 0.1]) == 1
+    assert model.lowest_code([1.0, 2.0]) == 0
+    assert model.lowest_code([2.0, 1.5]) is None
+
+
+def test_worst_part_of_the_spread():
+    worst = model.worst_part_false_wakes
+    word, manchester = model.WORD_MODE, model.MANCHESTER_MODE
+    rate = model.manchester_false_wakes_per_minute
+
+    # 8-bit: always the part three sigma toward more ones
+    assert worst(word, 0.4, 3.0, 0.5) == pytest.approx(model.false_wakes_per_minute(0.4, 1.5))
+    assert worst(word, 0.4, -3.0, 0.5) == pytest.approx(model.false_wakes_per_minute(0.4, -4.5))
+
+    # Manchester: the lower edge above the peak, the upper edge below it, the peak inside
+    assert worst(manchester, 0.4, 3.0, 0.5) == pytest.approx(rate(0.4, 1.5))
+    assert worst(manchester, 0.4, -3.0, 0.5) == pytest.approx(rate(0.4, -1.5))
+    assert worst(manchester, 0.4, 0.0, 0.5) == pytest.approx(rate(0.4, 0.4 * manchester.peak_sigmas))
+
+
+def test_code_search_in_both_modes():
+    values = params(noise_uv=400.0, code_step_mv=0.75)
+    draws = model.Draws(words=200, seed=5)
+
+    # 0.72 mV spread: the 8-bit mode needs 2.16 + 0.54 mV (code 4), the Manchester mode 2.16 + 0.19 mV (code 4);
+    # 0.36 mV spread: 1.08 + 0.54 mV (code 3) against 1.08 + 0.19 mV (code 2)
+    found = {(mode.name, sigma): model.code_search(values, mode, sigma, draws)
+             for mode in model.MODES for sigma in (0.36, 0.72)}
+    assert [found[key]["code"] for key in sorted(found)] == [2, 4, 3, 4]
+    for result in found.values():
+        code = result["code"]
+        assert result["rates"][code] <= 1 < result["rates"][code - 1]
+        assert result["sensitivity"] > 0
+
+
+def test_code_search_without_a_quiet_code():
+    values = params(noise_uv=3000.0, code_step_mv=0.1)
+    found = model.code_search(values, model.WORD_MODE, 0.72, model.Draws(words=50, seed=5))
+    assert found["code"] is None and "sensitivity" not in found
+
+
 # offsets and misses
 
 @pytest.fixture(scope="module")
@@ -190,6 +339,38 @@ def test_offsets_of_both_signs(draws):
     assert model.missed_words(40.0, values, draws, 0.0) == 0
     assert model.missed_words(40.0, values, draws, 4.0) == len(draws.offset)
     assert model.missed_words(40.0, values, draws, -2.0) == 0
+
+
+def test_manchester_offsets_of_both_signs(draws):
+    values = params(noise_uv=300.0)
+    near = model.amplitude_for_step_mv(3.4, values)
+    mode = model.MANCHESTER_MODE
+    centre = model.missed_words(near, values, draws, 0.0, mode=mode)
+    assert model.missed_words(near, values, draws, 0.5, mode=mode) < centre < \
+        model.missed_words(near, values, draws, -0.5, mode=mode)
+
+    # a part held at ones reads every chip pair as (1, 1) and never matches
+    assert model.missed_words(40.0, values, draws, 0.0, mode=mode) == 0
+    assert model.missed_words(40.0, values, draws, 4.0, mode=mode) == len(draws.offset)
+    assert model.missed_words(40.0, values, draws, -2.0, mode=mode) == 0
+
+
+def test_manchester_record_at_every_phase(draws):
+    values = params(noise_uv=1.0)
+    assert model.missed_words(40.0, values, draws, 0.0, mode=model.MANCHESTER_MODE) == 0
+
+    # the 8-bit correlator never finds the word in the chips
+    crossed = model.MANCHESTER_MODE._replace(match=model.first_match)
+    assert model.missed_words(40.0, values, draws, 0.0, mode=crossed) == len(draws.offset)
+
+
+def test_spread_widens_the_misses(draws):
+    values = params(noise_uv=300.0)
+    near = model.amplitude_for_step_mv(3.6, values)
+    for mode in model.MODES:
+        narrow = model.missed_words(near, values, draws, mode=mode, offset_sigma_mv=0.1)
+        wide = model.missed_words(near, values, draws, mode=mode, offset_sigma_mv=1.5)
+        assert narrow < wide
 
 
 def test_draws_hold_both_signs(draws):
@@ -221,7 +402,8 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 
 def slicer_figures(**changes):
     figures = {"vref_mv": 80.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
-               "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02}
+               "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02,
+               "divider": 1.0}
     figures.update(changes)
     return figures
 
@@ -250,13 +432,73 @@ def test_parameters_from_known_runs():
 
 def test_divider_refers_the_stage_and_reset_noise():
     values = model.parameters_from_runs(detector_figures(), slicer_figures(share_code0=0.035,
-                                        share_code4=0.015, share_code5=0.01), 27.0)
+                                        share_code4=0.015, share_code5=0.01, divider=0.5), 27.0)
+    assert values["divider_static"] == pytest.approx(0.5)
     assert values["divider"] == pytest.approx(0.5)
     assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
     kt = model.BOLTZMANN * 300.15
     assert values["ktc_noise_uv"] == pytest.approx(math.sqrt(2 * kt / (200e-15 * 0.5)) * 1e6)
     total = math.sqrt(300.0**2 + 2 * 100.0**2 + values["ktc_noise_uv"] ** 2)
     assert values["noise_uv"] == pytest.approx(total)
+
+
+def test_transient_divider_refers_the_threshold_and_noise():
+    # static 160 / 200 = 0.8, transient 0.5: the signal lands at 0.5 and the array's step as settled
+    values = model.parameters_from_runs(detector_figures(), slicer_figures(sampling_ff=160.0, divider=0.5), 27.0)
+    assert values["divider_static"] == pytest.approx(0.8)
+    assert values["divider"] == pytest.approx(0.5)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 160.0 * 0.8 / 0.5)
+    assert values["code_step_mv"] == pytest.approx(80.0 * 2.0 / 160.0 * 0.8 / 0.5)
+    kt = model.BOLTZMANN * 300.15
+    assert values["ktc_noise_uv"] == pytest.approx(math.sqrt(2 * kt / 200e-15) / 0.5 * 1e6)
+    total = math.sqrt(300.0**2 + 2 * 100.0**2 + values["ktc_noise_uv"] ** 2)
+    assert values["noise_uv"] == pytest.approx(total)
+
+
+def test_slicer_noise_with_other_dividers():
+    figures = slicer_figures(det_noise_uv=0.0, stage_noise_uv=40.0)
+    total_half, ktc_half = model.slicer_noise_uv(figures, 27.0, 0.5)
+    total_one, ktc_one = model.slicer_noise_uv(figures, 27.0, 1.0)
+    assert ktc_half == pytest.approx(2 * ktc_one)
+    assert total_half == pytest.approx(2 * total_one)
+    assert total_one == pytest.approx(math.sqrt(2 * 40.0**2 + ktc_one**2))
+
+
+def test_divider_error_is_printed(capsys):
+    results = model.run_model(params(), model.Draws(words=200, seed=1))
+    model.report(params(divider_static=0.8, divider=0.78), results)
+    figures = model.word.figures(capsys.readouterr().out)
+    assert figures["divider_error_pct"] == pytest.approx(-2.5)
+    assert figures["divider"] == pytest.approx(0.78)
+    assert figures["divider_static"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("divider", [None, float("nan"), -0.7, 0.0, 1.3, "0.73"])
+def test_missing_or_garbled_divider_fails(divider):
+    figures = slicer_figures()
+    if divider is None:
+        del figures["divider"]
+    else:
+        figures["divider"] = divider
+    with pytest.raises(model.ModelError, match="divider"):
+        model.parameters_from_runs(detector_figures(), figures, 27.0)
+
+
+@pytest.mark.parametrize("printed", ["divider = 0.7x3\n", "divider = nan\n", "offset_mv = 0.03\n"])
+def test_slicer_bench_without_a_divider_fails(printed):
+    text = "threshold_mv = 3.06\n" + printed
+    with pytest.raises(model.ModelError, match="divider"):
+        model.deck_figures(text, ["divider"], "slicer")
+
+
+def test_slicer_deck_includes_resolve_from_anywhere():
+    deck = model.rooted_includes(model.SEARCH_DECK.read_text())
+    included = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert included and all(pathlib.Path(path).is_absolute() and pathlib.Path(path).is_file() for path in included)
+    kept = "title\n.include $ROOT/benches/match_net.inc\n.include /abs/file.inc\n"
+    assert model.rooted_includes(kept) == kept
+    with pytest.raises(model.ModelError, match="benches/absent.inc"):
+        model.rooted_includes("title\n.include benches/absent.inc\n")
 
 
 def test_shares_out_of_order_fail():
@@ -308,8 +550,13 @@ def test_netlist_missing_a_cell_fails(tmp_path):
 def test_parameter_file_runs(capsys):
     assert model.main(["--parameters", str(CASES / "model_parameters_tt.json")]) == 0
     printed = capsys.readouterr().out
-    for name in ("missed_words", "false_wakes_per_min", "sensitivity_mv", "noise_uv"):
+    for name in ("missed_words", "false_wakes_per_min", "sensitivity_mv", "noise_uv", "divider_error_pct",
+                 "manchester_missed_words", "manchester_false_wakes_per_min"):
         assert f"\n{name} = " in printed
+    for mode in ("word", "manchester"):
+        for spread in ("spec", "measured"):
+            assert f"\n{mode}_{spread}_lowest_code = " in printed
+            assert f"\n{mode}_{spread}_sensitivity_mv = " in printed
 
 
 @pytest.mark.parametrize("case", ["model_parameters_garbled.json", "absent.json"])
