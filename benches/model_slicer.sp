@@ -71,6 +71,15 @@ Xcore2 GPH GNH ICORE2 R0 R0B E0 E0B R1 R1B R2 R2B LCK Q2 QB2 VDD 0 fw_core
 Vcs cs_top 0 dc 0 ac 1
 Vct ct_top 0 dc 0 ac 1
 
+* charge held on the sampling caps when the reset and track switches open, as a voltage:
+* (xp - GP) - (xn - GN) lands on GP - GN as REP - DET does, so it is input-referred
+Eplate held_p 0 xsampler.xp GP 1
+Eheld held held_p xsampler.xn GN -1
+
+* unit currents for the record noise's transfer, off but in their own .ac runs
+Irecordd DET 0 dc 0 ac 0
+Irecordr REP 0 dc 0 ac 0
+
 .nodeset v(Q)=0 v(QB)={vdd} v(Q2)=0 v(QB2)={vdd}
 * KLU breaks .noise; rshunt gives GP and GN a dc path once their reset opens
 .options sparse rshunt=1e12
@@ -100,6 +109,28 @@ let stage_gain = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
 let stage_noise_uv = noise4.onoise_total / stage_gain * 1e6
 echo "stage_gain = $&stage_gain"
 echo "stage_noise_uv = $&stage_noise_uv"
+
+* the held charge through the real switches, which filter the detector's noise above their
+* bandwidth; printed beside the estimate, which gives no credit for that
+noise v(held) Vin dec 10 $&f_low $&f_high 1
+let sampled_noise_uv = noise6.onoise_total * 1e6
+echo "sampled_noise_uv = $&sampled_noise_uv"
+
+* record noise: |held / I|^2 integrated over frequency for a current at DET, then at REP
+alter @vrefac[acmag] = 0
+alter @irecordd[acmag] = 1
+ac dec 20 1e3 $&f_high
+let held_det = integ(mag(v(held))^2)
+let held_area_det = held_det[length(held_det) - 1]
+echo "held_area_det = $&held_area_det"
+alter @irecordd[acmag] = 0
+alter @irecordr[acmag] = 1
+ac dec 20 1e3 $&f_high
+let held_rep = integ(mag(v(held))^2)
+let held_area_rep = held_rep[length(held_rep) - 1]
+echo "held_area_rep = $&held_area_rep"
+alter @irecordr[acmag] = 0
+alter @vrefac[acmag] = 1
 
 * capacitance of the copies
 ac lin 1 $&f_ac $&f_ac

@@ -39,9 +39,6 @@ CALIBRATION_TOLERANCE = 0.003
 RF_AMPLITUDE = "pin_amplitude"
 PIN_TOLERANCE = 0.05
 
-# rms current of the record noise at DET and REP in 5 ns steps
-RECORD_NOISE = 10.8e-9
-
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -201,7 +198,7 @@ def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_va
     )
 
 
-def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=0, noise=RECORD_NOISE):
+def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=0, noise=None):
     """the record of one kind: the word sent, no carrier or a constant carrier from the start"""
     levels = word_bits.sent_symbols(word_value, LEAD_IN, mode)
     stop = first + len(levels) * SYMBOL_TIME + TAIL
@@ -217,6 +214,17 @@ def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=
     else:
         raise BenchError(f"no record with carrier {carrier}")
     return whole_deck(title, header, amplitude, points, stop, "word.dat", noise, word_value, mode)
+
+
+def corner_noise(environment):
+    """the corner's .noise estimate at REP - DET and the record-noise current that gives it, from the model"""
+    sys.path.insert(0, str(ROOT / "model"))
+    import farwake_model
+
+    try:
+        return farwake_model.record_noise(environment)
+    except farwake_model.ModelError as error:
+        raise BenchError(f"record noise: {error}") from error
 
 
 def bench_setup(environment):
@@ -250,8 +258,10 @@ def main(argv=None):
             print(f"step_2g4_mv = {target:.4f}")
             print(f"step_100m_mv = {step:.4f}")
             print(f"amp100_mv = {amplitude * 1000:.4f}")
-        noise = RECORD_NOISE
-        print(f"record_noise_na = {noise * 1e9:.4f}")
+        noise_uv, noise_na = corner_noise(os.environ)
+        noise = noise_na * 1e-9
+        print(f"record_noise_uv = {noise_uv:.2f}")
+        print(f"record_noise_na = {noise_na:.4f}")
 
         simulate(record_deck(header, amplitude, first, args.carrier, args.word, args.mode, noise), "record", folder)
         columns = word_bits.read_columns(pathlib.Path(folder) / "word.dat")

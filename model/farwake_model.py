@@ -82,6 +82,11 @@ SEARCH_DECK = ROOT / "benches" / "slicer.sp"
 CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh", "fw_core"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
+SLICER_FIGURES = ["vref_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
+                  "share_code0", "share_code4", "share_code5", "held_area_det", "held_area_rep"]
+
+# trrandom step of the record noise at DET and REP (benches/record_noise.inc)
+RECORD_NOISE_STEP_S = 5e-9
 
 PARAMETERS = (
     "slope_factor", "step_scale", "ut_mv", "tau_attack_ns", "tau_decay_ns",
@@ -530,6 +535,24 @@ def slicer_noise_uv(slicer, temperature_c, divider):
     return math.sqrt(slicer["det_noise_uv"] ** 2 + 2 * stage_uv**2 + ktc_uv**2), ktc_uv
 
 
+def static_divider(slicer):
+    """Cs over GP's differential capacitance, which the share of the array's plates gives"""
+    return slicer["sampling_ff"] * slicer["share_code0"] / slicer["array_ff"]
+
+
+def record_noise_na(slicer, noise_uv):
+    """rms current at DET and REP whose charge held on the sampling caps has noise_uv rms.
+
+    A current held for T at each random value has a one-sided density of 2 i^2 T far below 1/T,
+    so the held voltage's variance is 2 i^2 T times the sum over DET and REP of the integral of
+    |held / I|^2 over frequency.
+    """
+    area = slicer["held_area_det"] + slicer["held_area_rep"]
+    if not area > 0:
+        raise ModelError(f"the record noise's transfer integrates to {area}")
+    return noise_uv * 1e-6 / math.sqrt(2 * RECORD_NOISE_STEP_S * area) * 1e9
+
+
 def parameters_from_runs(detector, slicer, temperature_c):
     """model parameters from the figures of the block decks, with the slicer's transient divider"""
     ut_mv = thermal_voltage_mv(temperature_c)
@@ -545,7 +568,7 @@ def parameters_from_runs(detector, slicer, temperature_c):
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
     sampling_ff = slicer["sampling_ff"]
     differential_ff = slicer["array_ff"] / shares[0]
-    divider_static = sampling_ff / differential_ff
+    divider_static = static_divider(slicer)
     divider = slicer.get("divider")
     if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
         raise ModelError(f"the slicer's transient divider is {divider}, not a number above 0 and up to 1")
@@ -575,6 +598,8 @@ def parameters_from_runs(detector, slicer, temperature_c):
         "stage_noise_uv": slicer["stage_noise_uv"],
         "ktc_noise_uv": ktc_uv,
         "noise_uv": noise_uv,
+        "sampled_noise_uv": slicer["sampled_noise_uv"],
+        "record_noise_na": record_noise_na(slicer, noise_uv),
         "stairs": {str(stair): [a, s] for stair, a, s in zip(STAIRS_MV, amplitudes, steps)},
     }
     return check(params)
@@ -588,28 +613,45 @@ def deck_figures(text, names, deck):
     return {name: found[name] for name in names}
 
 
-def block_parameters(environment):
-    """run the detector and slicer decks at the corner that signoff set, and fit the model"""
+def corner_environment(environment):
+    """run folder, include lines and temperature of a bench that signoff started"""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "PDK_ROOT"):
         if not environment.get(name):
             raise ModelError(f"{name} is not set")
-    folder = environment["SIGNOFF_DIR"]
-    header = includes(environment)
     try:
         temperature = float(environment["SIGNOFF_TEMP"])
     except ValueError:
         raise ModelError("SIGNOFF_TEMP is not a number") from None
+    return environment["SIGNOFF_DIR"], includes(environment), temperature
+
+
+def slicer_figures(environment, header, folder):
+    """figures of the held slicer: VREF, .noise, the capacitor shares and the record noise's transfer"""
+    copies = capacitor_copies(pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text())
+    output = word.simulate(word.compose(SLICER_DECK.read_text(), header, copies), "model_slicer", folder)
+    return deck_figures(output, SLICER_FIGURES, "model_slicer")
+
+
+def record_noise(environment):
+    """the corner's .noise estimate at REP - DET, uV rms, and the record-noise current, nA rms, that
+    puts it on the sampling caps; the static divider stands in for the transient one, which the
+    divider_match row holds within 2% of it"""
+    folder, header, temperature = corner_environment(environment)
+    slicer = slicer_figures(environment, header, folder)
+    noise_uv, _ = slicer_noise_uv(slicer, temperature, static_divider(slicer))
+    return noise_uv, record_noise_na(slicer, noise_uv)
+
+
+def block_parameters(environment):
+    """run the detector and slicer decks at the corner that signoff set, and fit the model"""
+    folder, header, temperature = corner_environment(environment)
 
     detector_names = [f"{kind}_{stair}_mv" for stair in STAIRS_MV for kind in ("pin", "step")]
     detector_names += ["tau_attack_ns", "tau_decay_ns"]
     output = word.simulate(word.compose(DETECTOR_DECK.read_text(), header), "model_det", folder)
     detector = deck_figures(output, detector_names, "model_det")
 
-    copies = capacitor_copies(pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text())
-    slicer_names = ["vref_mv", "det_noise_uv", "stage_noise_uv", "sampling_ff", "array_ff",
-                    "share_code0", "share_code4", "share_code5"]
-    output = word.simulate(word.compose(SLICER_DECK.read_text(), header, copies), "model_slicer", folder)
-    slicer = deck_figures(output, slicer_names, "model_slicer")
+    slicer = slicer_figures(environment, header, folder)
 
     # the slicer bench as it stands, nominal, for the divider that its transient measures
     output = word.simulate(word.compose(rooted_includes(SEARCH_DECK.read_text()), header), "slicer", folder)
@@ -687,6 +729,10 @@ def report(params, results):
     print("noise at the slicer input, a .noise estimate (detector, first stage) with kT/C by formula:")
     for name in ("det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv"):
         print(f"{name} = {params[name]:.5g}")
+    # printed only: the held charge's .noise through the real switches, and the record noise
+    for name in ("sampled_noise_uv", "record_noise_na"):
+        if name in params:
+            print(f"{name} = {params[name]:.5g}")
 
     print(f"offset sigma of the parts: {OFFSET_SIGMA_MV:.4f} mV")
     for mode in MODES:

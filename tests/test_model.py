@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import farwake_model as model  # noqa: E402
+from conftest import run_case  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("word_bits", ROOT / "benches" / "word_bits.py")
 word_bits = importlib.util.module_from_spec(spec)
@@ -403,7 +404,7 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 def slicer_figures(**changes):
     figures = {"vref_mv": 80.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
                "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02,
-               "divider": 1.0}
+               "divider": 1.0, "sampled_noise_uv": 250.0, "held_area_det": 2.5e16, "held_area_rep": 2.5e16}
     figures.update(changes)
     return figures
 
@@ -574,3 +575,45 @@ def test_bad_parameter_values_fail(name, value):
         values[name] = value
     with pytest.raises(model.ModelError, match=name):
         model.check(values)
+
+
+# record noise
+
+def test_record_noise_current_of_a_known_transfer():
+    # 2 x 2.5e16 ohm^2 Hz at 5 ns steps: 400 uV needs 400e-6 / sqrt(2 * 5e-9 * 5e16) A
+    current = model.record_noise_na(slicer_figures(), 400.0)
+    assert current == pytest.approx(400e-6 / math.sqrt(5e8) * 1e9, rel=1e-9)
+    assert current == pytest.approx(17.889, rel=1e-4)
+    assert model.parameters_from_runs(detector_figures(), slicer_figures(), 27.0)["record_noise_na"] == \
+        pytest.approx(model.record_noise_na(slicer_figures(), model.slicer_noise_uv(slicer_figures(), 27.0, 1.0)[0]))
+
+
+def test_record_noise_sums_both_sides_in_either_order():
+    one = model.record_noise_na(slicer_figures(held_area_det=1e16, held_area_rep=4e16), 400.0)
+    other = model.record_noise_na(slicer_figures(held_area_det=4e16, held_area_rep=1e16), 400.0)
+    assert one == pytest.approx(other)
+    assert one == pytest.approx(model.record_noise_na(slicer_figures(), 400.0))
+    # four times the transfer needs half the current
+    assert model.record_noise_na(slicer_figures(held_area_det=1e17, held_area_rep=1e17), 400.0) == \
+        pytest.approx(model.record_noise_na(slicer_figures(), 400.0) / 2)
+
+
+@pytest.mark.parametrize("area", [0.0, -1e16])
+def test_record_noise_without_a_transfer_fails(area):
+    with pytest.raises(model.ModelError):
+        model.record_noise_na(slicer_figures(held_area_det=area, held_area_rep=area), 400.0)
+
+
+def test_slicer_deck_without_the_transfer_fails():
+    output = "vref_mv = 75\ndet_noise_uv = 330\nstage_noise_uv = 66\nsampled_noise_uv = 250\n"
+    with pytest.raises(model.ModelError):
+        model.deck_figures(output, model.SLICER_FIGURES, "model_slicer")
+
+
+def test_transfer_integral_of_a_known_node():
+    # the deck's .ac and integ lines on 100 kOhm and 1 pF, whose |Z|^2 integrates to R / 4C
+    code, lines = run_case("held_transfer_rc.sp")
+    assert code == 0
+    area = next(float(line.split("=")[1]) for line in lines if line.startswith("held_area_det ="))
+    assert area == pytest.approx(100e3 / (4 * 1e-12), rel=0.01)
+
