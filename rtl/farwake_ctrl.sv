@@ -4,6 +4,7 @@ module farwake_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       q,
+    input  logic       mode,
     input  logic [7:0] word,
     output logic       smp,
     output logic       latr,
@@ -47,17 +48,39 @@ module farwake_ctrl (
   assign azr  = ~(rise_toggle ^ fall_copy);
   assign latr = fall_copy ^ rise_copy;
 
+  // mode synchroniser
+  // A change of MODE restarts the decision count rather than clearing the window, because the
+  // gate then keeps every older decision out of a match. The flops reset to the 8-bit mode, so
+  // MODE held high counts as a change just after reset release, which delays the gate by one
+  // decision at most.
+  logic mode_meta, mode_sync, window_mode, mode_change;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mode_meta   <= 1'b0;
+      mode_sync   <= 1'b0;
+      window_mode <= 1'b0;
+    end else begin
+      mode_meta   <= mode;
+      mode_sync   <= mode_meta;
+      window_mode <= mode_sync;
+    end
+
+  assign mode_change = mode_sync ^ window_mode;
+
   // decision register and window
   // latr is high just before a rising edge only once a latch strobe has followed an smp phase.
   // The window shifts at every rising edge without an enable, and gating q with take lets
   // only zeros in before the first decision, which leaves it as reset cleared it.
-  logic        take;
-  logic [31:0] window, window_next;
-  logic [5:0]  count, count_next;
+  logic        take, full, ready;
+  logic [63:0] window, window_next;
+  logic [6:0]  count, count_next;
 
   assign take        = latr;
-  assign window_next = {window[30:0], q & take};
-  assign count_next  = take && !count[5] ? count + 6'd1 : count;
+  assign window_next = {window[62:0], q & take};
+  assign full        = window_mode ? count[6] : count[5];
+  assign count_next  = mode_change ? '0 : (take && !full ? count + 7'd1 : count);
+  assign ready       = window_mode ? count_next[6] : count_next[5];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -70,15 +93,27 @@ module farwake_ctrl (
 
   assign dout = window[0];
 
-  // votes and correlator
-  logic [7:0] votes;
+  // group votes
+  logic [15:0] votes;
 
   always_comb
-    for (int group = 0; group < 8; group++)
+    for (int group = 0; group < 16; group++)
       votes[group] = window_next[4 * group] & window_next[4 * group + 1];
+
+  // correlator
+  // A Manchester bit matches only as its first chip followed by the complement, so a (1, 1)
+  // or (0, 0) pair from a constant carrier or a stuck slicer never matches.
+  logic [15:0] chips;
+  logic        match;
+
+  always_comb
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      chips[2 * bit_index +: 2] = {word[bit_index], ~word[bit_index]};
+
+  assign match = window_mode ? votes == chips : votes[7:0] == word;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) wake <= 1'b0;
-    else if (take && count_next[5] && votes == word) wake <= 1'b1;
+    else if (take && ready && match) wake <= 1'b1;
 
 endmodule

@@ -2,19 +2,20 @@
 
 // d_cosim maps the first element of each XSPICE vector to the most significant bit
 module farwake_ctrl_cosim (
-    input  logic [10:0] inputs,
+    input  logic [11:0] inputs,
     output logic [4:0]  outputs
 );
 
-  logic clk, rst_n, q;
+  logic clk, rst_n, q, mode;
   logic [7:0] word;
 
-  assign {clk, rst_n, q, word} = inputs;
+  assign {clk, rst_n, q, mode, word} = inputs;
 
   farwake_ctrl ctrl (
       .clk  (clk),
       .rst_n(rst_n),
       .q    (q),
+      .mode (mode),
       .word (word),
       .smp  (outputs[4]),
       .latr (outputs[3]),

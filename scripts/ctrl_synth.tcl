@@ -21,12 +21,15 @@ insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 check -assert
 
-# The phase requests are glitch-free only while each is one XOR-type cell, or an inverter
-# of one, so stop here if the mapping has split them.
-foreach phase {smp latr} {
-    select -assert-count 1 w:$phase %ci1 t:sg13g2_xor2_1 t:sg13g2_xnor2_1 %u %i
+# A phase request is glitch-free only while its logic back to the flops is one XOR-type cell
+# and at most one inverter, so stop here if the mapping has split it. abc may put latr behind
+# an inverter because take also reads it.
+foreach phase {smp latr azr} {
+    select -set cone w:$phase {%ci*:-sg13g2_dfrbpq_1[Q]} t:* %i
+    select -assert-count 1 @cone t:sg13g2_xor2_1 t:sg13g2_xnor2_1 %u %i
+    select -assert-max 1 @cone t:sg13g2_inv_1 %i
+    select -assert-none @cone t:sg13g2_xor2_1 t:sg13g2_xnor2_1 t:sg13g2_inv_1 %u %u %d
 }
-select -assert-count 1 w:azr %ci1 t:sg13g2_xor2_1 t:sg13g2_xnor2_1 %u t:sg13g2_inv_1 %u %i
 
 tee -o build/ctrl/farwake_ctrl.stat stat -liberty $liberty
 write_verilog -noattr -noexpr build/ctrl/farwake_ctrl.v

@@ -8,6 +8,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "ctrl_spice.py"
 YOSYS_STEP = ROOT / "scripts" / "ctrl_spice.tcl"
 CASES = ROOT / "tests" / "cases"
+BUILT_VIEW = ROOT / "build" / "ctrl" / "farwake_ctrl_gates.spice"
+
+# the analog benches wire the controller by position
+CONTROLLER_PORTS = ["clk", "rst_n", "q", "mode"] + [f"word.{bit}" for bit in range(7, -1, -1)]
+CONTROLLER_PORTS += ["smp", "latr", "azr", "wake", "dout", "VDD", "VSS"]
 
 TINY_VIEW = [
     ".subckt tiny_gates clk d rst_n bus.1 bus.0 y q z VDD VSS",
@@ -146,6 +151,14 @@ def test_open_input_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     result = run(tmp_path / "absent.spice", tmp_path / "absent_view.spice")
     assert result.returncode != 0
+
+
+def test_built_view_port_order():
+    assert BUILT_VIEW.is_file(), f"{BUILT_VIEW} is missing, run make ctrl"
+    subcircuits = [line.split() for line in BUILT_VIEW.read_text().splitlines() if line.lower().startswith(".subckt")]
+    assert len(subcircuits) == 1
+    assert subcircuits[0][1] == "farwake_ctrl_gates"
+    assert subcircuits[0][2:] == CONTROLLER_PORTS
 
 
 def test_kit_orders():

@@ -15,16 +15,16 @@ Vq q_src 0 PWL(0 0 2589.5n 0 2590.5n {vdd} 3589.5n {vdd} 3590.5n 0 4589.5n 0 459
 Rq q_src q_a 1k
 Cq q_a 0 20f
 
-* word pins
+* mode and word pins, the 8-bit mode
 Vword word_hi 0 {vdd}
 
 * to the digital domain
-Aclk [clk_a rst_a q_a word_hi 0 word_hi word_hi 0 word_hi 0 0]
-+ [clk rst_n q word7 word6 word5 word4 word3 word2 word1 word0] to_logic
+Aclk [clk_a rst_a q_a 0 word_hi 0 word_hi word_hi 0 word_hi 0 0]
++ [clk rst_n q mode word7 word6 word5 word4 word3 word2 word1 word0] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n)
 
 * controller
-Actrl [clk rst_n q word7 word6 word5 word4 word3 word2 word1 word0]
+Actrl [clk rst_n q mode word7 word6 word5 word4 word3 word2 word1 word0]
 + [smp latr azr wake dout] controller
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/ctrl/farwake_ctrl_cosim.vvp"] delay=0.1n)
 
