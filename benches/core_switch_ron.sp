@@ -1,4 +1,4 @@
-on-resistance of the reset and track switches at their operating voltages
+on-resistance of the core's reset switches at their operating voltages
 
 Vdd VDD 0 {vdd}
 Iref 0 IREF 1u
@@ -19,11 +19,6 @@ XLN lat VDD vcml_copy 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28
 XLP lat 0 vcml_copy VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 Ilat 0 lat 1n
 
-Vdet det_copy DET 0
-XTN trk VDD det_copy 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XTP trk 0 det_copy VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
-Itrk 0 trk 1n
-
 * nmos halves alone
 XNN rstn VDD vcm_copy 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 Irstn 0 rstn 1n
@@ -33,17 +28,13 @@ set num_threads=1
 op
 let reset_vcm_kohm = (v(rst) - v(vcm_copy)) / 1n / 1e3
 let reset_vcml_kohm = (v(lat) - v(vcml_copy)) / 1n / 1e3
-let track_det_kohm = (v(trk) - v(det_copy)) / 1n / 1e3
 let reset_nmos_only_kohm = (v(rstn) - v(vcm_copy)) / 1n / 1e3
 let vcm_v = v(ICORE)
 let vcml_v = v(xcore.vcml)
-let det_v = v(DET)
 echo "vcm_v = $&vcm_v"
 echo "vcml_v = $&vcml_v"
-echo "det_v = $&det_v"
 echo "reset_vcm_kohm = $&reset_vcm_kohm"
 echo "reset_vcml_kohm = $&reset_vcml_kohm"
-echo "track_det_kohm = $&track_det_kohm"
 echo "reset_nmos_only_kohm = $&reset_nmos_only_kohm"
 .endc
 .end

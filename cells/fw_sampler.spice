@@ -1,14 +1,21 @@
 .subckt fw_sampler DET REP GP GN TK TKB SH SHB VDD VSS
 
 * track, transmission gates because DET sits mid-supply
-XTP xp TK DET VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XTPP xp TKB DET VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
-XTN xn TK REP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XTNP xn TKB REP VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
+* With slow devices at 1.08 V and -20 C, DET can sit near 0.54 V, where gates of 0.13 um length
+* measured 377 kohm and left Cs unsettled at the end of the track window. The kit's shortest devices
+* have the highest threshold, so the nmos is 0.5 um long and the pmos 0.3 um, the lengths that conduct
+* best per width there. Each gate stays under 30 kohm for DET from 0.3 to 0.8 V at ss, 1.08 V, -20 C.
+* The size costs no offset, because the track switches open after the GP/GN release and the short
+* then sets both plates equal, which removes what they inject. Both sides are identical, and their
+* junctions add about 0.5 fF to DET and REP, against about 380 fF there.
+XTP xp TK DET VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XTPP xp TKB DET VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTN xn TK REP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XTNP xn TKB REP VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* short between the input plates
-XSH xp SH xn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XSHP xp SHB xn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
+* short between the input plates, the track gate's devices because the plates sit at DET's level
+XSH xp SH xn VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSHP xp SHB xn VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * sampling caps, 100 threshold units each
 XCP xp GP cap_cmim w=11.9u l=11.9u
