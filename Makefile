@@ -59,7 +59,7 @@ signoff: all
 CROSSINGS := slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow
 
 crossings: all
-	signoff sim sweeps/crossings.toml rf slicer word quiet --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim sweeps/crossings.toml rf switch_ron slicer model word quiet --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim sweeps/crossings.toml slicer --corner $(CROSSINGS) --samples 2 --out build/crossings/mismatch
 
 pending:
