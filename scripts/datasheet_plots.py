@@ -95,10 +95,11 @@ def missed_words(params, path):
     amplitude = np.arange(16.0, 46.0, 1.0)
 
     # no missed word is drawn at 0.5 on the log axis
-    for corner in CORNERS:
-        count = [model.missed_words(a, params[corner], draws) for a in amplitude]
-        axes.semilogy(amplitude, np.maximum(count, 0.5), "-", color=COLOURS[corner],
-                      linewidth=1.2, label=corner)
+    for mode, style in zip(model.MODES, ("-", "--")):
+        for corner in CORNERS:
+            count = [model.missed_words(a, params[corner], draws, mode=mode) for a in amplitude]
+            axes.semilogy(amplitude, np.maximum(count, 0.5), style, color=COLOURS[corner],
+                          linewidth=1.2, label=f"{corner}, {mode.name}")
     axes.axhline(model.MISSED_PER_WORD * model.WORDS, color="#888888", linewidth=0.8,
                  linestyle="--", label="1 word in 1000")
     ticks = [0.5, 1, 10, 100, 1000, model.WORDS]
@@ -117,6 +118,9 @@ def false_wakes(params, path):
         rate = [model.false_wakes_per_minute(sigma, level) for level in levels]
         axes.semilogy(levels, rate, color=COLOURS[corner], linewidth=1.2,
                       label=f"{corner}, {sigma * 1000:.0f} uV rms (.noise estimate)")
+        rate = [model.manchester_false_wakes_per_minute(sigma, level) for level in levels]
+        axes.semilogy(levels, rate, "--", color=COLOURS[corner], linewidth=1.2,
+                      label=f"{corner}, manchester")
     axes.axhline(1, color="#888888", linewidth=0.8, linestyle="--", label="one per minute")
     axes.axvline(model.FALSE_WAKE_THRESHOLD_MV, color="#888888", linewidth=0.8, linestyle=":")
     axes.set_ylim(1e-20, 1e8)

@@ -157,14 +157,9 @@ def chip_decisions(word, pair, lead=5):
 
 
 def manchester_reference(decisions, word):
-    """the controller's rule, one decision at a time"""
-    for newest in range(63, len(decisions)):
-        window = [decisions[newest - index] for index in range(64)]
-        chips = [window[4 * chip] & window[4 * chip + 1] for chip in range(16)]
-        bits = [(chips[2 * bit + 1], chips[2 * bit]) for bit in range(8)]
-        if all(first != second and first == (word >> bit) & 1 for bit, (first, second) in enumerate(bits)):
-            return newest
-    return -1
+    """the controller's rule one decision at a time, as the record benches replay it"""
+    found = word_bits.first_match(decisions, [True] * len(decisions), word, word_bits.MANCHESTER)
+    return -1 if found is None else found
 
 
 def test_manchester_chips():
