@@ -1,11 +1,11 @@
 farwake datasheet
 =================
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 22.4 uA (current bench at tt, extracted core).
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 25.8 uA (current bench at tt in the Manchester mode, extracted core).
 
-Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``.ci/run`` on a clean clone, ``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``), and says whether it comes from the model, the schematic or the extracted core.
+Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``, by ``make signoff``), and says whether it comes from the model, the schematic or the extracted core.
 
-The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 32 decisions, votes on two samples of each bit and compares the votes with WORD at every sample.
+The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 64 decisions, votes on two samples of each bit or chip and compares the votes with WORD at every sample.
 
 Block diagram
 -------------
@@ -18,7 +18,7 @@ Block diagram
      VB ──┤  replica) REP┘   (Cs, track,   (preamp 1, C1, preamp 2,       ▲   │
           └───────┘           short)        C2, StrongARM + SR latch)     │   │ SMP, LATR, AZR
     IREF ─► fw_bias ─► VB, VREF, IDET, ICORE              ▲               │   ▼
-                                                      fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0]
+                                                      fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0], MODE
 
 Pins
 ----
@@ -48,6 +48,9 @@ Pins
    * - WORD[7:0]
      - in
      - wake-up word, bit 7 sent first
+   * - MODE
+     - in
+     - 0: the 8-bit word at 1 Mb/s; 1: the same word Manchester-coded at 500 kb/s. Synchronised to CLK, and a change restarts the count of decisions
    * - THR[2:0]
      - in
      - threshold code, 4 is the middle code
@@ -90,9 +93,14 @@ Operating conditions
      - 4
      -
      - MHz
-   * - Data rate
+   * - Data rate, MODE low
      -
      - 1
+     -
+     - Mb/s
+   * - Data rate, MODE high (Manchester)
+     -
+     - 0.5
      -
      - Mb/s
    * - Carrier at each detector pin, for the sensitivity below
@@ -127,10 +135,33 @@ After RST_N is released, the controller synchronises the release over two rising
 
 A bit votes one when both of the two newest samples of its group of four are ones. The correlator compares the eight votes with WORD at every sample, so any bit phase against CLK is found, and no match is accepted before 32 decisions have been taken after reset. WAKE is asserted at the rising edge of CLK after the sample that completes the match.
 
+Word modes
+----------
+
+With MODE high each bit of WORD, bit 7 first, is sent as two chips of 1 us, a one as carrier then none and a zero as none then carrier. The analog blocks, the clock and the four samples a chip are those of the 8-bit mode. The word 0xB4 in each mode:
+
+.. code-block:: text
+
+    WORD bit      7     6     5     4     3     2     1     0
+    value         1     0     1     1     0     1     0     0
+    MODE 0      ▀▀▀▀▀ _____ ▀▀▀▀▀ ▀▀▀▀▀ _____ ▀▀▀▀▀ _____ _____      1 us a bit
+    MODE 1      ▀▀ __ __ ▀▀ ▀▀ __ ▀▀ __ __ ▀▀ ▀▀ __ __ ▀▀ __ ▀▀      1 us a chip
+
+The controller keeps the last 64 decisions and votes each chip on the two newest samples of its group of four. A bit reads only when its two chip votes differ, and its value is the first chip's vote, so a constant carrier or a slicer stuck at either level never matches. No match is accepted before 64 decisions have been taken. A change of MODE, synchronised to CLK over two edges, restarts the count of decisions, so the correlator reads nothing from before the change. The window is not cleared, and DOUT keeps showing the slicer's decisions. WAKE stays asserted across a change.
+
+The mode buys immunity to a constant carrier and to a stuck slicer, and some threshold margin against noise. One false wake a minute at 2.4 x 10^8 checks a minute needs a one-probability p of 0.32 or less a sample in Manchester mode, against 0.09 in the 8-bit mode, which is 0.36 to 0.40 mV of threshold at the corners' noise (model). The lowest codes that each mode allows are given under Model predictions.
+
+Words to avoid in Manchester mode:
+
+* 0x00 and 0xFF are one chip apart. 0x00 sent wakes a receiver set to 0xFF (controller bench), and a 500 kHz on-off carrier matches both.
+* A 250 kHz on-off carrier matches 0x55 and 0xAA.
+
+Read one chip late, a word gives valid bits only where its neighbouring bits are equal, so no other pair of words can wake each other. In the 8-bit mode a constant carrier matches 0xFF, WORD = 0x00 wakes with no carrier at all, and on-off carriers of 500, 250 and 125 kHz match 0x55, 0xAA and several words with runs of two or four equal bits. The periodic carriers were found by replaying ideal decisions through the model's copy of the controller at every phase.
+
 Threshold codes
 ---------------
 
-The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, and the capacitor ratio moves it by less than 2%. The table gives VREF Ct / Cs from the model's block runs (extracted core). The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
+The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, as long as the sampling capacitors settle to DET and REP in every track window. The track switches measure 6.1 to 24.9 kOhm at the three corners and 25.1 kOhm at the worst crossing of the specification's ranges (slow MOS with fast passives at 1.08 V and -20 C), so the divider from REP - DET to GP - GN that the slicer's transient measures lies within 1.1% of the capacitor ratio at every corner. At that crossing the slicer reads 2.62 mV against 2.65 mV from the ratio, where the first switches, near their threshold there, gave 3.61 mV. The table gives VREF Ct / Cs from the model's block runs (extracted core), scaled by the ratio of the static to the transient divider. The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -145,32 +176,32 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
      - 0.00
      - 0.00
    * - 1 (001)
-     - 0.80
+     - 0.81
      - 0.75
      - 0.70
    * - 2 (010)
-     - 1.60
+     - 1.61
      - 1.50
      - 1.39
    * - 3 (011)
-     - 2.39
+     - 2.42
      - 2.25
      - 2.09
    * - 4 (100)
-     - 3.19
+     - 3.22
      - 3.00
      - 2.78
    * - 5 (101)
-     - 3.99
-     - 3.74
+     - 4.03
+     - 3.75
      - 3.48
    * - 6 (110)
-     - 4.79
-     - 4.49
-     - 4.17
+     - 4.84
+     - 4.50
+     - 4.18
    * - 7 (111)
-     - 5.58
-     - 5.24
+     - 5.64
+     - 5.26
      - 4.87
 
 At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV at slow, tt and fast (the same runs, schematic bias tree).
@@ -178,7 +209,7 @@ At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET pl
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the sign-off run, except the gain from REP - DET to the latch, which comes from an earlier ``signoff sim`` run of the same extracted core. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block.
+Every figure in this section comes from the sign-off run. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block. A record's decisions are counted from 150 ns after each bit's or chip's edge.
 
 .. list-table::
    :header-rows: 1
@@ -192,26 +223,40 @@ Every figure in this section comes from the sign-off run, except the gain from R
      - Unit
      - Source
    * - Supply current
-     - tt, no carrier, controller as kit cells, IREF included
+     - tt, no carrier, MODE high, controller as kit cells, IREF included
      - 
-     - 22.4
+     - 25.8
      - 
      - uA
      - current bench, extracted core
-   * - Wake on the word
+   * - Wake on the word, MODE low
      - word 0xB4 at 40 mV-equivalent after two carrier-free bits, bit edges 90 ns after a CLK edge
      - 
-     - woke, 0 bit errors
+     - woke, 0 of 40 decisions wrong
      - 
      - 
      - word bench, three corners, extracted core
-   * - WAKE time in the word record
+   * - WAKE time in the word record, MODE low
      - from the start of the record, the last word bit ending at 11.09 us; the same at every corner
      - 
      - 10.75
      - 
      - us
      - word bench, three corners, extracted core
+   * - Wake on the word, MODE high
+     - 0xB4 Manchester-coded at 40 mV-equivalent after 2 us without carrier, chip edges 90 ns after a CLK edge
+     - 
+     - woke at 18.75 us, 0 of 72 decisions wrong
+     - 
+     - 
+     - manchester bench, tt, extracted core
+   * - Constant carrier, MODE high
+     - 40 mV-equivalent from the start, WORD = 0xFF, 20.09 us
+     - 
+     - no wake, 75 of 78 decisions one
+     - 
+     - 
+     - jam bench, tt, extracted core
    * - Carrier-free record
      - 10 us, middle code, seeded noise at DET and REP
      - 
@@ -247,46 +292,60 @@ Every figure in this section comes from the sign-off run, except the gain from R
      - 
      - mV
      - detmatch bench, schematic
+   * - Track switch resistance
+     - at DET, tracking
+     - 6.1
+     - 8.1
+     - 24.9
+     - kOhm
+     - switch_ron bench, schematic
+   * - Sampler divider, transient against static
+     - REP - DET to GP - GN
+     - -1.05
+     - -0.24
+     - -0.07
+     - %
+     - model bench, extracted core
    * - Slicer offset after autozero
      - code 0, referred to REP - DET, sigma of 40 samples at each corner
-     - 0.225
-     - 0.225
-     - 0.262
+     - 0.224
+     - 0.224
+     - 0.260
      - mV
      - slicer bench, extracted core (tt, slow, fast)
    * - Slicer offset after autozero, single runs
      - code 0, 120 runs
-     - -0.703
+     - -0.680
      - 
-     - 0.606
+     - 0.607
      - mV
      - slicer bench, extracted core
    * - Offset before autozero
      - sigma of 40 samples at each corner
-     - 7.20
-     - 7.24
-     - 7.59
+     - 7.04
+     - 7.23
+     - 7.60
      - mV
      - slicer bench, extracted core
    * - Threshold at code 4
      - including residual offset, 120 runs
      - 1.945
-     - 3.150
-     - 3.787
+     - 3.146
+     - 3.727
      - mV
      - slicer bench, extracted core (typ is the tt mean)
    * - Threshold code step
-     - VREF Cu / Cs
+     - VREF Cu / Cs, scaled by the static over the transient divider
      - 0.696
-     - 0.749
-     - 0.798
+     - 0.751
+     - 0.806
      - mV
      - model block runs, extracted core
    * - Noise at the slicer input
      - referred to REP - DET, .noise estimate with kT/C by formula
-     - 408
-     - 423
-     - 463
+     - 403
+     - 419
+     - 464
      - uV rms
      - model block runs, extracted core
    * - Gain from GP - GN to the latch inputs
@@ -295,25 +354,34 @@ Every figure in this section comes from the sign-off run, except the gain from R
      - 43.8
      - 48.6
      - 
-     - core_gain row of fw_core.toml, extracted core
+     - preamp_gain row of fw_core.toml, extracted core
    * - Gain from REP - DET to the latch inputs
      - 
      - 26.7
      - 32.2
-     - 36.0
+     - 36.2
      - 
-     - core_gain run of sweeps/design.toml, extracted core
-   * - Sensitivity
+     - core_gain bench, extracted core
+   * - Sensitivity, MODE low
      - at most 1 missed word in 1000
-     - 27.2
+     - 27.3
      - 29.1
      - 31.2
      - mV peak
      - model, block runs on the extracted core
+   * - Sensitivity, MODE high
+     - at most 1 missed word in 1000
+     - 27.8
+     - 29.6
+     - 31.8
+     - mV peak
+     - model, block runs on the extracted core
+
+At the crossings of the specification's ranges (slow MOS and passives cold at 1.32 V, fast MOS and passives hot at 1.08 V, slow MOS with fast passives at 1.08 V and -20 C, fast MOS with slow passives at 1.32 V and 85 C), the word record woke with no wrong decision and the carrier-free record stayed asleep with no one-decision at each, the track switch measured 6.3 to 25.1 kOhm, and the slicer's nominal threshold at code 4 lay between 2.62 and 3.38 mV (``make crossings``, 2026-12-25, extracted core; the design notes give every figure).
 
 The detector step is judged once it has settled. It overshoots for 100 to 140 ns after the carrier starts, by up to 2.3 mV at slow, because the gates dip through their capacitance to DET and recover through the 200 kOhm bias resistors. The overshoot adds signal to a one and takes it from the following zero.
 
-The controller takes 119 cells (2,772 um2, of which 20 are hold buffers and 17 clock buffers and inverters) in the kit's stock OpenROAD flow on a 150 um square die. It routes with no violation, and its worst slack with a 5% derate is 0.269 ns at the slow Liberty corner (1.08 V, 125 C) and 0.114 ns at the fast one (1.32 V, -40 C), both hold (flow bench, the same sign-off run).
+The controller takes 217 cells (5,206 um2, of which 77 are flip-flops, 27 hold buffers and 22 clock buffers and inverters) in the kit's stock OpenROAD flow on a 150 um square die. It routes with no violation, and its worst slack with a 5% derate is 0.265 ns at the slow Liberty corner (1.08 V, 125 C) and 0.112 ns at the fast one (1.32 V, -40 C), both hold (flow bench, the same sign-off run). As kit transistor cells it draws 8.26 uA at tt with MODE high (``tests/cases/ctrl_gates.sp``, schematic), against 4.69 uA for the 8-bit controller before the mode was added.
 
 Matching network
 ----------------
@@ -325,7 +393,7 @@ The full-word records use a 100 MHz carrier, which simulates 24 times faster. It
 Layout
 ------
 
-The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches) is drawn in KLayout from the kit's PCells. It measures 28,592 um2 and adds 1,511 fF of wiring (capacitance extraction of the sign-off run of ``signoff/fw_core.toml``). Both input pairs and the latch inputs are split into four fingers a side as ``dummy a b b a dummy b a a b dummy``, every matched device and load resistor carries its current in one direction, and C1 and C2 share one common-centroid row between dummy capacitors. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches) is drawn in KLayout from the kit's PCells. It measures 28,592 um2 and adds 1,511 fF of wiring (capacitance extraction of the sign-off run of ``signoff/fw_core.toml``). Both input pairs and the latch inputs are split into four fingers a side as ``dummy a b b a dummy b a a b dummy``, every matched device and load resistor carries its current in one direction, and C1 and C2 stand mirrored in one row between dummy capacitors. C1, C2 and the load resistors are mirror-symmetric pairs, not common-centroid within each pair: the two members of a pair stand about 30 um apart. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 .. image:: fw_core_layout.png
    :alt: fw_core layout
@@ -333,7 +401,7 @@ The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and
 Model predictions
 -----------------
 
-``model/farwake_model.py`` predicts what the transistor records are too short to show: how many words a population of parts misses, the smallest amplitude it receives, and how often noise alone wakes it. Its parameters come from two short block runs that the model bench makes at each corner, on the same netlists as the other benches (fw_core extracted).
+``model/farwake_model.py`` predicts what the transistor records are too short to show: how many words a population of parts misses, the smallest amplitude it receives, and how often noise alone wakes it, in either mode. Its parameters come from three short block runs that the model bench makes at each corner, on the same netlists as the other benches (fw_core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -346,22 +414,28 @@ Model predictions
      - s(A) = k n UT ln I0(A / n UT), with n and k fitted; A^2 / (4 n UT) for small A
      - one 2.4 GHz run with steps at 15, 25, 40 and 60 mV a pin (``benches/model_det.sp``)
    * - Envelope
-     - first order towards s(A) with the attack time constant while the carrier is on, towards 0 with the decay time constant while it is off
+     - first order towards s(A) with the attack time constant while the carrier is on, towards 0 with the decay time constant while it is off, over bits or chips
      - the same run, at the carrier's start and stop
+   * - Divider
+     - d from REP - DET to GP - GN as the slicer's transient measures it; the static d0 = Cs / C_GP beside it
+     - a nominal run of the slicer bench (``benches/slicer.sp``); .ac of the held slicer for d0
    * - Threshold
-     - VREF Ct / Cs, code step VREF Cu / Cs
+     - VREF Ct / Cs x d0 / d, code step VREF Cu / Cs x d0 / d
      - .op and .ac of the slicer held in its amplify state (``benches/model_slicer.sp``)
    * - Noise
-     - detector and twice the first stage (stored, then added again), plus kT/C of the GP/GN release, all referred to REP - DET
+     - detector and twice the first stage (stored, then added again), plus kT/C of the GP/GN release, referred to REP - DET through d
      - .noise estimates of the detector and the first stage in the same deck, kT/C by formula
    * - Offset
      - one Gaussian draw a part, sigma 0.72 mV (the root sum of squares of the specification's 0.6 mV offset and 0.4 mV detector-to-replica limits), both signs
      - the specification's limits, which the measured sigmas meet
    * - Decision and controller
-     - one if envelope plus offset plus noise exceeds the threshold; the 32-sample window, votes and correlator of the RTL, checked at every sample
+     - one if envelope plus offset plus noise exceeds the threshold; the window, votes and correlator of the RTL in either mode, checked at every sample
      - ``rtl/farwake_ctrl.sv``
-   * - False wakes
+   * - False wakes, MODE low
      - 4 x 10^6 checks a second times the largest over k from 4 to 8 of p^(2k) (1 - p^2)^(8 - k), p = Q(1.0 mV / sigma)
+     - the noise above
+   * - False wakes, MODE high
+     - 4 x 10^6 checks a second times (p^2 (1 - p^2))^8, since each bit of either value needs one chip vote of each value
      - the noise above
 
 The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the simulated steps within 0.6% from 15 to 60 mV. The predictions from the sign-off run:
@@ -375,45 +449,95 @@ The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the si
      - slow
      - tt
      - fast
-   * - Missed words of 10,000 at 40 mV
+   * - Missed words of 10,000 at 40 mV, MODE low
      - 10 or fewer
      - 0
      - 1
      - 1
-   * - False wakes a minute, threshold 1.0 mV
+   * - Missed words of 10,000 at 40 mV, MODE high
+     - 10 or fewer
+     - 0
+     - 0
+     - 1
+   * - False wakes a minute, threshold 1.0 mV, MODE low
      - 1 or fewer
-     - 1.6e-9
-     - 1.0e-8
-     - 7.6e-7
-   * - Sensitivity, 1 word in 1000 missed (mV peak)
+     - 7.5e-10
+     - 6.6e-9
+     - 7.9e-7
+   * - False wakes a minute, threshold 1.0 mV, MODE high
+     - 1 or fewer
+     - 2.4e-27
+     - 1.8e-25
+     - 2.6e-21
+   * - Sensitivity, 1 word in 1000 missed (mV peak), MODE low
      - 25 (stretch)
-     - 27.2
+     - 27.3
      - 29.1
      - 31.2
-   * - Missed words of 10,000 by a part at +3 sigma offset
+   * - Sensitivity, MODE high (mV peak)
      - printed only
-     - 0
-     - 0
-     - 15
-   * - Missed words of 10,000 by a part at -3 sigma offset
+     - 27.8
+     - 29.6
+     - 31.8
+   * - Missed words of 10,000 by a part at +3 sigma offset, MODE low and high
      - printed only
-     - 0
-     - 0
-     - 0
+     - 0, 0
+     - 0, 0
+     - 14, 37
+   * - Missed words of 10,000 by a part at -3 sigma offset, MODE low and high
+     - printed only
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Margin of the ones at the 90 ns bit phase (mV)
      - printed only
-     - 9.00
+     - 8.96
      - 7.61
-     - 6.34
+     - 6.33
    * - Smallest detected amplitude, two-bit record (mV peak)
      - 
-     - 19.76
-     - 20.72
-     - 21.70
+     - 19.87
+     - 20.75
+     - 21.71
 
-The one word missed at 40 mV at tt and at fast is received by the draw's largest offset, +2.80 mV (3.9 sigma), which lies close enough to the threshold that noise turns carrier-free samples into ones. The +3 sigma part at fast shows the same. The 25 mV sensitivity stretch goal is missed at every corner. The noise that sets it is a conservative .noise estimate, because the detector's noise is integrated to 10 GHz with no credit for the track switch's bandwidth.
+The one word missed at 40 mV at tt and at fast, and in Manchester mode at fast, is received by the draw's largest offset, +2.80 mV (3.9 sigma): with that part's offset set to zero no word is missed. It lies close enough to the threshold that noise turns carrier-free samples into ones, and the +3 sigma part at fast shows the same. The 25 mV sensitivity stretch goal is missed at every corner. The noise that sets it is a conservative .noise estimate, because the detector's noise is integrated to 10 GHz with no credit for the track switch's bandwidth: the .noise of the charge held on Cs through the real switches is 274 to 295 uV against the estimate's 403 to 464 uV.
 
-The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench). Six records of 3.51 us bracketed the transistor figure between 20.72 mV (missed) and 20.98 mV (detected), so it is 20.85 mV, against 20.72 mV from the model, an error of 0.62% against a limit of 15%.
+Threshold codes for each mode
+-----------------------------
+
+For each mode and corner the model gives the lowest threshold code whose false-wake rate stays at one a minute or less for the worst part within 3 sigma of the offset spread, and the sensitivity at that code. In the 8-bit mode the worst part is the one at -3 sigma, toward more ones. In Manchester mode the rate (p^2 (1 - p^2))^8 peaks at p^2 = 1/2, so the worst part is the one whose one-probability lies nearest that peak. The specification's spread is 0.72 mV. The measured spread, 0.362 mV, is the root sum of squares of the slicer's offset sigma (0.225 mV) and the detector's mismatch sigma (0.284 mV) in the sign-off run that preceded the Manchester mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 30 35
+
+   * - Mode
+     - Offset spread
+     - Lowest code (slow, tt, fast)
+     - Sensitivity at that code (slow, tt, fast)
+   * - 8-bit
+     - 0.72 mV
+     - 4, 4, 5
+     - 27.3, 29.1, 33.1 mV
+   * - Manchester
+     - 0.72 mV
+     - 3, 4, 4
+     - 26.3, 29.6, 31.8 mV
+   * - 8-bit
+     - 0.362 mV
+     - 3, 3, 3
+     - 22.6, 24.1, 26.0 mV
+   * - Manchester
+     - 0.362 mV
+     - 2, 2, 2
+     - 20.6, 22.2, 24.5 mV
+
+A part set to the worst corner's code therefore needs code 5 in the 8-bit mode and code 4 in Manchester mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely about once a minute (1.01), which the Manchester mode brings to 4e-9. A part of the measured spread receives the Manchester word at 20.6 to 24.5 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 22.6 to 26.0 mV at code 3.
+
+Agreement with the transistors
+------------------------------
+
+The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench). Six records of 3.51 us bracketed the transistor figure between 21.01 mV (missed) and 21.27 mV (detected), so it is 21.14 mV, against 20.75 mV from the model, an error of 1.84% against a limit of 15%. Before the sampler's switches were repaired the bracket was 20.72 to 20.98 mV and the error 0.62%. The repair moved the transistor figure up: a record of the same deck at 21.01 mV, with only the old sampler in its netlist, was detected (one run, tt, extracted core). The shift lies between 0.03 and 0.55 mV of amplitude, and the slicer bench's static threshold at tt moved by 0.003 mV, so the shift does not come from the static threshold.
 
 Plots
 -----

@@ -33,6 +33,15 @@ Operating point lost with the co-simulation bridges
 Operating point lost at the slow corner
    At 1.08 V, slow and cold, the word and carrier-free records found no operating point with the latch started by .ic, although tt and fast converged. The record decks set rshunt to 1e12, after which the word record at slow woke with no bit error (signoff sim, slow corner, schematic).
 
+Bit errors that could never occur
+   The word bench counted bit errors on the pair of samples at which the correlator matched, so the eight word bits always read right and only the two lead-in zeros could add an error. ``benches/word_bits.py`` now counts every decision whose sample lies 150 ns or more after its bit's or chip's edge against what was sent, with each sample placed in a bit by its time, so a bit of three or five samples is counted as it comes. The matched alignment and its votes are printed apart. A test record with the first sample of every bit wrong gives ten errors and still wakes.
+
+Record noise sized at one corner
+   The word and carrier-free records injected 10.8 nA at DET and REP, sized once at tt from a noise deck that drove the detector gates from VB alone, while the model's own .noise estimate, with the gates behind the matching network, was 423, 408 and 463 uV at tt, slow and fast. Each record bench now runs the model's held-slicer deck at its own corner and sizes the current from that corner's estimate and the deck's .ac transfer from a current at DET and REP to the charge held on the sampling caps. A current held at each random value for 5 ns has a density of 2 i^2 T well below 200 MHz, so the variance on the caps is 2 i^2 T times the integral of the transfer squared. The noise deck checks this at tt against a 50 us transient of the same trial currents: 291.8 uV predicted and 288.5 uV simulated at 10 nA, within 1.2% (``signoff sim sweeps/design.toml noise``, extracted core). The records now inject 15.5 nA at fast for 463 uV.
+
+Two noise decks that disagreed
+   The old noise deck gave 335 uV (schematic) at the slicer input against the model's 423 uV. It drove the detector gates from VB alone, where the model's deck has the matching network, which raised the detector's own noise from 331 to 405 uV, and it took the sampled charge in place of the model's sum of the detector's noise and kT/C. Both decks now drive the gates through the network and give the same detector noise, 331 uV at tt. The model's estimate adds the detector's noise at its output, integrated to 10 GHz, to the kT/C of the whole GP capacitance (403 uV for the two), while the .noise of the charge held on Cs, which sees the detector only through the track and reset switches and already holds their kT/C, is 276 uV. The difference is the detector's noise above the switches' bandwidth and the part of kT/C that both count. The model's deck prints both figures, and the model and the records use the estimate, the larger.
+
 One analysis per co-simulation
    ngspice's d_cosim runs Icarus once. A second analysis in the same deck, even an .op or .ac, ends with "This VVP simulation has already run and can not be reused". The word bench therefore sets its 100 MHz amplitude in decks of its own before the record, as a command bench.
 
@@ -58,7 +67,13 @@ First-stage gain read from one period
    The slicer search read the first stage's gain, which refers the offset before autozero to the input, from the one search period with the largest input below 3 mV. The switches' injection at the stage output (about 0.5 mV at fast) was then divided by a small input, and in the first sign-off run with the drawn core three of 40 runs at fast gave gains of 1.0, 2.3 and -1.4, and offsets before autozero up to 114 mV. The gain is now the slope of output against input over the nine code-0 periods, whose intercept takes the injection. The same three runs then read 6.9, 8.2 and 6.4, and the test case with 2 mV of injection, which the old reading failed, passes.
 
 NMOS reset switches off when cold
-   At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET there.
+   At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM there (``benches/core_switch_ron.sp``, schematic), and the track gate, as repaired below, 24.9 kOhm at DET.
+
+Track and short switches nearly off at mid-supply
+   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at that corner. What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The track gate measures 8.1, 24.9 and 6.1 kOhm at tt, slow and fast and 25.1 kOhm at the crossing (``switch_ron`` bench, schematic), the crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1% of the static one at every corner (model bench).
+
+Switch resistance read from a replaced plot
+   The first switch bench saved the track readings of one operating point and printed them after a second, by which time ngspice had replaced the plot and the readings were gone. Each reading is now printed right after its own operating point. The short was first read with both plates floating, where leakage left them at 0.465 V against DET's 0.631 V, so its run ties one plate to REP through a resistor that steps from 1e15 to 1 Ohm.
 
 Slicer core layout
 ------------------
@@ -81,52 +96,73 @@ Gain to the latch lost to the input wiring
 Junctions of the shorted dummy switches
    The four dummies beside the equalising switch have their source tied to their drain. Magic then writes that terminal with no area, and its SPICE writer gives the whole Metal1 area of the node to the first such dummy that it visits and none to the other. In the first drawing this put 10.75 um2 on XD0N (on GN) and 7.15 um2 on XD0PP (on GP). GP and GN are now wired identically, so both nodes carry the same 3.82 um2 on their NMOS dummies. Which device type receives the area still depends on the visiting order, so the case stays in signoff/pending, and the slicer's offset on the extracted core is what would show an imbalance.
 
+Manchester records at slow and fast
+-----------------------------------
+
+The Manchester word and the constant-carrier record run at tt in the sign-off and at slow and fast by ``make manchester`` (2026-12-25, fw_core extracted, the other blocks from their schematics). At both corners the Manchester word 0xB4 woke at 18.75 us with no wrong decision among the 72 counted, the correlator matching on samples 1 and 2 of each chip, and the constant carrier against WORD = 0xFF gave no wake with 75 of 78 decisions one. The records carried 401 and 463 uV of noise at slow and fast.
+
 Crossings
 ---------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (``sweeps/crossings.toml``), with fw_core extracted and the other blocks from their schematics. The corners are slow MOS and passives cold at 1.32 V (slow_cold_high), fast MOS and passives hot at 1.08 V (fast_hot_low), slow MOS with fast passives at 1.08 V and -20 C (slow_passives_fast), and fast MOS with slow passives at 1.32 V and 85 C (fast_passives_slow). No block stopped working and no row was missed there, so no case was added as a row.
+The shortest bench of each block was run once at the crossings of the specification's ranges, outside CI, by ``make crossings`` (``sweeps/crossings.toml``), with fw_core extracted and the other blocks from their schematics. The corners are slow MOS and passives cold at 1.32 V (slow_cold_high), fast MOS and passives hot at 1.08 V (fast_hot_low), slow MOS with fast passives at 1.08 V and -20 C (slow_passives_fast), and fast MOS with slow passives at 1.32 V and 85 C (fast_passives_slow). The run of 2026-12-25 after the sampler's switch repair is given below. No block stopped working and no row was missed there, so no case was added as a row. The first run of the crossings, with the old switches, met every row too, but read a threshold of 3.61 mV at slow_passives_fast, where the capacitor ratio gives 2.65 mV (see the note on the track switches).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - rf step, tau
-     - slicer offset, threshold (nominal)
+     - track switch
+     - slicer offset, threshold, divider (nominal)
      - slicer threshold (samples 1 and 2)
+     - model divider, static
      - word
      - carrier-free
    * - slow_cold_high
      - 12.11 mV, 28.8 ns
-     - -0.029 mV, 3.27 mV
-     - 3.26, 3.78 mV
+     - 9.1 kOhm
+     - -0.030 mV, 3.24 mV, 0.742
+     - 3.24 to 3.74 mV
+     - 0.740
      - woke, 0 bit errors
      - no wake, 0 ones
    * - fast_hot_low
      - 9.15 mV, 40.2 ns
-     - +0.038 mV, 2.80 mV
-     - 2.65, 3.46 mV
+     - 7.8 kOhm
+     - +0.049 mV, 2.81 mV, 0.723
+     - 2.64 to 3.46 mV
+     - 0.723
      - woke, 0 bit errors
      - no wake, 0 ones
    * - slow_passives_fast
      - 12.07 mV, 26.5 ns
-     - -0.031 mV, 3.61 mV
-     - 3.32, 3.98 mV
+     - 25.1 kOhm
+     - -0.027 mV, 2.62 mV, 0.718
+     - 2.34 to 3.17 mV
+     - 0.716
      - woke, 0 bit errors
      - no wake, 0 ones
    * - fast_passives_slow
      - 9.17 mV, 42.3 ns
-     - -0.022 mV, 3.38 mV
-     - 3.25, 3.92 mV
+     - 6.3 kOhm
+     - -0.019 mV, 3.38 mV, 0.746
+     - 3.26 to 3.92 mV
+     - 0.748
      - woke, 0 bit errors
      - no wake, 0 ones
 
-The slicer offsets of the two mismatch samples lay between -0.353 and +0.350 mV, and the nominal threshold between 2.80 and 3.61 mV over the four crossings.
+The slicer offsets of the two mismatch samples lay between -0.305 and +0.360 mV, and the nominal threshold between 2.62 and 3.38 mV over the four crossings. At every crossing the transient divider lies within 0.4% of the static one. The model at the crossings misses at most 1 word of 10,000 in the 8-bit mode and 2 in Manchester mode at 40 mV, and its noise estimate is 384 to 468 uV. The records carried that corner's estimate, 13.6 to 16.2 nA at DET and REP.
 
 Model
 -----
 
 Sampled nodes floating in the held slicer
    The model reads the threshold array's share of GP from an .ac run of the slicer held in its amplify state, where GP and GN have no dc path. With rshunt alone the operating point left them at 0.17 V, the first stage was off, and the divider from REP - DET to GP - GN read 0.77 against 0.73. ``benches/model_slicer.sp`` holds GP and GN at VCM through 1 GOhm each, 180 times GP's own impedance at the 100 kHz of the .ac run (``signoff sim signoff/farwake.toml model``, tt, extracted).
+
+Static divider where the sampler does not settle
+   The model referred GP - GN to REP - DET through the divider of its .ac run, which assumes that Cs settles fully in every track window. With the old track switches the slicer's transient divider was 4.6% under it at slow, and the model read the threshold 4.6% low there (3.19 against 3.35 mV). The model bench now runs the slicer deck at its corner and takes the divider that the transient measures, for the threshold, the code step, the first stage's noise and kT/C. The divider_match row holds the two within 2%, and after the switch repair they agree within 1.0%.
+
+Worst part of the Manchester false-wake rate
+   The false-wake rate of a part is set by its offset. In the 8-bit mode it grows with the one-probability p, so the part at -3 sigma, toward more ones, is the worst. In Manchester mode every bit needs one chip vote of each value, so the rate (p^2 (1 - p^2))^8 peaks at p^2 = 1/2 and a part that decides one on every sample never wakes. With the -3 sigma rule code 0 passed in Manchester mode. The model now takes, for each code, the part within 3 sigma of the spread whose rate is highest.
 
 Deck parameter overridden by the deck's own line
    ngspice keeps the last definition of a .param. The rf deck defines its pin amplitude itself, so a parameter line inserted after the title, as the word bench inserts its 100 MHz amplitude, was overridden. The agreement bench inserts its line just before the control block, and a test runs ngspice on a small deck to check that the line wins.
@@ -154,6 +190,9 @@ Time step too small on the clock in the gates deck
 
 Pin order of Yosys's SPICE writer
    With the kit's cells read from Liberty, write_spice wrote the flip-flops' pins as CLK D Q RESET_B, which is not the order of the kit's SPICE subcircuits. ``scripts/ctrl_spice.tcl`` reads port-only stubs made from the kit's Verilog cell models, whose port order is that of the SPICE subcircuits, so write_spice follows it.
+
+Phase-request check stopped the build
+   With the 64-decision window Yosys mapped LATR as an XNOR followed by an inverter, because the window's take signal also reads it, and the synthesis script's check, which looked one cell back from each request, stopped the build. The check now follows each of SMP, LATR and AZR back to the flops and requires exactly one XOR-type cell and at most one inverter, which is also stricter for AZR than the old check.
 
 Empty pins written onto ground
    write_spice writes a pin that is listed but left unconnected, such as an unused Q_N, onto VSS. ``scripts/ctrl_spice.py`` gives an output found on a supply its own open node, and refuses an input on a supply, which synthesis never leaves because every constant is a tie cell.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. Each row names the test or run that now covers the case.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was checked against the specification before design work began, by work
      - medium
      - Stage gains of 7 and the Cs, C1 and C2 dividers leave only 32 to 36 from REP - DET to the latch, so a 12.5 mV latch offset is 0.35 mV at the input and the threshold window edge is only 3 sigma away.
      - Each stage has a gain of 7.1 or more, the effective gain is 36 or more and the latch offset sigma is 8 mV or less.
-     - The preamp gain run ``benches/core_gain.sp`` at tt, slow and fast, which gives 32.2, 36.0 and 26.7 on the extracted core, so the effective gain of 36 is not held there (listed in signoff/pending); the slicer offset over 40 runs and threshold over 40 runs at three corners, which are met on the extracted core.
+     - The core_gain bench and its row gain_to_latch at tt, slow and fast in every sign-off run, which give 32.2, 36.2 and 26.7 at tt, slow and fast on the extracted core, so the effective gain of 36 is not held (listed in signoff/pending); the slicer offset over 40 runs and threshold over 40 runs at three corners, which are met on the extracted core.
    * - R6
      - medium
      - Ramped slicer runs, a 10 us current record with the controller as transistors, a long agreement bisection and unbudgeted faults would take far more CPU time than CI has.
@@ -60,7 +60,7 @@ The plan was checked against the specification before design work began, by work
    * - V1
      - medium
      - The carrier-free record had no noise, so every sample saw the same input. With the threshold array disconnected, inverted or at code 0 the decisions were all 0 or all 1, the votes 0x00 or 0xFF, never the word, and the flag stayed low.
-     - The word and carrier-free records inject a seeded Gaussian current (trrandom, 10.8 nA rms in 5 ns steps) at DET and REP, sized from the .noise estimate of ``sizing/noise.sp`` (335 uV rms at the slicer input at tt). The carrier-free record prints its one-decisions, and the row asleep_ones holds them to 0.
+     - The word and carrier-free records inject a seeded Gaussian current (trrandom, 10.8 nA rms in 5 ns steps) at DET and REP, sized from the .noise estimate of ``sizing/noise.sp`` (335 uV rms at the slicer input at tt). Case F4 below now sizes the current at each corner. The carrier-free record prints its one-decisions, and the row asleep_ones holds them to 0.
      - The quiet bench and row asleep_ones at tt, slow and fast. On copies of the tree, quiet at tt (schematic) gave 26 ones of 46 decisions with the code at 0, and 23 of 46 with the threshold array removed, while the flag stayed low in both.
    * - V2
      - low
@@ -92,5 +92,45 @@ The plan was checked against the specification before design work began, by work
      - The controller's SPICE view is written by a 417-line parser of Yosys's Verilog, where Yosys's own write_spice gives the kit's pin order.
      - Yosys's write_spice writes the view (``scripts/ctrl_spice.tcl``), over port-only stubs of the kit's Verilog cell models so that each instance keeps the kit's pin order. ``scripts/ctrl_spice.py`` (149 lines) only appends VDD and VSS and the wire load estimate, refuses a cell whose Verilog and SPICE port orders differ (sg13g2_slgcp_1), and refuses an input that write_spice has left on a supply, since it writes an empty pin onto ground.
      - ``tests/test_ctrl_spice.py``, which runs Yosys on a small case and compares the result. The current bench gave 22.419 uA at tt with the new view (``signoff sim``, extracted), against 22.4 uA with the old one.
+   * - F1
+     - high
+     - At slow MOS with fast passives, 1.08 V and -20 C, DET sits at 0.543 V and the minimum track gate measured 377 kOhm. Cs tracked DET only partly, the transient divider fell from 0.72 to 0.52, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The model's static divider did not see it.
+     - The track and short gates are 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, longer devices that conduct more near threshold in this kit, and stay under 28 kOhm for DET from 0.25 to 0.85 V at that corner. VB is not moved. The model takes the divider that the slicer's transient measures.
+     - The switch_ron bench and row track_switch (80 kOhm or less) at tt, slow and fast in every sign-off run (8.1, 24.9 and 6.1 kOhm), and the model bench's row divider_match (transient within 2% of static, -0.24, -1.05 and -0.07%). ``make crossings`` gives 25.1 kOhm, a divider of 0.718 and a threshold of 2.62 mV at that crossing (design notes).
+   * - F2
+     - medium
+     - The plan's budget of 36 from REP - DET to the latch was judged nowhere. The row in fw_core.toml starts from GP - GN and passes.
+     - The core_gain bench, which reads the gain from REP - DET through the real sampler, runs in signoff/farwake.toml with the project row gain_to_latch. The row stands in signoff/pending until the drawn front end brings a circuit lever for it.
+     - The core_gain bench at tt, slow and fast in every sign-off run, 32.2, 36.2 and 26.7 at tt, slow and fast (extracted core).
+   * - F3
+     - medium
+     - bit_errors counted errors only on the pair of samples at which the correlator matched, so the word's bits could never read wrong.
+     - Every decision whose sample lies 150 ns or more after its bit's or chip's edge is counted against what was sent, with each sample placed in a bit by its time, not by a count of four a bit. The matched alignment and its votes are printed apart.
+     - ``tests/test_word_bits.py``, with a record whose first sample of every bit is wrong (ten errors, and it still wakes), bits of three and five samples, and a sample inside the 150 ns left out; the word and manchester rows in every sign-off run.
+   * - F4
+     - low
+     - The records injected noise sized at tt on the schematic (335 uV) while the model's .noise estimate was 423, 408 and 463 uV at tt, slow and fast, and the two noise decks disagreed.
+     - Each record bench sizes its noise current from its corner's .noise estimate through the .ac transfer to the charge held on Cs. Both decks now drive the detector through the matching network, and the difference that remains is explained with a run in the design notes.
+     - The word, quiet, manchester and jam benches print record_noise_uv beside the current at every corner (419, 401 and 463 uV at tt, slow and fast); ``signoff sim sweeps/design.toml noise`` checks the sizing against a transient within 1.2%.
+   * - F5
+     - low
+     - C1, C2 and the four load resistors are mirror-symmetric, not common-centroid within each pair, although the documents called them common-centroid.
+     - Not changed in this drawing. The README and the datasheet describe the drawing as it is, and the next drawing of the core splits each pair ABBA.
+     - The drawn core's offset over 40 samples in every sign-off run.
+   * - P2
+     - high
+     - The stage-4 additions would take the sign-off run over 30 minutes on 8 cores.
+     - The Manchester and constant-carrier records run at tt in the sign-off and at slow and fast by ``make manchester``; the current bench runs once, in the Manchester mode.
+     - The CPU table in the README and the wall time of the sign-off run (@WALL@).
+   * - P3
+     - medium
+     - The Manchester mode was said to let the threshold sit lower, while a part at -3 sigma of the specification's spread still needs the middle code.
+     - The mode's gain is stated as immunity to a constant carrier and a stuck slicer, plus about 0.4 mV of threshold margin. The model prints the lowest code and its sensitivity in both modes under the specification's spread and a measured one.
+     - The model bench at tt, slow and fast in every sign-off run; the datasheet's code table.
+   * - P5
+     - medium
+     - The Manchester current row at 60 uA could not fail at the 30 uA budget, and coarse-range rows would pass with RANGE unwired.
+     - The project row supply_current_budget holds the current in the Manchester mode to 30 uA. The coarse range is not built yet, and its rejection record comes with it.
+     - The current bench at tt in every sign-off run (25.8 uA).
 
-The review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate, which measures 72 kOhm at VCM and 58 kOhm at DET (schematic, slow corner).
+The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

@@ -1,6 +1,6 @@
 # farwake
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying, on IHP SG13G2. The carrier reaches a weak-inversion PMOS envelope detector through a lumped matching network. An autozeroed slicer compares the detector's output with that of a matched replica four times per bit, and a controller correlates the decisions with an 8-bit word at 1 Mb/s and raises WAKE on a match. The design point is 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C.
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying, on IHP SG13G2. The carrier reaches a weak-inversion PMOS envelope detector through a lumped matching network. An autozeroed slicer compares the detector's output with that of a matched replica four times per bit, and a controller correlates the decisions with an 8-bit word at 1 Mb/s, or with the same word Manchester-coded at 500 kb/s, and raises WAKE on a match. The design point is 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C.
 
 The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch, whose offset is divided by the preamplifier gain. The threshold is a capacitor ratio. A binary cap_cmim array on the slicer's input node steps from VREF to VSS at the start of each amplify phase, so the threshold referred to the detector output is VREF Ct / Cs, whatever the preamplifier gain.
 
@@ -11,7 +11,7 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
   VB ──┤  replica) REP┘   (Cs, track,   (preamp 1, C1, preamp 2,       ▲   │
        └───────┘           short)        C2, StrongARM + SR latch)     │   │ SMP, LATR, AZR
  IREF ─► fw_bias ─► VB, VREF, IDET, ICORE              ▲               │   ▼
-                                                   fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0]
+                                                   fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0], MODE
 ```
 
 ## Pins
@@ -24,6 +24,7 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
 | CLK | in | 4 MHz, one sample per period |
 | RST_N | in | asynchronous reset, active low |
 | WORD[7:0] | in | wake-up word, bit 7 sent first |
+| MODE | in | 0: the 8-bit word at 1 Mb/s; 1: the same word Manchester-coded at 500 kb/s. A change restarts the decision count |
 | THR[2:0] | in | threshold code, 0.75 mV a step at the detector output, 4 is the middle code |
 | WAKE | out | rises on a match and stays high until reset |
 | DOUT | out | the latest slicer decision, registered |
@@ -36,19 +37,34 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reas
 |---|---|
 | fw_bias | NMOS diode for IREF, mirrors to the detector (IDET) and the slicer core (ICORE, 1 uA), VB for the detector gates, VREF = 1 uA x 75 kOhm rppd |
 | fw_det | sg13_lv_pmos source-coupled pair (38 um / 2.1 um a device, inversion coefficient 0.07) on RFP/RFN with its n-well on DET, identical replica with output REP, 0.5 uA PMOS tails, rhigh gate bias of 200 kOhm |
-| fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP, a short switch between the input plates |
+| fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP and a short switch between the input plates, each a 0.5 um / 0.5 um NMOS beside a 1 um / 0.3 um PMOS, which stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at 1.08 V, slow and cold |
 | fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS |
 | fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
 | fw_phase | orders the switch edges from the controller's three phase requests with long-channel delay taps |
-| farwake_ctrl | phase requests, 32-sample decision window, a vote on the two newest samples of each group of four, correlator against WORD at every sample, WAKE |
+| farwake_ctrl | phase requests, 64-sample decision window, a vote on the two newest samples of each group of four, correlator against WORD at every sample in either mode, MODE synchroniser, WAKE |
 
 The controller's phase requests are each the XOR of two flops clocked on opposite edges, so no request can glitch. fw_phase releases the GP/GN reset (the sampling instant), the C1 reset, the C2 reset and the track switches in that order at the rising edge, at least 1 ns apart, then closes the short switch and steps the threshold array. The latch regenerates at the falling edge, and autozero starts 5 to 6 ns after it.
 
 No block contains a feedback amplifier or a self-biased loop. Every current is a mirror of IREF and the preamplifiers are open loop with resistor loads, so no stability or start-up figure applies.
 
+## Word modes
+
+With MODE low the controller compares the votes of the last eight groups of four samples with WORD, and a word is 8 us of on-off keying at 1 Mb/s. With MODE high each bit of WORD, bit 7 first, is sent as two chips of 1 us, a one as carrier then none and a zero as none then carrier, so a word takes 16 us at 500 kb/s. The analog blocks, the clock and the four samples a chip do not change. The word 0xB4 in each mode:
+
+```
+ WORD bit      7     6     5     4     3     2     1     0
+ value         1     0     1     1     0     1     0     0
+ MODE 0      ▀▀▀▀▀ _____ ▀▀▀▀▀ ▀▀▀▀▀ _____ ▀▀▀▀▀ _____ _____      1 us a bit
+ MODE 1      ▀▀ __ __ ▀▀ ▀▀ __ ▀▀ __ __ ▀▀ ▀▀ __ __ ▀▀ __ ▀▀      1 us a chip
+```
+
+In Manchester mode the controller keeps 64 decisions and votes each chip on two samples of its group of four, as it votes a bit in the 8-bit mode. A bit reads only when its two chip votes differ, and its value is the first chip's vote. A (1, 1) or (0, 0) pair never matches, so a constant carrier or a slicer stuck at either level cannot wake the receiver. No match is accepted before 64 decisions have been taken, or 32 in the 8-bit mode. A change of MODE, synchronised to CLK, restarts that count, so the correlator reads no decision from before the change. The window itself is not cleared, because the count already keeps its old content out of every match.
+
+A few words should not be used in Manchester mode. 0x00 and 0xFF are one chip apart, so 0x00 sent wakes a receiver set to 0xFF, and a 500 kHz on-off carrier matches both. A 250 kHz on-off carrier matches 0x55 and 0xAA. Read one chip late, a word gives valid bits only where its neighbouring bits are equal, so no other pair of words can wake each other. In the 8-bit mode a constant carrier matches 0xFF, and WORD = 0x00 wakes with no carrier at all.
+
 ## Layout
 
-fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/fw_core.gds`, which is not committed). The devices stand in nine rows, each terminal on a Metal2 track of its net, and the nets meet on Metal3 trunks in a channel on the left. The input pairs of both stages are split into four fingers a side as `dummy a b b a dummy b a a b dummy`, and the latch inputs likewise, so each pair has a common centroid and dummies at its ends. Every finger of a matched device, and each of the four load resistors, carries its current in the same direction. C1 and C2 share one common-centroid row between dummy capacitors. Each net of a pair has its complement's neighbours, its two tracks run side by side between grounded shields, and every clock and bias track runs under the whole of the pair, so the extracted core adds no systematic offset.
+fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/fw_core.gds`, which is not committed). The devices stand in nine rows, each terminal on a Metal2 track of its net, and the nets meet on Metal3 trunks in a channel on the left. The input pairs of both stages are split into four fingers a side as `dummy a b b a dummy b a a b dummy`, and the latch inputs likewise, so each pair has a common centroid and dummies at its ends. Every finger of a matched device, and each of the four load resistors, carries its current in the same direction. C1 and C2 stand in one row between dummy capacitors, mirrored about the row's centre, so the two pairs share a centroid but the two members of each pair stand about 30 um apart, as do the two load resistors of each stage. Each net of a pair has its complement's neighbours, its two tracks run side by side between grounded shields, and every clock and bias track runs under the whole of the pair, so the extracted core adds no systematic offset.
 
 ![fw_core layout](doc/fw_core_layout.png)
 
@@ -56,58 +72,82 @@ fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's 
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`, except the word record, the model, the agreement bisection, the controller's flow and the rule measurement, which are commands. Signals, the clock and IREF reach the circuit through a source impedance with real edges, and each block is loaded by its next stage or by a stand-in of it. The word and carrier-free records inject a seeded Gaussian noise current at DET and REP (10.8 nA rms in 5 ns steps, `benches/record_noise.inc`), sized from the .noise estimate of `sizing/noise.sp` (335 uV rms at the slicer input at tt), so that a threshold error shows as one-decisions. The agreement records leave it out.
+The benches are plain ngspice decks in `benches/`, except the whole-circuit records, the model, the agreement bisection, the controller's flow and the rule measurement, which are commands. Signals, the clock and IREF reach the circuit through a source impedance with real edges, and each block is loaded by its next stage or by a stand-in of it. The whole-circuit records with noise (word, quiet, manchester and jam, all run by `benches/word.py`) inject a seeded Gaussian noise current at DET and REP in 5 ns steps (`benches/record_noise.inc`), so that a threshold error shows as one-decisions. Each run sizes the current at its own corner: the model's held-slicer deck gives that corner's .noise estimate at the slicer input and the .ac transfer from a current at DET and REP to the charge held on the sampling caps, and the current is chosen to put the estimate on the caps. The agreement records leave the noise out.
 
 | Bench | Record | Figures |
 |---|---|---|
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.3 us to 1 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
 | slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient of 20 clocks finds the flip at code 0 and at code 4 | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
-| word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors |
+| switch_ron | fw_bias, fw_det and the sampler at the detector's operating point, tracking; 1 nA into each input plate, then the short alone | track_det_kohm, track_rep_kohm, short_kohm |
+| core_gain | the slicer with its detector and bias, real phases, a zero-input period and a 1 mV period at REP - DET, read through the sampler, both stages and C1 and C2 to the latch inputs | cs_divider, gain_one, gain_two, gain_total |
+| word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, the record noise sized at this corner, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors, record_noise_uv |
 | quiet | the same record with no carrier | wake, ones |
-| current | the whole circuit with the controller as the kit's transistor cells, no carrier, averaged from 1 to 4 us; IREF's 1 uA is counted as supply current | idd_ua |
-| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage), then `model/farwake_model.py` on 10,000 fixed-seed words | missed_words, false_wakes_per_min, sensitivity_mv, and the parameters |
+| manchester | the word record with MODE high: 2 us without carrier, the 16 chips of 0xB4 and 1 us of tail (20.09 us) | wake, bit_errors |
+| jam | the Manchester record with WORD = 0xFF and a constant carrier at 40 mV-equivalent from the start | wake, ones |
+| current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged from 1 to 4 us; IREF's 1 uA is counted as supply current | idd_ua |
+| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, divider_error_pct, the lowest codes, and the parameters |
 | agreement | the model's block runs at tt and its smallest detected amplitude on the two-bit record, the rf record at that amplitude, 100 MHz trials to match its step, then six noise-free two-bit records of the whole circuit (3.51 us each), stepping 20% from the prediction until detected and missed amplitudes bracket the threshold, then halving | error_pct, model_mv, transistor_mv |
 | ctrl, ctrlreset | self-checking Icarus bench of the controller against its own reference model, and a reset test that counts unknown outputs | failures, unknown_outputs |
 | flow | `flow/run.sh`: the kit's stock OpenROAD flow on `rtl/farwake_ctrl.sv` (`flow/config.mk`, `flow/constraint.sdc`), 250 ns clock with a 5% derate, timed and repaired at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; `scripts/flow_figures.py` reads the flow's own metrics | route_violations, worst_slack_slow_ns, worst_slack_fast_ns |
 | rules | `scripts/kit_rules.py` on the drawn core: N+ areas outside a well farther than 20 um from a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines | lu_b_violations, wide_space_violations |
 | core_gain (in `signoff/fw_core.toml`) | the extracted core between its real neighbours, a zero-input period and a 1 mV period, from GP - GN to the latch inputs | gain |
 
-The word bench reads each registered decision on DOUT one period after its sample and replays the controller's window, votes and correlator on them. It prints which two samples of each bit the matching alignment voted on, and counts bit errors on that pair over the two lead-in bits and the eight word bits. Where nothing matched, it counts the pair with the fewest errors and says so. The carrier-free record counts its one-decisions the same way.
+The word and manchester benches read each registered decision on DOUT one period after its sample. Every decision whose sample lies 150 ns or more after the edge of its bit (or chip) is counted against what was sent, over the lead-in and the word, and bit_errors is the number that differ. Each sample is placed in a bit by its time, so a clock off 4 MHz, which gives a bit three or five samples, is counted as it comes. The decisions are also replayed through the controller's window, votes and correlator, and the bench prints the alignment at which the correlator first matched and the votes that it compared, apart from the count. The carrier-free and jam records count their one-decisions.
 
 ## Model
 
-`model/farwake_model.py` predicts what the transistor records are too short to show. Its detector step follows k n UT ln I0(A / n UT), fitted to steps simulated at 15, 25, 40 and 60 mV, with first-order attack and decay time constants from the carrier's start and stop in the same run. The threshold is VREF Ct / Cs, from an .op and .ac of the slicer held in its amplify state, and the noise at the slicer input is the .noise estimate of the detector and the first stage with kT/C of the GP/GN release added by formula. Each word is received by a part drawn from one Gaussian offset of 0.72 mV sigma, the root sum of squares of the specification's offset and detector-to-replica limits, in both signs. Each sample compares envelope, offset and noise with the threshold, and the decisions pass through the controller's window, votes and correlator as the RTL has them. The model bench runs its two block decks at each corner through signoff's netlists, so fw_core is extracted there too, and then receives 10,000 fixed-seed words at random bit phases. `doc/datasheet.rst` gives the equations and the predictions.
+`model/farwake_model.py` predicts what the transistor records are too short to show. Its detector step follows k n UT ln I0(A / n UT), fitted to steps simulated at 15, 25, 40 and 60 mV, with first-order attack and decay time constants from the carrier's start and stop in the same run. The threshold is VREF Ct / Cs, from an .op and .ac of the slicer held in its amplify state, scaled by the static divider over the divider that the slicer's transient measures, because the signal reaches GP - GN through the sampler as it settles while the array's step is a settled charge share. The noise at the slicer input is the .noise estimate of the detector and the first stage with kT/C of the GP/GN release added by formula. Each word is received by a part drawn from one Gaussian offset of 0.72 mV sigma, the root sum of squares of the specification's offset and detector-to-replica limits, in both signs. Each sample compares envelope, offset and noise with the threshold, and the decisions pass through the controller's window, votes and correlator as the RTL has them, in either mode. The model bench runs its three block decks at each corner through signoff's netlists, so fw_core is extracted there too, and then receives 10,000 fixed-seed words at random bit phases in each mode. For both modes it also prints the lowest threshold code whose false-wake rate stays at one a minute or less for the worst part within 3 sigma of the offset spread, and the sensitivity at that code, under the specification's spread and under the measured one. `doc/datasheet.rst` gives the equations and the predictions.
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`.ci/run` on a clean clone, `signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block.
+Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`, by `make signoff`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block.
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
 | wake_typical, wake | flag raised | raised in each run, at 10.75 us of the 12.09 us record | extracted | tt, slow, fast |
-| bit_errors | 0 | no error in the 10 bits, votes on samples 1 and 2 of each bit | extracted | tt, slow, fast |
+| bit_errors | 0 | 0 of the 40 decisions counted; the correlator matched on samples 1 and 2 of each bit | extracted | tt, slow, fast |
 | asleep | no wake | no wake | extracted | tt, slow, fast |
 | asleep_ones (project row) | 0 | 0 of 46 decisions | extracted | tt, slow, fast |
 | detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | schematic | tt, slow, fast |
 | detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
-| offset | sigma 0.6 mV or less | 0.225 mV | extracted | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.72, 2.16 to 3.79 and 1.95 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
-| supply_current | 60 uA or less | 22.4 uA | extracted | tt |
-| logic_bench | 0 failures | 0 of 310 records | RTL | |
-| logic_reset | 0 unknown outputs | 0 of 83 checks | RTL | |
+| offset | sigma 0.6 mV or less | 0.224 mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.69, 2.12 to 3.73 and 1.95 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| supply_current | 60 uA or less | 25.8 uA, MODE high | extracted | tt |
+| supply_current_budget (project row) | 30 uA or less | 25.8 uA, MODE high | extracted | tt |
+| manchester_wake (project row) | flag raised | raised at 18.75 us of the 20.09 us record | extracted | tt |
+| manchester_bit_errors (project row) | 0 | 0 of the 72 chip decisions counted; matched on samples 1 and 2 of each chip | extracted | tt |
+| manchester_jam (project row) | no wake | no wake, 75 of 78 decisions one | extracted | tt |
+| track_switch (project row) | 80 kOhm or less | 8.1, 24.9 and 6.1 kOhm | schematic | tt, slow, fast |
+| divider_match (project row) | within 2% | -0.24, -1.05 and -0.07% | model, extracted | tt, slow, fast |
+| gain_to_latch (project row, pending) | 36 or more | 32.2, 36.2 and 26.7, missed at tt and fast | extracted | tt, slow, fast |
+| logic_bench | 0 failures | 0 of 636 records | RTL | |
+| logic_reset | 0 unknown outputs | 0 of 332 checks | RTL | |
 | latchup_ties, wide_metal_space (project rows) | 0 | 0 and 0 | drawn core | |
 | preamp_gain (project row, `fw_core.toml`) | 36 or more | 43.8, 48.6 and 36.9 | extracted | tt, slow, fast |
 | fw_core drc, lvs | zero errors, a match | zero errors, 62 devices and 16 ports matched | drawn core | |
 | model_yield | 10 of 10,000 or fewer | 1, 0 and 1 | model, extracted | tt, slow, fast |
-| model_false_wakes | 1 a minute or fewer | 1.0e-8, 1.6e-9 and 7.6e-7 | model, extracted | tt, slow, fast |
-| model_agreement | 15% or less | 0.62% (20.72 mV from the model, 20.85 mV from six transistor records) | model and extracted | tt |
+| model_false_wakes | 1 a minute or fewer | 6.6e-9, 7.5e-10 and 7.9e-7 | model, extracted | tt, slow, fast |
+| manchester_yield (project row) | 10 of 10,000 or fewer | 0, 0 and 1 | model, extracted | tt, slow, fast |
+| manchester_false_wakes (project row) | 1 a minute or fewer | 1.8e-25, 2.4e-27 and 2.6e-21 | model, extracted | tt, slow, fast |
+| model_agreement | 15% or less | 1.84% (20.75 mV from the model, 21.14 mV from six transistor records) | model and extracted | tt |
 | flow_routing | 0 | 0 | OpenROAD, routed | |
-| flow_slack_slow, flow_slack_fast | 0 ns or more | 0.269 and 0.114 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
+| flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.225 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.2 and 31.2 mV at tt, slow and fast. The offset before autozero, referred to REP - DET, has a sigma of 7.24 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.19 and 2.78 mV at the middle code and a noise of 423, 408 and 463 uV rms at the slicer input (a .noise estimate with kT/C by formula, which integrates the detector's noise to 10 GHz and so lies above the 335 uV of `sizing/noise.sp`). The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 119 cells (2,772 um2) in the flow. All four planted faults were caught: a detector tail drawn four times too wide (detector_step), a controller voting on the wrong pair of samples (logic_bench), a latch cross-coupling wired to its own drain in the layout (lvs), and threshold capacitors typed ten times too wide, which take the middle code to 26.6 to 30.8 mV and make the model miss all 10,000 words at every corner (model_yield).
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.224 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.242 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.23 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 403 and 464 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All four planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), and threshold capacitors typed ten times too wide, which take the model's middle code to 12.3 to 13.6 mV and make it miss 9,935 to 10,000 words at the three corners (model_yield).
 
-Runs outside the sign-off, each with `signoff sim`: the gain run (`signoff sim sweeps/design.toml core_gain`) gives 32.2, 36.0 and 26.7 from REP - DET to the latch at tt, slow and fast on the extracted core, against 41.5, 45.1 and 35.7 on the schematic, so it falls short of the 36 that the plan budgets (see the design notes and `signoff/pending`). The latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm and the track switch at DET 58 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The .noise estimate of the detector and slicer (`sizing/noise.sp`, tt, schematic) is 335 uV rms at the slicer input. A word record with the bit edges 240 ns after a clock edge (`benches/word.py --bit-delay 240`, tt, schematic) woke with no bit error on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges with no failure (figures in the design notes). The controller as kit cells draws 4.69 uA of the supply current at tt (`tests/cases/ctrl_gates.sp`).
+The model's lowest threshold code whose false-wake rate stays at one a minute or less, for the worst part within 3 sigma of the offset spread, and the sensitivity at that code (model bench, the same run):
+
+| Mode | Offset spread | Lowest code, tt, slow, fast | Sensitivity at that code, tt, slow, fast |
+|---|---|---|---|
+| 8-bit | 0.72 mV (the specification's limits) | 4, 4, 5 | 29.1, 27.3, 33.1 mV |
+| Manchester | 0.72 mV | 4, 3, 4 | 29.6, 26.3, 31.8 mV |
+| 8-bit | 0.362 mV (measured) | 3, 3, 3 | 24.1, 22.6, 26.0 mV |
+| Manchester | 0.362 mV | 2, 2, 2 | 22.2, 20.6, 24.5 mV |
+
+The measured spread is the root sum of squares of the slicer's offset sigma (0.225 mV) and the detector's mismatch sigma (0.284 mV) in the sign-off run that preceded the Manchester mode. At the worst corner the Manchester mode allows one code less than the 8-bit mode under either spread (4 against 5, and 2 against 3). One false wake a minute needs a one-probability of 0.32 or less a sample in the Manchester mode against 0.09 in the 8-bit mode, 0.36 to 0.40 mV of threshold at the corners' noise, and a constant carrier or a stuck slicer never wakes it.
+
+Runs outside the sign-off, each with `signoff sim`: the latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The noise deck (`signoff sim sweeps/design.toml noise`, tt, extracted) predicts 291.8 uV on the sampling caps from 10 nA at DET and REP in 5 ns steps by the .ac transfer that the records use, and a 50 us transient of the same currents gives 288.5 uV. A word record with the bit edges 240 ns after a clock edge (`signoff sim sweeps/design.toml word_late`, tt, extracted) woke at 11.00 us with no wrong decision among the 30 counted, each bit's first sample lying 10 ns after its edge, and the correlator matched on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges, and `make manchester` ran the Manchester and constant-carrier records at slow and fast (figures in the design notes). The controller as kit cells draws 8.26 uA of the supply current at tt with MODE high, against 4.69 uA for the 8-bit controller before the mode was added (`tests/cases/ctrl_gates.sp`).
 
 ## Running
 
@@ -120,31 +160,34 @@ make test     # the project's own tests, as CI runs them
 
 `make all` builds the controller's views and draws the core into `build/gds/fw_core.gds`. `make signoff` runs `signoff run` on each configuration in `signoff/` (`farwake.toml` for every row, corner and mismatch sample, `fw_core.toml` for the drawn core), and `CORNER=slow make word` runs the word record at another corner. `make flow` takes the controller through the OpenROAD flow into `build/flow`, and `make plots` redraws the datasheet's plots from the last sign-off run (it installs matplotlib into the build's virtual environment). CI (`.ci/run`) builds everything from source, runs the whole sign-off on both configurations, prints `signoff/pending` and runs `make test`.
 
-Runs outside CI have configurations of their own in `sweeps/`, so that CI does not run them. `make crossings` runs the rf, slicer, word and carrier-free benches at the crossings of the specification's ranges, and `signoff sim sweeps/design.toml BENCH` runs the noise deck and the slicer core's gain, switch, phase and injection runs.
+Runs outside CI have make targets or configurations of their own in `sweeps/`, so that CI does not run them. `make manchester` runs the Manchester and constant-carrier records at slow and fast. `make crossings` runs the rf, switch, slicer, model, word and carrier-free benches at the crossings of the specification's ranges, and `signoff sim sweeps/design.toml BENCH` runs the noise deck, the slicer core's switch, phase and injection runs and the word record with late bit edges.
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. Both configurations ended in SIGNOFF PASS in the sign-off run above, so every row, cell and fault of the specification is built and met there. `signoff/pending` still holds three rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, although no row gates it. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. One row starting with 'tool:' records a fault of the extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds three rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. One row starting with 'tool:' records a fault of the extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted. The whole CI run took 24 minutes.
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted, read from the run folders' file times. @CIWALL@
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-| slicer | 120 | 45 s | 90 |
-| word | 3 | 240 s | 12.0 |
-| quiet | 3 | 167 s | 8.3 |
-| current | 1 | 372 s | 6.2 |
-| agreement | 1 | 370 s | 6.2 |
-| model | 3 | 95 s | 4.8 |
-| rf | 3 | 41 s | 2.0 |
-| flow | 1 | 64 s on 2 threads | 2.1 |
-| detmatch | 40 | 0.5 s | 0.3 |
-| ctrl, ctrlreset, rules | 1 each | 0.3 to 2 s | 0.1 |
+| slicer | 120 | 28 s | 57 |
+| current | 1 | 500 s | 8.3 |
+| word | 3 | 161 s | 8.0 |
+| quiet | 3 | 113 s | 5.7 |
+| model | 3 | 106 s | 5.3 |
+| jam | 1 | 301 s | 5.0 |
+| agreement | 1 | 287 s | 4.8 |
+| manchester | 1 | 249 s | 4.1 |
+| rf | 3 | 28 s | 1.4 |
+| flow | 1 | 57 s on 2 threads | 1.9 |
+| core_gain | 3 | 10 s | 0.5 |
+| detmatch | 40 | 0.4 s | 0.2 |
+| ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.3 to 5 s | 0.1 |
 | fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 30 s | 1 |
-| planted faults | 4 | as their benches (rf and model at three corners) | 7 |
+| planted faults | 4 | as their benches (rf and model at three corners) | 8 |
 
-A slicer run takes 45 s on average with all cores loaded (52 s at most), against the 40 s budgeted. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The word bench's time includes its calibration runs, and the agreement bench's includes the model's block runs and its calibration (about 2 minutes) before six records of about 40 s.
+A slicer run takes 28 s on average with all cores loaded (34 s at most), against 45 s in the previous sign-off run. A nominal run alone took about 26 s with either size of the sampler's switches, so the difference does not come from the circuit. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The record benches' times include their calibration runs and the held-slicer deck that sizes their noise (about 5 s). The model bench's time includes a nominal slicer run for its divider, and the agreement bench's includes the model's block runs and its calibration before six records of about 40 s.
