@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note gives a failure met while the design was built, its cause and the fix. Every figure is a schematic figure, from `signoff sim` runs of the named decks or from the sign-off runs of 2026-12-25.
+Each note gives a failure met while the design was built, its cause and the fix. The figures come from `signoff sim` runs of the named decks or from the sign-off runs of 2026-12-25, and are schematic figures unless the note names the extracted core or the model.
 
 Bias tree and detector
 ----------------------
@@ -70,7 +70,7 @@ NMOS reset switches off when cold
    At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM there (``benches/core_switch_ron.sp``, schematic), and the track gate, as repaired below, 24.9 kOhm at DET.
 
 Track and short switches nearly off at mid-supply
-   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at that corner. What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The track gate measures 8.1, 24.9 and 6.1 kOhm at tt, slow and fast and 25.1 kOhm at the crossing (``switch_ron`` bench, schematic), the crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1% of the static one at every corner (model bench).
+   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at that corner. What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The track gate measures 8.1, 24.9 and 6.1 kOhm at tt, slow and fast and 25.1 kOhm at the crossing (``switch_ron`` bench, schematic), the crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1.1% of the static one at every corner (model bench, extracted core).
 
 Switch resistance read from a replaced plot
    The first switch bench saved the track readings of one operating point and printed them after a second, by which time ngspice had replaced the plot and the readings were gone. Each reading is now printed right after its own operating point. The short was first read with both plates floating, where leakage left them at 0.465 V against DET's 0.631 V, so its run ties one plate to REP through a resistor that steps from 1e15 to 1 Ohm.
@@ -159,7 +159,7 @@ Sampled nodes floating in the held slicer
    The model reads the threshold array's share of GP from an .ac run of the slicer held in its amplify state, where GP and GN have no dc path. With rshunt alone the operating point left them at 0.17 V, the first stage was off, and the divider from REP - DET to GP - GN read 0.77 against 0.73. ``benches/model_slicer.sp`` holds GP and GN at VCM through 1 GOhm each, 180 times GP's own impedance at the 100 kHz of the .ac run (``signoff sim signoff/farwake.toml model``, tt, extracted).
 
 Static divider where the sampler does not settle
-   The model referred GP - GN to REP - DET through the divider of its .ac run, which assumes that Cs settles fully in every track window. With the old track switches the slicer's transient divider was 4.6% under it at slow, and the model read the threshold 4.6% low there (3.19 against 3.35 mV). The model bench now runs the slicer deck at its corner and takes the divider that the transient measures, for the threshold, the code step, the first stage's noise and kT/C. The divider_match row holds the two within 2%, and after the switch repair they agree within 1.0%.
+   The model referred GP - GN to REP - DET through the divider of its .ac run, which assumes that Cs settles fully in every track window. With the old track switches the slicer's transient divider was 4.6% under it at slow, and the model read the threshold 4.6% low there (3.19 against 3.35 mV). The model bench now runs the slicer deck at its corner and takes the divider that the transient measures, for the threshold, the code step, the first stage's noise and kT/C. The divider_match row holds the two within 2%, and after the switch repair they agree within 1.1%.
 
 Worst part of the Manchester false-wake rate
    The false-wake rate of a part is set by its offset. In the 8-bit mode it grows with the one-probability p, so the part at -3 sigma, toward more ones, is the worst. In Manchester mode every bit needs one chip vote of each value, so the rate (p^2 (1 - p^2))^8 peaks at p^2 = 1/2 and a part that decides one on every sample never wakes. With the -3 sigma rule code 0 passed in Manchester mode. The model now takes, for each code, the part within 3 sigma of the spread whose rate is highest.
