@@ -121,7 +121,7 @@ The plan was checked against the specification before design work began, by work
      - high
      - The stage-4 additions would take the sign-off run over 30 minutes on 8 cores.
      - The Manchester and constant-carrier records run at tt in the sign-off and at slow and fast by ``make manchester``; the current bench runs once, in the Manchester mode.
-     - The CPU table in the README and the wall time of the sign-off run (@WALL@).
+     - The CPU table in the README and the wall time of the sign-off run (21.4 minutes for the whole CI run on 8 cores).
    * - P3
      - medium
      - The Manchester mode was said to let the threshold sit lower, while a part at -3 sigma of the specification's spread still needs the middle code.

@@ -170,7 +170,7 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted, read from the run folders' file times. @CIWALL@
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted, read from the run folders' file times. The whole CI run, `.ci/run` on a clean clone with an empty HOME, took 21.4 minutes, and its figures were those of the sign-off run above.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
