@@ -305,10 +305,11 @@ def manchester_record_chips(word_value=WORD):
     return chips
 
 
-# peak_sigmas is the threshold, in noise sigmas, at which the mode's false-wake rate peaks
-Mode = collections.namedtuple("Mode", "name record samples match false_wakes peak_sigmas")
-WORD_MODE = Mode("word", word_record_bits, RECORD_SAMPLES, first_match, false_wakes_per_minute, -math.inf)
-MANCHESTER_MODE = Mode("manchester", manchester_record_chips, MANCHESTER_RECORD_SAMPLES,
+# noise names the draw of each mode's record, and peak_sigmas is the threshold, in noise sigmas,
+# at which its false-wake rate peaks
+Mode = collections.namedtuple("Mode", "name record noise match false_wakes peak_sigmas")
+WORD_MODE = Mode("word", word_record_bits, "noise", first_match, false_wakes_per_minute, -math.inf)
+MANCHESTER_MODE = Mode("manchester", manchester_record_chips, "chip_noise",
                        manchester_first_match, manchester_false_wakes_per_minute,
                        statistics.NormalDist().inv_cdf(1 - 2 ** -0.5))
 MODES = (WORD_MODE, MANCHESTER_MODE)
@@ -328,8 +329,8 @@ class Draws:
 def missed_words(amplitude_mv, params, draws, offset_mv=None, mode=WORD_MODE,
                  offset_sigma_mv=OFFSET_SIGMA_MV):
     """words of the draw that raise no wake; offset_mv fixes every part's offset"""
-    noise = draws.chip_noise if mode.samples == MANCHESTER_RECORD_SAMPLES else draws.noise
-    sample_ns = FIRST_SAMPLE_NS + CLOCK_PERIOD_NS * np.arange(mode.samples)
+    noise = getattr(draws, mode.noise)
+    sample_ns = FIRST_SAMPLE_NS + CLOCK_PERIOD_NS * np.arange(noise.shape[1])
     bit_start = RECORD_START_NS + draws.phase_ns
     signal = envelope_mv(np.broadcast_to(sample_ns, noise.shape), bit_start,
                          mode.record(), float(step_mv(amplitude_mv, params)), params)
