@@ -2,6 +2,7 @@ import importlib.util
 import itertools
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -612,3 +613,10 @@ def test_transfer_integral_of_a_known_node():
     area = next(float(line.split("=")[1]) for line in lines if line.startswith("held_area_det ="))
     assert area == pytest.approx(100e3 / (4 * 1e-12), rel=0.01)
 
+
+
+def test_record_noise_step_is_the_include_step():
+    text = (ROOT / "benches" / "record_noise.inc").read_text()
+    steps = set(re.findall(r"trrandom\(2 (\S+) 0 \{record_noise\} 0\)", text))
+    assert steps == {"5n"}
+    assert model.RECORD_NOISE_STEP_S == pytest.approx(5e-9)
