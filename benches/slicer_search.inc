@@ -1,12 +1,12 @@
 * successive approximation of the slicer's flip inside one transient
 
-* the deck must provide nodes Q, DET, REP, GP, GN, VDD and xcore.o1p/o1n/i2p/i2n,
+* the deck must provide nodes Q, DET, REP, GP, GN, VREF, VDD and xcore.o1p/o1n/i2p/i2n,
 * the sources Vbrx (replica gate offset) and Vthr2 (threshold code bit 2), and
 * rising clock edges every 250 ns from 250 ns; Q is read 140 ns after each edge
 
 .control
 set num_threads=1
-save v(Q) v(DET) v(REP) v(GP) v(GN) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
+save v(Q) v(DET) v(REP) v(GP) v(GN) v(VREF) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
 
 let period = 250e-9
 let edge_first = 250e-9
@@ -14,22 +14,37 @@ let decide_delay = 140e-9
 let sense_delay = 1e-9
 let amplify_end = 120e-9
 let input_window = 20e-9
-let edges = 19
 let start_a = 2
-let start_b = 11
-let step_a = 0.25e-3
-let step_b = 0.75e-3
-let nominal_threshold = 3e-3
 let sentinel = 1e9
+
+* Each search ends once its bracket is 18 uV wide or less, which puts the flip within 9 uV.
+* Code 0 starts at the idle difference, whose spread from the flip is about 0.36 mV, with
+* steps of 0.25 mV, which also spread the periods enough to read the divider and the gain.
+* Code 4 starts where the array's step of four units of a hundred, 0.0401 VREF through the
+* transient divider, puts the flip. A decision taken right after the replica's 3 mV jump
+* disagreed with later ones by about 30 uV at tt, so the first code-4 period only settles the
+* replica and re-aims. The cap on edges only ends a search that cannot close.
+let width_stop = 18e-6
+let step_a = 250e-6
+let step_b = 32e-6
+let threshold_per_vref = 0.0401
+let edges = 24
 
 * search state
 let failed = 0
+let finished = 0
+let search = 1
+let settling = 0
 let vbr = 0
 let x_idle = sentinel
+let vref_idle = sentinel
 let flip_a = sentinel
 let flip_b = sentinel
 let width_a = sentinel
 let width_b = sentinel
+let periods_a = 0
+let periods_b = 0
+let predicted_b = sentinel
 let stored = sentinel
 let gain_one = sentinel
 let gain_n = 0
@@ -51,11 +66,17 @@ let step = step_a
 let tstop = edge_first + (edges - 1) * period + decide_delay + 5e-9
 let tnext = edge_first + decide_delay
 stop when time > $&tnext
-tran 2n $&tstop
+tran 5n $&tstop
 
 let k = 1
 while k <= edges
+  let active = 0
   if failed = 0
+    if finished = 0
+      let active = 1
+    end
+  end
+  if active = 1
     let edge = edge_first + (k - 1) * period
     let t_sense = edge + sense_delay
     let t_before = edge - sense_delay
@@ -144,8 +165,14 @@ while k <= edges
       let failed = 1
     end
 
-    * idle difference and the offset stored on C1
+    * idle difference, VREF and the offset stored on C1
     if k = start_a
+      let vref_now = sentinel
+      meas tran vref_now find v(VREF) at=$&t_sense
+      if vref_now >= sentinel
+        let failed = 1
+      end
+      let vref_idle = vref_now
       let x_idle = x_now
       let stored = (o1p_before - o1n_before) - (i2p_before - i2n_before)
     end
@@ -154,7 +181,8 @@ while k <= edges
     * the code-0 search periods, so that what the switches inject in every period drops out;
     * the gain takes only inputs below 3 mV, where the stage is linear
     if k >= start_a
-      if k < start_b
+      if search = 1
+        let periods_a = periods_a + 1
         let swing_in = (gp_after - gn_after) - (gp_before - gn_before)
         let swing_out = (o1p_after - o1n_after) - (o1p_before - o1n_before)
         if abs(swing_in) < 3e-3
@@ -169,80 +197,85 @@ while k <= edges
         let fit_s = fit_s + swing_in
         let fit_xx = fit_xx + x_now * x_now
         let fit_xs = fit_xs + x_now * swing_in
+      else
+        let periods_b = periods_b + 1
       end
     end
 
     * bracket update
     if k >= start_a
-      if decision = 1
-        if hi_known = 0
-          let hi = x_now
-        end
-        if x_now < hi
-          let hi = x_now
-        end
-        let hi_known = 1
+      let closed = 0
+      if settling = 1
+        let settling = 0
+        let target = predicted_b
       else
-        if lo_known = 0
-          let lo = x_now
-        end
-        if x_now > lo
-          let lo = x_now
-        end
-        let lo_known = 1
-      end
-      if lo_known = 1
-        if hi_known = 1
-          let target = 0.5 * (lo + hi)
+        if decision = 1
+          if hi_known = 0
+            let hi = x_now
+          end
+          if x_now < hi
+            let hi = x_now
+          end
+          let hi_known = 1
         else
-          let target = lo + step
+          if lo_known = 0
+            let lo = x_now
+          end
+          if x_now > lo
+            let lo = x_now
+          end
+          let lo_known = 1
+        end
+        if lo_known = 1
+          if hi_known = 1
+            if hi - lo <= width_stop
+              let closed = 1
+            end
+            let target = 0.5 * (lo + hi)
+          else
+            let target = lo + step
+            let step = 2 * step
+          end
+        else
+          let target = hi - step
           let step = 2 * step
         end
-      else
-        let target = hi - step
-        let step = 2 * step
       end
+
+      * a closed code-0 search moves to code 4, a closed code-4 search ends the run
+      if closed = 1
+        if search = 1
+          let flip_a = target
+          let width_a = hi - lo
+          let search = 2
+          let lo_known = 0
+          let hi_known = 0
+          let step = step_b
+          let predicted_b = flip_a + threshold_per_vref * vref_idle
+          let target = predicted_b
+          let settling = 1
+          alter vthr2 dc = $&vdd_now
+        else
+          let flip_b = target
+          let width_b = hi - lo
+          let finished = 1
+        end
+      end
+
       * replica gain is close to one, so the next command corrects by the last miss
       let vbr = vbr + target - x_now
     end
 
-    * close search a, then move to code 4
-    if k = start_b - 1
-      if lo_known = 1
-        if hi_known = 1
-          let flip_a = 0.5 * (lo + hi)
-          let width_a = hi - lo
-        end
-      end
-      if flip_a >= sentinel
+    if finished = 0
+      if k = edges
         let failed = 1
+      else
+        alter vbrx dc = $&vbr
+        let tnext = t_decide + period
+        delete all
+        stop when time > $&tnext
+        resume
       end
-      let lo_known = 0
-      let hi_known = 0
-      let step = step_b
-      let vbr = vbr + (flip_a + nominal_threshold) - x_now
-      alter vthr2 dc = $&vdd_now
-    end
-
-    * close search b
-    if k = edges
-      if lo_known = 1
-        if hi_known = 1
-          let flip_b = 0.5 * (lo + hi)
-          let width_b = hi - lo
-        end
-      end
-      if flip_b >= sentinel
-        let failed = 1
-      end
-    end
-
-    if k < edges
-      alter vbrx dc = $&vbr
-      let tnext = t_decide + period
-      delete all
-      stop when time > $&tnext
-      resume
     end
   end
   let k = k + 1
@@ -253,9 +286,12 @@ if failed = 0
   let threshold_mv = (flip_b - x_idle) * 1e3
   let res_a_uv = width_a * 1e6
   let res_b_uv = width_b * 1e6
+  let miss_b_uv = (flip_b - predicted_b) * 1e6
   echo "offset_mv = $&offset_mv"
   echo "threshold_mv = $&threshold_mv"
   echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
+  echo "search periods: $&periods_a at code 0, $&periods_b at code 4"
+  echo "code 4 flip from its prediction in uV: $&miss_b_uv"
   let fit_spread = sqrt(abs(fit_n * fit_xx - fit_x * fit_x)) / fit_n
   let gain_spread = 0
   if gain_n > 1

@@ -18,7 +18,9 @@ def run_search(case):
 
 
 # offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case;
-# the negative case also injects 2 mV at the first stage's output in every amplify phase
+# the negative case also injects 2 mV at the first stage's output in every amplify phase.
+# VREF puts the code-4 search's start 0.19 mV below the flip in the first case and 0.09 mV
+# above it in the second, so its first steps run both ways.
 @pytest.mark.parametrize(
     "case, offset, stage_offset, divider, idle",
     [
@@ -35,7 +37,7 @@ def test_search_finds_known_offset(case, offset, stage_offset, divider, idle):
     assert figures["offset_raw_mv"] == pytest.approx(-stage_offset / divider, rel=0.02)
 
 
-@pytest.mark.parametrize("case", ["slicer_no_flip.sp", "slicer_no_decision.sp"])
+@pytest.mark.parametrize("case", ["slicer_no_flip.sp", "slicer_no_decision.sp", "slicer_no_vref.sp"])
 def test_search_fails_without_a_flip(case):
     code, figures = run_search(case)
     assert code != 0

@@ -1,13 +1,13 @@
 * ideal slicer around the search, flip at REP - DET = offset + code threshold
 Vdd VDD 0 1.2
 
-* detector and replica through 60 kOhm into 1 pF
+* detector and replica through 40 kOhm into 1 pF, about the detector's own time constant
 Vdet det_src 0 0.5
 Vidle rep_idle det_src dc {idle}
 Vbrx rep_src rep_idle dc 0
-Rdet det_src DET 60k
+Rdet det_src DET 40k
 Cdet DET 0 1p
-Rrep rep_src REP 60k
+Rrep rep_src REP 40k
 Crep REP 0 1p
 
 * phase requests of the slicer bench
