@@ -17,14 +17,18 @@ let input_window = 20e-9
 let start_a = 2
 let sentinel = 1e9
 
-* Each search ends once its bracket is 18 uV wide or less, which puts the flip within 9 uV.
+* The code-0 search ends once its bracket is 18 uV wide or less, which puts the flip within
+* 9 uV, and the code-4 search at 36 uV. A decision depends a little on those before it, so
+* another search path moved the flips of the 40 samples at tt by up to 17 uV at code 0 and
+* 55 uV at code 4, and a narrower code-4 bracket would add time and no accuracy.
 * Code 0 starts at the idle difference, whose spread from the flip is about 0.36 mV, with
 * steps of 0.25 mV, which also spread the periods enough to read the divider and the gain.
 * Code 4 starts where the array's step of four units of a hundred, 0.0401 VREF through the
 * transient divider, puts the flip. A decision taken right after the replica's 3 mV jump
 * disagreed with later ones by about 30 uV at tt, so the first code-4 period only settles the
 * replica and re-aims. The cap on edges only ends a search that cannot close.
-let width_stop = 18e-6
+let width_stop_a = 18e-6
+let width_stop_b = 36e-6
 let step_a = 250e-6
 let step_b = 32e-6
 let threshold_per_vref = 0.0401
@@ -228,6 +232,10 @@ while k <= edges
         end
         if lo_known = 1
           if hi_known = 1
+            let width_stop = width_stop_a
+            if search = 2
+              let width_stop = width_stop_b
+            end
             if hi - lo <= width_stop
               let closed = 1
             end
