@@ -383,9 +383,22 @@ def worst_part_false_wakes(mode, sigma_mv, threshold_mv, offset_sigma_mv):
     one half, because a chip pair of two ones never matches, so its worst part is the one whose
     threshold lies nearest that peak.
     """
+    return mode.false_wakes(sigma_mv, threshold_mv - worst_part_offset_mv(mode, sigma_mv, threshold_mv,
+                                                                          offset_sigma_mv))
+
+
+def worst_part_offset_mv(mode, sigma_mv, threshold_mv, offset_sigma_mv):
+    """offset of the part, within three sigma of the spread, whose false-wake rate is the highest"""
     spread = WORST_PART_SIGMAS * offset_sigma_mv
     worst = min(max(mode.peak_sigmas * sigma_mv, threshold_mv - spread), threshold_mv + spread)
-    return mode.false_wakes(sigma_mv, worst)
+    return threshold_mv - worst
+
+
+def middle_code_worst_part(params, mode=MANCHESTER_MODE, offset_sigma_mv=OFFSET_SIGMA_MV):
+    """offset and false wakes a minute of the worst part at the middle code's threshold"""
+    sigma = params["noise_uv"] / 1000
+    offset = worst_part_offset_mv(mode, sigma, params["threshold_mv"], offset_sigma_mv)
+    return offset, mode.false_wakes(sigma, params["threshold_mv"] - offset)
 
 
 def code_search(params, mode, offset_sigma_mv, draws):
@@ -688,6 +701,7 @@ def run_model(params, draws=None):
     results = {
         "false_wakes_per_min": false_wakes_per_minute(sigma),
         "manchester_false_wakes_per_min": manchester_false_wakes_per_minute(sigma),
+        "manchester_worst_part": middle_code_worst_part(params),
         "phase_margins_mv": phase_margins_mv(params),
         "two_bit_min_mv": min_detected_amplitude_mv(params),
     }
@@ -744,6 +758,11 @@ def report(params, results):
         for name in ("plus", "minus"):
             key = f"{prefix}missed_words_offset_{name}_3sigma"
             print(f"{key} = {results[key]}")
+
+    # the Manchester rate peaks inside the spread, so the worst part is not the one at three sigma
+    offset, rate = results["manchester_worst_part"]
+    print(f"manchester_worst_part_offset_mv = {offset:.4f}")
+    print(f"manchester_worst_part_false_wakes_per_min = {rate:.4g}")
 
     ones, zeros = results["phase_margins_mv"]
     print(f"phase_margin_mv = {min(ones, zeros):.4f}")

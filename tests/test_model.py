@@ -298,6 +298,52 @@ def test_worst_part_of_the_spread():
     assert worst(manchester, 0.4, 0.0, 0.5) == pytest.approx(rate(0.4, 0.4 * manchester.peak_sigmas))
 
 
+def manchester_rate_by_hand(sigma_mv, threshold_mv):
+    p = 1 - model.statistics.NormalDist(0, sigma_mv).cdf(threshold_mv)
+    return 4e6 * 60 * (p**2 * (1 - p**2)) ** 8
+
+
+# three sigma of the root sum of squares of 0.6 and 0.4 mV
+SPREAD_MV = 3 * math.hypot(0.6, 0.4)
+
+
+# 400 uV of noise puts the peak at -0.218 mV; the spread reaches 2.163 mV either way
+@pytest.mark.parametrize("threshold, offset, rate", [
+    (1.0, 1.218, 2.4e8 / 4**8),
+    (3.0, SPREAD_MV, manchester_rate_by_hand(0.4, 3.0 - SPREAD_MV)),
+    (-3.0, -SPREAD_MV, manchester_rate_by_hand(0.4, SPREAD_MV - 3.0)),
+])
+def test_worst_part_at_the_middle_code(threshold, offset, rate):
+    found = model.middle_code_worst_part(params(noise_uv=400.0, threshold_mv=threshold))
+    assert found[0] == pytest.approx(offset, abs=1e-3)
+    assert found[1] == pytest.approx(rate, rel=1e-6)
+
+
+def test_worst_part_at_the_middle_code_decides():
+    # at 2.2 mV the worst part sees 0.04 mV (p = 0.46), at 3.2 mV it sees 1.04 mV (p = 0.005)
+    assert model.middle_code_worst_part(params(noise_uv=400.0, threshold_mv=2.2))[1] > 1
+    assert model.middle_code_worst_part(params(noise_uv=400.0, threshold_mv=3.2))[1] < 1e-10
+
+
+@pytest.mark.parametrize("threshold", [1.0, 3.0, -3.0, 2.0])
+@pytest.mark.parametrize("ascending", [True, False])
+def test_worst_part_against_a_scan_of_the_spread(threshold, ascending):
+    offsets = np.linspace(-SPREAD_MV, SPREAD_MV, 4327)
+    if not ascending:
+        offsets = offsets[::-1]
+    rates = [manchester_rate_by_hand(0.4, threshold - offset) for offset in offsets]
+    best = int(np.argmax(rates))
+    offset, rate = model.middle_code_worst_part(params(noise_uv=400.0, threshold_mv=threshold))
+    assert offset == pytest.approx(offsets[best], abs=2e-3)
+    assert rate == pytest.approx(rates[best], rel=1e-4)
+
+
+def test_worst_part_at_the_middle_code_in_the_8_bit_mode():
+    offset, rate = model.middle_code_worst_part(params(noise_uv=400.0, threshold_mv=3.0), mode=model.WORD_MODE)
+    assert offset == pytest.approx(SPREAD_MV, abs=1e-9)
+    assert rate == pytest.approx(model.false_wakes_per_minute(0.4, 3.0 - SPREAD_MV), rel=1e-9)
+
+
 def test_code_search_in_both_modes():
     values = params(noise_uv=400.0, code_step_mv=0.75)
     draws = model.Draws(words=200, seed=5)
@@ -554,6 +600,11 @@ def test_parameter_file_runs(capsys):
         for spread in ("spec", "measured"):
             assert f"\n{mode}_{spread}_lowest_code = " in printed
             assert f"\n{mode}_{spread}_sensitivity_mv = " in printed
+
+    # the worst part of the 0.72 mV spread at 3.008 mV and 423 uV lies at 3 sigma, 2.163 mV
+    assert "\nmanchester_worst_part_offset_mv = 2.1633\n" in printed
+    rate = float(re.search(r"\nmanchester_worst_part_false_wakes_per_min = (\S+)\n", printed).group(1))
+    assert rate == pytest.approx(manchester_rate_by_hand(0.4233687, 3.008376 - 2.1633), rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["model_parameters_garbled.json", "absent.json"])
