@@ -1,4 +1,4 @@
-on-resistance of the sampler's own track and short switches at the detector's operating point
+on-resistance of the sampler's own track and short switches, at the detector's operating point and over DET and REP from 0.25 to 0.85 V
 
 Vdd VDD 0 {vdd}
 

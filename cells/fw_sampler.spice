@@ -4,7 +4,8 @@
 * With slow devices at 1.08 V and -20 C, DET can sit near 0.54 V, where gates of 0.13 um length
 * measured 377 kohm and left Cs unsettled at the end of the track window. The kit's shortest devices
 * have the highest threshold, so the nmos is 0.5 um long and the pmos 0.3 um, the lengths that conduct
-* best per width there. Each gate stays under 30 kohm for DET from 0.3 to 0.8 V at ss, 1.08 V, -20 C.
+* best per width there. Each gate stays under 28 kohm for DET and REP from 0.25 to 0.85 V at ss,
+* 1.08 V, -20 C.
 * The size costs no offset, because the track switches open after the GP/GN release and the short
 * then sets both plates equal, which removes what they inject. Both sides are identical, and their
 * junctions add about 0.5 fF to DET and REP, against about 380 fF there.
