@@ -18,8 +18,12 @@ Xctrl clk rst_n Q mode_pin word7 word6 word5 word4 word3 word2 word1 word0 smp l
 .control
 set num_threads=1
 save vdd#branch
-tran 1n 4u 0 5n
-meas tran supply_avg avg vdd#branch from=1u to=4u
+
+* The period from 1 to 1.25 us still draws about 1 uA less than every later one, so the average
+* starts at 1.25 us and takes four whole periods.
+tran 1n 2.25u 0 5n
+meas tran supply_avg avg vdd#branch from=1.25u to=2.25u
+
 * IREF is counted too, since on chip it is drawn from the same supply
 let idd_ua = -supply_avg * 1e6 + 1
 echo "idd_ua = $&idd_ua"
