@@ -1,7 +1,7 @@
 farwake datasheet
 =================
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 25.8 uA (current bench at tt in the Manchester mode, extracted core).
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 25.9 uA (current bench at tt in the Manchester mode, extracted core).
 
 Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``, by ``make signoff``), and says whether it comes from the model, the schematic or the extracted core.
 
@@ -209,7 +209,7 @@ At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET pl
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the sign-off run. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block. A record's decisions are counted from 150 ns after each bit's or chip's edge.
+Every figure in this section comes from the sign-off run, except the rows whose source names a ``signoff sim`` run of 2026-12-26. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block. A record's decisions are counted from 150 ns after each bit's or chip's edge.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +223,12 @@ Every figure in this section comes from the sign-off run. Min and max are taken 
      - Unit
      - Source
    * - Supply current
-     - tt, no carrier, MODE high, controller as kit cells, IREF included
+     - tt, no carrier, MODE high, controller as kit cells, IREF included, four clock periods from 1.25 us
      - 
-     - 25.8
+     - 25.9
      - 
      - uA
-     - current bench, extracted core
+     - current bench, extracted core, ``signoff sim`` of 2026-12-26
    * - Wake on the word, MODE low
      - word 0xB4 at 40 mV-equivalent after two carrier-free bits, bit edges 90 ns after a CLK edge
      - 
@@ -299,6 +299,13 @@ Every figure in this section comes from the sign-off run. Min and max are taken 
      - 24.9
      - kOhm
      - switch_ron bench, schematic
+   * - Track and short switch resistance, worst
+     - DET and REP from 0.25 to 0.85 V
+     - 6.4
+     - 9.6
+     - 27.7
+     - kOhm
+     - switch_ron bench, schematic, ``signoff sim`` of 2026-12-26
    * - Sampler divider, transient against static
      - REP - DET to GP - GN
      - -1.05
@@ -438,7 +445,7 @@ Model predictions
      - 4 x 10^6 checks a second times (p^2 (1 - p^2))^8, since each bit of either value needs one chip vote of each value
      - the noise above
 
-The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the simulated steps within 0.6% from 15 to 60 mV. The predictions from the sign-off run:
+The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the simulated steps within 0.6% from 15 to 60 mV. The predictions from the sign-off run, and in the row for the worst part at the middle code from the model run of 2026-12-26 (``signoff sim``, the same netlists):
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +476,11 @@ The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the si
      - 2.4e-27
      - 1.8e-25
      - 2.6e-21
+   * - False wakes a minute, middle code, worst part within 3 sigma, MODE high
+     - 1 or fewer
+     - 2.3e-30
+     - 1.1e-18
+     - 4.3e-9
    * - Sensitivity, 1 word in 1000 missed (mV peak), MODE low
      - 25 (stretch)
      - 27.3

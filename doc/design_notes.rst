@@ -70,10 +70,39 @@ NMOS reset switches off when cold
    At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM there (``benches/core_switch_ron.sp``, schematic), and the track gate, as repaired below, 24.9 kOhm at DET.
 
 Track and short switches nearly off at mid-supply
-   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at that corner. What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The track gate measures 8.1, 24.9 and 6.1 kOhm at tt, slow and fast and 25.1 kOhm at the crossing (``switch_ron`` bench, schematic), the crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1.1% of the static one at every corner (model bench, extracted core).
+   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET and REP anywhere from 0.25 to 0.85 V (see the next note). What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1.1% of the static one at every corner (model bench, extracted core).
 
 Switch resistance read from a replaced plot
    The first switch bench saved the track readings of one operating point and printed them after a second, by which time ngspice had replaced the plot and the readings were gone. Each reading is now printed right after its own operating point. The short was first read with both plates floating, where leakage left them at 0.465 V against DET's 0.631 V, so its run ties one plate to REP through a resistor that steps from 1e15 to 1 Ohm.
+
+Switch row that the minimum gates passed
+   The track_switch row (80 kOhm or less) reads the track gate at the detector's own operating point. At the slow corner DET sits at 0.631 V, away from the level where both halves of the gate conduct least, and the minimum gates read 58.4 kOhm there, so the row passed them. The switch bench now also drives DET and REP together from 0.25 to 0.85 V in 10 mV steps, each through 1 Ohm from one source, and prints the worst track and short resistance with the level at which it occurs. The project rows track_switch_range and short_switch_range hold both worsts to 40 kOhm at tt, slow and fast. track_switch stays as it was. The range covers DET's level at every corner and crossing (0.333 to 0.638 V) with margin.
+
+   The run of 2026-12-26 (``signoff sim signoff/farwake.toml switch_ron --corner tt,slow,fast``, schematic) is given below, beside the same run on a copy with the minimum gates of the sampler before the repair (the patch of the planted fault sampler_min_switches, which carries exactly those devices). The minimum gates miss the new rows at the slow corner and still meet track_switch. Each track side and the short read alike, since their devices are the same. The crossings (``signoff sim sweeps/crossings.toml switch_ron``, the same day, schematic) give a worst of 27.7 kOhm at 0.59 V at slow_passives_fast and 9.9 kOhm or less at the other three, and the minimum gates read 386 kOhm at slow_passives_fast and 30.7 kOhm at slow_cold_high.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - DET
+        - track, at DET
+        - worst track and short, at
+        - minimum gates: track at DET, worst at
+      * - tt
+        - 0.492 V
+        - 8.05 kOhm
+        - 9.59 kOhm, 0.68 V
+        - 13.7 kOhm, 19.0 kOhm at 0.59 V
+      * - slow
+        - 0.631 V
+        - 24.9 kOhm
+        - 27.7 kOhm, 0.59 V
+        - 58.4 kOhm, 386 kOhm at 0.53 V
+      * - fast
+        - 0.336 V
+        - 6.07 kOhm
+        - 6.42 kOhm, 0.50 V
+        - 3.87 kOhm, 6.08 kOhm at 0.65 V
 
 Slicer core layout
 ------------------
@@ -164,6 +193,9 @@ Static divider where the sampler does not settle
 Worst part of the Manchester false-wake rate
    The false-wake rate of a part is set by its offset. In the 8-bit mode it grows with the one-probability p, so the part at -3 sigma, toward more ones, is the worst. In Manchester mode every bit needs one chip vote of each value, so the rate (p^2 (1 - p^2))^8 peaks at p^2 = 1/2 and a part that decides one on every sample never wakes. With the -3 sigma rule code 0 passed in Manchester mode. The model now takes, for each code, the part within 3 sigma of the spread whose rate is highest.
 
+Manchester false-wake row that another row always preceded
+   The manchester_false_wakes row takes the fixed 1.0 mV threshold with no offset. There the Manchester rate reaches one a minute only at 2.08 mV of noise, where the 8-bit rate does at 0.75 mV, so model_false_wakes always fails first, and the row never looks at the part whose one-probability squared is near 1/2. The model now also prints the rate of the worst part at the middle code's threshold over parts within 3 sigma of the specification's 0.72 mV spread, found as in the code search, together with that part's offset. The project row manchester_worst_part_false_wakes holds it to one a minute at every corner, and manchester_false_wakes stays. The new row fails once the middle code's threshold falls under 2.36 mV at tt's noise and under 2.39 mV at fast's, against 3.00 and 2.78 mV. The model run of 2026-12-26 (``signoff sim signoff/farwake.toml model --corner tt,slow,fast``, model with block parameters from the extracted core) gives 1.1e-18, 2.3e-30 and 4.3e-9 false wakes a minute at tt, slow and fast, each for the part 3 sigma (2.16 mV) toward more ones, with thresholds of 3.00, 3.22 and 2.78 mV and noise of 419, 403 and 464 uV rms (.noise estimates).
+
 Deck parameter overridden by the deck's own line
    ngspice keeps the last definition of a .param. The rf deck defines its pin amplitude itself, so a parameter line inserted after the title, as the word bench inserts its 100 MHz amplitude, was overridden. The agreement bench inserts its line just before the control block, and a test runs ngspice on a small deck to check that the line wins.
 
@@ -196,3 +228,93 @@ Phase-request check stopped the build
 
 Empty pins written onto ground
    write_spice writes a pin that is listed but left unconnected, such as an unused Q_N, onto VSS. ``scripts/ctrl_spice.py`` gives an output found on a supply its own open node, and refuses an input on a supply, which synthesis never leaves because every constant is a tie cell.
+
+CI cost
+-------
+
+Cost of the current and model runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The current bench simulates the whole circuit with the synthesised controller as the kit's transistor cells, carrier-free in the Manchester mode, and was the longest single run of the sign-off. It ran ``tran 1n 4u 0 5n`` and averaged the supply current from 1 to 4 us, twelve clock periods. A hand run of that deck at tt (extracted core, 2026-12-26), which also wrote the supply current, gives the average of each period below. The trapezoidal average over 1 to 4 us equals the bench's own figure, 25.815 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Supply current, IREF included
+   * - 0 to 1 us, one value a period
+     - 16.32, 21.62, 22.31 and 22.52 uA
+   * - 1 to 1.25 us
+     - 24.86 uA
+   * - each of the eleven from 1.25 to 4 us
+     - 25.79 to 26.14 uA, mean 25.90 uA, standard deviation 0.12 uA
+
+The period from 1 to 1.25 us lies eight standard deviations under the later ones, so it had not settled, and it held the 3 us average 0.09 uA low. The bench now runs to 2.25 us and averages the four whole periods from 1.25 us. It gives 25.868 uA against 25.815 uA. The difference, 0.053 uA, lies within the standard error of the 3 us average from its own period-to-period scatter (0.093 uA), and the new figure lies 0.033 uA under the mean of the eleven settled periods, within the standard error of a four-period average (0.060 uA). Both rows keep their limits of 60 and 30 uA.
+
+The landed deck and the new one ran side by side on one machine of this kind, each by ``signoff sim signoff/farwake.toml current --corner tt --samples 0 -j 1`` (2026-12-26, extracted core, with other work loading the machine to about 7 of its 8 cores). The landed deck took 520 s of user time and the new one 257 s, 51% less. The settings were weighed on hand runs of the same deck to 2.25 us, each averaged from 1.25 to 2.25 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - User time
+     - Supply current
+     - Taken
+   * - method gear, reltol 1e-4, KLU, step ceiling 5 ns (the bench's settings)
+     - 258 s
+     - 25.868 uA
+     - yes
+   * - reltol 3e-5, as a reference for the numerical error
+     - 337 s
+     - 25.825 uA
+     - no, 0.043 uA away, within the noise above
+   * - reltol 3e-4
+     - 195 s
+     - 26.104 uA
+     - no, 0.28 uA above the reference
+   * - reltol 1e-3
+     - 131 s
+     - 26.338 uA
+     - no, 0.51 uA above the reference
+   * - trapezoidal integration, reltol 1e-4, KLU
+     - 186 s
+     - 26.013 uA
+     - no, 0.19 uA above the reference
+   * - step ceiling 25 ns, output step 5 ns
+     - 265 s
+     - 25.870 uA
+     - no, no saving
+
+Most time points fall on the clock edges, where fw_phase orders the switch edges and the latch regenerates (360 of the 407 points of a settled period lie within 10 ns of the rising edge or 20 ns of the falling one), so a larger step ceiling, which only stretches the quiet halves, took fewer points (2,231 against 2,530) but more iterations per point. The deck already saves the supply current alone. The current bench is one run of the sign-off, so at the 805 s that it took in the clean-clone run of the landed tip the same ratio saves about 6.6 CPU-minutes there.
+
+The model bench runs three block decks through signoff's netlists and then the model. At tt (``signoff sim signoff/farwake.toml model --corner tt,slow,fast -j 2``, 2026-12-26, extracted core) they took 64 s for ``benches/model_det.sp``, 6 s for ``benches/model_slicer.sp``, 27 s for the nominal slicer run and 4 s for the model, and slow and fast took the same within 3 s. The model runs six times in a sign-off (three corners, and three under the planted fault thresh_unit_decimal), and its block runs once more in the agreement bench. The detector deck dominates, because it integrates 2.9 us of 2.4 GHz carrier with a 10 ps step ceiling. Hand runs of the composed deck at tt gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector deck
+     - User time
+     - Effect
+     - Taken
+   * - as it stands (gear, reltol 1e-4)
+     - 64 s
+     - step 10.487 mV at 39.70 mV peak, attack 33.15 ns
+     - yes
+   * - step ceiling 20 ps
+     - 50 s
+     - peak read 4.7% low (37.83 mV) and the step at the 40 mV stair 6.3% low (9.825 mV)
+     - no
+   * - reltol 1e-3
+     - 65 s
+     - no saving, step at 15 mV 2.0% higher
+     - no
+   * - trapezoidal integration
+     - 64 s
+     - no saving, step at 15 mV 2.8% higher, attack 3.1% faster
+     - no
+   * - KLU
+     - 64 s
+     - no saving, the same figures
+     - no
+
+Shorter stairs were not tried, because the step settles within 1% only about 700 ns after the carrier starts (see the note on the gate dip) and the 15, 25 and 60 mV stairs are 500 ns long with their last 100 ns averaged. The held-slicer deck takes 6 s and was left as it is, and the nominal slicer run follows the slicer bench's own settings. No model deck was changed, so every model figure is unchanged.

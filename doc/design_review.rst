@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. Each row names the test or run that now covers the case.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler added the M cases. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was checked against the specification before design work began, by work
    * - R6
      - medium
      - Ramped slicer runs, a 10 us current record with the controller as transistors, a long agreement bisection and unbudgeted faults would take far more CPU time than CI has.
-     - Every bench is budgeted as runs times the time of one run: the slicer search is one transient of 25 clocks or fewer, the current is averaged over 3 us of settled record, and faults are aimed at the rf bench.
+     - Every bench is budgeted as runs times the time of one run: the slicer search is one transient of 25 clocks or fewer, the current is averaged over four settled clock periods (first 3 us, cut to 1 us as in the design notes), and faults are aimed at the rf bench.
      - The CPU time of each bench, recorded in the README from the sign-off run.
    * - R7
      - low
@@ -95,8 +95,8 @@ The plan was checked against the specification before design work began, by work
    * - F1
      - high
      - At slow MOS with fast passives, 1.08 V and -20 C, DET sits at 0.543 V and the minimum track gate measured 377 kOhm. Cs tracked DET only partly, the transient divider fell from 0.72 to 0.52, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The model's static divider did not see it.
-     - The track and short gates are 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, longer devices that conduct more near threshold in this kit, and stay under 28 kOhm for DET from 0.25 to 0.85 V at that corner. VB is not moved. The model takes the divider that the slicer's transient measures.
-     - The switch_ron bench and row track_switch (80 kOhm or less) at tt, slow and fast in every sign-off run (8.1, 24.9 and 6.1 kOhm), and the model bench's row divider_match (transient within 2% of static, -0.24, -1.05 and -0.07%). ``make crossings`` gives 25.1 kOhm, a divider of 0.718 and a threshold of 2.62 mV at that crossing (design notes).
+     - The track and short gates are 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, longer devices that conduct more near threshold in this kit. VB is not moved. The model takes the divider that the slicer's transient measures.
+     - The switch_ron bench at tt, slow and fast in every sign-off run, with the row track_switch at the detector's operating point (80 kOhm or less, 8.1, 24.9 and 6.1 kOhm) and the rows track_switch_range and short_switch_range over DET and REP from 0.25 to 0.85 V (40 kOhm or less, 9.6, 27.7 and 6.4 kOhm, the slow worst at 0.59 V, ``signoff sim`` of 2026-12-26, schematic), and the model bench's row divider_match (transient within 2% of static, -0.24, -1.05 and -0.07%). ``make crossings`` gives 25.1 kOhm, a divider of 0.718 and a threshold of 2.62 mV at that crossing (design notes).
    * - F2
      - medium
      - The plan's budget of 36 from REP - DET to the latch was judged nowhere. The row in fw_core.toml starts from GP - GN and passes.
@@ -131,6 +131,16 @@ The plan was checked against the specification before design work began, by work
      - medium
      - The Manchester current row at 60 uA could not fail at the 30 uA budget, and coarse-range rows would pass with RANGE unwired.
      - The project row supply_current_budget holds the current in the Manchester mode to 30 uA. The coarse range is not built yet, and its rejection record comes with it.
-     - The current bench at tt in every sign-off run (25.8 uA).
+     - The current bench at tt in every sign-off run (25.9 uA over four clock periods from 1.25 us, ``signoff sim`` of 2026-12-26).
+   * - M2
+     - medium
+     - The track_switch row (80 kOhm) could not catch the fault that it was added for. At the slow corner DET sits at 0.631 V, where the minimum gates read 58 kOhm, and they read 377 kOhm only at the slow-MOS, fast-passives crossing, which CI does not run. The documents gave the repaired gate's range two ways, and no committed run made either.
+     - The switch bench drives DET and REP together from 0.25 to 0.85 V and prints the worst track and short resistance and the level of each. The project rows track_switch_range and short_switch_range hold both to 40 kOhm at tt, slow and fast, beside track_switch, which stays. The documents give the range once, from that run.
+     - The switch_ron bench at tt, slow and fast in every sign-off run (9.6, 27.7 and 6.4 kOhm); the planted fault sampler_min_switches, whose minimum gates read 386 kOhm at 0.53 V at slow while track_switch passes them at 58.4 kOhm (``signoff sim`` on a patched copy, 2026-12-26, schematic); ``tests/test_switch_ron.py``, with ideal switches whose worst lies at either end of the sweep or inside it, and decks without plates or without DET.
+   * - M4
+     - low
+     - manchester_false_wakes, at the fixed 1.0 mV threshold with no offset, reaches one a minute only at 2.08 mV of noise against 0.75 mV for the 8-bit rate, so model_false_wakes always fails first, and no row looks at the part whose one-probability squared is near 1/2.
+     - The model prints the Manchester rate at the middle code of the worst part within 3 sigma of the specification's 0.72 mV spread, found as the code search finds it, and the project row manchester_worst_part_false_wakes holds it to one a minute at every corner. The fixed-threshold figure and its row stay.
+     - The model bench at tt, slow and fast in every sign-off run (1.1e-18, 2.3e-30 and 4.3e-9 a minute, ``signoff sim`` of 2026-12-26, model with block parameters from the extracted core); ``tests/test_model.py``, with the peak inside the spread and beyond either end of it, against a scan of the spread in both orders.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

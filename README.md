@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reas
 |---|---|
 | fw_bias | NMOS diode for IREF, mirrors to the detector (IDET) and the slicer core (ICORE, 1 uA), VB for the detector gates, VREF = 1 uA x 75 kOhm rppd |
 | fw_det | sg13_lv_pmos source-coupled pair (38 um / 2.1 um a device, inversion coefficient 0.07) on RFP/RFN with its n-well on DET, identical replica with output REP, 0.5 uA PMOS tails, rhigh gate bias of 200 kOhm |
-| fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP and a short switch between the input plates, each a 0.5 um / 0.5 um NMOS beside a 1 um / 0.3 um PMOS, which stays under 28 kOhm for DET anywhere from 0.25 to 0.85 V at 1.08 V, slow and cold |
+| fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP and a short switch between the input plates, each a 0.5 um / 0.5 um NMOS beside a 1 um / 0.3 um PMOS, sized for DET near mid-supply at 1.08 V, slow and cold (track_switch_range under Results) |
 | fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS |
 | fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
 | fw_phase | orders the switch edges from the controller's three phase requests with long-channel delay taps |
@@ -79,14 +79,14 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.3 us to 1 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
 | slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient of 20 clocks finds the flip at code 0 and at code 4 | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
-| switch_ron | fw_bias, fw_det and the sampler at the detector's operating point, tracking; 1 nA into each input plate, then the short alone | track_det_kohm, track_rep_kohm, short_kohm |
+| switch_ron | fw_bias, fw_det and the sampler, tracking; 1 nA into each input plate, then the short alone, first at the detector's operating point, then with DET and REP driven together from 0.25 to 0.85 V in 10 mV steps | track_det_kohm, track_rep_kohm, short_kohm at the operating point; track_worst_kohm, short_worst_kohm and the level of each worst (track_worst_v, short_worst_v) over the sweep |
 | core_gain | the slicer with its detector and bias, real phases, a zero-input period and a 1 mV period at REP - DET, read through the sampler, both stages and C1 and C2 to the latch inputs | cs_divider, gain_one, gain_two, gain_total |
 | word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, the record noise sized at this corner, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors, record_noise_uv |
 | quiet | the same record with no carrier | wake, ones |
 | manchester | the word record with MODE high: 2 us without carrier, the 16 chips of 0xB4 and 1 us of tail (20.09 us) | wake, bit_errors |
 | jam | the Manchester record with WORD = 0xFF and a constant carrier at 40 mV-equivalent from the start | wake, ones |
-| current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged from 1 to 4 us; IREF's 1 uA is counted as supply current | idd_ua |
-| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, divider_error_pct, the lowest codes, and the parameters |
+| current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged over the four clock periods from 1.25 to 2.25 us; IREF's 1 uA is counted as supply current | idd_ua |
+| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
 | agreement | the model's block runs at tt and its smallest detected amplitude on the two-bit record, the rf record at that amplitude, 100 MHz trials to match its step, then six noise-free two-bit records of the whole circuit (3.51 us each), stepping 20% from the prediction until detected and missed amplitudes bracket the threshold, then halving | error_pct, model_mv, transistor_mv |
 | ctrl, ctrlreset | self-checking Icarus bench of the controller against its own reference model, and a reset test that counts unknown outputs | failures, unknown_outputs |
 | flow | `flow/run.sh`: the kit's stock OpenROAD flow on `rtl/farwake_ctrl.sv` (`flow/config.mk`, `flow/constraint.sdc`), 250 ns clock with a 5% derate, timed and repaired at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; `scripts/flow_figures.py` reads the flow's own metrics | route_violations, worst_slack_slow_ns, worst_slack_fast_ns |
@@ -101,7 +101,7 @@ The word and manchester benches read each registered decision on DOUT one period
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`, by `make signoff`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block.
+Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`, by `make signoff`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. Three project rows were added after that run (track_switch_range, short_switch_range and manchester_worst_part_false_wakes), and the current bench's averaging window was changed after it. Their figures come from `signoff sim` runs of 2026-12-26 on the same netlists and corners (design notes).
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
@@ -113,12 +113,13 @@ Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `
 | detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
 | offset | sigma 0.6 mV or less | 0.224 mV | extracted | tt, 40 samples |
 | threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.69, 2.12 to 3.73 and 1.95 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
-| supply_current | 60 uA or less | 25.8 uA, MODE high | extracted | tt |
-| supply_current_budget (project row) | 30 uA or less | 25.8 uA, MODE high | extracted | tt |
+| supply_current | 60 uA or less | 25.9 uA, MODE high | extracted | tt |
+| supply_current_budget (project row) | 30 uA or less | 25.9 uA, MODE high | extracted | tt |
 | manchester_wake (project row) | flag raised | raised at 18.75 us of the 20.09 us record | extracted | tt |
 | manchester_bit_errors (project row) | 0 | 0 of the 72 chip decisions counted; matched on samples 1 and 2 of each chip | extracted | tt |
 | manchester_jam (project row) | no wake | no wake, 75 of 78 decisions one | extracted | tt |
-| track_switch (project row) | 80 kOhm or less | 8.1, 24.9 and 6.1 kOhm | schematic | tt, slow, fast |
+| track_switch (project row) | 80 kOhm or less | 8.1, 24.9 and 6.1 kOhm at the detector's operating point | schematic | tt, slow, fast |
+| track_switch_range, short_switch_range (project rows) | 40 kOhm or less | 9.6, 27.7 and 6.4 kOhm for each, the worst with DET and REP from 0.25 to 0.85 V | schematic | tt, slow, fast |
 | divider_match (project row) | within 2% | -0.24, -1.05 and -0.07% | model, extracted | tt, slow, fast |
 | gain_to_latch (project row, pending) | 36 or more | 32.2, 36.2 and 26.7, missed at tt and fast | extracted | tt, slow, fast |
 | logic_bench | 0 failures | 0 of 636 records | RTL | |
@@ -130,6 +131,7 @@ Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `
 | model_false_wakes | 1 a minute or fewer | 6.6e-9, 7.5e-10 and 7.9e-7 | model, extracted | tt, slow, fast |
 | manchester_yield (project row) | 10 of 10,000 or fewer | 0, 0 and 1 | model, extracted | tt, slow, fast |
 | manchester_false_wakes (project row) | 1 a minute or fewer | 1.8e-25, 2.4e-27 and 2.6e-21 | model, extracted | tt, slow, fast |
+| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.1e-18, 2.3e-30 and 4.3e-9 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
 | model_agreement | 15% or less | 1.84% (20.75 mV from the model, 21.14 mV from six transistor records) | model and extracted | tt |
 | flow_routing | 0 | 0 | OpenROAD, routed | |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
