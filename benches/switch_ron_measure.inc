@@ -10,8 +10,9 @@ In 0 xsampler.xn dc 0
 * ties the right-hand plate to REP for the short's run, open until then
 Rhold xsampler.xn REP 1e15
 
-* Drives DET and REP for the sweep and is open at the operating point. The source rests at 0 V
-* there, so a DET or REP that the deck does not drive reads 0 V and fails.
+* The sweep source drives DET and REP through 1 Ohm each in the sweep and is left open at the
+* operating point. It rests at 0 V there, so a DET or REP that the deck does not drive reads 0 V
+* and fails.
 Vsweep sweep 0 dc 0
 Rforced sweep DET 1e15
 Rforcer sweep REP 1e15
