@@ -136,7 +136,7 @@ Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `
 | flow_routing | 0 | 0 | OpenROAD, routed | |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.224 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.242 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.23 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 403 and 464 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All four planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), and threshold capacitors typed ten times too wide, which take the model's middle code to 12.3 to 13.6 mV and make it miss 9,935 to 10,000 words at the three corners (model_yield).
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.224 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.242 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.23 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 403 and 464 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All four planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), and threshold capacitors typed ten times too wide, which take the model's middle code to 12.3 to 13.6 mV and make it miss 9,935 to 10,000 words at the three corners (model_yield). A fifth fault, added after that run, types the sampler's track and short gates as the minimum devices that they were before the repair. Its patch, run with `signoff sim` on a copy (2026-12-26, schematic), reads 386 kOhm at slow in the switch sweep (track_switch_range) while track_switch still passes it at 58.4 kOhm.
 
 The model's lowest threshold code whose false-wake rate stays at one a minute or less, for the worst part within 3 sigma of the offset spread, and the sensitivity at that code (model bench, the same run):
 
