@@ -70,7 +70,7 @@ NMOS reset switches off when cold
    At 1.08 V, slow and cold, an NMOS switch alone at VCM (0.67 V) measured 1.8 GOhm. Every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM there (``benches/core_switch_ron.sp``, schematic), and the track gate, as repaired below, 24.9 kOhm at DET.
 
 Track and short switches nearly off at mid-supply
-   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the gate stays under 28 kOhm for DET and REP anywhere from 0.25 to 0.85 V (see the next note). What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1.1% of the static one at every corner (model bench, extracted core).
+   The track and short gates were minimum devices (0.3 um NMOS, 0.6 um PMOS, both 0.13 um long). With slow MOS, fast passives, 1.08 V and -20 C the low VB string puts DET at 0.543 V, where both devices sit near threshold, and the track gate measured 377 kOhm. Cs then tracked DET only partly in its 119 ns window, the divider from REP - DET to GP - GN measured in the slicer's transient fell to 0.52 against 0.72 static, and the threshold read 3.61 mV against 2.65 mV from the capacitor ratio. The slow corner lost 4.6% of its divider the same way. The kit's 0.13 um devices have the highest threshold of their type, so a longer device conducts more per width near threshold: at 0.55 V, slow and cold, a 1 um NMOS passes 4.2 uS at 0.13 um and 63 uS at 0.5 um. All six devices are now 0.5 um by 0.5 um NMOS and 1 um by 0.3 um PMOS, and the note on the switch row below gives their resistance over DET's range. What the track switches inject is removed when the short sets both plates equal, and they add 0.45 fF to DET. The crossing's threshold is 2.62 mV and its divider 0.718 (slicer bench, extracted core), and the transient divider lies within 1.1% of the static one at every corner (model bench, extracted core).
 
 Switch resistance read from a replaced plot
    The first switch bench saved the track readings of one operating point and printed them after a second, by which time ngspice had replaced the plot and the readings were gone. Each reading is now printed right after its own operating point. The short was first read with both plates floating, where leakage left them at 0.465 V against DET's 0.631 V, so its run ties one plate to REP through a resistor that steps from 1e15 to 1 Ohm.
