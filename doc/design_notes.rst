@@ -104,6 +104,9 @@ Switch row that the minimum gates passed
         - 6.42 kOhm, 0.50 V
         - 3.87 kOhm, 6.08 kOhm at 0.65 V
 
+Flip that depends on the decision before it
+   The slicer's flip moves with the decision of the period before, so the flip that a search finds depends on its path. In the landed search (nominal, tt, extracted core, code 4) 3.0576 mV at REP - DET decided zero after a zero. In the new search 3.0504 mV decided one after a one, 3.0349 mV zero after a one, and 3.0672 mV one after a zero. The flip after a one therefore lies 7 to 32 uV below the flip after a zero. Run on the 40 tt samples with first steps of 0.2 mV and a first code-4 guess of 2.9 mV, in place of 0.25 mV and 3.0 mV, the landed search itself moved offsets by up to 17 uV (8.1 uV rms) and thresholds by up to 55 uV (20.2 uV rms, 13 of 40 beyond 20 uV), which is the run-to-run noise of the measurement whatever the search. The cause in the circuit was not looked for, and nothing was changed, because the threshold window (1.0 to 5.0 mV) and the offset limit (0.6 mV sigma) are far wider.
+
 Slicer core layout
 ------------------
 
@@ -231,6 +234,55 @@ Empty pins written onto ground
 
 CI cost
 -------
+
+Cost of the slicer runs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A slicer run of the landed search (nominal, tt, extracted core, 2026-12-26) spent 32.5 of its 36.2 s evaluating devices, over 5,838 accepted and 1,611 rejected time points and 28,030 Newton iterations on 884 equations (``rusage all``). About 175 of the 290 time points of a clock period lie within 10 ns of its two edges, where fw_phase orders the switches and the latch regenerates, so a run costs about the same for every period that it simulates and little for anything else. The search therefore takes fewer periods. The code-0 search starts at the idle difference with steps of 0.25 mV, as before, and ends once its bracket is 18 uV wide. The code-4 search starts 0.0401 VREF above the code-0 flip, spends one period letting the replica settle after its 3 mV jump, steps by 32 uV and ends at 36 uV. In the 120 runs of ``signoff sim signoff/farwake.toml slicer -j 5`` (2026-12-26, extracted core, with other work on the machine) the two searches took 10.8, 11.4 and 11.6 periods on average at tt, slow and fast, and 15 at most, against 18 in the landed search. A run took 16.1 s of user time on average, against 27.2 s for the landed search on the 40 tt samples under the same load.
+
+Each setting was weighed on the nominal tt run (extracted core) against the landed deck's 27.8 s of user time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Saving
+     - Effect on the figures
+     - Taken
+   * - step ceiling 5 ns in place of 2 ns
+     - 9%
+     - offset unchanged, threshold 0.5 uV lower, divider 0.13% higher
+     - yes
+   * - step ceiling 10 ns
+     - none beyond 5 ns
+     - threshold 3 uV lower
+     - no
+   * - step ceiling 20 ns
+     - none
+     - the run failed
+     - no
+   * - reltol 1e-3 in place of 1e-4
+     - 46%
+     - offset 38 uV higher
+     - no
+   * - trtol 20 in place of 7
+     - 16%
+     - offset 15 uV higher
+     - no
+   * - abstol 1e-12 in place of 1e-13, or KLU
+     - none
+     - none
+     - no
+   * - code-0 search from the first edge, without the idle period
+     - one period of about 13
+     - the fits lacked spread in 8 of 40 runs at tt, and with the first period in them the divider moved by up to 1.1% and offset_raw_mv by up to 1.1 mV
+     - no
+   * - code-4 bracket closed at 36 uV in place of 18 uV
+     - about one period
+     - threshold change against the landed search 15.8 uV rms at tt, against 12.4 uV
+     - yes
+
+The replica's gain (0.97 to 1.04), read from the first step after idle, was also tried for aiming the 3 mV jump. The settling period does the same without it, and with the slower detector of the test fixture it made the search overshoot, so it was dropped. The searches' landed figures are compared with the new ones below, together with the whole CI run.
 
 Cost of the current and model runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
