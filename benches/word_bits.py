@@ -2,8 +2,9 @@
 """Decisions and wake flag of a word record, from the deck's wrdata file.
 
 Each sample is taken at a rising clock edge, and its decision appears on DOUT
-one period later. Every decision whose sample lies 150 ns or more after the
-edge of its bit (or chip) is counted against what was sent. The decisions are
+one period later. Every decision that the controller took (LATR) and whose
+sample lies 150 ns or more after the edge of its bit (or chip) is counted
+against what was sent. The decisions are
 also replayed through the controller's window, votes and correlator, which
 gives the alignment that matched, printed apart.
 """
@@ -156,15 +157,17 @@ def votes_at(decided, taken, index, mode):
 
 # counting against what was sent
 
-def symbol_errors(edges, decided, sent, record_start, symbol_time, settle=SETTLE):
-    """Decisions counted against the level sent and how many differ.
+def symbol_errors(edges, decided, taken, sent, record_start, symbol_time, settle=SETTLE):
+    """Decisions taken by the controller, counted against the level sent, and how many differ.
 
     A sample belongs to the bit or chip in which its edge lies, however many samples that holds,
     and is counted from settle after the bit's edge.
     """
     counted = [0] * len(sent)
     errors = 0
-    for edge, decision in zip(edges, decided):
+    for edge, decision, take in zip(edges, decided, taken):
+        if not take:
+            continue
         index = math.floor((edge - record_start) / symbol_time)
         if not 0 <= index < len(sent):
             continue
@@ -198,7 +201,7 @@ def decide(columns, word, lead_in, record_start, symbol_time, vdd, mode=EIGHT_BI
     record_end = record_start + len(sent) * symbol_time
     if not edges or edges[-1] < record_end:
         raise RecordError(f"no decided sample after the record's end at {record_end * 1e6:.3f} us")
-    counted, errors = symbol_errors(edges, decided, sent, record_start, symbol_time)
+    counted, errors = symbol_errors(edges, decided, taken, sent, record_start, symbol_time)
 
     match = first_match(decided, taken, word, mode)
     wake = column(columns, "wake")
@@ -207,7 +210,7 @@ def decide(columns, word, lead_in, record_start, symbol_time, vdd, mode=EIGHT_BI
     return {
         "mode": mode,
         "sent": sent,
-        "by_symbol": by_symbol(edges, decided, len(sent), record_start, symbol_time),
+        "by_symbol": by_symbol(edges, decided, taken, len(sent), record_start, symbol_time),
         "counted": counted,
         "errors": errors,
         "matched_at": edges[match] if match is not None else None,
@@ -218,31 +221,61 @@ def decide(columns, word, lead_in, record_start, symbol_time, vdd, mode=EIGHT_BI
     }
 
 
-def by_symbol(edges, decided, count, record_start, symbol_time):
+def by_symbol(edges, decided, taken, count, record_start, symbol_time):
     groups = [[] for _ in range(count)]
-    for edge, decision in zip(edges, decided):
+    for edge, decision, take in zip(edges, decided, taken):
         index = math.floor((edge - record_start) / symbol_time)
-        if 0 <= index < count:
+        if take and 0 <= index < count:
             groups[index].append(decision)
     return groups
 
 
 def ones(columns, vdd):
-    """one-decisions of a record without the word, and its wake flag"""
-    _, decided = decisions(columns, vdd)
+    """one-decisions of a record without the word among the decisions that the controller took,
+    and its wake flag"""
+    edges, decided = decisions(columns, vdd)
+    taken = takes(columns, edges, len(decided), vdd)
+    counted = [decision for decision, take in zip(decided, taken) if take]
+    if not counted:
+        raise RecordError("the controller took no decision")
     wake = column(columns, "wake")
     time = column(columns, "time")
     return {
-        "decisions": len(decided),
-        "ones": sum(decided),
+        "decisions": len(counted),
+        "ones": sum(counted),
+        "ones_pct": 100 * sum(counted) / len(counted),
         "flag": int(wake[-1] > vdd / 2),
         "rose": next((t for t, v in zip(time, wake) if v > vdd / 2), None),
     }
 
 
+def injected_noise(columns, names, step):
+    """Rms of each noise current over the record's whole steps, A.
+
+    A trrandom source draws its next value only at a time point that lands on its step, so
+    ngspice can leave it holding one value for the rest of the record. A value read in the
+    middle of a step that repeats the step before fails.
+    """
+    time = column(columns, "time")
+    count = math.floor(time[-1] / step + 1e-9)
+    if count < 2:
+        raise RecordError(f"the record holds fewer than two noise steps of {step * 1e9:.3g} ns")
+    rms = {}
+    for name in names:
+        current = column(columns, name)
+        values = [value_at(time, current, (index + 0.5) * step) for index in range(count)]
+        held = [index for index in range(1, count) if values[index] == values[index - 1]]
+        if held:
+            raise RecordError(f"{name} held its value over {len(held)} of {count} steps, "
+                              f"first at {held[0] * step * 1e9:.0f} ns")
+        rms[name] = math.sqrt(sum(value * value for value in values) / count)
+    return rms
+
+
 def report_ones(result):
     print(f"decisions = {result['decisions']}")
     print(f"ones = {result['ones']}")
+    print(f"ones_pct = {result['ones_pct']:.2f}")
     print(f"wake = {result['flag']}")
     if result["rose"] is not None:
         print(f"wake_time_us = {result['rose'] * 1e6:.4f}")

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import pathlib
 import re
 
@@ -131,11 +132,13 @@ def test_earliest_of_several_matches_wins(tmp_path, capsys):
 
 
 def test_no_match_before_32_taken_samples(tmp_path, capsys):
-    # samples 1 and 2 of the last bit come one sample before 32 are taken, samples 2 and 3 just after
+    # samples 1 and 2 of the last bit come one sample before 32 are taken, samples 2 and 3 just after;
+    # the count starts at the word, after the lead-in that the controller did not take
     first_match = EDGES_BEFORE + 1 + 4 * 9 + 1
     decisions = sample_decisions(sent_bits(0xB4), lambda bit: [bit] * 4)
     path = write_record(tmp_path / "word.dat", decisions, take_from=first_match - 30)
-    assert run(path) == 0
+    assert word_bits.main(["--data", str(path), "--record-start", f"{RECORD_START + 2e-6}", "--lead-in", "0",
+                           "--vdd", f"{VDD}"]) == 0
     assert "votes on samples 2 and 3 of each bit" in capsys.readouterr().out
 
 
@@ -300,3 +303,114 @@ def test_no_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     path = write_record(tmp_path / "word.dat", sample_decisions(sent_bits(0xB4)))
     assert word_bits.main(["--data", str(path), "--record-start", f"{RECORD_START}"]) == 2
+
+
+# decisions the controller took
+
+def test_ones_count_only_the_decisions_taken(tmp_path):
+    # a constant carrier decides one at every sample, while DOUT stays low for the three
+    # edges before the controller's first take
+    decisions = [1] * 30
+    result = quiet_result(write_record(tmp_path / "jam.dat", decisions, take_from=3))
+    assert result["decisions"] == len(decisions) - 2 - 3
+    assert result["ones"] == result["decisions"]
+    assert result["ones_pct"] == pytest.approx(100.0)
+
+
+def test_share_of_ones_among_the_decisions_taken(tmp_path):
+    decisions = [1] * 45
+    for sample in (10, 20, 25, 33):
+        decisions[sample] = 0
+    result = quiet_result(write_record(tmp_path / "jam.dat", decisions, take_from=3))
+    # 43 decided, 40 taken, 4 of them zero; counting the untaken three as zeros would give 83.7%
+    assert (result["decisions"], result["ones"]) == (40, 36)
+    assert result["ones_pct"] == pytest.approx(90.0)
+
+
+def test_share_prints_as_a_figure(tmp_path, capsys):
+    word_bits.report_ones(quiet_result(write_record(tmp_path / "jam.dat", [1] * 21 + [0] * 4, take_from=3)))
+    out = capsys.readouterr().out
+    # 23 decided, 20 taken, of which the last two are zero
+    assert "decisions = 20" in out
+    assert "ones = 18" in out
+    assert "ones_pct = 90.00" in out
+
+
+def test_record_that_the_controller_never_took_fails(tmp_path):
+    with pytest.raises(word_bits.RecordError):
+        quiet_result(write_record(tmp_path / "jam.dat", [1] * 30, take_from=40))
+
+
+def test_ones_without_latr_fail(tmp_path):
+    with pytest.raises(word_bits.RecordError):
+        quiet_result(write_record(tmp_path / "jam.dat", [1] * 30, take_from=3, drop="v(latr)"))
+
+
+def test_garbled_jam_record_fails(tmp_path):
+    with pytest.raises(word_bits.RecordError):
+        quiet_result(write_record(tmp_path / "jam.dat", [1] * 30, take_from=3, garble=True))
+
+
+def test_untaken_decision_in_a_bit_is_not_counted(tmp_path, capsys):
+    # the word 0xFF with no lead-in, and the controller's first take one sample into bit 0
+    decisions = [0] * (EDGES_BEFORE + 1) + [1] * 32 + [0, 0, 0]
+    path = write_record(tmp_path / "word.dat", decisions, take_from=EDGES_BEFORE + 2)
+    assert run(path, "--word", "0xFF", "--lead-in", "0") == 0
+    out = capsys.readouterr().out
+    assert "decisions counted from 150 ns after each bit's edge: 31" in out
+    assert "bit_errors = 0" in out
+
+
+# injected noise
+
+def noise_columns(values, step=5e-9, points=4, names=("@inoisedet[current]",)):
+    # each value held for one step, read at a few time points within it
+    time = [index * step + point * step / points for index in range(len(values)) for point in range(points)]
+    time.append(len(values) * step)
+    columns = {"time": time}
+    for offset, name in enumerate(names):
+        held = [values[(index + offset) % len(values)] for index in range(len(values)) for _ in range(points)]
+        columns[name] = held + [held[-1]]
+    return columns
+
+
+def test_noise_rms_of_known_steps():
+    values = [3e-9, -3e-9, 4e-9, -4e-9] * 50
+    names = ("@inoisedet[current]", "@inoiserep[current]")
+    rms = word_bits.injected_noise(noise_columns(values, names=names), names, 5e-9)
+    assert rms[names[0]] == pytest.approx(math.sqrt(12.5) * 1e-9)
+    assert rms[names[1]] == pytest.approx(math.sqrt(12.5) * 1e-9)
+
+
+def test_noise_rms_scales_with_the_current():
+    values = [1e-9, -2e-9, 0.5e-9, -1e-9] * 25
+    single = word_bits.injected_noise(noise_columns(values), ["@inoisedet[current]"], 5e-9)
+    double = word_bits.injected_noise(noise_columns([2 * value for value in values]), ["@inoisedet[current]"], 5e-9)
+    assert double["@inoisedet[current]"] == pytest.approx(2 * single["@inoisedet[current]"])
+
+
+def test_noise_held_over_a_step_fails():
+    values = [3e-9, -3e-9, 4e-9, -4e-9] * 50
+    values[120] = values[119]
+    with pytest.raises(word_bits.RecordError, match="held its value over 1 of 200 steps, first at 600 ns"):
+        word_bits.injected_noise(noise_columns(values), ["@inoisedet[current]"], 5e-9)
+
+
+def test_noise_stalled_for_the_rest_of_the_record_fails():
+    values = [3e-9, -3e-9, 4e-9, -4e-9] * 10 + [2e-9] * 160
+    with pytest.raises(word_bits.RecordError):
+        word_bits.injected_noise(noise_columns(values), ["@inoisedet[current]"], 5e-9)
+
+
+def test_noise_read_at_the_wrong_step_fails():
+    # steps of 5 ns read as 2.5 ns see every value twice
+    with pytest.raises(word_bits.RecordError):
+        word_bits.injected_noise(noise_columns([3e-9, -3e-9] * 100), ["@inoisedet[current]"], 2.5e-9)
+
+
+def test_missing_noise_column_or_short_record_fails():
+    columns = noise_columns([3e-9, -3e-9] * 100)
+    with pytest.raises(word_bits.RecordError):
+        word_bits.injected_noise(columns, ["@inoiserep[current]"], 5e-9)
+    with pytest.raises(word_bits.RecordError):
+        word_bits.injected_noise(noise_columns([3e-9]), ["@inoisedet[current]"], 5e-9)
