@@ -12,5 +12,6 @@ Aout [smp_l latr_l azr_l wake_l dout_l] [smp latr azr wake_c dout_c] to_analog
 
 .ic v(Q)=0 v(xafe.QB)={vdd}
 * reltol is left at its default: at 1e-4 the operating point fails once the dac bridges are in.
-* rshunt lets the slow corner's operating point converge with the latch started by .ic
-.options method=gear rshunt=1e12
+* rshunt lets the slow corner's operating point converge with the latch started by .ic.
+* The deck that includes this sets the integration method.
+.options rshunt=1e12

@@ -39,6 +39,16 @@ CALIBRATION_TOLERANCE = 0.003
 RF_AMPLITUDE = "pin_amplitude"
 PIN_TOLERANCE = 0.05
 
+# Records with noise integrate trapezoidally, with steps up to one noise step. Gear with 1 ns
+# steps damps the 100 MHz carrier, so the step at DET read 4% under a 0.2 ns run (trapezoidal
+# 1.5% under), and costs about a third more.
+RECORD_METHOD = "trap"
+RECORD_MAX_STEP = 5e-9
+
+# how far the injected noise's rms may stray from the current asked for, over 2,400 steps or more
+NOISE_TOLERANCE = 0.1
+NOISE_SOURCE = re.compile(r"^(I\w+)\s.*\btrrandom\(\s*2\s+([0-9.]+)n\s", re.MULTILINE | re.IGNORECASE)
+
 # fw_core comes from signoff's netlist, so a drawn core is simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -170,14 +180,29 @@ def calibrate(header, folder, pin_amplitude=None):
     raise BenchError(f"100 MHz step did not reach {target:.3f} mV in {CALIBRATION_TRIES} runs")
 
 
-def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_value=WORD, mode=0):
+def noise_sources():
+    """names of the record-noise current sources and their common step, s"""
+    found = NOISE_SOURCE.findall((ROOT / "benches" / "record_noise.inc").read_text())
+    steps = {float(step) * 1e-9 for _, step in found}
+    if not found or len(steps) != 1:
+        raise BenchError("record_noise.inc holds no trrandom sources with one step in ns")
+    return [name.lower() for name, _ in found], steps.pop()
+
+
+def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_value=WORD, mode=0,
+               method=RECORD_METHOD, max_step=RECORD_MAX_STEP):
     """whole-circuit record; noise is the rms current of the record noise at DET and REP, A, or None"""
     pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
     parts = ["record.inc"] + (["record_noise.inc"] if noise is not None else [])
     record = "\n".join((ROOT / "benches" / part).read_text().replace("$ROOT", str(ROOT)) for part in parts)
     parameters = f".param amp100={amplitude:.6g} word_value={word_value} mode_value={mode}\n"
+    vectors = "clk latr dout wake"
+    written = "v(clk) v(latr) v(dout) v(wake)"
     if noise is not None:
         parameters += f".param record_noise={noise:.6g}\n"
+        currents = " ".join(f"@{name}[current]" for name in noise_sources()[0])
+        vectors += " " + currents
+        written += " " + currents
     return (
         title + "\n"
         + header
@@ -186,13 +211,14 @@ def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_va
         + f".include {ROOT / 'cells' / 'farwake.spice'}\n"
         + f".include {ROOT / 'benches' / 'whole.inc'}\n"
         + record
+        + f".options method={method}\n"
         + ".control\n"
         + "set num_threads=1\n"
         + "set wr_singlescale\n"
         + "set wr_vecnames\n"
-        + "save clk latr dout wake\n"
-        + f"tran 0.2n {stop:.6g} 0 1n\n"
-        + f"wrdata {data} v(clk) v(latr) v(dout) v(wake)\n"
+        + f"save {vectors}\n"
+        + f"tran 0.2n {stop:.6g} 0 {max_step:.6g}\n"
+        + f"wrdata {data} {written}\n"
         + ".endc\n"
         + ".end\n"
     )
@@ -214,6 +240,16 @@ def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=
     else:
         raise BenchError(f"no record with carrier {carrier}")
     return whole_deck(title, header, amplitude, points, stop, "word.dat", noise, word_value, mode)
+
+
+def check_noise(columns, noise):
+    """rms of the injected noise currents, A, each within NOISE_TOLERANCE of noise"""
+    names, step = noise_sources()
+    rms = word_bits.injected_noise(columns, [f"@{name}[current]" for name in names], step)
+    for name, value in rms.items():
+        if abs(value / noise - 1) > NOISE_TOLERANCE:
+            raise BenchError(f"{name} injected {value * 1e9:.3f} nA rms, not {noise * 1e9:.3f} nA")
+    return rms
 
 
 def corner_noise(environment):
@@ -265,6 +301,8 @@ def main(argv=None):
 
         simulate(record_deck(header, amplitude, first, args.carrier, args.word, args.mode, noise), "record", folder)
         columns = word_bits.read_columns(pathlib.Path(folder) / "word.dat")
+        rms = check_noise(columns, noise)
+        print(f"injected_noise_na = {math.sqrt(sum(value ** 2 for value in rms.values()) / len(rms)) * 1e9:.4f}")
         if args.carrier == "word":
             word_bits.report(word_bits.decide(columns, args.word, LEAD_IN, first, SYMBOL_TIME, vdd, args.mode))
         else:

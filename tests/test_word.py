@@ -48,10 +48,11 @@ def test_manchester_envelope_of_the_word():
 
 def test_record_lengths_and_pins():
     eight = word.record_deck("* header\n", 0.088, 1.09e-6)
-    assert "tran 0.2n 1.209e-05 0 1n" in eight
+    assert "tran 0.2n 1.209e-05 0 5e-09" in eight
+    assert ".options method=trap" in eight
     assert "word_value=180 mode_value=0" in eight
     manchester = word.record_deck("* header\n", 0.088, 1.09e-6, mode=1)
-    assert "tran 0.2n 2.009e-05 0 1n" in manchester
+    assert "tran 0.2n 2.009e-05 0 5e-09" in manchester
     assert "word_value=180 mode_value=1" in manchester
     jam = word.record_deck("* header\n", 0.088, 1.09e-6, carrier="constant", word_value=0xFF, mode=1)
     assert "Venv env 0 PWL(0 1)" in jam
@@ -124,3 +125,49 @@ def test_cells_in_the_netlist_are_not_included_twice(tmp_path):
     assert "cells/fw_bias.spice" not in text
     for cell in ("fw_phase", "fw_sampler", "fw_thresh"):
         assert f"cells/{cell}.spice" in text
+
+
+# record noise
+
+def test_noise_sources_of_the_include():
+    names, step = word.noise_sources()
+    assert names == ["inoisedet", "inoiserep"]
+    assert step == pytest.approx(5e-9)
+
+
+def test_noisy_record_writes_its_noise_currents():
+    deck = word.record_deck("* header\n", 0.088, 1.09e-6, noise=14e-9)
+    currents = "@inoisedet[current] @inoiserep[current]"
+    assert f"save clk latr dout wake {currents}\n" in deck
+    assert f"wrdata word.dat v(clk) v(latr) v(dout) v(wake) {currents}\n" in deck
+    quiet = word.whole_deck("title", "* header\n", 0.0, [(0.0, 0)], 1e-6, "quiet.dat")
+    assert "@inoisedet" not in quiet
+    assert "save clk latr dout wake\n" in quiet
+
+
+def noise_record(scale, stall_at=None):
+    # two sources of known rms 14 nA x scale, each value held for one 5 ns step
+    values = [14e-9 * scale * sign for sign in (1, -1)] * 1200
+    if stall_at is not None:
+        values[stall_at:] = [values[stall_at]] * (len(values) - stall_at)
+    time = [index * 5e-9 + offset for index in range(len(values)) for offset in (0.0, 2.5e-9)]
+    held = [value for value in values for _ in (0.0, 2.5e-9)]
+    return {"time": time + [len(values) * 5e-9], "@inoisedet[current]": held + [held[-1]],
+            "@inoiserep[current]": [-value for value in held] + [held[-1]]}
+
+
+def test_noise_at_the_current_asked_for_passes():
+    rms = word.check_noise(noise_record(1.0), 14e-9)
+    assert rms["@inoisedet[current]"] == pytest.approx(14e-9)
+    assert rms["@inoiserep[current]"] == pytest.approx(14e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0, 0.85, 1.15])
+def test_noise_off_the_current_asked_for_fails(scale):
+    with pytest.raises(word.BenchError):
+        word.check_noise(noise_record(scale), 14e-9)
+
+
+def test_stalled_noise_fails():
+    with pytest.raises(word.word_bits.RecordError):
+        word.check_noise(noise_record(1.0, stall_at=300), 14e-9)
