@@ -4,7 +4,8 @@
 The model predicts the smallest 2.4 GHz peak a pin at which the one bit's two vote
 samples decide one and the zero bit's vote stays zero, with no noise and no offset.
 The whole circuit, controller in Icarus, then receives the same record without its
-noise sources at a fixed count of amplitudes, starting at the prediction.
+noise sources at amplitudes stepped out from the prediction until they bracket the
+threshold, and halved twice from then on.
 """
 
 import importlib
@@ -32,9 +33,17 @@ ONE_BIT_SAMPLES = (2.25e-6, 2.5e-6, 2.75e-6, 3.0e-6)
 # just past the 3.5 us edge
 STOP = 3.51e-6
 
-# a threshold within 20% of the start is bracketed to 1.25% of the start in six records
-RECORDS = 6
-STEP = 1.2
+# Each step out is 5% of the amplitude before it, and two halvings follow, so every bracket
+# ends at 1.25% of its lower edge or less. A threshold within 5% of the start takes four
+# records, one up to a factor of 1.05^5 away at most eight.
+STEP = 1.05
+HALVINGS = 2
+RECORDS = 8
+
+# The two-bit records keep gear with a 1 ns step limit, under which their threshold lies
+# nearer that of a 0.2 ns run than under the word records' trapezoidal integration.
+METHOD = "gear"
+MAX_STEP = 1e-9
 
 
 def load_model(path=None):
@@ -64,7 +73,7 @@ def predict(model, environment):
 def record_deck(header, amp100, data):
     points = [(0.0, 0), (ONE_BIT_START, 0), (ONE_BIT_START + word.CARRIER_EDGE, 1)]
     return word.whole_deck("two-bit record of the whole circuit without noise, the controller in Icarus",
-                           header, amp100, points, STOP, data)
+                           header, amp100, points, STOP, data, method=METHOD, max_step=MAX_STEP)
 
 
 def sample_decisions(columns, vdd):
@@ -94,15 +103,19 @@ def run_record(header, folder, vdd, amp100, number):
     return sample_decisions(columns, vdd)
 
 
-def bisect(detects, start, records=RECORDS, step=STEP):
-    """Undetected and detected amplitudes that bracket the threshold, from exactly `records` calls.
+def bisect(detects, start, records=RECORDS, step=STEP, halvings=HALVINGS):
+    """Undetected and detected amplitudes that bracket the threshold.
 
     The amplitude steps out from start by the factor step until both sides are
-    known, and the bracket is halved from then on.
+    known, and the bracket is halved `halvings` times from then on. More than
+    `records` calls fail.
     """
     lower = upper = None
     amplitude = start
+    halved = 0
     for _ in range(records):
+        if lower is not None and upper is not None:
+            halved += 1
         if detects(amplitude):
             upper = amplitude
         else:
@@ -112,6 +125,8 @@ def bisect(detects, start, records=RECORDS, step=STEP):
             amplitude = lower * step
         elif lower is None:
             amplitude = upper / step
+        elif halved == halvings:
+            return lower, upper
         else:
             amplitude = (lower + upper) / 2
 
@@ -119,7 +134,7 @@ def bisect(detects, start, records=RECORDS, step=STEP):
         raise BenchError(f"no record of {records} was detected, up to {lower:.4g}")
     if lower is None:
         raise BenchError(f"every record of {records} was detected, down to {upper:.4g}")
-    return lower, upper
+    raise BenchError(f"the bracket {lower:.4g} to {upper:.4g} was not halved {halvings} times in {records} records")
 
 
 def error_pct(model, transistor):

@@ -121,7 +121,8 @@ def test_two_bit_deck_has_no_noise_and_one_carrier_edge():
     assert "trrandom" not in deck
     assert "Venv env 0 PWL(0 0 2.09e-06 0 2.092e-06 1)" in deck
     assert ".param amp100=0.0884" in deck
-    assert "tran 0.2n 3.51e-06 0 1n" in deck
+    assert "tran 0.2n 3.51e-06 0 1e-09" in deck
+    assert ".options method=gear" in deck
     assert "wrdata record_1.dat v(clk) v(latr) v(dout) v(wake)" in deck
     assert "Actrl" in deck
 
@@ -192,28 +193,37 @@ def counting(threshold):
     return detects, calls
 
 
-@pytest.mark.parametrize("ratio", [1.13, 0.87, 1.01, 0.99, 1.19, 0.84])
-def test_bisection_within_twenty_percent(ratio):
+@pytest.mark.parametrize("ratio, records", [(1.01, 4), (0.99, 4), (1.049, 4), (0.953, 4),
+                                              (1.08, 5), (0.93, 5), (1.13, 6), (0.87, 6), (1.19, 7), (0.84, 7)])
+def test_bisection_steps_out_then_halves_twice(ratio, records):
     start = 30.0
     detects, calls = counting(start * ratio)
     lower, upper = agreement.bisect(detects, start)
     assert lower < start * ratio <= upper
-    assert (upper - lower) / 2 <= 0.00625 * start + 1e-12
+    assert (upper - lower) / lower <= 0.0125 + 1e-12
     assert calls[0] == start
-    assert len(calls) == agreement.RECORDS
+    assert len(calls) == records
 
 
-@pytest.mark.parametrize("ratio", [1.5, 0.6])
-def test_bisection_steps_out_beyond_twenty_percent(ratio):
+def test_bisection_of_the_landed_case_keeps_its_bracket():
+    # the two-bit records at tt detected 21.267 mV and missed 21.008 mV, from 20.748 mV predicted
+    detects, calls = counting(21.1)
+    lower, upper = agreement.bisect(detects, 20.748)
+    assert (lower, upper) == (pytest.approx(21.007, abs=1e-3), pytest.approx(21.267, abs=1e-3))
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("ratio", [1.25, 0.8])
+def test_bisection_reaches_past_twenty_percent(ratio):
     start = 30.0
     detects, calls = counting(start * ratio)
     lower, upper = agreement.bisect(detects, start)
     assert lower < start * ratio <= upper
-    assert (upper - lower) / 2 <= 0.05 * start
-    assert len(calls) == agreement.RECORDS
+    assert (upper - lower) / lower <= 0.0125 + 1e-12
+    assert len(calls) <= agreement.RECORDS
 
 
-@pytest.mark.parametrize("threshold", [1e3, 1e-3])
+@pytest.mark.parametrize("threshold", [1e3, 1e-3, 30.0 * 1.3, 30.0 * 0.77])
 def test_bisection_without_a_bracket_fails(threshold):
     detects, calls = counting(threshold)
     with pytest.raises(word.BenchError):
@@ -279,11 +289,12 @@ def test_bench_prints_the_figures(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     found = word.figures(out)
     assert calibrated_at["v"] == pytest.approx(0.030)
+    # 33.3 mV lies between the third and fourth step out from 30 mV, so two halvings follow
     assert runs == [1, 2, 3, 4, 5, 6]
     assert found["records"] == 6
     assert found["model_mv"] == pytest.approx(30.0)
     assert found["transistor_mv"] == pytest.approx(THRESHOLD_MV, abs=found["resolution_mv"] + 1e-3)
-    assert found["resolution_mv"] < 0.2
+    assert found["resolution_mv"] <= 0.00625 * found["transistor_mv"]
     assert found["error_pct"] == pytest.approx(100 * (found["transistor_mv"] - 30) / found["transistor_mv"], abs=1e-2)
     assert out.count("\nrecord ") + out.startswith("record ") == 6
     assert "record 1 at 30.000 mV" in out
