@@ -4,9 +4,9 @@
 Each sample is taken at a rising clock edge, and its decision appears on DOUT
 one period later. Every decision that the controller took (LATR) and whose
 sample lies 150 ns or more after the edge of its bit (or chip) is counted
-against what was sent. The decisions are
-also replayed through the controller's window, votes and correlator, which
-gives the alignment that matched, printed apart.
+against what was sent. The decisions are also replayed through the
+controller's window, votes and correlator, which gives the alignment that
+matched, printed apart.
 """
 
 import argparse

@@ -42,6 +42,9 @@ Record noise sized at one corner
 Two noise decks that disagreed
    The old noise deck gave 335 uV (schematic) at the slicer input against the model's 423 uV. It drove the detector gates from VB alone, where the model's deck has the matching network, which raised the detector's own noise from 331 to 405 uV, and it took the sampled charge in place of the model's sum of the detector's noise and kT/C. Both decks now drive the gates through the network and give the same detector noise, 331 uV at tt. The model's estimate adds the detector's noise at its output, integrated to 10 GHz, to the kT/C of the whole GP capacitance (403 uV for the two), while the .noise of the charge held on Cs, which sees the detector only through the track and reset switches and already holds their kT/C, is 276 uV. The difference is the detector's noise above the switches' bandwidth and the part of kT/C that both count. The model's deck prints both figures, and the model and the records use the estimate, the larger.
 
+Decisions counted before the controller's first take
+   The readers counted a decision at every clock edge, including the three before the controller's first take, where DOUT is held at 0. The constant-carrier record read 75 ones of 78 decisions and the carrier-free record 46 decisions, where the controller took 75 and 43. The word count and the count of one-decisions now skip every decision that the controller did not take (LATR low a quarter period before its register edge). All-zero decisions cannot wake on WORD = 0xFF in the Manchester mode either, so the jam bench prints its one-decisions as a share of those taken (ones_pct), and the project row manchester_jam_ones holds the share at 90% or more. It reads 100% at tt (``signoff sim signoff/farwake.toml jam --corner tt --samples 0``, 2026-12-26, extracted).
+
 One analysis per co-simulation
    ngspice's d_cosim runs Icarus once. A second analysis in the same deck, even an .op or .ac, ends with "This VVP simulation has already run and can not be reused". The word bench therefore sets its 100 MHz amplitude in decks of its own before the record, as a command bench.
 
@@ -99,7 +102,7 @@ Junctions of the shorted dummy switches
 Manchester records at slow and fast
 -----------------------------------
 
-The Manchester word and the constant-carrier record run at tt in the sign-off and at slow and fast by ``make manchester`` (2026-12-25, fw_core extracted, the other blocks from their schematics). At both corners the Manchester word 0xB4 woke at 18.75 us with no wrong decision among the 72 counted, the correlator matching on samples 1 and 2 of each chip, and the constant carrier against WORD = 0xFF gave no wake with 75 of 78 decisions one. The records carried 401 and 463 uV of noise at slow and fast.
+The Manchester word and the constant-carrier record run at tt in the sign-off and at slow and fast by ``make manchester``. In the run of 2026-12-26 (``signoff sim signoff/farwake.toml manchester jam --corner slow,fast --samples 0``, fw_core extracted, the other blocks from their schematics) the Manchester word 0xB4 woke at 18.75 us at both corners with no wrong decision among the 72 counted, the correlator matching on samples 1 and 2 of each chip, and the constant carrier against WORD = 0xFF gave no wake with all 75 decisions that the controller took one. The records carried 401 and 463 uV of noise at slow and fast, from 14.87 and 15.56 nA injected.
 
 Crossings
 ---------
@@ -196,3 +199,131 @@ Phase-request check stopped the build
 
 Empty pins written onto ground
    write_spice writes a pin that is listed but left unconnected, such as an unused Q_N, onto VSS. ``scripts/ctrl_spice.py`` gives an output found on a supply its own open node, and refuses an input on a supply, which synthesis never leaves because every constant is a tie cell.
+
+CI cost
+-------
+
+Cost of the records
+~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the decks of ``signoff sim signoff/farwake.toml word --corner tt --samples 0`` of 2026-12-26 (fw_core extracted, the other blocks from their schematics), run again by hand with ngspice's ``rusage all`` and the settings named, unless a ``signoff sim`` run is named. Iterations are given beside times because the machine was shared.
+
+With the landed settings the word bench at tt spent 29.9 s on the 2.4 GHz calibration through ``benches/rf.sp`` (135,378 time points at its 10 ps limit), 0.66 s on each of two 100 MHz trials, 6.5 s on the model's held-slicer deck that sizes the noise, and 126 s on the record itself. The record took 39,336 time points, 7,435 of them rejected, and 117,507 iterations, of which loading the matrix took 111 s. Of its accepted points, 43% lie in the 35 ns of each 250 ns period around the clock's edges (about 280 a period), 35% in the carrier-free stretches, where each 5 ns noise step is a breakpoint that cuts the time step to a tenth, and 22% under the carrier. The agreement bench at tt spent 103 s in the model's block runs, 34 s in calibration and about 32 s in each of six records (file times of ``signoff sim signoff/farwake.toml agreement --corner tt --samples 0``).
+
+Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us carrier-free record), left the iteration count unchanged to the last iteration, and a print step of 1 ns in place of 0.2 ns changed it by 10 of 13,022 in the first 2 us. Neither the truncation error nor the iteration limit sets the time step, and the step limit, the breakpoints and reltol do. The levers tried on the whole word record at tt are given below, with the carrier step of REP - DET in the first one bit against the landed record's 9.911 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings of the record
+     - Iterations
+     - Carrier step
+     - Outcome
+   * - gear, 1 ns limit (landed)
+     - 117,507
+     - 9.911 mV
+     - reference
+   * - gear, 2 ns limit
+     - 102,675
+     - not read
+     - rejected: both noise sources held one value over 361 of the first 400 steps
+   * - gear, 2.5 ns limit
+     - 109,129
+     - +0.16%
+     - not taken, 7% saved
+   * - gear, 5 ns limit
+     - 107,160
+     - +0.15%
+     - rejected: the agreement record at 21.267 mV missed, which the landed record detected
+   * - gear, reltol 2e-3
+     - 96,626
+     - -2.2%
+     - rejected: the detector step is lost
+   * - gear, reltol 2e-3, 5 ns limit
+     - 85,758
+     - -2.7%
+     - rejected, as above
+   * - trapezoidal, 1 ns limit
+     - 91,966
+     - +2.5%
+     - not taken, the 5 ns limit costs less
+   * - trapezoidal, 5 ns limit
+     - 81,322
+     - +2.6%
+     - taken for the records with noise
+   * - gear, 0.2 ns limit
+     - 205,815
+     - +4.2%
+     - reference for accuracy
+   * - trapezoidal, 0.2 ns limit
+     - 190,714
+     - +4.2%
+     - reference for accuracy
+
+The landed records therefore read the 100 MHz step 4.0% under a run with 0.2 ns steps, because gear damps the carrier at 1 ns steps, and the records with noise now read it 1.5% under. A trrandom source draws its next value only at an accepted time point that lands on its step, and only then sets its next breakpoint, so a time point that misses one step stalls it for good. With a 2 ns limit both sources held one value over 361 of the first 400 steps, without any message. The word bench now writes both noise currents and fails if either holds its value over a step or strays 10% from the current asked for. It prints the rms as injected_noise_na (14.34 nA at tt against 14.235 nA asked for in the word record).
+
+The two-bit records of the agreement bench keep gear with a 1 ns limit. Their threshold was located at tt with four records between the landed bracket's edges and three below it: it lies between 21.06 and 21.11 mV with the landed settings, between 21.16 and 21.21 mV under the trapezoidal integration with a 5 ns limit, and between 20.90 and 21.06 mV with 0.2 ns steps under either method. All three lie in or next to the landed bracket of 21.008 to 21.267 mV, and the landed settings are the nearest to the fine steps. The bench now steps out 5% from the model's prediction and halves the bracket twice, so the landed case takes four records in place of six and ends in the same bracket. Every bracket ends within 1.25% of its lower edge, and one up to a factor of 1.05^5 from the prediction takes at most eight records.
+
+The calibration was left as it is. ``benches/rf.sp`` with a 20 ps limit on both of its transients took 23.8 s against 29.9 s, but read step_mv 10.951 against 10.592 mV (+3.4%), tau_ns 35.24 against 33.15 ns, tau_decay_ns 39.00 against 38.52 ns and pin_mv 40.13 against 39.96 mV, where the deck, which has no noise, gives the same figures in every run. Ending the calibration's run at 1 us, where the measures that the word bench reads end, would save at most 17% of the 30 s and needs a parameter in the rf deck. A closer first amplitude would save one 100 MHz trial of 0.66 s. The noise sizing is the model's own deck.
+
+Every figure of the record benches was compared between the landed tip and the new benches, with ``signoff sim signoff/farwake.toml BENCH --samples 0`` at the corners given (2026-12-26, fw_core extracted). Every decision, the taken samples and the flag agree, and the wake times agree within 0.2 ns. The calibration and noise figures come from unchanged decks and did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Landed
+     - Now
+   * - word, tt
+     - 0 bit errors, wake at 10.751 us
+     - 0 bit errors, wake at 10.751 us, 14.34 nA injected
+   * - word, slow
+     - 0 bit errors, wake at 10.751 us
+     - 0 bit errors, wake at 10.751 us, 15.03 nA injected
+   * - word, fast
+     - 0 bit errors, wake at 10.751 us
+     - 0 bit errors, wake at 10.751 us, 15.72 nA injected
+   * - quiet, tt, slow and fast
+     - 0 ones of 46, no wake
+     - 0 ones of 43 taken, no wake
+   * - manchester, tt, slow and fast
+     - 0 chip errors, wake at 18.751 us
+     - 0 chip errors, wake at 18.751 us, 14.19, 14.87 and 15.56 nA injected
+   * - jam, tt, slow and fast
+     - no wake, 75 ones of 78
+     - no wake, 75 ones of 75 taken (100%)
+   * - agreement, tt
+     - 21.137 mV from six records, 1.840%
+     - 21.137 mV from four records, 1.840%
+
+The CPU time of each record bench was measured at tt with the landed tip and the new benches run side by side, one run each on two cores of the same machine (user time of ``signoff sim ... --corner tt --samples 0 -j 1``, 2026-12-26, fw_core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Landed
+     - Now
+     - Saved
+   * - word
+     - 162 s
+     - 128 s
+     - 21%
+   * - quiet
+     - 108 s
+     - 77 s
+     - 29%
+   * - jam
+     - 292 s
+     - 212 s
+     - 27%
+   * - manchester
+     - 257 s
+     - 181 s
+     - 30%
+   * - agreement
+     - 275 s
+     - 226 s
+     - 18%
+
+The Manchester and constant-carrier records at slow and fast, run the same way, took 1,096 s and 804 s for the four. Counting the word and quiet times at tt for all three corners, the records of a sign-off run take about 20.5 CPU-minutes against 27.2 on this load, a quarter less. The rest of each bench is the calibration through the rf deck, the noise sizing and, in the agreement bench, the model's block runs, which no setting of the records reaches.
