@@ -208,9 +208,9 @@ Cost of the records
 
 The figures below come from the decks of ``signoff sim signoff/farwake.toml word --corner tt --samples 0`` of 2026-12-26 (fw_core extracted, the other blocks from their schematics), run again by hand with ngspice's ``rusage all`` and the settings named, unless a ``signoff sim`` run is named. Iterations are given beside times because the machine was shared.
 
-With the landed settings the word bench at tt spent 29.9 s on the 2.4 GHz calibration through ``benches/rf.sp`` (135,378 time points at its 10 ps limit), 0.66 s on each of two 100 MHz trials, 6.5 s on the model's held-slicer deck that sizes the noise, and 126 s on the record itself. The record took 39,336 time points, 7,435 of them rejected, and 117,507 iterations, of which loading the matrix took 111 s. Of its accepted points, 43% lie in the 35 ns of each 250 ns period around the clock's edges (about 280 a period), 35% in the carrier-free stretches, where each 5 ns noise step is a breakpoint that cuts the time step to a tenth, and 22% under the carrier. The agreement bench at tt spent 103 s in the model's block runs, 34 s in calibration and about 32 s in each of six records (file times of ``signoff sim signoff/farwake.toml agreement --corner tt --samples 0``).
+With its former settings the word bench at tt spent 29.9 s on the 2.4 GHz calibration through ``benches/rf.sp`` (135,378 time points at its 10 ps limit), 0.66 s on each of two 100 MHz trials, 6.5 s on the model's held-slicer deck that sizes the noise, and 126 s on the record itself. The record took 39,336 time points, 7,435 of them rejected, and 117,507 iterations, of which loading the matrix took 111 s. Of its accepted points, 43% lie in the 35 ns of each 250 ns period around the clock's edges (about 280 a period), 35% in the carrier-free stretches, where each 5 ns noise step is a breakpoint that cuts the time step to a tenth, and 22% under the carrier. The agreement bench at tt spent 103 s in the model's block runs, 34 s in calibration and about 32 s in each of six records (file times of ``signoff sim signoff/farwake.toml agreement --corner tt --samples 0``).
 
-Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us carrier-free record), left the iteration count unchanged to the last iteration, and a print step of 1 ns in place of 0.2 ns changed it by 10 of 13,022 in the first 2 us. Neither the truncation error nor the iteration limit sets the time step, and the step limit, the breakpoints and reltol do. The levers tried on the whole word record at tt are given below, with the carrier step of REP - DET in the first one bit against the landed record's 9.911 mV.
+Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us carrier-free record), left the iteration count unchanged to the last iteration, and a print step of 1 ns in place of 0.2 ns changed it by 10 of 13,022 in the first 2 us. Neither the truncation error nor the iteration limit sets the time step, and the step limit, the breakpoints and reltol do. The levers tried on the whole word record at tt are given below, with the carrier step of REP - DET in the first one bit against the former record's 9.911 mV.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us
      - Iterations
      - Carrier step
      - Outcome
-   * - gear, 1 ns limit (landed)
+   * - gear, 1 ns limit (former)
      - 117,507
      - 9.911 mV
      - reference
@@ -234,7 +234,7 @@ Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us
    * - gear, 5 ns limit
      - 107,160
      - +0.15%
-     - rejected: the agreement record at 21.267 mV missed, which the landed record detected
+     - rejected: the agreement record at 21.267 mV missed, which the former record detected
    * - gear, reltol 2e-3
      - 96,626
      - -2.2%
@@ -260,20 +260,20 @@ Under gear, raising trtol to 14 (whole record) or to 1000, or itl4 to 40 (a 3 us
      - +4.2%
      - reference for accuracy
 
-The landed records therefore read the 100 MHz step 4.0% under a run with 0.2 ns steps, because gear damps the carrier at 1 ns steps, and the records with noise now read it 1.5% under. A trrandom source draws its next value only at an accepted time point that lands on its step, and only then sets its next breakpoint, so a time point that misses one step stalls it for good. With a 2 ns limit both sources held one value over 361 of the first 400 steps, without any message. The word bench now writes both noise currents and fails if either holds its value over a step or strays 10% from the current asked for. It prints the rms as injected_noise_na (14.34 nA at tt against 14.235 nA asked for in the word record).
+The former records therefore read the 100 MHz step 4.0% under a run with 0.2 ns steps, because gear damps the carrier at 1 ns steps, and the records with noise now read it 1.5% under. A trrandom source draws its next value only at an accepted time point that lands on its step, and only then sets its next breakpoint, so a time point that misses one step stalls it for good. With a 2 ns limit both sources held one value over 361 of the first 400 steps, without any message. The word bench now writes both noise currents and fails if either holds its value over a step or strays 10% from the current asked for. It prints the rms as injected_noise_na (14.34 nA at tt against 14.235 nA asked for in the word record).
 
-The two-bit records of the agreement bench keep gear with a 1 ns limit. Their threshold was located at tt with four records between the landed bracket's edges and three below it: it lies between 21.06 and 21.11 mV with the landed settings, between 21.16 and 21.21 mV under the trapezoidal integration with a 5 ns limit, and between 20.90 and 21.06 mV with 0.2 ns steps under either method. All three lie in or next to the landed bracket of 21.008 to 21.267 mV, and the landed settings are the nearest to the fine steps. The bench now steps out 5% from the model's prediction and halves the bracket twice, so the landed case takes four records in place of six and ends in the same bracket. Every bracket ends within 1.25% of its lower edge, and one up to a factor of 1.05^5 from the prediction takes at most eight records.
+The two-bit records of the agreement bench keep gear with a 1 ns limit. Their threshold was located at tt with records at 21.06, 21.11, 21.16 and 21.21 mV, and with 0.2 ns steps also at 20.75 and 20.90 mV. It lies between 21.06 and 21.11 mV with the former settings, between 21.16 and 21.21 mV under the trapezoidal integration with a 5 ns limit, and between 20.90 and 21.06 mV with 0.2 ns steps under either method. All three lie in or next to the former bracket of 21.008 to 21.267 mV, and the former settings come nearest to the fine steps. The bench now steps out 5% from the model's prediction and halves the bracket twice, so the case at tt takes four records in place of six and ends in the same bracket. Every bracket ends within 1.25% of its lower edge, and one up to a factor of 1.05^5 from the prediction takes at most eight records.
 
 The calibration was left as it is. ``benches/rf.sp`` with a 20 ps limit on both of its transients took 23.8 s against 29.9 s, but read step_mv 10.951 against 10.592 mV (+3.4%), tau_ns 35.24 against 33.15 ns, tau_decay_ns 39.00 against 38.52 ns and pin_mv 40.13 against 39.96 mV, where the deck, which has no noise, gives the same figures in every run. Ending the calibration's run at 1 us, where the measures that the word bench reads end, would save at most 17% of the 30 s and needs a parameter in the rf deck. A closer first amplitude would save one 100 MHz trial of 0.66 s. The noise sizing is the model's own deck.
 
-Every figure of the record benches was compared between the landed tip and the new benches, with ``signoff sim signoff/farwake.toml BENCH --samples 0`` at the corners given (2026-12-26, fw_core extracted). Every decision, the taken samples and the flag agree, and the wake times agree within 0.2 ns. The calibration and noise figures come from unchanged decks and did not change.
+Every figure of the record benches was compared between the benches of commit 55bbda7 and the new ones, with ``signoff sim signoff/farwake.toml BENCH --samples 0`` at the corners given (2026-12-26, fw_core extracted). Every decision, the taken samples and the flag agree, and the wake times agree within 0.2 ns. The calibration and noise figures come from unchanged decks and did not change.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, corner
-     - Landed
-     - Now
+     - Before
+     - After
    * - word, tt
      - 0 bit errors, wake at 10.751 us
      - 0 bit errors, wake at 10.751 us, 14.34 nA injected
@@ -296,14 +296,14 @@ Every figure of the record benches was compared between the landed tip and the n
      - 21.137 mV from six records, 1.840%
      - 21.137 mV from four records, 1.840%
 
-The CPU time of each record bench was measured at tt with the landed tip and the new benches run side by side, one run each on two cores of the same machine (user time of ``signoff sim ... --corner tt --samples 0 -j 1``, 2026-12-26, fw_core extracted).
+The CPU time of each record bench was measured at tt with the benches of commit 55bbda7 and the new ones run side by side, one run each on two cores of the same machine (user time of ``signoff sim ... --corner tt --samples 0 -j 1``, 2026-12-26, fw_core extracted).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Landed
-     - Now
+     - Before
+     - After
      - Saved
    * - word
      - 162 s

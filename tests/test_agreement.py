@@ -205,7 +205,7 @@ def test_bisection_steps_out_then_halves_twice(ratio, records):
     assert len(calls) == records
 
 
-def test_bisection_of_the_landed_case_keeps_its_bracket():
+def test_bisection_at_tt_keeps_its_bracket():
     # the two-bit records at tt detected 21.267 mV and missed 21.008 mV, from 20.748 mV predicted
     detects, calls = counting(21.1)
     lower, upper = agreement.bisect(detects, 20.748)
