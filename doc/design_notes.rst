@@ -266,7 +266,7 @@ The two-bit records of the agreement bench keep gear with a 1 ns limit. Their th
 
 The calibration was left as it is. ``benches/rf.sp`` with a 20 ps limit on both of its transients took 23.8 s against 29.9 s, but read step_mv 10.951 against 10.592 mV (+3.4%), tau_ns 35.24 against 33.15 ns, tau_decay_ns 39.00 against 38.52 ns and pin_mv 40.13 against 39.96 mV, where the deck, which has no noise, gives the same figures in every run. Ending the calibration's run at 1 us, where the measures that the word bench reads end, would save at most 17% of the 30 s and needs a parameter in the rf deck. A closer first amplitude would save one 100 MHz trial of 0.66 s. The noise sizing is the model's own deck.
 
-Every figure of the record benches was compared between the benches of commit 55bbda7 and the new ones, with ``signoff sim signoff/farwake.toml BENCH --samples 0`` at the corners given (2026-12-26, fw_core extracted). Every decision, the taken samples and the flag agree, and the wake times agree within 0.2 ns. The calibration and noise figures come from unchanged decks and did not change.
+Every figure of the record benches was compared between the benches of commit 55bbda7 and the new ones, with ``signoff sim signoff/farwake.toml BENCH --samples 0`` at the corners given (2026-12-26, fw_core extracted). Every decision, the taken samples and the flag agree, and the wake times agree within 0.2 ns. The calibration and noise figures come from unchanged decks and did not change. The word and carrier-free records at the four crossings (``signoff sim sweeps/crossings.toml word quiet --samples 0`` at the crossing corners, 2026-12-26, extracted) woke with no bit error and stayed asleep with no one-decision, as in the crossing table, and their noise check passed with 13.67 to 16.33 nA injected.
 
 .. list-table::
    :header-rows: 1
