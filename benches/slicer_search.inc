@@ -26,13 +26,15 @@ let sentinel = 1e9
 * Code 4 starts where the array's step of four units of a hundred, 0.0401 VREF through the
 * transient divider, puts the flip. A decision taken right after the replica's 3 mV jump
 * disagreed with later ones by about 30 uV at tt, so the first code-4 period only settles the
-* replica and re-aims. The cap on edges only ends a search that cannot close.
+* replica and re-aims. A search fails once it reaches 40 mV from its start or runs out of
+* 40 edges, which leaves room for a code-4 flip 10 mV from its start.
 let width_stop_a = 18e-6
 let width_stop_b = 36e-6
 let step_a = 250e-6
 let step_b = 32e-6
 let threshold_per_vref = 0.0401
-let edges = 24
+let edges = 40
+let reach = 40e-3
 
 * search state
 let failed = 0
@@ -247,6 +249,13 @@ while k <= edges
         else
           let target = hi - step
           let step = 2 * step
+        end
+        let origin = x_idle
+        if search = 2
+          let origin = predicted_b
+        end
+        if abs(target - origin) > reach
+          let failed = 1
         end
       end
 

@@ -19,13 +19,15 @@ def run_search(case):
 
 # offset, first-stage offset at GP - GN, sampler divider and idle difference of each ideal case;
 # the negative case also injects 2 mV at the first stage's output in every amplify phase.
-# VREF puts the code-4 search's start 0.19 mV below the flip in the first case and 0.09 mV
-# above it in the second, so its first steps run both ways.
+# VREF puts the code-4 search's start 0.19 mV below the flip in the first case, 0.09 mV above
+# it in the second, so its first steps run both ways, and 9 mV above it in the third, as a
+# threshold array typed ten times too large would.
 @pytest.mark.parametrize(
     "case, offset, stage_offset, divider, idle",
     [
         ("slicer_ideal_pos.sp", 0.8, -2.0, 1.0, 0.2),
         ("slicer_ideal_neg.sp", -1.3, 3.0, 0.6, -0.4),
+        ("slicer_ideal_far.sp", 0.8, -2.0, 1.0, 0.2),
     ],
 )
 def test_search_finds_known_offset(case, offset, stage_offset, divider, idle):
