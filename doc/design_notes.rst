@@ -284,6 +284,10 @@ Each setting was weighed on the nominal tt run (extracted core) against the land
      - about one period
      - threshold change against the landed search 15.8 uV rms at tt, against 12.4 uV
      - yes
+   * - code-0 search from zero in place of the idle difference, the idle difference read in the first period
+     - 0.4 periods
+     - offset change against the landed search 11.8 uV rms at tt, against 6.2 uV, and the divider of single samples moved by up to 3% (120 runs)
+     - no
 
 The replica's gain (0.97 to 1.04), read from the first step after idle, was also tried for aiming the 3 mV jump. The settling period does the same without it, and with the slower detector of the test fixture it made the search overshoot, so it was dropped. The searches' landed figures are compared with the new ones below, together with the whole CI run.
 

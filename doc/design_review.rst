@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler added the M cases. Each row names the test or run that now covers the case.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler, which also measured the whole CI run on a clean clone, added cases M1 to M6. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -132,15 +132,35 @@ The plan was checked against the specification before design work began, by work
      - The Manchester current row at 60 uA could not fail at the 30 uA budget, and coarse-range rows would pass with RANGE unwired.
      - The project row supply_current_budget holds the current in the Manchester mode to 30 uA. The coarse range is not built yet, and its rejection record comes with it.
      - The current bench at tt in every sign-off run (25.9 uA over four clock periods from 1.25 us, ``signoff sim`` of 2026-12-26).
+   * - M1
+     - high
+     - The whole CI run on a clean clone with an empty HOME took 38.2 minutes of wall time and 213 CPU-minutes of user time on an 8-core machine. The 120 slicer runs took about two thirds of it, the current run was the longest single run, and a machine with 2 cores would have needed about 110 minutes against CI's stop at 120.
+     - Every row, corner, sample, seed, record and planted fault is kept, and each run is cheaper. The slicer's code-4 search starts at its flip as VREF predicts it, each search stops once its bracket is 18 uV (code 0) or 36 uV (code 4) wide, and the step ceiling is 5 ns. The current bench averages four settled clock periods. The records with noise integrate trapezoidally with a 5 ns step ceiling, and the agreement bench steps 5% out from the model's prediction. Each lever, taken or not, is in the design notes with its saving and its effect.
+     - ``time .ci/run`` on a clean clone with an empty HOME, for the landed tip and for this design back to back on one machine (README's CPU table), and the two values.csv files compared row by row and sample by sample in the design notes.
    * - M2
      - medium
      - The track_switch row (80 kOhm) could not catch the fault that it was added for. At the slow corner DET sits at 0.631 V, where the minimum gates read 58 kOhm, and they read 377 kOhm only at the slow-MOS, fast-passives crossing, which CI does not run. The documents gave the repaired gate's range two ways, and no committed run made either.
      - The switch bench drives DET and REP together from 0.25 to 0.85 V and prints the worst track and short resistance and the level of each. The project rows track_switch_range and short_switch_range hold both to 40 kOhm at tt, slow and fast, beside track_switch, which stays. The documents give the range once, from that run.
      - The switch_ron bench at tt, slow and fast in every sign-off run (9.6, 27.7 and 6.4 kOhm); the planted fault sampler_min_switches, whose minimum gates read 386 kOhm at 0.53 V at slow while track_switch passes them at 58.4 kOhm (``signoff sim`` on a patched copy, 2026-12-26, schematic); ``tests/test_switch_ron.py``, with ideal switches whose worst lies at either end of the sweep or inside it, and decks without plates or without DET.
+   * - M3
+     - medium
+     - manchester_jam gated only the flag. With WORD = 0xFF in the Manchester mode all-zero decisions cannot wake either, so the row passed with the carrier lost or the slicer never deciding one. The readers also counted the three clock edges before the controller's first take, where DOUT is held at 0.
+     - The readers count only the decisions that the controller took, in the word count and in the count of ones. The jam bench prints its one-decisions as a share of those, and the project row manchester_jam_ones holds the share at 90% or more.
+     - The jam bench at tt in every sign-off run (75 of 75 decisions one); ``tests/test_word_bits.py``, with records whose leading edges were not taken, a share of exactly 90%, and missing or garbled columns, which fail.
    * - M4
      - low
      - manchester_false_wakes, at the fixed 1.0 mV threshold with no offset, reaches one a minute only at 2.08 mV of noise against 0.75 mV for the 8-bit rate, so model_false_wakes always fails first, and no row looks at the part whose one-probability squared is near 1/2.
      - The model prints the Manchester rate at the middle code of the worst part within 3 sigma of the specification's 0.72 mV spread, found as the code search finds it, and the project row manchester_worst_part_false_wakes holds it to one a minute at every corner. The fixed-threshold figure and its row stay.
      - The model bench at tt, slow and fast in every sign-off run (1.1e-18, 2.3e-30 and 4.3e-9 a minute, ``signoff sim`` of 2026-12-26, model with block parameters from the extracted core); ``tests/test_model.py``, with the peak inside the spread and beyond either end of it, against a scan of the spread in both orders.
+   * - M5
+     - low
+     - signoff's spec table and values.csv label every figure of ``signoff/farwake.toml`` 'schematic', while every bench that holds fw_core simulates its extracted netlist.
+     - The sign-off run of 2026-12-26 shows it ('met on the schematic' for every row, and fw_core 'extracted by Magic' with 307 capacitors in the run's netlists folder), so the project row netlist_labels, whose reason starts with 'tool:', stands in ``signoff/pending``. The README's netlist column gives which figures are extracted.
+     - The netlists folder and values.csv of the sign-off run; CI's printed pending list.
+   * - M6
+     - low
+     - ``signoff/pending`` held no row for the second threshold range, which is not built.
+     - The row coarse_range, under a key with no colon, stands in ``signoff/pending`` until the range is built.
+     - CI's printed pending list.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.
