@@ -4,6 +4,11 @@
 * the sources Vbrx (replica gate offset) and Vthr2 (threshold code bit 2), and
 * rising clock edges every 250 ns from 250 ns; Q is read 140 ns after each edge
 
+* code 0 and code 4, or code 0 alone for a deck that needs only the divider and the offset;
+* such a deck sets search_codes=1 after this line, because ngspice keeps the last definition
+.param search_codes=2
+.csparam search_codes={search_codes}
+
 .control
 set num_threads=1
 save v(Q) v(DET) v(REP) v(GP) v(GN) v(VREF) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
@@ -264,14 +269,18 @@ while k <= edges
         if search = 1
           let flip_a = target
           let width_a = hi - lo
-          let search = 2
-          let lo_known = 0
-          let hi_known = 0
-          let step = step_b
-          let predicted_b = flip_a + threshold_per_vref * vref_idle
-          let target = predicted_b
-          let settling = 1
-          alter vthr2 dc = $&vdd_now
+          if search_codes = 1
+            let finished = 1
+          else
+            let search = 2
+            let lo_known = 0
+            let hi_known = 0
+            let step = step_b
+            let predicted_b = flip_a + threshold_per_vref * vref_idle
+            let target = predicted_b
+            let settling = 1
+            alter vthr2 dc = $&vdd_now
+          end
         else
           let flip_b = target
           let width_b = hi - lo
@@ -300,15 +309,20 @@ end
 
 if failed = 0
   let offset_mv = flip_a * 1e3
-  let threshold_mv = (flip_b - x_idle) * 1e3
   let res_a_uv = width_a * 1e6
-  let res_b_uv = width_b * 1e6
-  let miss_b_uv = (flip_b - predicted_b) * 1e6
   echo "offset_mv = $&offset_mv"
-  echo "threshold_mv = $&threshold_mv"
-  echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
-  echo "search periods: $&periods_a at code 0, $&periods_b at code 4"
-  echo "code 4 flip from its prediction in uV: $&miss_b_uv"
+  if search_codes = 1
+    echo "search bracket in uV: $&res_a_uv at code 0"
+    echo "search periods: $&periods_a at code 0"
+  else
+    let threshold_mv = (flip_b - x_idle) * 1e3
+    let res_b_uv = width_b * 1e6
+    let miss_b_uv = (flip_b - predicted_b) * 1e6
+    echo "threshold_mv = $&threshold_mv"
+    echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
+    echo "search periods: $&periods_a at code 0, $&periods_b at code 4"
+    echo "code 4 flip from its prediction in uV: $&miss_b_uv"
+  end
   let fit_spread = sqrt(abs(fit_n * fit_xx - fit_x * fit_x)) / fit_n
   let gain_spread = 0
   if gain_n > 1

@@ -667,8 +667,10 @@ def block_parameters(environment):
 
     slicer = slicer_figures(environment, header, folder)
 
-    # the slicer bench as it stands, nominal, for the divider that its transient measures
-    output = word.simulate(word.compose(rooted_includes(SEARCH_DECK.read_text()), header), "slicer", folder)
+    # the slicer bench, nominal, for the divider that its transient measures; its code-0 search
+    # alone gives the divider, so the code-4 search is left out
+    deck = word.after_netlist(rooted_includes(SEARCH_DECK.read_text()), ".param search_codes=1\n")
+    output = word.simulate(word.compose(deck, header), "slicer", folder)
     slicer.update(deck_figures(output, ["divider"], "slicer"))
 
     return parameters_from_runs(detector, slicer, temperature)

@@ -44,3 +44,12 @@ def test_search_fails_without_a_flip(case):
     code, figures = run_search(case)
     assert code != 0
     assert figures == {}
+
+
+def test_code0_alone_gives_the_same_offset_and_divider():
+    code_both, both = run_search("slicer_ideal_pos.sp")
+    code_alone, alone = run_search("slicer_ideal_code0.sp")
+    assert code_both == 0 and code_alone == 0
+    assert "threshold_mv" not in alone
+    for name in ("offset_mv", "offset_raw_mv", "divider"):
+        assert alone[name] == both[name]
