@@ -76,7 +76,7 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 
 | Bench | Record | Figures |
 |---|---|---|
-| rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.3 us to 1 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
+| rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.1 us to 0.8 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
 | slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV and at code 4 to 36 uV, and ends when both are found (16 clocks at most in the sign-off run, 24 before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
 | switch_ron | fw_bias, fw_det and the sampler, tracking; 1 nA into each input plate, then the short alone, first at the detector's operating point, then with DET and REP driven together from 0.25 to 0.85 V in 10 mV steps | track_det_kohm, track_rep_kohm, short_kohm at the operating point; track_worst_kohm, short_worst_kohm and the level of each worst (track_worst_v, short_worst_v) over the sweep |
