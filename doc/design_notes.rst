@@ -501,4 +501,6 @@ The model bench runs three block decks through signoff's netlists and then the m
      - no saving, the same figures
      - no
 
-Shorter stairs were not tried, because the step settles within 1% only about 700 ns after the carrier starts (see the note on the gate dip) and the 15, 25 and 60 mV stairs are 500 ns long with their last 100 ns averaged. The held-slicer deck takes 6 s and was left as it is, and the nominal slicer run follows the slicer bench's own settings. No model deck was changed, so every model figure is unchanged.
+Shorter stairs were not tried, because the step settles within 1% only about 700 ns after the carrier starts (see the note on the gate dip) and the 15, 25 and 60 mV stairs are 500 ns long with their last 100 ns averaged. The held-slicer deck takes 6 s and was left as it is.
+
+Two changes were made after these runs. The carrier of ``benches/model_det.sp`` and ``benches/rf.sp`` now starts at 0.1 us in place of 0.3 us, with every later time and measure 0.2 us earlier and the idle difference averaged over the first 0.1 us, because the operating point already holds the carrier-free state and the 10 ps step ceiling costs 20,000 time points in those 0.2 us. The composed rf deck at tt then took 24.5 s of user time against 26.9 s, and ``signoff sim signoff/farwake.toml rf --corner tt,slow,fast`` gave the same step_mv, tau_ns and pin_mv to the last printed digit and tau_decay_ns within 0.3 ps. The model's nominal slicer run now sets search_codes=1, so the search stops after code 0, whose periods alone give the divider. Its divider is the same number as that of the full nominal run (0.732656 at tt), the run takes about 7 clock periods in place of 12, and under the planted fault thresh_unit_decimal, whose code-4 flip lies near 13 mV, about 8 in place of 29. With both changes ``signoff sim signoff/farwake.toml model --corner tt,slow,fast`` (2026-12-26, extracted core) gave the same detector figures as the landed bench, and its other figures moved only with the slicer's divider (0.73179 to 0.73266 at tt, from the slicer search's new step ceiling), for example the middle code's threshold from 3.0027 to 2.9992 mV and the 8-bit false-wake rate from 6.58e-9 to 6.42e-9 a minute at tt.
