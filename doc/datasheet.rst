@@ -253,17 +253,17 @@ Every figure in this section comes from the sign-off run, except the rows whose 
    * - Constant carrier, MODE high
      - 40 mV-equivalent from the start, WORD = 0xFF, 20.09 us
      - 
-     - no wake, 75 of 78 decisions one
+     - no wake, all 75 decisions taken one
      - 
      - 
-     - jam bench, tt, extracted core
+     - jam bench, tt, extracted core, sign-off run of 2026-12-26
    * - Carrier-free record
      - 10 us, middle code, seeded noise at DET and REP
      - 
-     - no wake, 0 of 46 decisions one
+     - no wake, 0 of 43 decisions taken one
      - 
      - 
-     - quiet bench, three corners, extracted core
+     - quiet bench, three corners, extracted core, sign-off run of 2026-12-26
    * - Detector step
      - 40 mV peak a pin, 2.4 GHz, settled
      - 9.14

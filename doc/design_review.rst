@@ -40,7 +40,7 @@ The plan was checked against the specification before design work began, by work
    * - R6
      - medium
      - Ramped slicer runs, a 10 us current record with the controller as transistors, a long agreement bisection and unbudgeted faults would take far more CPU time than CI has.
-     - Every bench is budgeted as runs times the time of one run: the slicer search is one transient of 25 clocks or fewer, the current is averaged over four settled clock periods (first 3 us, cut to 1 us as in the design notes), and faults are aimed at the rf bench.
+     - Every bench is budgeted as runs times the time of one run: the slicer search is one transient, of 16 clocks or fewer in the sign-off run (a search still open after 40 fails), the current is averaged over four settled clock periods (first 3 us, cut to 1 us as in the design notes), and faults are aimed at the rf bench.
      - The CPU time of each bench, recorded in the README from the sign-off run.
    * - R7
      - low
@@ -136,7 +136,7 @@ The plan was checked against the specification before design work began, by work
      - high
      - The whole CI run on a clean clone with an empty HOME took 38.2 minutes of wall time and 213 CPU-minutes of user time on an 8-core machine. The 120 slicer runs took about two thirds of it, the current run was the longest single run, and a machine with 2 cores would have needed about 110 minutes against CI's stop at 120.
      - Every row, corner, sample, seed, record and planted fault is kept, and each run is cheaper. The slicer's code-4 search starts at its flip as VREF predicts it, each search stops once its bracket is 18 uV (code 0) or 36 uV (code 4) wide, and the step ceiling is 5 ns. The current bench averages four settled clock periods. The records with noise integrate trapezoidally with a 5 ns step ceiling, and the agreement bench steps 5% out from the model's prediction. Each lever, taken or not, is in the design notes with its saving and its effect.
-     - ``time .ci/run`` on a clean clone with an empty HOME, for the landed tip and for this design back to back on one machine (README's CPU table), and the two values.csv files compared row by row and sample by sample in the design notes.
+     - ``time .ci/run`` on a clean clone with an empty HOME, back to back on one 8-core machine on 2026-12-26: 22.0 minutes and 113.1 CPU-minutes for commit 55bbda7, 13.2 minutes and 71.1 CPU-minutes for commit 40127a5 (README's CPU table); the two values.csv files compared row by row and sample by sample in the design notes.
    * - M2
      - medium
      - The track_switch row (80 kOhm) could not catch the fault that it was added for. At the slow corner DET sits at 0.631 V, where the minimum gates read 58 kOhm, and they read 377 kOhm only at the slow-MOS, fast-passives crossing, which CI does not run. The documents gave the repaired gate's range two ways, and no committed run made either.
@@ -146,7 +146,7 @@ The plan was checked against the specification before design work began, by work
      - medium
      - manchester_jam gated only the flag. With WORD = 0xFF in the Manchester mode all-zero decisions cannot wake either, so the row passed with the carrier lost or the slicer never deciding one. The readers also counted the three clock edges before the controller's first take, where DOUT is held at 0.
      - The readers count only the decisions that the controller took, in the word count and in the count of ones. The jam bench prints its one-decisions as a share of those, and the project row manchester_jam_ones holds the share at 90% or more.
-     - The jam bench at tt in every sign-off run (75 of 75 decisions one); ``tests/test_word_bits.py``, with records whose leading edges were not taken, a share of exactly 90%, and missing or garbled columns, which fail.
+     - The jam bench at tt in every sign-off run (75 of 75 decisions one, sign-off run of 2026-12-26); ``tests/test_word_bits.py``, with records whose leading edges were not taken, a share of exactly 90%, and missing or garbled columns, which fail.
    * - M4
      - low
      - manchester_false_wakes, at the fixed 1.0 mV threshold with no offset, reaches one a minute only at 2.08 mV of noise against 0.75 mV for the 8-bit rate, so model_false_wakes always fails first, and no row looks at the part whose one-probability squared is near 1/2.

@@ -78,7 +78,7 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 |---|---|---|
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.1 us to 0.8 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
-| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV and at code 4 to 36 uV, and ends when both are found (16 clocks at most in the sign-off run, 24 before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
+| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV and at code 4 to 36 uV, and ends when both are found (16 clocks at most in the sign-off run, 40 before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
 | switch_ron | fw_bias, fw_det and the sampler, tracking; 1 nA into each input plate, then the short alone, first at the detector's operating point, then with DET and REP driven together from 0.25 to 0.85 V in 10 mV steps | track_det_kohm, track_rep_kohm, short_kohm at the operating point; track_worst_kohm, short_worst_kohm and the level of each worst (track_worst_v, short_worst_v) over the sweep |
 | core_gain | the slicer with its detector and bias, real phases, a zero-input period and a 1 mV period at REP - DET, read through the sampler, both stages and C1 and C2 to the latch inputs | cs_divider, gain_one, gain_two, gain_total |
 | word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, the record noise sized at this corner, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors, record_noise_uv |
@@ -86,7 +86,7 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 | manchester | the word record with MODE high: 2 us without carrier, the 16 chips of 0xB4 and 1 us of tail (20.09 us) | wake, bit_errors |
 | jam | the Manchester record with WORD = 0xFF and a constant carrier at 40 mV-equivalent from the start | wake, ones |
 | current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged over the four clock periods from 1.25 to 2.25 us; IREF's 1 uA is counted as supply current | idd_ua |
-| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
+| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal and searching code 0 alone, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
 | agreement | the model's block runs at tt and its smallest detected amplitude on the two-bit record, the rf record at that amplitude, 100 MHz trials to match its step, then six noise-free two-bit records of the whole circuit (3.51 us each), stepping 20% from the prediction until detected and missed amplitudes bracket the threshold, then halving | error_pct, model_mv, transistor_mv |
 | ctrl, ctrlreset | self-checking Icarus bench of the controller against its own reference model, and a reset test that counts unknown outputs | failures, unknown_outputs |
 | flow | `flow/run.sh`: the kit's stock OpenROAD flow on `rtl/farwake_ctrl.sv` (`flow/config.mk`, `flow/constraint.sdc`), 250 ns clock with a 5% derate, timed and repaired at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; `scripts/flow_figures.py` reads the flow's own metrics | route_violations, worst_slack_slow_ns, worst_slack_fast_ns |
@@ -101,26 +101,27 @@ The word and manchester benches read each registered decision on DOUT one period
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`, by `make signoff`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. Three project rows were added after that run (track_switch_range, short_switch_range and manchester_worst_part_false_wakes), and the current bench's averaging window was changed after it. Their figures come from `signoff sim` runs of 2026-12-26 on the same netlists and corners (design notes).
+Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 40127a5 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
 | wake_typical, wake | flag raised | raised in each run, at 10.75 us of the 12.09 us record | extracted | tt, slow, fast |
 | bit_errors | 0 | 0 of the 40 decisions counted; the correlator matched on samples 1 and 2 of each bit | extracted | tt, slow, fast |
 | asleep | no wake | no wake | extracted | tt, slow, fast |
-| asleep_ones (project row) | 0 | 0 of 46 decisions | extracted | tt, slow, fast |
+| asleep_ones (project row) | 0 | 0 of the 43 decisions that the controller took | extracted | tt, slow, fast |
 | detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | schematic | tt, slow, fast |
 | detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
-| offset | sigma 0.6 mV or less | 0.224 mV | extracted | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.69, 2.12 to 3.73 and 1.95 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| offset | sigma 0.6 mV or less | 0.226 mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.68, 2.11 to 3.72 and 1.94 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
 | supply_current | 60 uA or less | 25.9 uA, MODE high | extracted | tt |
 | supply_current_budget (project row) | 30 uA or less | 25.9 uA, MODE high | extracted | tt |
 | manchester_wake (project row) | flag raised | raised at 18.75 us of the 20.09 us record | extracted | tt |
 | manchester_bit_errors (project row) | 0 | 0 of the 72 chip decisions counted; matched on samples 1 and 2 of each chip | extracted | tt |
-| manchester_jam (project row) | no wake | no wake, 75 of 78 decisions one | extracted | tt |
+| manchester_jam (project row) | no wake | no wake | extracted | tt |
+| manchester_jam_ones (project row) | 90% or more of the decisions taken | 100%, 75 of 75 | extracted | tt |
 | track_switch (project row) | 80 kOhm or less | 8.1, 24.9 and 6.1 kOhm at the detector's operating point | schematic | tt, slow, fast |
 | track_switch_range, short_switch_range (project rows) | 40 kOhm or less | 9.6, 27.7 and 6.4 kOhm for each, the worst with DET and REP from 0.25 to 0.85 V | schematic | tt, slow, fast |
-| divider_match (project row) | within 2% | -0.24, -1.05 and -0.07% | model, extracted | tt, slow, fast |
+| divider_match (project row) | within 2% | -0.12, -0.95 and +0.03% | model, extracted | tt, slow, fast |
 | gain_to_latch (project row, pending) | 36 or more | 32.2, 36.2 and 26.7, missed at tt and fast | extracted | tt, slow, fast |
 | logic_bench | 0 failures | 0 of 636 records | RTL | |
 | logic_reset | 0 unknown outputs | 0 of 332 checks | RTL | |
@@ -128,15 +129,15 @@ Every figure below comes from the sign-off run of 2026-12-25 (`signoff run` on `
 | preamp_gain (project row, `fw_core.toml`) | 36 or more | 43.8, 48.6 and 36.9 | extracted | tt, slow, fast |
 | fw_core drc, lvs | zero errors, a match | zero errors, 62 devices and 16 ports matched | drawn core | |
 | model_yield | 10 of 10,000 or fewer | 1, 0 and 1 | model, extracted | tt, slow, fast |
-| model_false_wakes | 1 a minute or fewer | 6.6e-9, 7.5e-10 and 7.9e-7 | model, extracted | tt, slow, fast |
+| model_false_wakes | 1 a minute or fewer | 6.4e-9, 7.4e-10 and 7.8e-7 | model, extracted | tt, slow, fast |
 | manchester_yield (project row) | 10 of 10,000 or fewer | 0, 0 and 1 | model, extracted | tt, slow, fast |
-| manchester_false_wakes (project row) | 1 a minute or fewer | 1.8e-25, 2.4e-27 and 2.6e-21 | model, extracted | tt, slow, fast |
-| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.1e-18, 2.3e-30 and 4.3e-9 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
-| model_agreement | 15% or less | 1.84% (20.75 mV from the model, 21.14 mV from six transistor records) | model and extracted | tt |
+| manchester_false_wakes (project row) | 1 a minute or fewer | 1.7e-25, 2.3e-27 and 2.5e-21 | model, extracted | tt, slow, fast |
+| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.5e-18, 3.2e-30 and 5.0e-9 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
+| model_agreement | 15% or less | 1.84% (20.74 mV from the model, 21.12 mV from four transistor records) | model and extracted | tt |
 | flow_routing | 0 | 0 | OpenROAD, routed | |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.224 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.242 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.23 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 403 and 464 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All four planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), and threshold capacitors typed ten times too wide, which take the model's middle code to 12.3 to 13.6 mV and make it miss 9,935 to 10,000 words at the three corners (model_yield). A fifth fault, added after that run, types the sampler's track and short gates as the minimum devices that they were before the repair. Its patch, run with `signoff sim` on a copy (2026-12-26, schematic), reads 386 kOhm at slow in the switch sweep (track_switch_range) while track_switch still passes it at 58.4 kOhm.
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.226 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.243 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.18 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 402 and 463 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All five planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), threshold capacitors typed ten times too wide, which take the model's middle code to 12.2 to 13.6 mV and make it miss 9,936 to 10,000 words at the three corners (model_yield), and the sampler's track and short gates typed as the minimum devices that they were before the repair, which read 386 kOhm at slow in the switch sweep (track_switch_range) while track_switch still passes them at the detector's operating point.
 
 The model's lowest threshold code whose false-wake rate stays at one a minute or less, for the worst part within 3 sigma of the offset spread, and the sensitivity at that code (model bench, the same run):
 
@@ -166,30 +167,39 @@ Runs outside CI have make targets or configurations of their own in `sweeps/`, s
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds three rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. One row starting with 'tool:' records a fault of the extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds five rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. The second threshold range that the specification names for later work is not built yet. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The times are wall-clock times of single runs in the sign-off run above, on 8 cores, with fw_core extracted, read from the run folders' file times. The whole CI run, `.ci/run` on a clean clone with an empty HOME, took 21.4 minutes, and its figures were those of the sign-off run above.
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The whole CI run, `time .ci/run` on a clean clone with an empty HOME, was measured back to back on one 8-core machine on 2026-12-26, first for commit 55bbda7, which came before the cheaper runs described in the design notes, and then for commit 40127a5, with no other work on the machine:
+
+| CI run | Wall time | User time |
+|---|---|---|
+| commit 55bbda7 | 22.0 min | 113.1 CPU-minutes |
+| commit 40127a5 | 13.2 min | 71.1 CPU-minutes (63% of the former) |
+
+Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 36 minutes on a machine like the one above and about 70 minutes on the slower one, against CI's stop at 120 minutes.
+
+The times of the benches below are wall-clock times of single runs in the run of commit 40127a5, read from the run folders' file times, with fw_core extracted. With all cores loaded a run takes longer than alone.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-| slicer | 120 | 28 s | 57 |
-| current | 1 | 500 s | 8.3 |
-| word | 3 | 161 s | 8.0 |
-| quiet | 3 | 113 s | 5.7 |
-| model | 3 | 106 s | 5.3 |
-| jam | 1 | 301 s | 5.0 |
-| agreement | 1 | 287 s | 4.8 |
-| manchester | 1 | 249 s | 4.1 |
-| rf | 3 | 28 s | 1.4 |
-| flow | 1 | 57 s on 2 threads | 1.9 |
+| slicer | 120 | 16 s | 33 |
+| word | 3 | 125 s | 6.2 |
+| quiet | 3 | 87 s | 4.3 |
+| model | 3 | 85 s | 4.2 |
+| current | 1 | 241 s | 4.0 |
+| jam | 1 | 221 s | 3.7 |
+| agreement | 1 | 210 s | 3.5 |
+| manchester | 1 | 184 s | 3.1 |
+| rf | 3 | 30 s | 1.5 |
+| flow | 1 | 56 s on 2 threads | 1.9 |
 | core_gain | 3 | 10 s | 0.5 |
 | detmatch | 40 | 0.4 s | 0.2 |
-| ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.3 to 5 s | 0.1 |
-| fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 30 s | 1 |
-| planted faults | 4 | as their benches (rf and model at three corners) | 8 |
+| ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.1 to 4 s | 0.1 |
+| fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 25 s | 1 |
+| planted faults | 5 | as their benches (rf, model and switch_ron at three corners) | 5.6 |
 
-A slicer run takes 28 s on average with all cores loaded (34 s at most), against 45 s in the previous sign-off run. A nominal run alone took about 26 s with either size of the sampler's switches, so the difference does not come from the circuit. The extracted core adds about 300 capacitors, and the slicer deck keeps an abstol of 0.1 pA, which one run needs to pass a stall at the autozero edge (see the design notes). The record benches' times include their calibration runs and the held-slicer deck that sizes their noise (about 5 s). The model bench's time includes a nominal slicer run for its divider, and the agreement bench's includes the model's block runs and its calibration before six records of about 40 s.
+A slicer run searches code 0 and code 4 in 11 to 12 clock periods on average (15 at most), against 18 before, and takes 16 s with all cores loaded, against 31 s for the former search in the run of commit 55bbda7. The record benches' times include their calibration at 2.4 GHz (about 30 s) and the held-slicer deck that sizes their noise (about 6 s). The model bench's time includes a nominal slicer run of code 0 alone for its divider, and the agreement bench's includes the model's block runs and its calibration before four records of about 25 s.
