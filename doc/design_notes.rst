@@ -497,7 +497,7 @@ The landed deck and the new one ran side by side on one machine of this kind, ea
      - 25.870 uA
      - no, no saving
 
-Most time points fall on the clock edges, where fw_phase orders the switch edges and the latch regenerates (360 of the 407 points of a settled period lie within 10 ns of the rising edge or 20 ns of the falling one), so a larger step ceiling, which only stretches the quiet halves, took fewer points (2,231 against 2,530) but more iterations per point. The deck already saves the supply current alone. The current bench is one run of the sign-off, so at the 805 s that it took in the clean-clone run of the landed tip the same ratio saves about 6.6 CPU-minutes there.
+Most time points fall on the clock edges, where fw_phase orders the switch edges and the latch regenerates (360 of the 407 points of a settled period lie within 10 ns of the rising edge or 20 ns of the falling one), so a larger step ceiling, which only stretches the quiet halves, took fewer points (2,231 against 2,530) but more iterations per point. The deck already saves the supply current alone. The current bench is one run of the sign-off, so at the 805 s that it took in a clean-clone CI run of commit 55bbda7 on a slower machine of this kind the same ratio saves about 6.6 CPU-minutes there.
 
 The model bench runs three block decks through signoff's netlists and then the model. At tt (``signoff sim signoff/farwake.toml model --corner tt,slow,fast -j 2``, 2026-12-26, extracted core) they took 64 s for ``benches/model_det.sp``, 6 s for ``benches/model_slicer.sp``, 27 s for the nominal slicer run and 4 s for the model, and slow and fast took the same within 3 s. The model runs six times in a sign-off (three corners, and three under the planted fault thresh_unit_decimal), and its block runs once more in the agreement bench. The detector deck dominates, because it integrates 2.9 us of 2.4 GHz carrier with a 10 ps step ceiling (2.7 us since its staircase starts 0.2 us earlier, below). Hand runs of the composed deck at tt gave:
 
