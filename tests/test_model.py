@@ -671,3 +671,7 @@ def test_record_noise_step_is_the_include_step():
     steps = set(re.findall(r"trrandom\(2 (\S+) 0 \{record_noise\} 0\)", text))
     assert steps == {"5n"}
     assert model.RECORD_NOISE_STEP_S == pytest.approx(5e-9)
+
+    # the word bench reads the same step for its noise check and limits the record's step to it
+    assert model.word.noise_sources()[1] == pytest.approx(model.RECORD_NOISE_STEP_S)
+    assert model.word.RECORD_MAX_STEP == pytest.approx(model.RECORD_NOISE_STEP_S)
