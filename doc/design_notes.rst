@@ -107,6 +107,9 @@ Switch row that the minimum gates passed
         - 6.42 kOhm, 0.50 V
         - 3.87 kOhm, 6.08 kOhm at 0.65 V
 
+Code-4 search that could not reach a far flip
+   The first CI run of the shorter search (2026-12-26, clean clone) failed the planted fault thresh_unit_decimal. With the array ten times too large the code-4 flip lies near 13 mV, 10 mV from where the search starts at 0.0401 VREF, and steps of 32 uV doubling from there, then the halvings, needed more than the 24 clock edges that the search then allowed. The slicer run of the model bench failed, so model_yield gave no figure instead of failing. A search may now take 40 edges and fails only once its target lies 40 mV from its start. Under the fault the search closes in 28 or 29 edges at the three corners with thresholds of 12.3 to 13.5 mV, normal runs are unchanged, and ``tests/cases/slicer_ideal_far.sp`` starts 9 mV from its flip.
+
 Flip that depends on the decision before it
    The slicer's flip moves with the decision of the period before, so the flip that a search finds depends on its path. In the landed search (nominal, tt, extracted core, code 4) 3.0576 mV at REP - DET decided zero after a zero. In the new search 3.0504 mV decided one after a one, 3.0349 mV zero after a one, and 3.0672 mV one after a zero. The flip after a one therefore lies 7 to 32 uV below the flip after a zero. Run on the 40 tt samples with first steps of 0.2 mV and a first code-4 guess of 2.9 mV, in place of 0.25 mV and 3.0 mV, the landed search itself moved offsets by up to 17 uV (8.1 uV rms) and thresholds by up to 55 uV (20.2 uV rms, 13 of 40 beyond 20 uV), which is the run-to-run noise of the measurement whatever the search. The cause in the circuit was not looked for, and nothing was changed, because the threshold window (1.0 to 5.0 mV) and the offset limit (0.6 mV sigma) are far wider.
 
