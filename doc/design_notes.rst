@@ -241,7 +241,7 @@ Empty pins written onto ground
 CI cost
 -------
 
-The whole CI run, ``time .ci/run`` on a clean clone with an empty HOME, was measured back to back on one 8-core machine on 2026-12-26: 22.0 minutes of wall time and 113.1 CPU-minutes of user time for commit 55bbda7, before the changes below, and 13.2 minutes and 71.1 CPU-minutes for commit 40127a5, 63% of the user time. The same rows, corners, samples, seeds, records and planted faults ran in both (the later run adds the project rows manchester_jam_ones, track_switch_range, short_switch_range and manchester_worst_part_false_wakes, and the planted fault sampler_min_switches). Their values.csv files were compared row by row and sample by sample:
+The whole CI run, ``time .ci/run`` on a clean clone with an empty HOME, was measured in two back-to-back pairs on one 8-core machine on 2026-12-26. Commit 55bbda7, before the changes below, took 22.0 and 21.5 minutes of wall time and 113.1 and 108.9 CPU-minutes of user time. This design took 13.2 and 13.8 minutes and 71.1 and 76.3 CPU-minutes (commits 40127a5 and 214094b, which differ only in one test), so its user time is 63% of the tip's in the first pair and 70% in the second, 66% on the means. Every bench ran 5 to 7% slower in the slower run of the same code, so the spread is the machine's, and the two-thirds target is met only within it. The same rows, corners, samples, seeds, records and planted faults ran in both (the later run adds the project rows manchester_jam_ones, track_switch_range, short_switch_range and manchester_worst_part_false_wakes, and the planted fault sampler_min_switches). Their values.csv files were compared row by row and sample by sample:
 
 .. list-table::
    :header-rows: 1

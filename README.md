@@ -173,12 +173,16 @@ The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The whole CI run, `time .ci/run` on a clean clone with an empty HOME, was measured back to back on one 8-core machine on 2026-12-26, first for commit 55bbda7, which came before the cheaper runs described in the design notes, and then for commit 40127a5, with no other work on the machine:
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The whole CI run, `time .ci/run` on a clean clone with an empty HOME, was measured on one 8-core machine on 2026-12-26, in two back-to-back pairs with no other work on the machine, for commit 55bbda7, which came before the cheaper runs described in the design notes, and for this design (commits 40127a5 and 214094b, whose runs differ only in one test):
 
 | CI run | Wall time | User time |
 |---|---|---|
-| commit 55bbda7 | 22.0 min | 113.1 CPU-minutes |
-| commit 40127a5 | 13.2 min | 71.1 CPU-minutes (63% of the former) |
+| first pair, commit 55bbda7 | 22.0 min | 113.1 CPU-minutes |
+| first pair, commit 40127a5 | 13.2 min | 71.1 CPU-minutes (63% of the former) |
+| second pair, commit 214094b | 13.8 min | 76.3 CPU-minutes |
+| second pair, commit 55bbda7 | 21.5 min | 108.9 CPU-minutes (the former is 70% of this) |
+
+The same code took 5 to 7% more or less time from run to run, in every bench alike, so the ratio lies between 63% and 70%, 66% on the means of both pairs. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
 
 Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 36 minutes on a machine like the one above and about 70 minutes on the slower one, against CI's stop at 120 minutes.
 
