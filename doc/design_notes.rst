@@ -322,6 +322,82 @@ Each setting was weighed on the nominal tt run (extracted core) against the land
 
 The replica's gain (0.97 to 1.04), read from the first step after idle, was also tried for aiming the 3 mV jump. The settling period does the same without it, and with the slower detector of the test fixture it made the search overshoot, so it was dropped. The searches' landed figures are compared with the new ones below, together with the whole CI run.
 
+With that search in place, the step control was weighed again on the nominal tt run (extracted core, hand runs of the composed deck with ``rusage all``, 2026-12-26). Of its 13.4 s, loading the devices took 11.9 s, over 2,417 accepted and 859 rejected time points and 13,130 iterations; a settled period holds about 235 points, 90 of them in the 10 ns after the rising edge and 95 in the 10 ns after the falling one. Raising the iteration limit itl4 changed nothing to the last iteration, so no point was rejected for want of convergence, and the rejected points are the truncation error's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, against trtol 7 and chgtol 1e-14
+     - Iterations
+     - Effect on the nominal run
+     - Taken
+   * - chgtol 1e-15, as a reference for the numerical error
+     - 21,541
+     - offset -0.05 uV, threshold -0.9 uV, so the default is converged
+     - no
+   * - itl4 5 or 20 in place of 10
+     - 13,130
+     - none
+     - no
+   * - xmu 0.4 in place of 0.5
+     - 12,800
+     - threshold -26 uV
+     - no
+   * - chgtol 3e-14
+     - 9,616
+     - offset +16 uV
+     - no
+   * - chgtol 1e-13
+     - 6,806
+     - offset -12 uV, threshold -16 uV
+     - no
+   * - trtol 10
+     - 12,031
+     - offset -0.2 uV, threshold -0.5 uV, divider +0.05%
+     - no, trtol 14 saves more for the same
+   * - trtol 14
+     - 10,564
+     - offset +0.2 uV, threshold +0.3 uV, divider -0.09%
+     - yes
+
+trtol 14 was then run on every sample, ``signoff sim signoff/farwake.toml slicer --corner tt,slow,fast -j 4`` with and without it side by side on one machine (2026-12-26, extracted core, 120 runs each). Every run ended; the runs took 17.5%, 18.1% and 16.4% less time at tt, slow and fast. Against the deck without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - offset of single samples, rms and largest change
+     - 4.9 uV, 22 uV
+     - 7.9 uV, 30 uV
+     - 6.4 uV, 18 uV
+   * - offset sigma of 40 samples
+     - 0.2257 to 0.2252 mV
+     - 0.2427 to 0.2431 mV
+     - 0.2597 to 0.2592 mV
+   * - threshold of single samples, rms and largest change
+     - 4.2 uV, 17 uV
+     - 10.7 uV, 27 uV
+     - 11.5 uV, 31 uV
+   * - threshold, mean of 40 samples
+     - 3.1502 to 3.1502 mV
+     - 3.2278 to 3.2242 mV
+     - 2.9383 to 2.9379 mV
+   * - divider of single samples, rms and largest change
+     - 0.12%, 0.49%
+     - 0.16%, 0.48%
+     - 0.24%, 0.79%
+   * - search periods, mean
+     - 10.75 to 10.83
+     - 11.43 to 11.53
+     - 11.55 to 11.63
+
+Each of the largest changes comes with a search that took another path (for example tt sample 23, 11 periods before and 14 after, and slow sample 20, 9 and 11), and they lie within the path noise of the flip (see the note on the flip that depends on the decision before it). The model's nominal slicer run includes the same deck, and its divider at tt moved from 0.732656 to 0.731972.
+
+The same setting was tried on two other benches, each by ``signoff sim signoff/farwake.toml BENCH --corner tt --samples 0`` with and without it side by side (2026-12-26). The current bench took 15% less time but read 25.969 against 25.868 uA, 0.10 uA away, beyond the 0.06 uA standard error of its four-period average, so it was not taken. The carrier-free record took 82.1 against 83.6 s, no saving worth a change, because its step is set by the step limit and the noise breakpoints, as in the word record.
+
 Cost of the records
 ~~~~~~~~~~~~~~~~~~~
 
