@@ -394,7 +394,9 @@ trtol 14 was then run on every sample, ``signoff sim signoff/farwake.toml slicer
      - 11.43 to 11.53
      - 11.55 to 11.63
 
-Each of the largest changes comes with a search that took another path (for example tt sample 23, 11 periods before and 14 after, and slow sample 20, 9 and 11), and they lie within the path noise of the flip (see the note on the flip that depends on the decision before it). The model's nominal slicer run includes the same deck, and its divider at tt moved from 0.732656 to 0.731972.
+Each of the largest changes comes with a search that took another path (for example tt sample 23, 11 periods before and 14 after, and slow sample 20, 9 and 11), and they lie within the path noise of the flip (see the note on the flip that depends on the decision before it).
+
+The model's nominal slicer run includes the same deck. A clean-clone CI run with trtol 14 in it too (2026-12-26, 12.7 minutes, 67.2 CPU-minutes) ended in SIGNOFF FAIL, because the planted fault thresh_unit_decimal was no longer caught: at fast the model stopped on a transient divider of 2.48, which it refuses above 1, so model_yield gave no value there. That run's deck, run by hand at fast under the fault, read the divider as 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14, and the offset as -0.61, -0.55 and -0.46 mV. With ten times the array on GP, GP - GN swings by 34 uV at one code-0 period and by 309 uV at the next, 8 uV of input away, so the fit of the code-0 periods reads the memory of that broken array and not a divider. The model's one nominal run a corner therefore keeps the default trtol of 7. That keeps its divider, and every model figure, as signed off (0.732656 at tt), costs about 1 s a run, and leaves the fault's run as it was. The catch at fast still rests on a fit that is path-bound in the broken circuit; this is entered in the review table.
 
 The same setting was tried on two other benches, each by ``signoff sim signoff/farwake.toml BENCH --corner tt --samples 0`` with and without it side by side (2026-12-26). The current bench took 15% less time but read 25.969 against 25.868 uA, 0.10 uA away, beyond the 0.06 uA standard error of its four-period average, so it was not taken. The carrier-free record took 82.1 against 83.6 s, no saving worth a change, because its step is set by the step limit and the noise breakpoints, as in the word record.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler, which also measured the whole CI run on a clean clone, added cases M1 to M6. Each row names the test or run that now covers the case.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler, which also measured the whole CI run on a clean clone, added cases M1 to M6. Making the slicer's runs cheaper after that review added case D1. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -162,5 +162,10 @@ The plan was checked against the specification before design work began, by work
      - ``signoff/pending`` held no row for the second threshold range, which is not built.
      - The row coarse_range, under a key with no colon, stands in ``signoff/pending`` until the range is built.
      - CI's printed pending list.
+   * - D1
+     - medium
+     - The planted fault thresh_unit_decimal is caught through model_yield, which needs the model to run at every corner. Under the fault the model's transient divider is a fit of the code-0 periods of a broken array, whose GP - GN swing jumps by about 270 uV between periods 8 uV of input apart. At fast it read 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14; above 1 the model refuses it, model_yield gives no value there, and the fault is not caught. A slicer run with trtol 14 throughout made a clean-clone CI run fail this way.
+     - The model's one nominal slicer run a corner keeps the default trtol of 7, which also keeps its divider as signed off; the slicer bench's 120 runs take trtol 14. The fit itself was not made robust to a broken array, so the catch at fast rests on a path-bound fit of that circuit.
+     - The planted fault in every sign-off run; the hand runs of the fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

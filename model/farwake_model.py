@@ -668,8 +668,12 @@ def block_parameters(environment):
     slicer = slicer_figures(environment, header, folder)
 
     # the slicer bench, nominal, for the divider that its transient measures; its code-0 search
-    # alone gives the divider, so the code-4 search is left out
-    deck = word.after_netlist(rooted_includes(SEARCH_DECK.read_text()), ".param search_codes=1\n")
+    # alone gives the divider, so the code-4 search is left out. This one run a corner keeps
+    # ngspice's default trtol of 7, where the bench's 120 runs take 14 to save time: it keeps the
+    # model's divider as signed off, and the fit of a broken array is path-bound (under the
+    # planted fault thresh_unit_decimal it read 0.685 at fast with trtol 7 and 2.48 with 14,
+    # which the model refuses), see the design notes
+    deck = word.after_netlist(rooted_includes(SEARCH_DECK.read_text()), ".param search_codes=1\n.options trtol=7\n")
     output = word.simulate(word.compose(deck, header), "slicer", folder)
     slicer.update(deck_figures(output, ["divider"], "slicer"))
 
