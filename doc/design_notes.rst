@@ -241,33 +241,33 @@ Empty pins written onto ground
 CI cost
 -------
 
-The whole CI run, ``time .ci/run`` on a clean clone with an empty HOME, was measured in two back-to-back pairs on one 8-core machine on 2026-12-26. Commit 55bbda7, before the changes below, took 22.0 and 21.5 minutes of wall time and 113.1 and 108.9 CPU-minutes of user time. This design took 13.2 and 13.8 minutes and 71.1 and 76.3 CPU-minutes (commits 40127a5 and 214094b, which differ only in one test), so its user time is 63% of the tip's in the first pair and 70% in the second, 66% on the means. Every bench ran 5 to 7% slower in the slower run of the same code, so the spread is the machine's, and the two-thirds target is met only within it. The same rows, corners, samples, seeds, records and planted faults ran in both (the later run adds the project rows manchester_jam_ones, track_switch_range, short_switch_range and manchester_worst_part_false_wakes, and the planted fault sampler_min_switches). Their values.csv files were compared row by row and sample by sample:
+The whole CI run, ``time .ci/run`` on a clean clone with an empty HOME, was measured in three back-to-back pairs on one 8-core machine on 2026-12-26. Commit 55bbda7, before the changes below, took 22.0, 21.5 and 23.2 minutes of wall time and 113.1, 108.9 and 115.0 CPU-minutes of user time. The first two pairs ran this design without the slicer's trtol of 14 (commits 40127a5 and 214094b, which differ only in one test): 13.2 and 13.8 minutes and 71.1 and 76.3 CPU-minutes, 63% and 70% of the tip's user time, which met two thirds only within the machine's run-to-run spread of 5 to 7% in every bench. The third pair ran it with trtol 14 (commit 4e07697): 12.8 minutes and 66.3 CPU-minutes, 58% of the tip's. Both ended in SIGNOFF OPEN for ``farwake.toml`` (only the pending project row gain_to_latch) and SIGNOFF PASS for ``fw_core.toml``, with every planted fault caught. The same rows, corners, samples, seeds, records and planted faults ran in both (the later run adds the project rows manchester_jam_ones, track_switch_range, short_switch_range and manchester_worst_part_false_wakes, and the planted fault sampler_min_switches). The values.csv files of the third pair were compared row by row, and the slicer's run logs sample by sample:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Largest change, 55bbda7 to 40127a5
+     - Largest change, 55bbda7 to 4e07697
    * - wake_typical, wake, bit_errors, asleep, asleep_ones, manchester_wake, manchester_bit_errors, manchester_jam
-     - none; every decision of the word and Manchester records is the same, and the wake times agree within 0.1 ns
+     - none; every decision of the word and Manchester records is the same, and the wake times agree within 0.1 ns (first pair)
    * - detector_step, detector_match, track_switch, gain_to_latch, logic_bench, logic_reset, flow rows, latchup_ties, wide_metal_space, model_yield, manchester_yield, model_agreement
      - none (detector_step to six digits, track_switch within 0.01 Ohm)
    * - offset (sigma of 40 samples at tt)
-     - 0.2245 to 0.2257 mV (+0.0012 mV); single samples by up to 24 uV (tt sample 6), 6.2, 4.9 and 5.4 uV rms at tt, slow and fast
+     - 0.2245 to 0.2252 mV (+0.0008 mV); single samples by up to 24 uV (slow sample 20), 7.7, 7.1 and 7.7 uV rms at tt, slow and fast, 4 of 120 beyond 20 uV
    * - offset_before_autozero (sigma)
-     - 7.231 to 7.183 mV
+     - 7.231 to 7.189 mV
    * - threshold (120 samples)
-     - up to +48 uV (tt sample 27), 15.8, 12.3 and 12.1 uV rms at tt, slow and fast, with mean changes of +4.6, -2.8 and -4.0 uV
+     - up to +49 uV (tt sample 27), 16.8, 13.2 and 12.6 uV rms at tt, slow and fast, with mean changes of +4.6, -6.4 and -4.3 uV, 22 of 120 beyond 20 uV
    * - supply_current, supply_current_budget
      - 25.815 to 25.868 uA, from the four settled periods that the bench now averages
    * - divider_match
-     - -0.235 to -0.117% at tt, from the slicer's step ceiling of 5 ns
+     - -0.235 to -0.117% at tt, -1.049 to -0.950% at slow, -0.071 to +0.027% at fast, from the slicer's step ceiling of 5 ns in the model's nominal run
    * - model_false_wakes, manchester_false_wakes
      - -2% at fast (7.93e-7 to 7.79e-7 a minute), through the same divider
    * - model_sensitivity_stretch
      - -0.01 mV
 
-The threshold and offset changes of single samples exceed 20 uV in 19 of 120 thresholds and 1 of 120 offsets. They lie within the path noise of the slicer's measurement, which another search path of the landed search gave on the 40 tt samples (thresholds up to 55 uV and 20.2 uV rms, offsets up to 17 uV and 8.1 uV rms), see the note on the flip that depends on the decision before it. The quiet and jam records now count 43 and 75 decisions in place of 46 and 78, because the three clock edges before the controller's first take are no longer counted (see the note on the decisions counted before the first take).
+The threshold and offset changes of single samples exceed 20 uV in 22 of 120 thresholds and 4 of 120 offsets. They lie within the path noise of the slicer's measurement, which another search path of the landed search gave on the 40 tt samples (thresholds up to 55 uV and 20.2 uV rms, offsets up to 17 uV and 8.1 uV rms), see the note on the flip that depends on the decision before it. The quiet and jam records now count 43 and 75 decisions in place of 46 and 78, because the three clock edges before the controller's first take are no longer counted (see the note on the decisions counted before the first take).
 
 Cost of the slicer runs
 ~~~~~~~~~~~~~~~~~~~~~~~

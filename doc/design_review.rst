@@ -135,8 +135,8 @@ The plan was checked against the specification before design work began, by work
    * - M1
      - high
      - The whole CI run on a clean clone with an empty HOME took 38.2 minutes of wall time and 213 CPU-minutes of user time on an 8-core machine. The 120 slicer runs took about two thirds of it, the current run was the longest single run, and a machine with 2 cores would have needed about 110 minutes against CI's stop at 120.
-     - Every row, corner, sample, seed, record and planted fault is kept, and each run is cheaper. The slicer's code-4 search starts at its flip as VREF predicts it, each search stops once its bracket is 18 uV (code 0) or 36 uV (code 4) wide, and the step ceiling is 5 ns. The current bench averages four settled clock periods. The records with noise integrate trapezoidally with a 5 ns step ceiling, and the agreement bench steps 5% out from the model's prediction. Each lever, taken or not, is in the design notes with its saving and its effect.
-     - ``time .ci/run`` on a clean clone with an empty HOME, in two back-to-back pairs on one 8-core machine on 2026-12-26: 22.0 and 21.5 minutes and 113.1 and 108.9 CPU-minutes for commit 55bbda7, 13.2 and 13.8 minutes and 71.1 and 76.3 CPU-minutes for this design, 63% and 70% of the tip's user time, so the two-thirds target is met only within the machine's run-to-run spread (README's CPU table); the two values.csv files compared row by row and sample by sample in the design notes.
+     - Every row, corner, sample, seed, record and planted fault is kept, and each run is cheaper. The slicer's code-4 search starts at its flip as VREF predicts it, each search stops once its bracket is 18 uV (code 0) or 36 uV (code 4) wide, the step ceiling is 5 ns and trtol is 14. The current bench averages four settled clock periods. The records with noise integrate trapezoidally with a 5 ns step ceiling, and the agreement bench steps 5% out from the model's prediction. Each lever, taken or not, is in the design notes with its saving and its effect.
+     - ``time .ci/run`` on a clean clone with an empty HOME, in three back-to-back pairs on one 8-core machine on 2026-12-26: 22.0, 21.5 and 23.2 minutes and 113.1, 108.9 and 115.0 CPU-minutes for commit 55bbda7; 13.2 and 13.8 minutes and 71.1 and 76.3 CPU-minutes (63% and 70%) before the slicer's trtol of 14, and 12.8 minutes and 66.3 CPU-minutes (58%) with it (README's CPU table); the values.csv files of the third pair compared row by row and sample by sample in the design notes.
    * - M2
      - medium
      - The track_switch row (80 kOhm) could not catch the fault that it was added for. At the slow corner DET sits at 0.631 V, where the minimum gates read 58 kOhm, and they read 377 kOhm only at the slow-MOS, fast-passives crossing, which CI does not run. The documents gave the repaired gate's range two ways, and no committed run made either.

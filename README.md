@@ -167,13 +167,13 @@ Runs outside CI have make targets or configurations of their own in `sweeps/`, s
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds six rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. The second threshold range that the specification names for later work is not built yet. CI's user time is 63% and 70% of that of commit 55bbda7 in two back-to-back pairs, against a target of two thirds or less, so the margin lies within the machine's run-to-run spread (see the CPU table). Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds five rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. The second threshold range that the specification names for later work is not built yet. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The whole CI run, `time .ci/run` on a clean clone with an empty HOME, was measured on one 8-core machine on 2026-12-26, in two back-to-back pairs with no other work on the machine, for commit 55bbda7, which came before the cheaper runs described in the design notes, and for this design (commits 40127a5 and 214094b, whose runs differ only in one test):
+Each ngspice run uses one thread, and signoff runs the runs of every bench in parallel on all cores. The whole CI run, `time .ci/run` on a clean clone with an empty HOME, was measured on one 8-core machine of this kind on 2026-12-26, in back-to-back pairs with no other work on the machine, for commit 55bbda7, which came before the cheaper runs described in the design notes, and for this design:
 
 | CI run | Wall time | User time |
 |---|---|---|
@@ -181,29 +181,31 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | first pair, commit 40127a5 | 13.2 min | 71.1 CPU-minutes (63% of the former) |
 | second pair, commit 214094b | 13.8 min | 76.3 CPU-minutes |
 | second pair, commit 55bbda7 | 21.5 min | 108.9 CPU-minutes (the former is 70% of this) |
+| third pair, commit 4e07697 | 12.8 min | 66.3 CPU-minutes |
+| third pair, commit 55bbda7 | 23.2 min | 115.0 CPU-minutes (the former is 58% of this) |
 
-The same code took 5 to 7% more or less time from run to run, in every bench alike, so the ratio lies between 63% and 70%, 66% on the means of both pairs. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
+Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
 
-Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 36 minutes on a machine like the one above and about 70 minutes on the slower one, against CI's stop at 120 minutes.
+Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 33 minutes on a machine like the one above and about 65 minutes on the slower one, against CI's stop at 120 minutes.
 
-The times of the benches below are wall-clock times of single runs in the run of commit 40127a5, read from the run folders' file times, with fw_core extracted. With all cores loaded a run takes longer than alone.
+The times of the benches below are wall-clock times of single runs in the run of commit 4e07697, read from the run folders' file times, with fw_core extracted. With all cores loaded a run takes longer than alone.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-| slicer | 120 | 16 s | 33 |
-| word | 3 | 125 s | 6.2 |
-| quiet | 3 | 87 s | 4.3 |
-| model | 3 | 85 s | 4.2 |
-| current | 1 | 241 s | 4.0 |
-| jam | 1 | 221 s | 3.7 |
-| agreement | 1 | 210 s | 3.5 |
-| manchester | 1 | 184 s | 3.1 |
-| rf | 3 | 30 s | 1.5 |
-| flow | 1 | 56 s on 2 threads | 1.9 |
-| core_gain | 3 | 10 s | 0.5 |
+| slicer | 120 | 14.5 s | 29.0 |
+| word | 3 | 122 s | 6.1 |
+| model | 3 | 88 s | 4.4 |
+| current | 1 | 248 s | 4.1 |
+| quiet | 3 | 79 s | 3.9 |
+| jam | 1 | 220 s | 3.7 |
+| agreement | 1 | 212 s | 3.5 |
+| manchester | 1 | 181 s | 3.0 |
+| rf | 3 | 26 s | 1.3 |
+| flow | 1 | 59 s on 2 threads | 2.0 |
+| core_gain | 3 | 9 s | 0.5 |
 | detmatch | 40 | 0.4 s | 0.2 |
 | ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.1 to 4 s | 0.1 |
 | fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 25 s | 1 |
 | planted faults | 5 | as their benches (rf, model and switch_ron at three corners) | 5.6 |
 
-A slicer run searches code 0 and code 4 in 11 to 12 clock periods on average (15 at most), against 18 before, and takes 16 s with all cores loaded, against 31 s for the former search in the run of commit 55bbda7. The record benches' times include their calibration at 2.4 GHz (about 30 s) and the held-slicer deck that sizes their noise (about 6 s). The model bench's time includes a nominal slicer run of code 0 alone for its divider, and the agreement bench's includes the model's block runs and its calibration before four records of about 25 s.
+A slicer run searches code 0 and code 4 in 11 to 12 clock periods on average (15 at most), against 18 before, and takes 14.5 s with all cores loaded, against 30 s for the former search in the run of commit 55bbda7. The record benches' times include their calibration at 2.4 GHz (about 30 s) and the held-slicer deck that sizes their noise (about 6 s). The model bench's time includes a nominal slicer run of code 0 alone for its divider, and the agreement bench's includes the model's block runs and its calibration before four records of about 25 s.
