@@ -8,7 +8,7 @@ CTRL_RTL := rtl/farwake_ctrl.sv
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 
-.PHONY: all ctrl gds flow word quiet current manchester signoff crossings pending plots test clean
+.PHONY: all ctrl gds flow word quiet current manchester coarse codes signoff crossings pending plots test clean
 
 all: ctrl gds
 
@@ -52,6 +52,17 @@ quiet current: all
 manchester: all
 	signoff sim $(CONFIG) manchester jam --corner slow,fast --out build/manchester
 
+# the coarse record at slow and fast, and at tt with RANGE low, where the fine range wakes on the
+# first word; outside CI
+coarse: all
+	signoff sim $(CONFIG) coarse --corner slow,fast --out build/coarse
+	signoff sim sweeps/design.toml coarse_fine --corner tt --samples 0 --out build/coarse/fine
+
+# every code of both ranges at tt, nominal, outside CI
+codes: all
+	signoff sim $(CONFIG) slicer --corner tt --samples 0 --out build/codes/base
+	$(PYTHON) scripts/codes.py build/codes
+
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
@@ -71,7 +82,7 @@ $(VENV)/plotting: $(VENV)/installed
 	touch $@
 
 plots: $(VENV)/plotting
-	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/farwake -o doc
+	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/farwake -o doc $(if $(wildcard build/codes/codes.csv),--codes build/codes/codes.csv)
 	$(VENV)/bin/python scripts/layout_png.py build/gds/fw_core.gds -o doc/fw_core_layout.png
 
 # tests

@@ -3,7 +3,7 @@ on-resistance of the core's reset switches at their operating voltages
 Vdd VDD 0 {vdd}
 Iref 0 IREF 1u
 Rref IREF 0 100meg
-Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
 Xcore GP GN ICORE VDD 0 VDD 0 VDD 0 VDD 0 0 Q QB VDD 0 fw_core
 

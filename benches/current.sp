@@ -1,7 +1,7 @@
 average supply current of the whole circuit, the controller as kit cells, no carrier
 
 * the Manchester mode, which keeps the larger window
-.param amp100=0 word_value=180 mode_value=1
+.param amp100=0 word_value=180 mode_value=1 range_value=0
 Venv env 0 0
 
 .include $ROOT/cells/farwake.spice

@@ -6,7 +6,7 @@ Vdd VDD 0 {vdd}
 Iref 0 IREF 1u
 Rref IREF 0 100meg
 
-Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
 
 * core input diode on icore

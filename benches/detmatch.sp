@@ -8,7 +8,7 @@ Vddd VDDD 0 {vdd}
 Iref 0 IREF 1u
 Rref IREF 0 100meg
 
-Xbias IREF IDET ICORE VB VREF VDDB 0 fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDDB 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDDD 0 fw_det
 
 * core input diode on icore

@@ -6,7 +6,7 @@ Vdd VDD 0 {vdd}
 Iref 0 IREF 1u
 Rref IREF 0 100meg
 
-Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
 
 * carrier-free network and ports as the detector's source impedance
@@ -21,6 +21,7 @@ Cwidet IDET 0 5f
 Cwicore ICORE 0 10f
 Cwvb VB 0 10f
 Cwvref VREF 0 10f
+Cwvrefc VREFC 0 10f
 Cwdet DET 0 5f
 Cwrep REP 0 5f
 
@@ -47,7 +48,7 @@ Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
 Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
 * zero-volt probe on the array's reference, the .ac input
 Vrefac VREFA VREF dc 0 ac 1
-Xthresh GP GN THR2 THR1 THR0 VREFA SH VDD 0 fw_thresh
+Xthresh GP GN THR2 THR1 THR0 0 VREFA VREFC SH VDD 0 fw_thresh
 Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
 XBq q_load Q VDD 0 sg13g2_buf_1
 
@@ -60,7 +61,7 @@ Rholdn GN ICORE 1g
 * Vin, so the first stage's own noise is read input-referred without the reset switches' part
 Iref2 0 IREF2 1u
 Rref2 IREF2 0 100meg
-Xbias2 IREF2 IDET2 ICORE2 VB2 VREF2 VDD 0 fw_bias
+Xbias2 IREF2 IDET2 ICORE2 VB2 VREF2 VREFC2 VDD 0 fw_bias
 Xdet2 RFP2 RFN2 VB2 VB2 IDET2 DET2 REP2 VDD 0 fw_det
 Vin GPH ICORE2 dc 0 ac 1
 Vgn GNH ICORE2 dc 0
@@ -95,6 +96,8 @@ let f_ac = 100e3
 op
 let vref_mv = v(VREF) * 1000
 echo "vref_mv = $&vref_mv"
+let vrefc_mv = v(VREFC) * 1000
+echo "vrefc_mv = $&vrefc_mv"
 let supply = v(VDD)
 set supply = "$&supply"
 

@@ -2,16 +2,22 @@
 
 * the deck must provide nodes Q, DET, REP, GP, GN, VREF, VDD and xcore.o1p/o1n/i2p/i2n,
 * the sources Vbrx (replica gate offset) and Vthr2 (threshold code bit 2), and
-* rising clock edges every 250 ns from 250 ns; Q is read 140 ns after each edge
+* rising clock edges every 250 ns from 250 ns; Q is read 140 ns after each edge; the coarse
+* search also needs node VREFC and the source Vrange (threshold range pin)
 
-* code 0 and code 4, or code 0 alone for a deck that needs only the divider and the offset;
-* such a deck sets search_codes=1 after this line, because ngspice keeps the last definition
-.param search_codes=2
+* code 0, code 4 and code 4 of the coarse range; a deck sets search_codes=1 after this line
+* for code 0 alone (the divider and the offset) or 2 for the fine range alone, because ngspice
+* keeps the last definition
+.param search_codes=3
 .csparam search_codes={search_codes}
+
+* the code of the later searches, the middle code unless make codes sets another
+.param search_code=4
+.csparam search_code={search_code}
 
 .control
 set num_threads=1
-save v(Q) v(DET) v(REP) v(GP) v(GN) v(VREF) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
+save v(Q) v(DET) v(REP) v(GP) v(GN) v(VREF) v(VREFC) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
 
 let period = 250e-9
 let edge_first = 250e-9
@@ -33,10 +39,19 @@ let sentinel = 1e9
 * disagreed with later ones by about 30 uV at tt, so the first code-4 period only settles the
 * replica and re-aims. A search fails once it reaches 40 mV from its start or runs out of
 * 40 edges, which leaves room for a code-4 flip 10 mV from its start.
+* The coarse code-4 search starts at the fine code-4 flip scaled by VREFC / VREF from code 0,
+* since both ranges step the same plates, and 0.65% lower: the coarse plates' recharge droops
+* VREFC more than VREF, and the first 120 runs flipped 0.4 to 1.0% under the plain ratio at the
+* three corners. It settles one period after RANGE rises and the replica's 6 mV jump, steps by
+* 96 uV and ends at 110 uV, 1.2% of its 9 mV: the replica's tail after the jump lands each
+* decision up to 10 uV past its aim, so a bracket of one step can read a little over 96 uV.
 let width_stop_a = 18e-6
 let width_stop_b = 36e-6
+let width_stop_c = 110e-6
 let step_a = 250e-6
 let step_b = 32e-6
+let step_c = 96e-6
+let coarse_aim = 0.9935
 let threshold_per_vref = 0.0401
 let edges = 40
 let reach = 40e-3
@@ -49,13 +64,18 @@ let settling = 0
 let vbr = 0
 let x_idle = sentinel
 let vref_idle = sentinel
+let vrefc_idle = sentinel
 let flip_a = sentinel
 let flip_b = sentinel
+let flip_c = sentinel
 let width_a = sentinel
 let width_b = sentinel
+let width_c = sentinel
 let periods_a = 0
 let periods_b = 0
+let periods_c = 0
 let predicted_b = sentinel
+let predicted_c = sentinel
 let stored = sentinel
 let gain_one = sentinel
 let gain_n = 0
@@ -184,6 +204,14 @@ while k <= edges
         let failed = 1
       end
       let vref_idle = vref_now
+      if search_codes = 3
+        let vrefc_now = sentinel
+        meas tran vrefc_now find v(VREFC) at=$&t_sense
+        if vrefc_now >= sentinel
+          let failed = 1
+        end
+        let vrefc_idle = vrefc_now
+      end
       let x_idle = x_now
       let stored = (o1p_before - o1n_before) - (i2p_before - i2n_before)
     end
@@ -209,7 +237,11 @@ while k <= edges
         let fit_xx = fit_xx + x_now * x_now
         let fit_xs = fit_xs + x_now * swing_in
       else
-        let periods_b = periods_b + 1
+        if search = 2
+          let periods_b = periods_b + 1
+        else
+          let periods_c = periods_c + 1
+        end
       end
     end
 
@@ -219,6 +251,9 @@ while k <= edges
       if settling = 1
         let settling = 0
         let target = predicted_b
+        if search = 3
+          let target = predicted_c
+        end
       else
         if decision = 1
           if hi_known = 0
@@ -243,6 +278,9 @@ while k <= edges
             if search = 2
               let width_stop = width_stop_b
             end
+            if search = 3
+              let width_stop = width_stop_c
+            end
             if hi - lo <= width_stop
               let closed = 1
             end
@@ -259,12 +297,15 @@ while k <= edges
         if search = 2
           let origin = predicted_b
         end
+        if search = 3
+          let origin = predicted_c
+        end
         if abs(target - origin) > reach
           let failed = 1
         end
       end
 
-      * a closed code-0 search moves to code 4, a closed code-4 search ends the run
+      * a closed code-0 search moves to code 4, a closed code-4 search to the coarse range
       if closed = 1
         if search = 1
           let flip_a = target
@@ -276,15 +317,40 @@ while k <= edges
             let lo_known = 0
             let hi_known = 0
             let step = step_b
-            let predicted_b = flip_a + threshold_per_vref * vref_idle
+            let predicted_b = flip_a + threshold_per_vref * search_code / 4 * vref_idle
             let target = predicted_b
             let settling = 1
-            alter vthr2 dc = $&vdd_now
+            if floor(search_code / 4) = 1
+              alter vthr2 dc = $&vdd_now
+            end
+            if floor(search_code / 2) - 2 * floor(search_code / 4) = 1
+              alter vthr1 dc = $&vdd_now
+            end
+            if search_code - 2 * floor(search_code / 2) = 1
+              alter vthr0 dc = $&vdd_now
+            end
           end
         else
-          let flip_b = target
-          let width_b = hi - lo
-          let finished = 1
+          if search = 2
+            let flip_b = target
+            let width_b = hi - lo
+            if search_codes = 2
+              let finished = 1
+            else
+              let search = 3
+              let lo_known = 0
+              let hi_known = 0
+              let step = step_c
+              let predicted_c = flip_a + (flip_b - flip_a) * vrefc_idle / vref_idle * coarse_aim
+              let target = predicted_c
+              let settling = 1
+              alter vrange dc = $&vdd_now
+            end
+          else
+            let flip_c = target
+            let width_c = hi - lo
+            let finished = 1
+          end
         end
       end
 
@@ -316,12 +382,30 @@ if failed = 0
     echo "search periods: $&periods_a at code 0"
   else
     let threshold_mv = (flip_b - x_idle) * 1e3
+    let code_threshold_mv = (flip_b - flip_a) * 1e3
     let res_b_uv = width_b * 1e6
     let miss_b_uv = (flip_b - predicted_b) * 1e6
     echo "threshold_mv = $&threshold_mv"
-    echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code 4"
-    echo "search periods: $&periods_a at code 0, $&periods_b at code 4"
-    echo "code 4 flip from its prediction in uV: $&miss_b_uv"
+    echo "code_threshold_mv = $&code_threshold_mv"
+    if search_codes = 2
+      echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code $&search_code"
+      echo "search periods: $&periods_a at code 0, $&periods_b at code $&search_code"
+    else
+      let threshold_coarse_mv = (flip_c - x_idle) * 1e3
+      let code_threshold_coarse_mv = (flip_c - flip_a) * 1e3
+      let coarse_ratio = (flip_c - flip_a) / (flip_b - flip_a)
+      let res_c_uv = width_c * 1e6
+      let miss_c_uv = (flip_c - predicted_c) * 1e6
+      let vrefc_mv = vrefc_idle * 1e3
+      echo "threshold_coarse_mv = $&threshold_coarse_mv"
+      echo "code_threshold_coarse_mv = $&code_threshold_coarse_mv"
+      echo "coarse_ratio = $&coarse_ratio"
+      echo "VREFC in mV: $&vrefc_mv"
+      echo "search brackets in uV: $&res_a_uv at code 0, $&res_b_uv at code $&search_code, $&res_c_uv at coarse code $&search_code"
+      echo "search periods: $&periods_a at code 0, $&periods_b at code $&search_code, $&periods_c at coarse code $&search_code"
+      echo "coarse code $&search_code flip from its prediction in uV: $&miss_c_uv"
+    end
+    echo "code $&search_code flip from its prediction in uV: $&miss_b_uv"
   end
   let fit_spread = sqrt(abs(fit_n * fit_xx - fit_x * fit_x)) / fit_n
   let gain_spread = 0

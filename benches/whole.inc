@@ -1,5 +1,5 @@
 * whole circuit around the controller, for the word, carrier-free and current records
-* the deck sets amp100 (carrier per pin, V), word_value, mode_value and the envelope source Venv,
+* the deck sets amp100 (carrier per pin, V), word_value, mode_value, range_value and the envelope source Venv,
 * and connects a controller to clk, rst_n, Q, mode_pin, word7 to word0, smp, latr, azr, wake_c and dout_c
 
 * supply and reference current
@@ -25,6 +25,9 @@ Vword2 word2 0 {vdd * (floor(word_value / 4) - 2 * floor(word_value / 8))}
 Vword1 word1 0 {vdd * (floor(word_value / 2) - 2 * floor(word_value / 4))}
 Vword0 word0 0 {vdd * (word_value - 2 * floor(word_value / 2))}
 Vmode mode_pin 0 {vdd * mode_value}
+* threshold range pin of the front end: 0 fine, 1 coarse
+Vrange range_src 0 {vdd * range_value}
+Rrange range_src RANGE 1k
 Vhigh pin_high 0 {vdd}
 Rthr2 pin_high THR2 1k
 Rthr1 0 THR1 1k
@@ -41,7 +44,7 @@ Rsrcn carn carn_r 1.1k
 Cblkp carp_r RFP 201f
 Cblkn carn_r RFN 201f
 
-Xafe RFP RFN IREF smp latr azr THR2 THR1 THR0 Q VDD 0 farwake_afe
+Xafe RFP RFN IREF smp latr azr THR2 THR1 THR0 RANGE Q VDD 0 farwake_afe
 
 * output pins through kit buffers
 XBwake wake wake_c VDD 0 sg13g2_buf_1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Records of the whole circuit: the word at 40 mV-equivalent, no carrier, or a constant carrier.
+"""Records of the whole circuit: the word at 40 mV-equivalent, no carrier, or a constant carrier,
+and the coarse range's record, a word to reject and then a word at 80 mV-equivalent.
 
 The 100 MHz carrier amplitude is first set so that a detector copy steps as far
 as it does at 2.4 GHz and 40 mV peak through the matching network, at this
@@ -38,6 +39,12 @@ CALIBRATION_TOLERANCE = 0.003
 # rf.sp's 2.4 GHz peak a pin, V, and how far its measured pin amplitude may stray
 RF_AMPLITUDE = "pin_amplitude"
 PIN_TOLERANCE = 0.05
+
+# coarse record: a word whose step lies between the fine and coarse middle codes (about 6.3 mV
+# against 3 and 9 mV at tt), two carrier-free bits, then the word at 80 mV, all with RANGE high
+REJECT_AMPLITUDE = 0.030
+COARSE_AMPLITUDE = 0.080
+COARSE_GAP = 2
 
 # Records with noise integrate trapezoidally, with steps up to one noise step. Gear with 1 ns
 # steps damps the 100 MHz carrier, so the step at DET read 4% under a 0.2 ns run (trapezoidal
@@ -156,11 +163,11 @@ def after_netlist(deck, lines):
     return deck[:position.start()] + lines + deck[position.start():]
 
 
-def calibrate(header, folder, pin_amplitude=None):
+def calibrate(header, folder, pin_amplitude=None, name="cal"):
     rf = compose((ROOT / "benches" / "rf.sp").read_text(), header)
     if pin_amplitude is not None:
         rf = after_netlist(rf, f".param {RF_AMPLITUDE}={pin_amplitude:.6g}\n")
-    rf_log = simulate(rf, "cal_2g4", folder)
+    rf_log = simulate(rf, f"{name}_2g4", folder)
     target = figure(rf_log, "step_mv")
     if pin_amplitude is not None:
         pin = figure(rf_log, "pin_mv") / 1000
@@ -172,7 +179,7 @@ def calibrate(header, folder, pin_amplitude=None):
     amplitude = FIRST_AMPLITUDE
     for attempt in range(CALIBRATION_TRIES):
         deck = compose(source, header, f".param amp100={amplitude:.6g}\n")
-        step = figure(simulate(deck, f"cal_100m_{attempt}", folder), "step_mv")
+        step = figure(simulate(deck, f"{name}_100m_{attempt}", folder), "step_mv")
         trials.append((amplitude, step))
         if abs(step / target - 1) <= CALIBRATION_TOLERANCE:
             return target, amplitude, step
@@ -190,12 +197,13 @@ def noise_sources():
 
 
 def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_value=WORD, mode=0,
-               method=RECORD_METHOD, max_step=RECORD_MAX_STEP):
+               method=RECORD_METHOD, max_step=RECORD_MAX_STEP, threshold_range=0):
     """whole-circuit record; noise is the rms current of the record noise at DET and REP, A, or None"""
     pwl = " ".join(f"{t:.6g} {v}" for t, v in points)
     parts = ["record.inc"] + (["record_noise.inc"] if noise is not None else [])
     record = "\n".join((ROOT / "benches" / part).read_text().replace("$ROOT", str(ROOT)) for part in parts)
-    parameters = f".param amp100={amplitude:.6g} word_value={word_value} mode_value={mode}\n"
+    parameters = (f".param amp100={amplitude:.6g} word_value={word_value} mode_value={mode}"
+                  f" range_value={threshold_range}\n")
     vectors = "clk latr dout wake"
     written = "v(clk) v(latr) v(dout) v(wake)"
     if noise is not None:
@@ -224,13 +232,40 @@ def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_va
     )
 
 
-def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=0, noise=None):
-    """the record of one kind: the word sent, no carrier or a constant carrier from the start"""
+def coarse_levels(word_value, mode, reject_level):
+    """envelope levels of the coarse record: the word at reject_level, a gap, the word at 1"""
+    symbols = word_bits.sent_symbols(word_value, 0, mode)
+    return [0] * LEAD_IN + [reject_level * level for level in symbols] + [0] * COARSE_GAP + symbols
+
+
+def coarse_lead_in(word_value, mode):
+    """symbols before the second word, all zero to the coarse range"""
+    return LEAD_IN + len(word_bits.sent_symbols(word_value, 0, mode)) + COARSE_GAP
+
+
+def reject_wake(result, record_start):
+    """1 if the coarse record's flag rose before the second word's last symbol began, which that
+    word's own match cannot do; result is the second word's, from its lead-in at record_start"""
+    last_symbol = record_start + (len(result["sent"]) - 1) * SYMBOL_TIME
+    return int(result["rose"] is not None and result["rose"] < last_symbol)
+
+
+def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=0, noise=None,
+                reject_level=None, threshold_range=0):
+    """the record of one kind: the word sent, no carrier, a constant carrier from the start, or
+    the coarse record, whose first word runs at reject_level of the carrier"""
     levels = word_bits.sent_symbols(word_value, LEAD_IN, mode)
+    if carrier == "coarse":
+        if reject_level is None or not 0 < reject_level < 1:
+            raise BenchError(f"the coarse record's first word needs a level between 0 and 1, not {reject_level}")
+        levels = coarse_levels(word_value, mode, reject_level)
     stop = first + len(levels) * SYMBOL_TIME + TAIL
     if carrier == "word":
         points = envelope(levels, first, SYMBOL_TIME, CARRIER_EDGE)
         title = "word record of the whole circuit, the controller in Icarus"
+    elif carrier == "coarse":
+        points = envelope(levels, first, SYMBOL_TIME, CARRIER_EDGE)
+        title = "coarse-range record of the whole circuit, the controller in Icarus"
     elif carrier == "none":
         points = [(0.0, 0)]
         title = "carrier-free record of the whole circuit, the controller in Icarus"
@@ -239,7 +274,8 @@ def record_deck(header, amplitude, first, carrier="word", word_value=WORD, mode=
         title = "constant-carrier record of the whole circuit, the controller in Icarus"
     else:
         raise BenchError(f"no record with carrier {carrier}")
-    return whole_deck(title, header, amplitude, points, stop, "word.dat", noise, word_value, mode)
+    return whole_deck(title, header, amplitude, points, stop, "word.dat", noise, word_value, mode,
+                      threshold_range=threshold_range)
 
 
 def check_noise(columns, noise):
@@ -276,8 +312,11 @@ def main(argv=None):
     parser.add_argument("--mode", type=int, choices=(word_bits.EIGHT_BIT, word_bits.MANCHESTER),
                         default=word_bits.EIGHT_BIT, help="controller mode: 0 the 8-bit word, 1 Manchester")
     parser.add_argument("--word", type=lambda text: int(text, 0), default=WORD, help="WORD pins")
-    parser.add_argument("--carrier", choices=("word", "none", "constant"), default="word",
-                        help="the word sent, no carrier, or a constant carrier through the record")
+    parser.add_argument("--carrier", choices=("word", "none", "constant", "coarse"), default="word",
+                        help="the word sent, no carrier, a constant carrier through the record, or the "
+                             "coarse record, a word at 30 mV and then one at 80 mV")
+    parser.add_argument("--range", type=int, choices=(0, 1), dest="threshold_range",
+                        help="RANGE pin, 0 fine and 1 coarse; the coarse record's default is 1, the others' 0")
     parser.add_argument("--bit-delay", type=float, default=BIT_DELAY * 1e9,
                         help="delay of the bit edges after a clock edge, ns")
     args = parser.parse_args(argv)
@@ -285,11 +324,25 @@ def main(argv=None):
         print("word: WORD holds eight bits", file=sys.stderr)
         return 2
     first = CLOCK_EDGE + args.bit_delay * 1e-9
+    threshold_range = args.threshold_range
+    if threshold_range is None:
+        threshold_range = 1 if args.carrier == "coarse" else 0
 
     try:
         folder, vdd, header = bench_setup(os.environ)
         amplitude = 0.0
-        if args.carrier != "none":
+        reject_level = None
+        if args.carrier == "coarse":
+            target, amplitude, step = calibrate(header, folder, COARSE_AMPLITUDE, "cal_wake")
+            reject_target, reject_amplitude, reject_step = calibrate(header, folder, REJECT_AMPLITUDE, "cal_reject")
+            reject_level = reject_amplitude / amplitude
+            print(f"step_2g4_mv = {target:.4f}")
+            print(f"step_100m_mv = {step:.4f}")
+            print(f"amp100_mv = {amplitude * 1000:.4f}")
+            print(f"step_reject_2g4_mv = {reject_target:.4f}")
+            print(f"step_reject_100m_mv = {reject_step:.4f}")
+            print(f"amp100_reject_mv = {reject_amplitude * 1000:.4f}")
+        elif args.carrier != "none":
             target, amplitude, step = calibrate(header, folder)
             print(f"step_2g4_mv = {target:.4f}")
             print(f"step_100m_mv = {step:.4f}")
@@ -299,12 +352,24 @@ def main(argv=None):
         print(f"record_noise_uv = {noise_uv:.2f}")
         print(f"record_noise_na = {noise_na:.4f}")
 
-        simulate(record_deck(header, amplitude, first, args.carrier, args.word, args.mode, noise), "record", folder)
+        print(f"threshold_range = {threshold_range}")
+        simulate(record_deck(header, amplitude, first, args.carrier, args.word, args.mode, noise,
+                             reject_level, threshold_range), "record", folder)
         columns = word_bits.read_columns(pathlib.Path(folder) / "word.dat")
         rms = check_noise(columns, noise)
         print(f"injected_noise_na = {math.sqrt(sum(value ** 2 for value in rms.values()) / len(rms)) * 1e9:.4f}")
         if args.carrier == "word":
             word_bits.report(word_bits.decide(columns, args.word, LEAD_IN, first, SYMBOL_TIME, vdd, args.mode))
+        elif args.carrier == "coarse":
+            # the first word's decisions are judged by the flag, the second word's as the word record's
+            lead_in = coarse_lead_in(args.word, args.mode)
+            whole = word_bits.decide(columns, args.word, lead_in, first, SYMBOL_TIME, vdd, args.mode)
+            second_start = first + (lead_in - COARSE_GAP) * SYMBOL_TIME
+            second = word_bits.decide(columns, args.word, COARSE_GAP, second_start, SYMBOL_TIME, vdd, args.mode)
+            print("decisions through the record: " + " ".join("".join(map(str, group)) for group in whole["by_symbol"]))
+            print(f"reject_ones = {sum(sum(group) for group in whole['by_symbol'][:lead_in - COARSE_GAP])}")
+            word_bits.report(second)
+            print(f"reject_wake = {reject_wake(second, second_start)}")
         else:
             word_bits.report_ones(word_bits.ones(columns, vdd))
     except (BenchError, word_bits.RecordError, OSError, ValueError) as error:

@@ -1,4 +1,4 @@
-.subckt farwake_afe RFP RFN IREF SMP_REQ LATR_REQ AZR_REQ THR2 THR1 THR0 Q VDD VSS
+.subckt farwake_afe RFP RFN IREF SMP_REQ LATR_REQ AZR_REQ THR2 THR1 THR0 RANGE Q VDD VSS
 
 * phase requests from the controller, kit buffers so no logic output drives a switch line
 XBsmp SMP SMP_REQ VDD VSS sg13g2_buf_2
@@ -6,13 +6,13 @@ XBlatr LATR LATR_REQ VDD VSS sg13g2_buf_2
 XBazr AZR AZR_REQ VDD VSS sg13g2_buf_2
 
 * bias tree and detector, the replica's gates share VB
-Xbias IREF IDET ICORE VB VREF VDD VSS fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDD VSS fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD VSS fw_det
 
 * slicer
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD VSS fw_phase
 Xsampler DET REP GP GN TK TKB SH SHB VDD VSS fw_sampler
-Xthresh GP GN THR2 THR1 THR0 VREF SH VDD VSS fw_thresh
+Xthresh GP GN THR2 THR1 THR0 RANGE VREF VREFC SH VDD VSS fw_thresh
 Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS fw_core
 
 * wire estimates, about 0.2 fF/um of minimum metal
@@ -20,6 +20,7 @@ Cwdet DET VSS 5f
 Cwrep REP VSS 5f
 Cwvb VB VSS 10f
 Cwvref VREF VSS 10f
+Cwvrefc VREFC VSS 10f
 Cwicore ICORE VSS 10f
 Cwidet IDET VSS 5f
 Cwsmp SMP VSS 5f

@@ -1,16 +1,24 @@
-.subckt fw_thresh GP GN THR2 THR1 THR0 VREF SH VDD VSS
+.subckt fw_thresh GP GN THR2 THR1 THR0 RANGE VREF VREFC SH VDD VSS
 
 * bit gating, a plate steps only when its bit is set
 XG0 n0 s0 SH THR0 VDD VSS fw_thresh_bit
 XG1 n1 s1 SH THR1 VDD VSS fw_thresh_bit
 XG2 n2 s2 SH THR2 VDD VSS fw_thresh_bit
 
-* plate drivers, VREF while n is high and VSS while s is high
-XB0R b0 n0 VREF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* range select, a static pin: the plate drivers take VREF (fine) or VREFC (coarse, three times
+* VREF) through one nmos each; at 0.075 to 0.29 V the gates have 0.9 V or more of drive, about
+* 2 kOhm, and the selected reference only recharges the plates while SH is low
+XIRP rangeb RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XIRN rangeb RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XSF vrs rangeb VREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSC vrs RANGE VREFC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* plate drivers, the selected reference while n is high and VSS while s is high
+XB0R b0 n0 vrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XB0S b0 s0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XB1R b1 n1 VREF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XB1R b1 n1 vrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XB1S b1 s1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XB2R b2 n2 VREF VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XB2R b2 n2 vrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XB2S b2 s2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * binary array on GP, 1.14 um square units of about 2.1 fF

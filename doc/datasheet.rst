@@ -12,12 +12,12 @@ Block diagram
 
 .. code-block:: text
 
-    RFP ──┐                       ┌──────── fw_thresh ◄── THR[2:0], VREF
+    RFP ──┐                       ┌──────── fw_thresh ◄── THR[2:0], RANGE, VREF, VREFC
     RFN ──┤ fw_det   DET ┐        │ GP
           │ (pair +      ├─ fw_sampler ── GP/GN ── fw_core ── Q ──► farwake_ctrl ──► WAKE, DOUT
      VB ──┤  replica) REP┘   (Cs, track,   (preamp 1, C1, preamp 2,       ▲   │
           └───────┘           short)        C2, StrongARM + SR latch)     │   │ SMP, LATR, AZR
-    IREF ─► fw_bias ─► VB, VREF, IDET, ICORE              ▲               │   ▼
+    IREF ─► fw_bias ─► VB, VREF, VREFC, IDET, ICORE       ▲               │   ▼
                                                       fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0], MODE
 
 Pins
@@ -54,6 +54,9 @@ Pins
    * - THR[2:0]
      - in
      - threshold code, 4 is the middle code
+   * - RANGE
+     - in
+     - threshold range, static: 0 the fine range (about 0.75 mV a code), 1 the coarse range (about 2.25 mV a code) for strong links and nearby interferers
    * - WAKE
      - out
      - asserted on a match and held until reset

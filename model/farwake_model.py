@@ -30,6 +30,7 @@ CHARGE = 1.602176634e-19
 WORD = 0xB4
 WORD_BITS = 8
 AMPLITUDE_MV = 40.0
+COARSE_AMPLITUDE_MV = 80.0
 WORDS = 10_000
 MISSED_PER_WORD = 1e-3
 FALSE_WAKE_THRESHOLD_MV = 1.0
@@ -45,6 +46,7 @@ SPREADS = (("spec", OFFSET_SIGMA_MV), ("measured", MEASURED_OFFSET_SIGMA_MV))
 
 # threshold code search
 CODES = range(8)
+MIDDLE_CODE = 4
 FALSE_WAKES_LIMIT_PER_MIN = 1.0
 WORST_PART_SIGMAS = 3.0
 
@@ -82,7 +84,7 @@ SEARCH_DECK = ROOT / "benches" / "slicer.sp"
 CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh", "fw_core"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
-SLICER_FIGURES = ["vref_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
+SLICER_FIGURES = ["vref_mv", "vrefc_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
                   "share_code0", "share_code4", "share_code5", "held_area_det", "held_area_rep"]
 
 # trrandom step of the record noise at DET and REP (benches/record_noise.inc)
@@ -92,6 +94,7 @@ PARAMETERS = (
     "slope_factor", "step_scale", "ut_mv", "tau_attack_ns", "tau_decay_ns",
     "vref_mv", "threshold_mv", "code_step_mv", "divider_static", "divider",
     "det_noise_uv", "stage_noise_uv", "ktc_noise_uv", "noise_uv",
+    "vrefc_mv", "threshold_coarse_mv", "code_step_coarse_mv",
 )
 
 
@@ -595,6 +598,9 @@ def parameters_from_runs(detector, slicer, temperature_c):
     threshold_mv = slicer["vref_mv"] * middle_ff / sampling_ff * static_over_transient
     code_step_mv = slicer["vref_mv"] * unit_ff / sampling_ff * static_over_transient
 
+    # the coarse range steps the same plates from VREFC
+    coarse_per_fine = slicer["vrefc_mv"] / slicer["vref_mv"]
+
     noise_uv, ktc_uv = slicer_noise_uv(slicer, temperature_c, divider)
 
     params = {
@@ -606,6 +612,9 @@ def parameters_from_runs(detector, slicer, temperature_c):
         "vref_mv": slicer["vref_mv"],
         "threshold_mv": threshold_mv,
         "code_step_mv": code_step_mv,
+        "vrefc_mv": slicer["vrefc_mv"],
+        "threshold_coarse_mv": threshold_mv * coarse_per_fine,
+        "code_step_coarse_mv": code_step_mv * coarse_per_fine,
         "divider_static": divider_static,
         "divider": divider,
         "det_noise_uv": slicer["det_noise_uv"],
@@ -698,6 +707,20 @@ def read_parameters(path):
     return check(params)
 
 
+def coarse_middle_code(params, draws):
+    """missed words at 80 mV and the sensitivity, 8-bit mode, at the coarse range's middle code"""
+    at_code = {**params, "threshold_mv": params["threshold_coarse_mv"]}
+    return {"missed_words": missed_words(COARSE_AMPLITUDE_MV, at_code, draws),
+            "sensitivity": sensitivity_mv(at_code, draws)}
+
+
+def range_rates(params, mode):
+    """false wakes a minute at each code of both ranges, for a part with no offset"""
+    sigma = params["noise_uv"] / 1000
+    return {name: [mode.false_wakes(sigma, params[step] * code) for code in CODES]
+            for name, step in (("fine", "code_step_mv"), ("coarse", "code_step_coarse_mv"))}
+
+
 # report
 
 def run_model(params, draws=None):
@@ -710,6 +733,8 @@ def run_model(params, draws=None):
         "manchester_worst_part": middle_code_worst_part(params),
         "phase_margins_mv": phase_margins_mv(params),
         "two_bit_min_mv": min_detected_amplitude_mv(params),
+        "coarse": coarse_middle_code(params, draws),
+        "range_rates": {mode.name: range_rates(params, mode) for mode in MODES},
     }
     for mode in MODES:
         prefix = "" if mode is WORD_MODE else f"{mode.name}_"
@@ -739,7 +764,8 @@ def report(params, results):
     for name in ("slope_factor", "step_scale", "ut_mv"):
         print(f"{name} = {params[name]:.5g}")
     print(f"step_40_mv = {float(step_mv(AMPLITUDE_MV, params)):.4f}")
-    for name in ("tau_attack_ns", "tau_decay_ns", "vref_mv", "threshold_mv", "code_step_mv"):
+    for name in ("tau_attack_ns", "tau_decay_ns", "vref_mv", "threshold_mv", "code_step_mv",
+                 "vrefc_mv", "threshold_coarse_mv", "code_step_coarse_mv"):
         print(f"{name} = {params[name]:.5g}")
 
     # divider from REP - DET to GP - GN, static from the held slicer's capacitances
@@ -775,6 +801,16 @@ def report(params, results):
     print(f"phase_margin_ones_mv = {ones:.4f}")
     print(f"phase_margin_zeros_mv = {zeros:.4f}")
     print(f"two_bit_min_mv = {results['two_bit_min_mv']:.4f}")
+
+    # coarse range at its middle code, 8-bit mode
+    coarse = results["coarse"]
+    print(f"coarse_missed_words = {coarse['missed_words']}")
+    print_sensitivity("coarse_sensitivity_mv", coarse["sensitivity"])
+    print(f"coarse_false_wakes_per_min = {results['range_rates']['word']['coarse'][MIDDLE_CODE]:.4g}")
+    for mode in MODES:
+        for name, rates in results["range_rates"][mode.name].items():
+            listed = ", ".join(f"{rate:.3g}" for rate in rates)
+            print(f"{mode.name} mode, {name} range: false wakes a minute at codes 0 to 7, no offset: {listed}")
 
     # lowest quiet code of each mode under each spread
     print(f"threshold codes at {params['code_step_mv']:.4f} mV a step, false wakes a minute of the worst part "

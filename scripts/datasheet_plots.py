@@ -34,19 +34,30 @@ def corner_parameters(run):
     return params
 
 
-def slicer_thresholds(run):
-    """threshold_mv of every slicer run, by corner"""
+def slicer_thresholds(run, row="threshold"):
+    """figures of one slicer row in every run, by corner"""
     found = {corner: [] for corner in CORNERS}
     with open(run / "spec" / "values.csv") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "threshold":
+        for entry in csv.DictReader(handle):
+            if entry["row"] != row:
                 continue
-            corner = row["where"].split()[0].rstrip(",")
+            corner = entry["where"].split()[0].rstrip(",")
             if corner in found:
-                found[corner].append(float(row["value"]))
+                found[corner].append(float(entry["value"]))
     if not all(found.values()):
-        raise SystemExit("values.csv holds no threshold figures for every corner")
+        raise SystemExit(f"values.csv holds no {row} figures for every corner")
     return found
+
+
+def code_ladder(path):
+    """thresholds of every code of both ranges at tt from make codes, or None"""
+    if path is None:
+        return None
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if [int(row["code"]) for row in rows] != list(CODES):
+        raise SystemExit(f"{path} does not hold codes 0 to 7")
+    return {name: [float(row[f"{name}_mv"]) for row in rows] for name in ("fine", "coarse")}
 
 
 def finish(figure, axes, path, title):
@@ -74,19 +85,24 @@ def detector_step(params, path):
     finish(figure, axes, path, "Detector step")
 
 
-def threshold(params, measured, path):
+def threshold(params, measured, path, ladder=None):
     figure, axes = plt.subplots(figsize=SIZE)
     for offset, corner in zip((-0.12, 0.0, 0.12), CORNERS):
-        axes.plot(CODES, CODES * params[corner]["code_step_mv"], "-o", color=COLOURS[corner],
-                  markersize=3, linewidth=1, label=f"{corner}, VREF Ct / Cs")
-        runs = measured[corner]
-        axes.errorbar([4 + offset], [np.mean(runs)],
-                      yerr=[[np.mean(runs) - min(runs)], [max(runs) - np.mean(runs)]],
-                      fmt="s", color=COLOURS[corner], markersize=3, capsize=3,
-                      label=f"{corner}, slicer bench, {len(runs)} runs")
+        for name, step, style in (("fine", "code_step_mv", "-o"), ("coarse", "code_step_coarse_mv", "--o")):
+            axes.plot(CODES, CODES * params[corner][step], style, color=COLOURS[corner], markersize=3,
+                      linewidth=1, label=f"{corner}, {name}, VREF Ct / Cs" if name == "fine" else None)
+            runs = measured[name][corner]
+            axes.errorbar([4 + offset], [np.mean(runs)],
+                          yerr=[[np.mean(runs) - min(runs)], [max(runs) - np.mean(runs)]],
+                          fmt="s", color=COLOURS[corner], markersize=3, capsize=3,
+                          label=f"{corner}, slicer bench, {len(runs)} runs" if name == "fine" else None)
+    if ladder is not None:
+        for name, marker in (("fine", "x"), ("coarse", "+")):
+            axes.plot(CODES, ladder[name], marker, color="#208040", markersize=6, label=f"tt, {name}, make codes")
+    axes.plot([], [], "k--", linewidth=1, label="coarse range, dashed")
     axes.set_xlabel("THR code")
     axes.set_ylabel("threshold at the detector output (mV)")
-    finish(figure, axes, path, "Threshold against code")
+    finish(figure, axes, path, "Threshold against code, both ranges")
 
 
 def missed_words(params, path):
@@ -134,18 +150,20 @@ def main():
     parser.add_argument("run", nargs="?", default="build/signoff/farwake",
                         help="folder of the sign-off run of signoff/farwake.toml")
     parser.add_argument("-o", "--output", default="doc")
+    parser.add_argument("--codes", help="codes.csv of make codes, for every code at tt")
     args = parser.parse_args()
 
     run = pathlib.Path(args.run)
     output = pathlib.Path(args.output)
     try:
         params = corner_parameters(run)
-        measured = slicer_thresholds(run)
+        measured = {"fine": slicer_thresholds(run), "coarse": slicer_thresholds(run, "threshold_coarse")}
+        ladder = code_ladder(args.codes)
     except (model.ModelError, OSError, KeyError, ValueError) as error:
         raise SystemExit(f"datasheet_plots: {error}")
 
     detector_step(params, output / "detector_step.png")
-    threshold(params, measured, output / "threshold_codes.png")
+    threshold(params, measured, output / "threshold_codes.png", ladder)
     missed_words(params, output / "missed_words.png")
     false_wakes(params, output / "false_wakes.png")
 

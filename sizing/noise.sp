@@ -7,7 +7,7 @@ Vdd VDD 0 dc {vdd} ac 1
 Iref 0 IREF 1u
 Rref IREF 0 100meg
 
-Xbias IREF IDET ICORE VB VREF VDD 0 fw_bias
+Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
 
 * carrier-free network and ports as the detector's source impedance, as in the model's deck
@@ -41,7 +41,7 @@ Rthr0 0 THR0 1k
 
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
 Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
-Xthresh GP GN THR2 THR1 THR0 VREF SH VDD 0 fw_thresh
+Xthresh GP GN THR2 THR1 THR0 0 VREF VREFC SH VDD 0 fw_thresh
 Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
 XBq q_load Q VDD 0 sg13g2_buf_1
 

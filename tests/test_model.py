@@ -30,7 +30,8 @@ def params(**changes):
         "slope_factor": 1.4, "step_scale": 1.0, "ut_mv": UT, "tau_attack_ns": 30.0,
         "tau_decay_ns": 60.0, "vref_mv": 75.0, "threshold_mv": 3.0, "code_step_mv": 0.75,
         "divider_static": 0.8, "divider": 0.75, "det_noise_uv": 300.0, "stage_noise_uv": 60.0,
-        "ktc_noise_uv": 230.0, "noise_uv": 400.0,
+        "ktc_noise_uv": 230.0, "noise_uv": 400.0, "vrefc_mv": 225.0, "threshold_coarse_mv": 9.0,
+        "code_step_coarse_mv": 2.25,
     }
     values.update(changes)
     return values
@@ -444,7 +445,7 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 # block parameters
 
 def slicer_figures(**changes):
-    figures = {"vref_mv": 80.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
+    figures = {"vref_mv": 80.0, "vrefc_mv": 240.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
                "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02,
                "divider": 1.0, "sampled_noise_uv": 250.0, "held_area_det": 2.5e16, "held_area_rep": 2.5e16}
     figures.update(changes)
@@ -675,3 +676,61 @@ def test_record_noise_step_is_the_include_step():
     # the word bench reads the same step for its noise check and limits the record's step to it
     assert model.word.noise_sources()[1] == pytest.approx(model.RECORD_NOISE_STEP_S)
     assert model.word.RECORD_MAX_STEP == pytest.approx(model.RECORD_NOISE_STEP_S)
+
+
+# coarse range
+
+@pytest.mark.parametrize("vrefc, ratio", [(240.0, 3.0), (200.0, 2.5)])
+def test_coarse_range_from_known_runs(vrefc, ratio):
+    values = model.parameters_from_runs(detector_figures(), slicer_figures(vrefc_mv=vrefc), 27.0)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
+    assert values["threshold_coarse_mv"] == pytest.approx(ratio * 80.0 * 8.0 / 200.0)
+    assert values["code_step_coarse_mv"] == pytest.approx(ratio * 80.0 * 2.0 / 200.0)
+
+
+@pytest.mark.parametrize("vrefc", [float("nan"), -240.0, 0.0])
+def test_garbled_coarse_reference_fails(vrefc):
+    with pytest.raises(model.ModelError, match="vrefc_mv|threshold_coarse_mv"):
+        model.parameters_from_runs(detector_figures(), slicer_figures(vrefc_mv=vrefc), 27.0)
+
+
+def test_missing_coarse_reference_fails():
+    text = "".join(f"{name} = 1.0\n" for name in model.SLICER_FIGURES if name != "vrefc_mv")
+    with pytest.raises(model.ModelError, match="vrefc_mv"):
+        model.deck_figures(text, model.SLICER_FIGURES, "model_slicer")
+
+
+def test_coarse_middle_code_wakes_above_its_threshold_only():
+    draws = model.Draws(words=200, seed=1)
+    step_80 = float(model.step_mv(model.COARSE_AMPLITUDE_MV, params()))
+    assert model.coarse_middle_code(params(threshold_coarse_mv=0.5 * step_80), draws)["missed_words"] == 0
+    assert model.coarse_middle_code(params(threshold_coarse_mv=1.5 * step_80), draws)["missed_words"] == 200
+
+
+def test_coarse_sensitivity_is_the_fine_one_at_the_coarse_threshold():
+    draws = model.Draws(words=200, seed=1)
+    coarse = model.coarse_middle_code(params(threshold_coarse_mv=9.0), draws)["sensitivity"]
+    assert coarse == model.sensitivity_mv(params(threshold_mv=9.0), draws)
+    assert coarse > model.sensitivity_mv(params(), draws)
+
+
+def test_range_rates_step_three_times_as_far():
+    values = params(code_step_mv=0.75, code_step_coarse_mv=2.25, noise_uv=400.0)
+    for mode in model.MODES:
+        rates = model.range_rates(values, mode)
+        assert rates["fine"][0] == rates["coarse"][0] == pytest.approx(mode.false_wakes(0.4, 0.0))
+        assert rates["coarse"][1] == pytest.approx(rates["fine"][3])
+        assert rates["coarse"][2] == pytest.approx(rates["fine"][6])
+        assert 0 < rates["coarse"][1] < rates["fine"][1]
+
+
+def test_coarse_figures_are_printed(capsys):
+    values = params(threshold_coarse_mv=9.0, code_step_coarse_mv=2.25)
+    results = model.run_model(values, model.Draws(words=200, seed=1))
+    model.report(values, results)
+    figures = model.word.figures(capsys.readouterr().out)
+    assert figures["threshold_coarse_mv"] == pytest.approx(9.0)
+    assert figures["coarse_missed_words"] == results["coarse"]["missed_words"]
+    assert figures["coarse_sensitivity_mv"] == pytest.approx(results["coarse"]["sensitivity"], rel=1e-3)
+    rate = model.false_wakes_per_minute(0.4, 9.0)
+    assert figures["coarse_false_wakes_per_min"] == pytest.approx(rate, rel=1e-3)

@@ -171,3 +171,33 @@ def test_noise_off_the_current_asked_for_fails(scale):
 def test_stalled_noise_fails():
     with pytest.raises(word.word_bits.RecordError):
         word.check_noise(noise_record(1.0, stall_at=300), 14e-9)
+
+
+# coarse record
+
+def test_coarse_record_levels_and_pins():
+    levels = word.coarse_levels(0xB4, 0, 0.4)
+    bits = [1, 0, 1, 1, 0, 1, 0, 0]
+    assert levels == [0, 0] + [0.4 * bit for bit in bits] + [0, 0] + bits
+    assert word.coarse_lead_in(0xB4, 0) == 12
+    assert word.coarse_lead_in(0xB4, 1) == 2 + 16 + 2
+    deck = word.record_deck("* header\n", 0.2, 1.09e-6, carrier="coarse", reject_level=0.4, threshold_range=1)
+    assert "tran 0.2n 2.209e-05 0 5e-09" in deck
+    assert "range_value=1" in deck
+    # the first word's carrier rises to 0.4 at bit 2, the second's to 1 at bit 12
+    assert "3.09e-06 0 3.092e-06 0.4" in deck
+    assert "1.309e-05 0.0 1.3092e-05 1 " in deck
+    assert "range_value=0" in word.record_deck("* header\n", 0.2, 1.09e-6)
+
+
+@pytest.mark.parametrize("level", [None, 0.0, 1.0, 1.6])
+def test_coarse_record_needs_a_level_below_the_carrier(level):
+    with pytest.raises(word.BenchError):
+        word.record_deck("* header\n", 0.2, 1.09e-6, carrier="coarse", reject_level=level)
+
+
+@pytest.mark.parametrize("rose, expected", [(None, 0), (4.5e-6, 1), (19.5e-6, 1), (20.3e-6, 0)])
+def test_reject_wake_only_before_the_second_words_last_bit(rose, expected):
+    # the second word's lead-in starts at 11.09 us, so its last bit starts at 20.09 us
+    result = {"sent": [0] * 2 + [1, 0, 1, 1, 0, 1, 0, 0], "rose": rose}
+    assert word.reject_wake(result, 11.09e-6) == expected

@@ -13,6 +13,7 @@ Crep REP 0 1p
 * phase requests of the slicer bench
 Vsmp SMP 0 PULSE(0 1.2 250n 0.5n 0.5n 124.5n 250n)
 Vthr2 THR2 0 dc 0
+Vrange RANGE 0 dc 0
 
 * sample at the rising edge, hold while SMP is high
 Bdiff diff 0 V = v(REP) - v(DET)
@@ -20,9 +21,11 @@ Ssample diff held 0 SMP sample_switch
 Chold held 0 1p
 .model sample_switch sw vt=-0.6 vh=0 ron=10 roff=1e12
 
-* inputs of the first stage, the held difference less the code threshold times the divider
-Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
-Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - (v(THR2) > 0.6 ? 3m : 0)) : 0)
+* inputs of the first stage, the held difference less the code threshold times the divider;
+* code 4 is 3 mV in the fine range and coarse_thr (each case's) in the coarse range
+Bthr thr 0 V = v(THR2) > 0.6 ? (v(RANGE) > 0.6 ? {coarse_thr} : 3m) : 0
+Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - v(thr)) : 0)
+Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - v(thr)) : 0)
 
 
 * inject is a step on the first stage's output difference in every amplify phase, as the switches give

@@ -1,6 +1,7 @@
 slicer search on a comparator that never says one
-.param offset=1 stage_offset=0 idle=0 gain_one=8 divider=0.9 vref=75m
+.param offset=1 stage_offset=0 idle=0 gain_one=8 divider=0.9 vref=75m coarse_thr=9m
 .include tests/cases/slicer_ideal.inc
+Vrefc VREFC 0 225m
 Vref VREF 0 {vref}
 Xcore GP GN SMP Q ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
 .include benches/slicer_search.inc
