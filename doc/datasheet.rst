@@ -1,7 +1,7 @@
 farwake datasheet
 =================
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 25.9 uA (current bench at tt in the Manchester mode, extracted core).
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 26.9 uA (current bench at tt in the Manchester mode, extracted core, CI run of commit d61ba5d).
 
 Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``, by ``make signoff``), and says whether it comes from the model, the schematic or the extracted core.
 
@@ -164,50 +164,79 @@ Read one chip late, a word gives valid bits only where its neighbouring bits are
 Threshold codes
 ---------------
 
-The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, as long as the sampling capacitors settle to DET and REP in every track window. The track switches measure 6.1 to 24.9 kOhm at the three corners and 25.1 kOhm at the worst crossing of the specification's ranges (slow MOS with fast passives at 1.08 V and -20 C), so the divider from REP - DET to GP - GN that the slicer's transient measures lies within 1.1% of the capacitor ratio at every corner. At that crossing the slicer reads 2.62 mV against 2.65 mV from the ratio, where the first switches, near their threshold there, gave 3.61 mV. The table gives VREF Ct / Cs from the model's block runs (extracted core), scaled by the ratio of the static to the transient divider. The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
+The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, as long as the sampling capacitors settle to DET and REP in every track window. The track switches measure 6.1 to 24.9 kOhm at the three corners and 25.1 kOhm at the worst crossing of the specification's ranges (slow MOS with fast passives at 1.08 V and -20 C), so the divider from REP - DET to GP - GN that the slicer's transient measures lies within 1.1% of the capacitor ratio at every corner. At that crossing the slicer reads 2.62 mV against 2.65 mV from the ratio, where the first switches, near their threshold there, gave 3.61 mV. The table gives VREF Ct / Cs and VREFC Ct / Cs from the model's block runs (extracted core, CI run of commit d61ba5d on 2026-12-26), scaled by the ratio of the static to the transient divider. The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 16 14 14 14 14 14 14
 
    * - THR[2:0]
-     - slow (mV)
-     - tt (mV)
-     - fast (mV)
+     - fine, slow (mV)
+     - fine, tt (mV)
+     - fine, fast (mV)
+     - coarse, slow (mV)
+     - coarse, tt (mV)
+     - coarse, fast (mV)
    * - 0 (000)
+     - 0.00
+     - 0.00
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
    * - 1 (001)
      - 0.81
      - 0.75
-     - 0.70
+     - 0.69
+     - 2.42
+     - 2.25
+     - 2.08
    * - 2 (010)
      - 1.61
      - 1.50
      - 1.39
+     - 4.83
+     - 4.50
+     - 4.17
    * - 3 (011)
      - 2.42
      - 2.25
-     - 2.09
+     - 2.08
+     - 7.25
+     - 6.75
+     - 6.25
    * - 4 (100)
      - 3.22
      - 3.00
      - 2.78
+     - 9.66
+     - 9.00
+     - 8.34
    * - 5 (101)
      - 4.03
      - 3.75
-     - 3.48
+     - 3.47
+     - 12.08
+     - 11.25
+     - 10.42
    * - 6 (110)
-     - 4.84
+     - 4.83
      - 4.50
-     - 4.18
+     - 4.17
+     - 14.49
+     - 13.50
+     - 12.51
    * - 7 (111)
      - 5.64
-     - 5.26
-     - 4.87
+     - 5.25
+     - 4.86
+     - 16.91
+     - 15.75
+     - 14.59
 
-At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV at slow, tt and fast (the same runs, schematic bias tree).
+At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV and VREFC 242.3, 225.8 and 207.9 mV at slow, tt and fast (the same runs, schematic bias tree).
+
+RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.991 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. The threshold plot under Plots shows both ranges against code.
 
 Electrical characteristics
 --------------------------
@@ -228,10 +257,10 @@ Every figure in this section comes from the sign-off run, except the rows whose 
    * - Supply current
      - tt, no carrier, MODE high, controller as kit cells, IREF included, four clock periods from 1.25 us
      - 
-     - 25.9
+     - 26.9
      - 
      - uA
-     - current bench, extracted core, ``signoff sim`` of 2026-12-26
+     - current bench, extracted core, CI run of commit d61ba5d (2026-12-26)
    * - Wake on the word, MODE low
      - word 0xB4 at 40 mV-equivalent after two carrier-free bits, bit edges 90 ns after a CLK edge
      - 
@@ -291,10 +320,10 @@ Every figure in this section comes from the sign-off run, except the rows whose 
    * - Detector-to-replica mismatch
      - tt, sigma of 40 samples
      - 
-     - 0.284
+     - 0.278
      - 
      - mV
-     - detmatch bench, schematic
+     - detmatch bench, schematic, CI run of commit d61ba5d
    * - Track switch resistance
      - at DET, tracking
      - 6.1
@@ -311,46 +340,81 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - switch_ron bench, schematic, ``signoff sim`` of 2026-12-26
    * - Sampler divider, transient against static
      - REP - DET to GP - GN
-     - -1.05
-     - -0.24
-     - -0.07
+     - -0.93
+     - -0.19
+     - 0.04
      - %
-     - model bench, extracted core
+     - model bench, extracted core, CI run of commit d61ba5d
    * - Slicer offset after autozero
      - code 0, referred to REP - DET, sigma of 40 samples at each corner
-     - 0.224
-     - 0.224
-     - 0.260
+     - 0.216
+     - 0.216
+     - 0.251
      - mV
-     - slicer bench, extracted core (tt, slow, fast)
+     - slicer bench, extracted core (tt, slow, fast), CI run of commit d61ba5d
    * - Slicer offset after autozero, single runs
      - code 0, 120 runs
-     - -0.680
+     - -0.717
      - 
-     - 0.607
+     - 0.873
      - mV
-     - slicer bench, extracted core
+     - slicer bench, extracted core, CI run of commit d61ba5d
    * - Offset before autozero
      - sigma of 40 samples at each corner
-     - 7.04
-     - 7.23
-     - 7.60
+     - 6.13
+     - 6.19
+     - 6.32
      - mV
-     - slicer bench, extracted core
+     - slicer bench, extracted core, CI run of commit d61ba5d
    * - Threshold at code 4
      - including residual offset, 120 runs
-     - 1.945
-     - 3.146
-     - 3.727
+     - 2.014
+     - 3.062
+     - 4.169
      - mV
-     - slicer bench, extracted core (typ is the tt mean)
+     - slicer bench, extracted core (typ is the tt mean), CI run of commit d61ba5d
+   * - Threshold at code 4, RANGE high
+     - including residual offset, 120 runs
+     - 7.609
+     - 9.020
+     - 10.602
+     - mV
+     - slicer bench, extracted core (typ is the tt mean), CI run of commit d61ba5d
+   * - Coarse over fine step
+     - code 4 less the code-0 flip, tt, nominal
+     - 
+     - 2.991
+     - 
+     - 
+     - slicer bench, extracted core, CI run of commit d61ba5d
+   * - Coarse range record, RANGE high
+     - 0xB4 at 30 mV-equivalent (a 6.17 mV step at tt), two carrier-free bits, then 0xB4 at 80 mV-equivalent
+     - 
+     - no wake on the first word, woke at 20.75 us, 0 of 40 decisions wrong
+     - 
+     - 
+     - coarse bench, tt, extracted core, CI run of commit d61ba5d; the same at slow and fast by ``make coarse``
+   * - The same record, RANGE low
+     - 
+     - 
+     - woke at 10.75 us, on the first word
+     - 
+     - 
+     - ``make coarse``, tt, extracted core, 2026-12-26
    * - Threshold code step
      - VREF Cu / Cs, scaled by the static over the transient divider
-     - 0.696
-     - 0.751
-     - 0.806
+     - 0.695
+     - 0.750
+     - 0.805
      - mV
-     - model block runs, extracted core
+     - model block runs, extracted core, CI run of commit d61ba5d
+   * - Threshold code step, RANGE high
+     - VREFC Cu / Cs, scaled as above
+     - 2.084
+     - 2.250
+     - 2.415
+     - mV
+     - model block runs, extracted core, CI run of commit d61ba5d
    * - Noise at the slicer input
      - referred to REP - DET, .noise estimate with kT/C by formula
      - 403
@@ -549,6 +613,37 @@ For each mode and corner the model gives the lowest threshold code whose false-w
 
 A part set to the worst corner's code therefore needs code 5 in the 8-bit mode and code 4 in Manchester mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely about once a minute (1.01), which the Manchester mode brings to 4e-9. A part of the measured spread receives the Manchester word at 20.6 to 24.5 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 22.6 to 26.0 mV at code 3.
 
+Coarse range in the model
+-------------------------
+
+The model takes the coarse range's threshold from the same block runs, VREFC Ct / Cs scaled by the static over the transient divider, and judges the 8-bit mode at the coarse middle code (CI run of commit d61ba5d, 2026-12-26, model with block parameters from the extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - Threshold at coarse code 4 (mV)
+     - 9.66
+     - 9.00
+     - 8.34
+   * - Missed words of 10,000 at 80 mV
+     - 0
+     - 0
+     - 0
+   * - Sensitivity at coarse code 4 (mV)
+     - 40.4
+     - 42.3
+     - 44.6
+   * - False wakes a minute at coarse code 1, no offset, 8-bit mode
+     - 1.8e-64
+     - 1.3e-51
+     - 4.5e-36
+
+At every coarse code above 1 the rate of a part with no offset lies below 1e-140 a minute in either mode, and at code 0 it is that of the fine range's code 0 (3.0e5 a minute in the 8-bit mode, 367 in Manchester mode). The model bench prints the rate at every code of both ranges and both modes.
+
 Agreement with the transistors
 ------------------------------
 
@@ -557,7 +652,7 @@ The model's smallest detected amplitude on a two-bit record (a carrier-free bit,
 Plots
 -----
 
-The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the sign-off run named above.
+The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the CI run of commit d61ba5d (2026-12-26), and, in the threshold plot, from the thresholds of every code that ``make codes`` measured at tt on the same day.
 
 .. image:: detector_step.png
    :alt: detector step against amplitude

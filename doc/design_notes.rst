@@ -139,6 +139,54 @@ Manchester records at slow and fast
 
 The Manchester word and the constant-carrier record run at tt in the sign-off and at slow and fast by ``make manchester``. In the run of 2026-12-26 (``signoff sim signoff/farwake.toml manchester jam --corner slow,fast --samples 0``, fw_core extracted, the other blocks from their schematics) the Manchester word 0xB4 woke at 18.75 us at both corners with no wrong decision among the 72 counted, the correlator matching on samples 1 and 2 of each chip, and the constant carrier against WORD = 0xFF gave no wake with all 75 decisions that the controller took one. The records carried 401 and 463 uV of noise at slow and fast, from 14.87 and 15.56 nA injected.
 
+Coarse threshold range
+----------------------
+
+RANGE high steps the same binary array from VREFC in place of VREF. VREFC is a leg of its own in fw_bias: a fourth 1 uA PMOS mirror leg, whose drain sits near that of the leg feeding VB, into three rppd units of VREF's own geometry in series. The model bench reads 225.8 mV against VREF's 75.3 mV at tt, a ratio of 2.999 (``signoff sim signoff/farwake.toml model --corner tt --samples 0``, 2026-12-26). A 15 um square cap_cmim (0.34 pF) gives the leg VREF's time constant, 76 ns, so the plates' recharge after each step settles within the period. Two NMOS switches (1 um by 0.13 um) pass VREF or VREFC to the plate drivers, and an inverter in fw_thresh drives the second from RANGE. VB and the string above VREF are not touched, and the rf bench reads the same detector step as before (10.5917 mV at tt, schematic). The leg adds 1.0 uA: the current bench reads 26.867 against 25.868 uA at tt in the Manchester mode (extracted core).
+
+Coarse flips under the plain ratio
+   In the first 120 slicer runs with the coarse search (2026-12-26, extracted core) the coarse middle code flipped 60, 103 and 25 uV on average under its start at the fine flip times VREFC / VREF, at tt, slow and fast, 0.4 to 1.0% of 9 mV, with a spread of 37 to 43 uV. The coarse plates draw three times the charge from a leg of three times the resistance, so VREFC droops about three times as far as VREF at each recharge, which takes the ratio of the thresholds to 2.94 to 3.02 in those runs. At fast the search also took 5 periods on average in place of 3, because after the replica's 6 mV jump its tail landed each decision up to 10 uV past its aim, so brackets of one 64 uV step read a little wider than the 72 uV at which they were to close. The search now starts 0.65% under the plain ratio, the mean of the three corners, steps by 96 uV and closes at 110 uV. At fast it took 3.8 coarse periods on average and 19 clocks at most.
+
+Mismatch samples drawn afresh
+   The devices added to fw_bias and fw_thresh come before the rest of the circuit in the netlist, so every later device draws another mismatch value, and each sample number is a different part from the one before the range was added. The first 120 runs gave an offset sigma of 0.216 mV at tt against 0.225 mV, and the fine threshold of every run within 2.01 to 4.17 mV against 1.94 to 3.72 mV, the highest at slow sample 33, a part whose code-0 flip lies 0.90 mV above its idle difference. The fine array itself moved little: the nominal threshold at tt is 3.0485 against 3.0654 mV, with the VREF switch now in series with the plate drivers' recharge.
+
+Reject word too near the coarse threshold at slow
+   The first reject word, at 32 mV, stepped 6.97 mV at tt, 8.05 mV at slow and 5.96 mV at fast, against midway points of 6.05, 6.34 and 5.60 mV between the mean fine and coarse thresholds of the 40 runs at each corner. At slow the overshoot of the detector at the carrier's start (see the note on the overshoot) lifted one decision of the first word above the coarse threshold, which the row then counted as a bit error, although the flag stayed low. The reject word is now at 30 mV, which steps 6.17, 7.13 and 5.26 mV, and the bit errors are counted over the second word and the two carrier-free bits before it, as the word record counts them. The first word is judged by the flag, and its one-decisions are printed (reject_ones).
+
+The coarse records at slow and fast run outside CI, by ``make coarse``, which also runs the same record at tt with RANGE low (``signoff sim sweeps/design.toml coarse_fine``). In the run of 2026-12-26 (fw_core extracted, the other blocks from their schematics) the record with RANGE high raised no flag through the first word and took no one-decision there at tt, slow and fast, and the word at 80 mV woke at 20.75 us with no wrong decision among the 40 counted, the correlator matching on samples 1 and 2 of each bit. With RANGE low the first word gave 16 one-decisions and woke the receiver at 10.75 us, so the fine range wakes on the record that the coarse range rejects.
+
+``make codes`` runs the slicer's search at every code of both ranges at tt, nominal, a run for each code from 1 to 7, and takes each threshold from the code-0 flip of its own run (2026-12-26, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Fine range, mV
+     - Coarse range, mV
+   * - 1
+     - 0.767
+     - 2.320
+   * - 2
+     - 1.519
+     - 4.558
+   * - 3
+     - 2.271
+     - 6.799
+   * - 4
+     - 3.025
+     - 9.048
+   * - 5
+     - 3.779
+     - 11.203
+   * - 6
+     - 4.534
+     - 13.462
+   * - 7
+     - 5.289
+     - 15.729
+
+A line through zero gives 0.756 mV a code in the fine range and 2.249 mV in the coarse range, 2.975 times as much. The largest step error is 0.011 mV in the fine range (1.5% of a step) and -0.095 mV in the coarse range (4.2%, from code 4 to 5), which lies within the coarse search's resolution of 110 uV on each of the two flips.
+
 Crossings
 ---------
 

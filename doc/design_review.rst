@@ -117,11 +117,16 @@ The plan was checked against the specification before design work began, by work
      - C1, C2 and the four load resistors are mirror-symmetric, not common-centroid within each pair, although the documents called them common-centroid.
      - Not changed in this drawing. The README and the datasheet describe the drawing as it is, and the next drawing of the core splits each pair ABBA.
      - The drawn core's offset over 40 samples in every sign-off run.
+   * - P1
+     - high
+     - A coarse reference tapped from the VREF string cannot reach three times VREF below VB, and a tap on the rhigh part or more rppd under VB would swing the coarse-to-fine ratio from 2.44 to 3.55 over the corners and lift DET out of the detector tails' headroom.
+     - VREFC is a leg of its own: a 1 uA PMOS mirror leg into three of VREF's rppd units in series, decoupled by 0.34 pF to VREF's 76 ns time constant, and passed to the plate drivers by a select switch driven from RANGE. VB and the string above VREF are untouched.
+     - The slicer bench's coarse search in every run of the sign-off (threshold_coarse at tt, slow and fast, 40 samples each; coarse_step_ratio at tt); the rf bench's detector_step, unchanged; ``make codes`` (2.975 times the fine step at tt, design notes).
    * - P2
      - high
-     - The stage-4 additions would take the sign-off run over 30 minutes on 8 cores.
-     - The Manchester and constant-carrier records run at tt in the sign-off and at slow and fast by ``make manchester``; the current bench runs once, in the Manchester mode.
-     - The CPU table in the README and the wall time of the sign-off run (21.4 minutes for the whole CI run on 8 cores).
+     - The stage-4 additions would take the sign-off run over 30 minutes on 8 cores, and a third search would take the slicer's transient from 19 to about 28 clocks.
+     - The Manchester, constant-carrier and coarse records run at tt in the sign-off and at slow and fast by ``make manchester`` and ``make coarse``; the current bench runs once, in the Manchester mode. The coarse search starts at the fine flip scaled by VREFC / VREF with a 96 uV first step, so a slicer run takes 15 to 16 clocks on average.
+     - The CPU table in the README from the whole CI run, and the slicer's clocks in that run.
    * - P3
      - medium
      - The Manchester mode was said to let the threshold sit lower, while a part at -3 sigma of the specification's spread still needs the middle code.
@@ -130,8 +135,8 @@ The plan was checked against the specification before design work began, by work
    * - P5
      - medium
      - The Manchester current row at 60 uA could not fail at the 30 uA budget, and coarse-range rows would pass with RANGE unwired.
-     - The project row supply_current_budget holds the current in the Manchester mode to 30 uA. The coarse range is not built yet, and its rejection record comes with it.
-     - The current bench at tt in every sign-off run (25.9 uA over four clock periods from 1.25 us, ``signoff sim`` of 2026-12-26).
+     - The project row supply_current_budget holds the current in the Manchester mode to 30 uA. The coarse record drives RANGE through the top level's pin: a word at 30 mV, whose step lies between the two middle codes' thresholds, then the word at 80 mV. The row coarse_reject holds the flag low through the first word, and coarse_wake and coarse_bit_errors judge the second.
+     - The current bench at tt in every sign-off run; the coarse bench at tt in every sign-off run; ``make coarse`` at slow and fast, and at tt with RANGE low, where the first word woke the receiver at 10.75 us (design notes).
    * - M1
      - high
      - The whole CI run on a clean clone with an empty HOME took 38.2 minutes of wall time and 213 CPU-minutes of user time on an 8-core machine. The 120 slicer runs took about two thirds of it, the current run was the longest single run, and a machine with 2 cores would have needed about 110 minutes against CI's stop at 120.

@@ -60,10 +60,10 @@ def code_ladder(path):
     return {name: [float(row[f"{name}_mv"]) for row in rows] for name in ("fine", "coarse")}
 
 
-def finish(figure, axes, path, title):
+def finish(figure, axes, path, title, legend_size=8, legend_place="best"):
     axes.set_title(title, fontsize=10)
     axes.grid(True, color="#dddddd", linewidth=0.6)
-    axes.legend(fontsize=8, frameon=False)
+    axes.legend(fontsize=legend_size, frameon=False, loc=legend_place)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -100,9 +100,11 @@ def threshold(params, measured, path, ladder=None):
         for name, marker in (("fine", "x"), ("coarse", "+")):
             axes.plot(CODES, ladder[name], marker, color="#208040", markersize=6, label=f"tt, {name}, make codes")
     axes.plot([], [], "k--", linewidth=1, label="coarse range, dashed")
+    # room above the coarse line for the legend
+    axes.set_ylim(-0.5, 1.6 * axes.get_ylim()[1])
     axes.set_xlabel("THR code")
     axes.set_ylabel("threshold at the detector output (mV)")
-    finish(figure, axes, path, "Threshold against code, both ranges")
+    finish(figure, axes, path, "Threshold against code, both ranges", legend_size=7, legend_place="upper left")
 
 
 def missed_words(params, path):

@@ -5,12 +5,12 @@ farwake is an always-on wake-up receiver for 2.4 GHz on-off keying, on IHP SG13G
 The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch, whose offset is divided by the preamplifier gain. The threshold is a capacitor ratio. A binary cap_cmim array on the slicer's input node steps from VREF to VSS at the start of each amplify phase, so the threshold referred to the detector output is VREF Ct / Cs, whatever the preamplifier gain.
 
 ```
- RFP ──┐                       ┌──────── fw_thresh ◄── THR[2:0], VREF
+ RFP ──┐                       ┌──────── fw_thresh ◄── THR[2:0], RANGE, VREF, VREFC
  RFN ──┤ fw_det   DET ┐        │ GP
        │ (pair +      ├─ fw_sampler ── GP/GN ── fw_core ── Q ──► farwake_ctrl ──► WAKE, DOUT
   VB ──┤  replica) REP┘   (Cs, track,   (preamp 1, C1, preamp 2,       ▲   │
        └───────┘           short)        C2, StrongARM + SR latch)     │   │ SMP, LATR, AZR
- IREF ─► fw_bias ─► VB, VREF, IDET, ICORE              ▲               │   ▼
+ IREF ─► fw_bias ─► VB, VREF, VREFC, IDET, ICORE       ▲               │   ▼
                                                    fw_phase ◄──────────┴─ CLK, RST_N, WORD[7:0], MODE
 ```
 
@@ -25,7 +25,8 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
 | RST_N | in | asynchronous reset, active low |
 | WORD[7:0] | in | wake-up word, bit 7 sent first |
 | MODE | in | 0: the 8-bit word at 1 Mb/s; 1: the same word Manchester-coded at 500 kb/s. A change restarts the decision count |
-| THR[2:0] | in | threshold code, 0.75 mV a step at the detector output, 4 is the middle code |
+| THR[2:0] | in | threshold code, 4 is the middle code |
+| RANGE | in | threshold range, static: 0 the fine range, 0.756 mV a code at the detector output; 1 the coarse range, 2.249 mV a code, for strong links and nearby interferers |
 | WAKE | out | rises on a match and stays high until reset |
 | DOUT | out | the latest slicer decision, registered |
 
@@ -35,10 +36,10 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reas
 
 | Block | Contents |
 |---|---|
-| fw_bias | NMOS diode for IREF, mirrors to the detector (IDET) and the slicer core (ICORE, 1 uA), VB for the detector gates, VREF = 1 uA x 75 kOhm rppd |
+| fw_bias | NMOS diode for IREF, mirrors to the detector (IDET) and the slicer core (ICORE, 1 uA), VB for the detector gates, VREF = 1 uA x 75 kOhm rppd, and a leg of its own for VREFC = 1 uA x three of VREF's rppd units, decoupled to VREF's 76 ns time constant |
 | fw_det | sg13_lv_pmos source-coupled pair (38 um / 2.1 um a device, inversion coefficient 0.07) on RFP/RFN with its n-well on DET, identical replica with output REP, 0.5 uA PMOS tails, rhigh gate bias of 200 kOhm |
 | fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP and a short switch between the input plates, each a 0.5 um / 0.5 um NMOS beside a 1 um / 0.3 um PMOS, sized for DET near mid-supply at 1.08 V, slow and cold (track_switch_range under Results) |
-| fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS |
+| fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS; RANGE passes VREF or VREFC to the plate drivers through one NMOS switch each |
 | fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
 | fw_phase | orders the switch edges from the controller's three phase requests with long-channel delay taps |
 | farwake_ctrl | phase requests, 64-sample decision window, a vote on the two newest samples of each group of four, correlator against WORD at every sample in either mode, MODE synchroniser, WAKE |
@@ -62,6 +63,23 @@ In Manchester mode the controller keeps 64 decisions and votes each chip on two 
 
 A few words should not be used in Manchester mode. 0x00 and 0xFF are one chip apart, so 0x00 sent wakes a receiver set to 0xFF, and a 500 kHz on-off carrier matches both. A 250 kHz on-off carrier matches 0x55 and 0xAA. Read one chip late, a word gives valid bits only where its neighbouring bits are equal, so no other pair of words can wake each other. In the 8-bit mode a constant carrier matches 0xFF, and WORD = 0x00 wakes with no carrier at all.
 
+## Threshold ranges
+
+THR sets the threshold code and RANGE the range. Both ranges step the same binary array on GP: the fine range from VREF and the coarse range from VREFC, a leg of its own of three times VREF's resistance, so the coarse step is three times the fine one at every corner. RANGE is a static pin. The coarse range serves strong links and nearby interferers, where the detector steps far beyond the fine range's 5 mV.
+
+| THR | Fine range, tt | Coarse range, tt |
+|---|---|---|
+| 0 | 0 | 0 |
+| 1 | 0.767 mV | 2.320 mV |
+| 2 | 1.519 mV | 4.558 mV |
+| 3 | 2.271 mV | 6.799 mV |
+| 4 | 3.025 mV | 9.048 mV |
+| 5 | 3.779 mV | 11.203 mV |
+| 6 | 4.534 mV | 13.462 mV |
+| 7 | 5.289 mV | 15.729 mV |
+
+The table gives each code's flip less the code-0 flip in the slicer's transient at tt, nominal (`make codes`, 2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 and 0.095 mV. The model's block runs give 0.695 to 0.805 mV and 2.084 to 2.415 mV a code over the three corners (datasheet, with the plot of both ranges).
+
 ## Layout
 
 fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/fw_core.gds`, which is not committed). The devices stand in nine rows, each terminal on a Metal2 track of its net, and the nets meet on Metal3 trunks in a channel on the left. The input pairs of both stages are split into four fingers a side as `dummy a b b a dummy b a a b dummy`, and the latch inputs likewise, so each pair has a common centroid and dummies at its ends. Every finger of a matched device, and each of the four load resistors, carries its current in the same direction. C1 and C2 stand in one row between dummy capacitors, mirrored about the row's centre, so the two pairs share a centroid but the two members of each pair stand about 30 um apart, as do the two load resistors of each stage. Each net of a pair has its complement's neighbours, its two tracks run side by side between grounded shields, and every clock and bias track runs under the whole of the pair, so the extracted core adds no systematic offset.
@@ -78,13 +96,14 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 |---|---|---|
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.1 us to 0.8 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
-| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV and at code 4 to 36 uV, and ends when both are found (16 clocks at most in the sign-off run, 40 before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv |
+| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV, at code 4 to 36 uV, and at code 4 of the coarse range to 110 uV, and ends when all three are found (40 clocks before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv, threshold_coarse_mv, coarse_ratio (the coarse flip over the fine one, both less the code-0 flip) |
 | switch_ron | fw_bias, fw_det and the sampler, tracking; 1 nA into each input plate, then the short alone, first at the detector's operating point, then with DET and REP driven together from 0.25 to 0.85 V in 10 mV steps | track_det_kohm, track_rep_kohm, short_kohm at the operating point; track_worst_kohm, short_worst_kohm and the level of each worst (track_worst_v, short_worst_v) over the sweep |
 | core_gain | the slicer with its detector and bias, real phases, a zero-input period and a 1 mV period at REP - DET, read through the sampler, both stages and C1 and C2 to the latch inputs | cs_divider, gain_one, gain_two, gain_total |
 | word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, the record noise sized at this corner, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors, record_noise_uv |
 | quiet | the same record with no carrier | wake, ones |
 | manchester | the word record with MODE high: 2 us without carrier, the 16 chips of 0xB4 and 1 us of tail (20.09 us) | wake, bit_errors |
 | jam | the Manchester record with WORD = 0xFF and a constant carrier at 40 mV-equivalent from the start | wake, ones |
+| coarse | the word record with RANGE high through the top level's pin: two carrier-free bits, 0xB4 at 30 mV-equivalent, whose step lies between the two middle codes' thresholds, two carrier-free bits, then 0xB4 at 80 mV-equivalent, each amplitude calibrated as the word record's (22.09 us) | reject_wake (the flag before the second word's last bit), reject_ones, wake, bit_errors (the second word and the two bits before it) |
 | current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged over the four clock periods from 1.25 to 2.25 us; IREF's 1 uA is counted as supply current | idd_ua |
 | model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal and searching code 0 alone, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
 | agreement | the model's block runs at tt and its smallest detected amplitude on the two-bit record, the rf record at that amplitude, 100 MHz trials to match its step, then six noise-free two-bit records of the whole circuit (3.51 us each), stepping 20% from the prediction until detected and missed amplitudes bracket the threshold, then halving | error_pct, model_mv, transistor_mv |
@@ -101,7 +120,7 @@ The word and manchester benches read each registered decision on DOUT one period
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 40127a5 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
+Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit d61ba5d with an empty HOME, which runs `signoff run` on `signoff/farwake.toml` and `signoff/fw_core.toml`). Rows marked extracted simulate the extracted netlist of the drawn fw_core (capacitance only) with the other blocks from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
@@ -110,18 +129,22 @@ Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a cle
 | asleep | no wake | no wake | extracted | tt, slow, fast |
 | asleep_ones (project row) | 0 | 0 of the 43 decisions that the controller took | extracted | tt, slow, fast |
 | detector_step | 8 to 13 mV | 10.59, 12.12 and 9.14 mV | schematic | tt, slow, fast |
-| detector_match | sigma 0.4 mV or less | 0.284 mV | schematic | tt, 40 samples |
-| offset | sigma 0.6 mV or less | 0.226 mV | extracted | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | 2.14 to 3.68, 2.11 to 3.72 and 1.94 to 3.65 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
-| supply_current | 60 uA or less | 25.9 uA, MODE high | extracted | tt |
-| supply_current_budget (project row) | 30 uA or less | 25.9 uA, MODE high | extracted | tt |
+| detector_match | sigma 0.4 mV or less | 0.278 mV | schematic | tt, 40 samples |
+| offset | sigma 0.6 mV or less | 0.216 mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | 2.27 to 3.84, 2.27 to 4.17 and 2.01 to 3.53 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| threshold_coarse (project row) | 6.0 to 12.0 mV in every run | 8.16 to 9.88, 8.56 to 10.60 and 7.61 to 9.17 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| coarse_step_ratio (project row) | 2.7 to 3.3 | 2.991 | extracted | tt, nominal |
+| supply_current | 60 uA or less | 26.9 uA, MODE high | extracted | tt |
+| supply_current_budget (project row) | 30 uA or less | 26.9 uA, MODE high | extracted | tt |
 | manchester_wake (project row) | flag raised | raised at 18.75 us of the 20.09 us record | extracted | tt |
 | manchester_bit_errors (project row) | 0 | 0 of the 72 chip decisions counted; matched on samples 1 and 2 of each chip | extracted | tt |
 | manchester_jam (project row) | no wake | no wake | extracted | tt |
 | manchester_jam_ones (project row) | 90% or more of the decisions taken | 100%, 75 of 75 | extracted | tt |
+| coarse_reject (project row) | no wake through the first word | no wake, and no one-decision, on 0xB4 at 30 mV-equivalent (a 6.17 mV step) with RANGE high | extracted | tt |
+| coarse_wake, coarse_bit_errors (project rows) | flag raised, 0 | raised at 20.75 us on 0xB4 at 80 mV-equivalent, 0 of 40 decisions counted | extracted | tt |
 | track_switch (project row) | 80 kOhm or less | 8.1, 24.9 and 6.1 kOhm at the detector's operating point | schematic | tt, slow, fast |
 | track_switch_range, short_switch_range (project rows) | 40 kOhm or less | 9.6, 27.7 and 6.4 kOhm for each, the worst with DET and REP from 0.25 to 0.85 V | schematic | tt, slow, fast |
-| divider_match (project row) | within 2% | -0.12, -0.95 and +0.03% | model, extracted | tt, slow, fast |
+| divider_match (project row) | within 2% | -0.19, -0.93 and +0.04% | model, extracted | tt, slow, fast |
 | gain_to_latch (project row, pending) | 36 or more | 32.2, 36.2 and 26.7, missed at tt and fast | extracted | tt, slow, fast |
 | logic_bench | 0 failures | 0 of 636 records | RTL | |
 | logic_reset | 0 unknown outputs | 0 of 332 checks | RTL | |
@@ -129,15 +152,15 @@ Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a cle
 | preamp_gain (project row, `fw_core.toml`) | 36 or more | 43.8, 48.6 and 36.9 | extracted | tt, slow, fast |
 | fw_core drc, lvs | zero errors, a match | zero errors, 62 devices and 16 ports matched | drawn core | |
 | model_yield | 10 of 10,000 or fewer | 1, 0 and 1 | model, extracted | tt, slow, fast |
-| model_false_wakes | 1 a minute or fewer | 6.4e-9, 7.4e-10 and 7.8e-7 | model, extracted | tt, slow, fast |
+| model_false_wakes | 1 a minute or fewer | 6.5e-9, 7.3e-10 and 7.8e-7 | model, extracted | tt, slow, fast |
 | manchester_yield (project row) | 10 of 10,000 or fewer | 0, 0 and 1 | model, extracted | tt, slow, fast |
-| manchester_false_wakes (project row) | 1 a minute or fewer | 1.7e-25, 2.3e-27 and 2.5e-21 | model, extracted | tt, slow, fast |
-| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.5e-18, 3.2e-30 and 5.0e-9 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
-| model_agreement | 15% or less | 1.84% (20.74 mV from the model, 21.12 mV from four transistor records) | model and extracted | tt |
+| manchester_false_wakes (project row) | 1 a minute or fewer | 1.8e-25, 2.2e-27 and 2.5e-21 | model, extracted | tt, slow, fast |
+| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.3e-18, 3.6e-30 and 5.6e-9 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
+| model_agreement | 15% or less | 1.84% (20.74 mV from the model, 21.13 mV from four transistor records) | model and extracted | tt |
 | flow_routing | 0 | 0 | OpenROAD, routed | |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.226 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.243 and 0.260 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 7.18 mV at tt (extracted). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code and a noise of 419, 402 and 463 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All five planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), threshold capacitors typed ten times too wide, which take the model's middle code to 12.2 to 13.6 mV and make it miss 9,936 to 10,000 words at the three corners (model_yield), and the sampler's track and short gates typed as the minimum devices that they were before the repair, which read 386 kOhm at slow in the switch sweep (track_switch_range) while track_switch still passes them at the detector's operating point.
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.216 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.1, 27.3 and 31.2 mV at tt, slow and fast. The offset after autozero has a sigma of 0.251 and 0.240 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 6.19 mV at tt (extracted). The mismatch samples are other parts than in earlier runs, because the coarse range's devices come early in the netlist and shift every later draw (design notes). The detector's attack time constant (tau_ns) is 33.1, 29.2 and 39.6 ns and its decay time constant 38.5, 35.7 and 44.2 ns at tt, slow and fast (schematic). The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 88.4, 87.4 and 89.8 mV a pin. The model's block runs give a threshold of 3.00, 3.22 and 2.78 mV at the middle code, 9.00, 9.66 and 8.34 mV at the coarse middle code, where no word of 10,000 at 80 mV is missed and the sensitivity is 42.3, 40.4 and 44.6 mV, and a noise of 419, 402 and 463 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 14.2, 14.9 and 15.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 276, 274 and 295 uV. The drawn core measures 28,592 um2 with 1,511 fF of extracted wiring, and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All five planted faults were caught: a detector tail drawn four times too wide (detector_step, 7.22 to 7.74 mV), a controller voting on the wrong pair of samples (logic_bench, 287 failures), a latch cross-coupling wired to its own drain in the layout (lvs), threshold capacitors typed ten times too wide, which take the model's middle code to 12.1 to 12.7 mV and make it miss 6,987 to 10,000 words at the three corners (model_yield), and the sampler's track and short gates typed as the minimum devices that they were before the repair, which read 386 kOhm at slow in the switch sweep (track_switch_range) while track_switch still passes them at the detector's operating point.
 
 The model's lowest threshold code whose false-wake rate stays at one a minute or less, for the worst part within 3 sigma of the offset spread, and the sensitivity at that code (model bench, the same run):
 
@@ -163,11 +186,11 @@ make test     # the project's own tests, as CI runs them
 
 `make all` builds the controller's views and draws the core into `build/gds/fw_core.gds`. `make signoff` runs `signoff run` on each configuration in `signoff/` (`farwake.toml` for every row, corner and mismatch sample, `fw_core.toml` for the drawn core), and `CORNER=slow make word` runs the word record at another corner. `make flow` takes the controller through the OpenROAD flow into `build/flow`, and `make plots` redraws the datasheet's plots from the last sign-off run (it installs matplotlib into the build's virtual environment). CI (`.ci/run`) builds everything from source, runs the whole sign-off on both configurations, prints `signoff/pending` and runs `make test`.
 
-Runs outside CI have make targets or configurations of their own in `sweeps/`, so that CI does not run them. `make manchester` runs the Manchester and constant-carrier records at slow and fast. `make crossings` runs the rf, switch, slicer, model, word and carrier-free benches at the crossings of the specification's ranges, and `signoff sim sweeps/design.toml BENCH` runs the noise deck, the slicer core's switch, phase and injection runs and the word record with late bit edges.
+Runs outside CI have make targets or configurations of their own in `sweeps/`, so that CI does not run them. `make manchester` runs the Manchester and constant-carrier records at slow and fast. `make coarse` runs the coarse record at slow and fast, and at tt with RANGE low. `make codes` runs the slicer's search at every code of both ranges at tt, nominal, and prints each range's step and worst step error (`scripts/codes.py`). `make crossings` runs the rf, switch, slicer, model, word and carrier-free benches at the crossings of the specification's ranges, and `signoff sim sweeps/design.toml BENCH` runs the noise deck, the slicer core's switch, phase and injection runs and the word record with late bit edges.
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds five rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. The second threshold range that the specification names for later work is not built yet. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds four rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
@@ -183,29 +206,31 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | second pair, commit 55bbda7 | 21.5 min | 108.9 CPU-minutes (the former is 70% of this) |
 | third pair, commit 4e07697 | 12.8 min | 66.3 CPU-minutes |
 | third pair, commit 55bbda7 | 23.2 min | 115.0 CPU-minutes (the former is 58% of this) |
+| commit d61ba5d, with the coarse range | 16.1 min | 83.7 CPU-minutes |
 
-Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
+Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
 
-Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 33 minutes on a machine like the one above and about 65 minutes on the slower one, against CI's stop at 120 minutes.
+Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 42 minutes for commit d61ba5d on a machine like the one above and about 85 minutes on the slower one, against CI's stop at 120 minutes.
 
-The times of the benches below are wall-clock times of single runs in the run of commit 4e07697, read from the run folders' file times, with fw_core extracted. With all cores loaded a run takes longer than alone.
+The times of the benches below are wall-clock times of single runs in the run of commit d61ba5d, read from the run folders' file times, with fw_core extracted. With all cores loaded a run takes longer than alone.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
-| slicer | 120 | 14.5 s | 29.0 |
-| word | 3 | 122 s | 6.1 |
-| model | 3 | 88 s | 4.4 |
-| current | 1 | 248 s | 4.1 |
-| quiet | 3 | 79 s | 3.9 |
-| jam | 1 | 220 s | 3.7 |
-| agreement | 1 | 212 s | 3.5 |
-| manchester | 1 | 181 s | 3.0 |
-| rf | 3 | 26 s | 1.3 |
-| flow | 1 | 59 s on 2 threads | 2.0 |
-| core_gain | 3 | 9 s | 0.5 |
-| detmatch | 40 | 0.4 s | 0.2 |
-| ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.1 to 4 s | 0.1 |
+| slicer | 121 | 18.4 s | 37.2 |
+| word | 3 | 132 s | 6.6 |
+| model | 3 | 107 s | 5.3 |
+| current | 1 | 268 s | 4.5 |
+| quiet | 3 | 86 s | 4.3 |
+| jam | 1 | 259 s | 4.3 |
+| coarse | 1 | 260 s | 4.3 |
+| agreement | 1 | 252 s | 4.2 |
+| manchester | 1 | 213 s | 3.5 |
+| rf | 3 | 28 s | 1.4 |
+| flow | 1 | 65 s on 2 threads | 2.2 |
+| core_gain | 3 | 13 s | 0.6 |
+| detmatch | 40 | 0.4 s | 0.3 |
+| ctrl, ctrlreset, rules, switch_ron | 1 or 3 each | 0.1 to 5 s | 0.1 |
 | fw_core.toml (DRC, LVS, extraction, gain at three corners) | 1 | 25 s | 1 |
-| planted faults | 5 | as their benches (rf, model and switch_ron at three corners) | 5.6 |
+| planted faults | 5 | as their benches (rf, model and switch_ron at three corners) | 5.9 |
 
-A slicer run searches code 0 and code 4 in 11 to 12 clock periods on average (15 at most), against 18 before, and takes 14.5 s with all cores loaded, against 30 s for the former search in the run of commit 55bbda7. The record benches' times include their calibration at 2.4 GHz (about 30 s) and the held-slicer deck that sizes their noise (about 6 s). The model bench's time includes a nominal slicer run of code 0 alone for its divider, and the agreement bench's includes the model's block runs and its calibration before four records of about 25 s.
+A slicer run searches code 0, code 4 and the coarse code 4 in 13.4, 15.2 and 15.2 clock periods on average at tt, slow and fast, and 19 clocks at most with the first one, and takes 18.4 s with all cores loaded. Before the coarse range it searched code 0 and code 4 in 11 to 12 periods and took 14.5 s, against 18 periods and 30 s for the search of commit 55bbda7. The record benches' times include their calibration at 2.4 GHz (about 30 s) and the held-slicer deck that sizes their noise (about 6 s). The model bench's time includes a nominal slicer run of code 0 alone for its divider, and the agreement bench's includes the model's block runs and its calibration before four records of about 25 s.
