@@ -155,7 +155,7 @@ Reject word too near the coarse threshold at slow
 
 The coarse records at slow and fast run outside CI, by ``make coarse``, which also runs the same record at tt with RANGE low (``signoff sim sweeps/design.toml coarse_fine``). In the run of 2026-12-26 (fw_core extracted, the other blocks from their schematics) the record with RANGE high raised no flag through the first word and took no one-decision there at tt, slow and fast, and the word at 80 mV woke at 20.75 us with no wrong decision among the 40 counted, the correlator matching on samples 1 and 2 of each bit. With RANGE low the first word gave 16 one-decisions and woke the receiver at 10.75 us, so the fine range wakes on the record that the coarse range rejects.
 
-At the four crossings of the specification's ranges the nominal slicer runs (``signoff sim sweeps/crossings.toml slicer --samples 0`` at the crossing corners, 2026-12-26, extracted core) put the coarse middle code at 9.69 mV (slow and cold at 1.32 V), 8.27 mV (fast and hot at 1.08 V), 7.87 mV (slow MOS, fast passives) and 10.01 mV (fast MOS, slow passives), 2.957 to 2.999 times the fine one, whose middle code lay at 2.61 to 3.36 mV as before the range was added. The select switch and the plate drivers therefore settle VREFC onto the plates at every crossing as they settle VREF.
+At the four crossings of the specification's ranges the nominal slicer runs (``signoff sim sweeps/crossings.toml slicer --samples 0`` at the crossing corners, 2026-12-26, extracted core) put the coarse middle code at 9.69 mV (slow and cold at 1.32 V), 8.27 mV (fast and hot at 1.08 V), 7.87 mV (slow MOS, fast passives) and 10.01 mV (fast MOS, slow passives), 2.957 to 2.999 times the fine one, whose middle code lay at 2.61 to 3.36 mV, against 2.62 to 3.38 mV before the range was added. The select switch and the plate drivers therefore settle VREFC onto the plates at every crossing as they settle VREF.
 
 ``make codes`` runs the slicer's search at every code of both ranges at tt, nominal, a run for each code from 1 to 7, and takes each threshold from the code-0 flip of its own run (2026-12-26, extracted core):
 
