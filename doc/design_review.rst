@@ -125,7 +125,7 @@ The plan was checked against the specification before design work began, by work
    * - P2
      - high
      - The stage-4 additions would take the sign-off run over 30 minutes on 8 cores, and a third search would take the slicer's transient from 19 to about 28 clocks.
-     - The Manchester, constant-carrier and coarse records run at tt in the sign-off and at slow and fast by ``make manchester`` and ``make coarse``; the current bench runs once, in the Manchester mode. The coarse search starts at the fine flip scaled by VREFC / VREF with a 96 uV first step, so a slicer run takes 15 to 16 clocks on average.
+     - The Manchester, constant-carrier and coarse records run at tt in the sign-off and at slow and fast by ``make manchester`` and ``make coarse``; the current bench runs once, in the Manchester mode. The coarse search starts at the fine flip scaled by VREFC / VREF with a 96 uV first step, so a slicer run takes 14 to 16 clocks on average and 19 at most.
      - The CPU table in the README from the whole CI run, and the slicer's clocks in that run.
    * - P3
      - medium
