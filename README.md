@@ -207,6 +207,7 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | third pair, commit 4e07697 | 12.8 min | 66.3 CPU-minutes |
 | third pair, commit 55bbda7 | 23.2 min | 115.0 CPU-minutes (the former is 58% of this) |
 | commit d61ba5d, with the coarse range | 16.1 min | 83.7 CPU-minutes |
+| commit 581dfb7, the same code with later documents | 16.5 min | 87.0 CPU-minutes |
 
 Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run.
 
