@@ -93,6 +93,10 @@ let hi_known = 0
 let lo = 0
 let hi = 0
 let step = step_a
+* the running search's closing width, and its start, which the reach is counted from and the
+* settling period re-aims at
+let width_stop = width_stop_a
+let origin = sentinel
 
 let tstop = edge_first + (edges - 1) * period + decide_delay + 5e-9
 let tnext = edge_first + decide_delay
@@ -213,6 +217,7 @@ while k <= edges
         let vrefc_idle = vrefc_now
       end
       let x_idle = x_now
+      let origin = x_idle
       let stored = (o1p_before - o1n_before) - (i2p_before - i2n_before)
     end
 
@@ -250,10 +255,7 @@ while k <= edges
       let closed = 0
       if settling = 1
         let settling = 0
-        let target = predicted_b
-        if search = 3
-          let target = predicted_c
-        end
+        let target = origin
       else
         if decision = 1
           if hi_known = 0
@@ -274,13 +276,6 @@ while k <= edges
         end
         if lo_known = 1
           if hi_known = 1
-            let width_stop = width_stop_a
-            if search = 2
-              let width_stop = width_stop_b
-            end
-            if search = 3
-              let width_stop = width_stop_c
-            end
             if hi - lo <= width_stop
               let closed = 1
             end
@@ -292,13 +287,6 @@ while k <= edges
         else
           let target = hi - step
           let step = 2 * step
-        end
-        let origin = x_idle
-        if search = 2
-          let origin = predicted_b
-        end
-        if search = 3
-          let origin = predicted_c
         end
         if abs(target - origin) > reach
           let failed = 1
@@ -317,7 +305,9 @@ while k <= edges
             let lo_known = 0
             let hi_known = 0
             let step = step_b
+            let width_stop = width_stop_b
             let predicted_b = flip_a + threshold_per_vref * search_code / 4 * vref_idle
+            let origin = predicted_b
             let target = predicted_b
             let settling = 1
             if floor(search_code / 4) = 1
@@ -341,7 +331,9 @@ while k <= edges
               let lo_known = 0
               let hi_known = 0
               let step = step_c
+              let width_stop = width_stop_c
               let predicted_c = flip_a + (flip_b - flip_a) * vrefc_idle / vref_idle * coarse_aim
+              let origin = predicted_c
               let target = predicted_c
               let settling = 1
               alter vrange dc = $&vdd_now

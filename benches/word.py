@@ -334,19 +334,18 @@ def main(argv=None):
         reject_level = None
         if args.carrier == "coarse":
             target, amplitude, step = calibrate(header, folder, COARSE_AMPLITUDE, "cal_wake")
-            reject_target, reject_amplitude, reject_step = calibrate(header, folder, REJECT_AMPLITUDE, "cal_reject")
-            reject_level = reject_amplitude / amplitude
+        elif args.carrier != "none":
+            target, amplitude, step = calibrate(header, folder)
+        if args.carrier != "none":
             print(f"step_2g4_mv = {target:.4f}")
             print(f"step_100m_mv = {step:.4f}")
             print(f"amp100_mv = {amplitude * 1000:.4f}")
+        if args.carrier == "coarse":
+            reject_target, reject_amplitude, reject_step = calibrate(header, folder, REJECT_AMPLITUDE, "cal_reject")
+            reject_level = reject_amplitude / amplitude
             print(f"step_reject_2g4_mv = {reject_target:.4f}")
             print(f"step_reject_100m_mv = {reject_step:.4f}")
             print(f"amp100_reject_mv = {reject_amplitude * 1000:.4f}")
-        elif args.carrier != "none":
-            target, amplitude, step = calibrate(header, folder)
-            print(f"step_2g4_mv = {target:.4f}")
-            print(f"step_100m_mv = {step:.4f}")
-            print(f"amp100_mv = {amplitude * 1000:.4f}")
         noise_uv, noise_na = corner_noise(os.environ)
         noise = noise_na * 1e-9
         print(f"record_noise_uv = {noise_uv:.2f}")

@@ -12,8 +12,10 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import word  # noqa: E402
 
 CODES = range(8)
 CODE_PARAMETER = re.compile(r"^\.csparam\s+search_code\s*=", re.MULTILINE | re.IGNORECASE)
@@ -65,12 +67,11 @@ def run_code(base, folder, code):
     for name in ("cells.spice", ".spiceinit"):
         if (base / name).exists():
             shutil.copy(base / name, folder / name)
-    (folder / "run.sp").write_text(code_deck((base / "run.sp").read_text(), code))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CodesError(f"code {code}: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
-    return read_thresholds(done.stdout, code)
+    try:
+        output = word.simulate(code_deck((base / "run.sp").read_text(), code), "run", folder)
+    except word.BenchError as error:
+        raise CodesError(f"code {code}: {error} in {folder}") from None
+    return read_thresholds(output, code)
 
 
 def main(argv=None):
