@@ -142,13 +142,13 @@ The Manchester word and the constant-carrier record run at tt in the sign-off an
 Coarse threshold range
 ----------------------
 
-RANGE high steps the same binary array from VREFC in place of VREF. VREFC is a leg of its own in fw_bias: a fourth 1 uA PMOS mirror leg, whose drain sits near that of the leg feeding VB, into three rppd units of VREF's own geometry in series. The model bench reads 225.8 mV against VREF's 75.3 mV at tt, a ratio of 2.999 (``signoff sim signoff/farwake.toml model --corner tt --samples 0``, 2026-12-26). A 15 um square cap_cmim (0.34 pF) gives the leg VREF's time constant, 76 ns, so the plates' recharge after each step settles within the period. Two NMOS switches (1 um by 0.13 um) pass VREF or VREFC to the plate drivers, and an inverter in fw_thresh drives the second from RANGE. VB and the string above VREF are not touched, and the rf bench reads the same detector step as before (10.5917 mV at tt, schematic). The leg adds 1.0 uA: the current bench reads 26.867 against 25.868 uA at tt in the Manchester mode (extracted core).
+RANGE high steps the same binary array from VREFC in place of VREF. VREFC is a leg of its own in fw_bias: a fourth 1 uA PMOS mirror leg, whose drain sits near that of the leg feeding VB, into three rppd units of VREF's own geometry in series. The model bench reads 225.8 mV against VREF's 75.3 mV at tt, a ratio of 2.999 (``signoff sim signoff/farwake.toml model --corner tt --samples 0``, 2026-12-26, schematic bias tree). A 15 um square cap_cmim (0.34 pF) gives the leg VREF's time constant, 76 ns, so the plates' recharge after each step settles within the period. Two NMOS switches (1 um by 0.13 um) pass VREF or VREFC to the plate drivers, and an inverter in fw_thresh drives the second from RANGE. VB and the string above VREF are not touched, and the rf bench reads the same detector step as before (10.5917 mV at tt, schematic). The leg adds 1.0 uA: the current bench reads 26.867 against 25.868 uA at tt in the Manchester mode (extracted core).
 
 Coarse flips under the plain ratio
    In the first 120 slicer runs with the coarse search (2026-12-26, extracted core) the coarse middle code flipped 60, 103 and 25 uV on average under its start at the fine flip times VREFC / VREF, at tt, slow and fast, 0.4 to 1.0% of 9 mV, with a spread of 37 to 43 uV. The coarse plates draw three times the charge from a leg of three times the resistance, so VREFC droops about three times as far as VREF at each recharge, which takes the ratio of the thresholds to 2.94 to 3.02 in those runs. At fast the search also took 5 periods on average in place of 3, because after the replica's 6 mV jump its tail landed each decision up to 10 uV past its aim, so brackets of one 64 uV step read a little wider than the 72 uV at which they were to close. The search now starts 0.65% under the plain ratio, the mean of the three corners, steps by 96 uV and closes at 110 uV. At fast it took 3.8 coarse periods on average and 19 clocks at most.
 
 Mismatch samples drawn afresh
-   The devices added to fw_bias and fw_thresh come before the rest of the circuit in the netlist, so every later device draws another mismatch value, and each sample number is a different part from the one before the range was added. The first 120 runs gave an offset sigma of 0.216 mV at tt against 0.225 mV, and the fine threshold of every run within 2.01 to 4.17 mV against 1.94 to 3.72 mV, the highest at slow sample 33, a part whose code-0 flip lies 0.90 mV above its idle difference. The fine array itself moved little: the nominal threshold at tt is 3.0485 against 3.0654 mV, with the VREF switch now in series with the plate drivers' recharge.
+   The devices added to fw_bias and fw_thresh come before the rest of the circuit in the netlist, so every later device draws another mismatch value, and each sample number is a different part from the one before the range was added. The first 120 runs with the coarse search (the runs of the note above) gave an offset sigma of 0.216 mV at tt against 0.225 mV, and the fine threshold of every run within 2.01 to 4.17 mV against 1.94 to 3.72 mV, the highest at slow sample 33, a part whose code-0 flip lies 0.90 mV above its idle difference. The fine array itself moved little: the nominal threshold at tt is 3.0485 against 3.0654 mV, with the VREF switch now in series with the plate drivers' recharge.
 
 Reject word too near the coarse threshold at slow
    The first reject word, at 32 mV, stepped 6.97 mV at tt, 8.05 mV at slow and 5.96 mV at fast, against midway points of 6.05, 6.34 and 5.60 mV between the mean fine and coarse thresholds of the 40 runs at each corner. At slow the overshoot of the detector at the carrier's start (see the note on the overshoot) lifted one decision of the first word above the coarse threshold, which the row then counted as a bit error, although the flag stayed low. The reject word is now at 30 mV, which steps 6.17, 7.13 and 5.26 mV, and the bit errors are counted over the second word and the two carrier-free bits before it, as the word record counts them. The first word is judged by the flag, and its one-decisions are printed (reject_ones).
