@@ -15,8 +15,8 @@ Xdet RFP RFN VB VB IDET DET REP VDDD 0 fw_det
 XMcore ICORE ICORE 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * slicer sampling caps and wire estimate
-XCsp DET 0 cap_cmim w=11.5u l=11.5u
-XCsn REP 0 cap_cmim w=11.5u l=11.5u
+XCsp DET 0 cap_cmim w=16.83u l=16.83u
+XCsn REP 0 cap_cmim w=16.83u l=16.83u
 Cwired DET 0 5f
 Cwirer REP 0 5f
 

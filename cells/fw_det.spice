@@ -21,9 +21,11 @@ XRbiasn VB RFN VSS rhigh w=0.5u l=68u
 XRrepp VBR GATERP VSS rhigh w=0.5u l=68u
 XRrepn VBR GATERN VSS rhigh w=0.5u l=68u
 
-* hold caps, 96 ff with the 200 ff sampler load keeps tau near 40 ns at fast
-XChold DET VSS cap_cmim w=8u l=8u
-XCholdr REP VSS cap_cmim w=8u l=8u
+* hold caps, about 26 ff
+* The sampling caps load each output with about 430 fF while tracking, so the hold caps only carry
+* the carrier's ripple. The decay time constant is 55 ns at fast, under the 60 ns of the votes.
+XChold DET VSS cap_cmim w=4u l=4u
+XCholdr REP VSS cap_cmim w=4u l=4u
 
 * n-well to substrate junction estimate, about 300 um2 of well each
 Cwelld DET VSS 60f

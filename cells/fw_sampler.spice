@@ -18,9 +18,15 @@ XTNP xn TKB REP VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XSH xp SH xn VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XSHP xp SHB xn VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* sampling caps, 100 threshold units each
-XCP xp GP cap_cmim w=11.9u l=11.9u
-XCN xn GN cap_cmim w=11.9u l=11.9u
+* sampling caps, 100 threshold units each, drawn as two halves in a common centroid
+* Twice the first cut's 214 fF, so that GP's own load (the array, the input pair, the switches) and
+* its wiring take less of the signal: the divider is 0.87 at fast with no wiring, and each 10 fF of
+* wiring costs it 2%. DET and REP then carry about 430 fF more while tracking, so the detector's
+* hold caps shrink to keep its decay time constant under 60 ns at fast.
+XCPA xp GP cap_cmim w=11.9u l=11.9u
+XCPB xp GP cap_cmim w=11.9u l=11.9u
+XCNA xn GN cap_cmim w=11.9u l=11.9u
+XCNB xn GN cap_cmim w=11.9u l=11.9u
 Cwp xp VSS 3f
 Cwn xn VSS 3f
 .ends fw_sampler

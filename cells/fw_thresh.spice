@@ -21,23 +21,25 @@ XB1S b1 s1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 XB2R b2 n2 vrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XB2S b2 s2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* binary array on GP, 1.14 um square units of about 2.1 fF
-XU0 GP b0 cap_cmim w=1.14u l=1.14u
-XU1A GP b1 cap_cmim w=1.14u l=1.14u
-XU1B GP b1 cap_cmim w=1.14u l=1.14u
-XU2A GP b2 cap_cmim w=1.14u l=1.14u
-XU2B GP b2 cap_cmim w=1.14u l=1.14u
-XU2C GP b2 cap_cmim w=1.14u l=1.14u
-XU2D GP b2 cap_cmim w=1.14u l=1.14u
+* binary array on GP, 1.61 um square units of about 4.2 fF
+* The units have twice the area of the first cut's 1.14 um squares, as the sampling caps have, so
+* VREF Ct / Cs and the code table stay as they were
+XU0A GP b0 cap_cmim w=1.61u l=1.61u
+XU1A GP b1 cap_cmim w=1.61u l=1.61u
+XU1B GP b1 cap_cmim w=1.61u l=1.61u
+XU2A GP b2 cap_cmim w=1.61u l=1.61u
+XU2B GP b2 cap_cmim w=1.61u l=1.61u
+XU2C GP b2 cap_cmim w=1.61u l=1.61u
+XU2D GP b2 cap_cmim w=1.61u l=1.61u
 
 * dummy array on GN, plates held at VSS
-XV0 GN VSS cap_cmim w=1.14u l=1.14u
-XV1A GN VSS cap_cmim w=1.14u l=1.14u
-XV1B GN VSS cap_cmim w=1.14u l=1.14u
-XV2A GN VSS cap_cmim w=1.14u l=1.14u
-XV2B GN VSS cap_cmim w=1.14u l=1.14u
-XV2C GN VSS cap_cmim w=1.14u l=1.14u
-XV2D GN VSS cap_cmim w=1.14u l=1.14u
+XV0A GN VSS cap_cmim w=1.61u l=1.61u
+XV1A GN VSS cap_cmim w=1.61u l=1.61u
+XV1B GN VSS cap_cmim w=1.61u l=1.61u
+XV2A GN VSS cap_cmim w=1.61u l=1.61u
+XV2B GN VSS cap_cmim w=1.61u l=1.61u
+XV2C GN VSS cap_cmim w=1.61u l=1.61u
+XV2D GN VSS cap_cmim w=1.61u l=1.61u
 Cwb b2 VSS 2f
 .ends fw_thresh
 
