@@ -30,9 +30,8 @@ Rthr1 thr1_src THR1 1k
 Rthr0 thr0_src THR0 1k
 
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
-Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
-Xthresh GP GN THR2 THR1 THR0 0 VREF VREFC SH VDD 0 fw_thresh
-Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
+Xslicer DET REP THR2 THR1 THR0 0 VREF VREFC ICORE R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK Q QB
++ VDD 0 fw_slicer
 
 * decision load, the controller's input register
 XBq q_load Q VDD 0 sg13g2_buf_1
@@ -44,17 +43,17 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(DET) v(REP) v(GP) v(GN) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n) v(xcore.o2p) v(xcore.o2n) v(xcore.lp) v(xcore.ln)
+save v(DET) v(REP) v(xslicer.gp) v(xslicer.gn) v(xslicer.xcore.o1p) v(xslicer.xcore.o1n) v(xslicer.xcore.i2p) v(xslicer.xcore.i2n) v(xslicer.xcore.o2p) v(xslicer.xcore.o2n) v(xslicer.xcore.lp) v(xslicer.xcore.ln)
 tran 2n 1.45u
 
 * the edge at 750 ns amplifies no input and the one at 1250 ns amplifies 1 mV, applied at 880 ns,
 * so each swing is the difference of the two and leaves out what the switches inject
 let din = v(REP) - v(DET)
-let dgp = v(GP) - v(GN)
-let do1 = v(xcore.o1p) - v(xcore.o1n)
-let di2 = v(xcore.i2p) - v(xcore.i2n)
-let do2 = v(xcore.o2p) - v(xcore.o2n)
-let dl = v(xcore.lp) - v(xcore.ln)
+let dgp = v(xslicer.gp) - v(xslicer.gn)
+let do1 = v(xslicer.xcore.o1p) - v(xslicer.xcore.o1n)
+let di2 = v(xslicer.xcore.i2p) - v(xslicer.xcore.i2n)
+let do2 = v(xslicer.xcore.o2p) - v(xslicer.xcore.o2n)
+let dl = v(xslicer.xcore.lp) - v(xslicer.xcore.ln)
 meas tran in_zero find din at=749n
 meas tran in_step find din at=1249n
 meas tran gp_a0 find dgp at=749n

@@ -45,17 +45,16 @@ Rthr1 0 THR1 1k
 Rthr0 thr0_src THR0 1k
 
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
-Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
 * zero-volt probe on the array's reference, the .ac input
 Vrefac VREFA VREF dc 0 ac 1
-Xthresh GP GN THR2 THR1 THR0 0 VREFA VREFC SH VDD 0 fw_thresh
-Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
+Xslicer DET REP THR2 THR1 THR0 0 VREFA VREFC ICORE R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK Q QB
++ VDD 0 fw_slicer
 XBq q_load Q VDD 0 sg13g2_buf_1
 
 * In a real amplify phase GP and GN keep their reset level, which leakage would move in a dc
 * solution, so 1 GOhm to ICORE holds them there; at 100 kHz that is 180 times GP's own impedance.
-Rholdp GP ICORE 1g
-Rholdn GN ICORE 1g
+Rholdp xslicer.gp ICORE 1g
+Rholdn xslicer.gn ICORE 1g
 
 * second bias tree, detector and core, with the core's inputs held at vcm by the analysis input
 * Vin, so the first stage's own noise is read input-referred without the reset switches' part
@@ -74,8 +73,8 @@ Vct ct_top 0 dc 0 ac 1
 
 * charge held on the sampling caps when the reset and track switches open, as a voltage:
 * (xp - GP) - (xn - GN) lands on GP - GN as REP - DET does, so it is input-referred
-Eplate held_p 0 xsampler.xp GP 1
-Eheld held held_p xsampler.xn GN -1
+Eplate held_p 0 xslicer.xsampler.xp xslicer.gp 1
+Eheld held held_p xslicer.xsampler.xn xslicer.gn -1
 
 * unit currents for the record noise's transfer, off but in their own .ac runs
 Irecordd DET 0 dc 0 ac 0
@@ -148,15 +147,15 @@ alter Vazr dc = 0
 alter Vlatr dc = 0
 alter Vsmp dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code0 = abs(v(GP) - v(GN))
+let share_code0 = abs(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code0 = $&share_code0"
 alter Vthr2 dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code4 = abs(v(GP) - v(GN))
+let share_code4 = abs(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code4 = $&share_code4"
 alter Vthr0 dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code5 = abs(v(GP) - v(GN))
+let share_code5 = abs(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code5 = $&share_code5"
 .endc
 .end

@@ -44,9 +44,8 @@ Vrange range_src 0 dc 0
 Rrange range_src RANGE 1k
 
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
-Xsampler DET REP GP GN TK TKB SH SHB VDD 0 fw_sampler
-Xthresh GP GN THR2 THR1 THR0 RANGE VREF VREFC SH VDD 0 fw_thresh
-Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD 0 fw_core
+Xslicer DET REP THR2 THR1 THR0 RANGE VREF VREFC ICORE R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK Q QB
++ VDD 0 fw_slicer
 
 * decision load, a kit buffer standing in for the controller input
 XBq q_load Q VDD 0 sg13g2_buf_1

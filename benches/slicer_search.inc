@@ -17,7 +17,7 @@
 
 .control
 set num_threads=1
-save v(Q) v(DET) v(REP) v(GP) v(GN) v(VREF) v(VREFC) v(VDD) v(xcore.o1p) v(xcore.o1n) v(xcore.i2p) v(xcore.i2n)
+save v(Q) v(DET) v(REP) v(xslicer.gp) v(xslicer.gn) v(VREF) v(VREFC) v(VDD) v(xslicer.xcore.o1p) v(xslicer.xcore.o1n) v(xslicer.xcore.i2p) v(xslicer.xcore.i2n)
 
 let period = 250e-9
 let edge_first = 250e-9
@@ -159,16 +159,16 @@ while k <= edges
     let i2p_before = sentinel
     let i2n_before = sentinel
     * GP and GN float while amplifying, so they are averaged to keep integration ripple out
-    meas tran gp_before avg v(GP) from=$&t_reset_from to=$&t_before
-    meas tran gn_before avg v(GN) from=$&t_reset_from to=$&t_before
-    meas tran gp_after avg v(GP) from=$&t_amplify_from to=$&t_amplify
-    meas tran gn_after avg v(GN) from=$&t_amplify_from to=$&t_amplify
-    meas tran o1p_before find v(xcore.o1p) at=$&t_before
-    meas tran o1n_before find v(xcore.o1n) at=$&t_before
-    meas tran o1p_after find v(xcore.o1p) at=$&t_amplify
-    meas tran o1n_after find v(xcore.o1n) at=$&t_amplify
-    meas tran i2p_before find v(xcore.i2p) at=$&t_before
-    meas tran i2n_before find v(xcore.i2n) at=$&t_before
+    meas tran gp_before avg v(xslicer.gp) from=$&t_reset_from to=$&t_before
+    meas tran gn_before avg v(xslicer.gn) from=$&t_reset_from to=$&t_before
+    meas tran gp_after avg v(xslicer.gp) from=$&t_amplify_from to=$&t_amplify
+    meas tran gn_after avg v(xslicer.gn) from=$&t_amplify_from to=$&t_amplify
+    meas tran o1p_before find v(xslicer.xcore.o1p) at=$&t_before
+    meas tran o1n_before find v(xslicer.xcore.o1n) at=$&t_before
+    meas tran o1p_after find v(xslicer.xcore.o1p) at=$&t_amplify
+    meas tran o1n_after find v(xslicer.xcore.o1n) at=$&t_amplify
+    meas tran i2p_before find v(xslicer.xcore.i2p) at=$&t_before
+    meas tran i2n_before find v(xslicer.xcore.i2n) at=$&t_before
     if gp_before >= sentinel
       let failed = 1
     end

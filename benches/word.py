@@ -56,7 +56,7 @@ RECORD_MAX_STEP = 5e-9
 NOISE_TOLERANCE = 0.1
 NOISE_SOURCE = re.compile(r"^(I\w+)\s.*\btrrandom\(\s*2\s+([0-9.]+)n\s", re.MULTILINE | re.IGNORECASE)
 
-# fw_core comes from signoff's netlist, so a drawn core is simulated extracted
+# fw_slicer and fw_core come from signoff's netlist, so the drawn blocks are simulated extracted
 OTHER_CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_sampler", "fw_thresh"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -11,9 +11,8 @@ Xdet RFP RFN VB VB IDET DET REP VDD VSS fw_det
 
 * slicer
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD VSS fw_phase
-Xsampler DET REP GP GN TK TKB SH SHB VDD VSS fw_sampler
-Xthresh GP GN THR2 THR1 THR0 RANGE VREF VREFC SH VDD VSS fw_thresh
-Xcore GP GN ICORE R0 R0B E0 E0B R1 R1B R2 R2B LCK Q QB VDD VSS fw_core
+Xslicer DET REP THR2 THR1 THR0 RANGE VREF VREFC ICORE R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK Q
++ QB VDD VSS fw_slicer
 
 * wire estimates, about 0.2 fF/um of minimum metal
 Cwdet DET VSS 5f

@@ -24,8 +24,13 @@ Chold held 0 1p
 * inputs of the first stage, the held difference less the code threshold times the divider;
 * code 4 is 3 mV in the fine range and coarse_thr (each case's) in the coarse range
 Bthr thr 0 V = v(THR2) > 0.6 ? (v(RANGE) > 0.6 ? {coarse_thr} : 3m) : 0
+
+* the slicer block, with GP and GN inside it as in the drawn front end
+.subckt ideal_slicer held thr SMP Q gain=8 stage_offset=0 offset=0 divider=1 inject=0
 Bgp GP 0 V = 0.5 + (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - v(thr)) : 0)
 Bgn GN 0 V = 0.5 - (v(SMP) > 0.6 ? 0.5 * {divider} * (v(held) - v(thr)) : 0)
+Xcore GP GN SMP Q ideal_core gain={gain} stage_offset={stage_offset} offset={offset} divider={divider} inject={inject}
+.ends ideal_slicer
 
 
 * inject is a step on the first stage's output difference in every amplify phase, as the switches give

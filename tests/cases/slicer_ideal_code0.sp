@@ -3,7 +3,7 @@ slicer search on an ideal comparator, offset 0.8m, code 0 alone
 .include tests/cases/slicer_ideal.inc
 Vrefc VREFC 0 225m
 Vref VREF 0 {vref}
-Xcore GP GN SMP Q ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
+Xslicer held thr SMP Q ideal_slicer gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
 .include benches/slicer_search.inc
 .param search_codes=1
 .end

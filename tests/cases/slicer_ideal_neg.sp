@@ -3,6 +3,6 @@ slicer search on an ideal comparator, offset -1.3m, 2 mV injected at the first s
 .include tests/cases/slicer_ideal.inc
 Vrefc VREFC 0 227.15m
 Vref VREF 0 {vref}
-Xcore GP GN SMP Q ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider} inject={inject}
+Xslicer held thr SMP Q ideal_slicer gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider} inject={inject}
 .include benches/slicer_search.inc
 .end

@@ -3,6 +3,6 @@ slicer search with the decision output left unconnected
 .include tests/cases/slicer_ideal.inc
 Vrefc VREFC 0 225m
 Vref VREF 0 {vref}
-Xcore GP GN SMP decision ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
+Xslicer held thr SMP decision ideal_slicer gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
 .include benches/slicer_search.inc
 .end

@@ -3,6 +3,6 @@ slicer search on a comparator that never says one
 .include tests/cases/slicer_ideal.inc
 Vrefc VREFC 0 225m
 Vref VREF 0 {vref}
-Xcore GP GN SMP Q ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
+Xslicer held thr SMP Q ideal_slicer gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
 .include benches/slicer_search.inc
 .end

@@ -2,6 +2,6 @@ slicer search on an ideal comparator with no VREFC for the coarse prediction
 .param offset=0.8m stage_offset=-2m idle=0.2m gain_one=8 divider=1 vref=70m coarse_thr=9m
 .include tests/cases/slicer_ideal.inc
 Vref VREF 0 {vref}
-Xcore GP GN SMP Q ideal_core gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
+Xslicer held thr SMP Q ideal_slicer gain={gain_one} stage_offset={stage_offset} offset={offset} divider={divider}
 .include benches/slicer_search.inc
 .end
