@@ -51,9 +51,9 @@ XS1NP i2n R1B ICORE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28
 XE1 i2p R1 i2n VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * stage 2
-* 3 um x 0.3 um keeps gm/ID near 23 with a third less gate capacitance than 4 um x 0.5 um, which
-* C1 drives: the C1 divider rises from 0.76 to 0.82 for 3% of gm. The stage's offset is stored
-* on C2, so the smaller area costs no offset.
+* 3 um x 0.3 um at 0.67 uA/um keeps gm/ID at 24.5, as 4 um x 0.5 um had, with less gate
+* capacitance for C1 to drive: the C1 divider rises from 0.76 to 0.82 at fast, and the shorter
+* channel's output resistance costs 3% of the stage's gain. The stage's offset is stored on C2.
 XM2P o2n i2p s2 VSS sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XM2N o2p i2n s2 VSS sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XR2P VDD o2p VSS rppd w=0.5u l=37.18u b=13 ps=0.18u

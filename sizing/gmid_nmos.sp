@@ -8,16 +8,18 @@ Vd d 0 0.4
 XM1 d1 g s 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2 d2 g s 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM3 d3 g s 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM4 d4 g s 0 sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vm1 d d1 0
 Vm2 d d2 0
 Vm3 d d3 0
+Vm4 d d4 0
 
 .control
 set num_threads=1
 dc Vg -0.2 0.9 2m
 let width = 4
-compose densities values 0.05 0.1 0.25 0.5 1.0 2.0
-foreach length 1 2 3
+compose densities values 0.05 0.1 0.25 0.5 0.67 1.0 2.0
+foreach length 1 2 3 4
   let idw = i(vm{$length}) / width * 1e6
   let gm = deriv(i(vm{$length}))
   let gmid = gm / i(vm{$length})
