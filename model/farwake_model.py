@@ -526,15 +526,29 @@ def thermal_voltage_mv(temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / CHARGE * 1000
 
 
-def rooted_includes(deck):
-    """deck with each relative .include made absolute, because ngspice runs in the run folder"""
-    def absolute(match):
-        path = ROOT / match.group(2)
+def inline_includes(deck):
+    """deck with each project-relative .include replaced by the file's text"""
+    def text(match):
+        path = ROOT / match.group(1)
         if not path.is_file():
-            raise ModelError(f"the deck includes {match.group(2)}, which is not in the project")
-        return f"{match.group(1)}{path}"
+            raise ModelError(f"the deck includes {match.group(1)}, which is not in the project")
+        return path.read_text()
 
-    return re.sub(r"^(\.include\s+)(?![/$])(\S+)", absolute, deck, flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(r"^\.include\s+(?![/$])(\S+)[^\n]*$", text, deck, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def inner_nets(deck, netlist_text):
+    """deck whose probes inside the slicer block's parts (xslicer.xcore.o1p) carry the names of the
+    netlist at hand. signoff names them so in its own decks; an extracted fw_slicer is flat, with
+    xcore.o1p become xcore_o1p, and these decks are the model's own."""
+    bodies = netlist_subcircuits(netlist_text)
+    if "fw_slicer" not in bodies:
+        raise ModelError("fw_slicer is not in the netlist")
+    parts = [fields for fields in bodies["fw_slicer"][1:]
+             if fields[0][0] in "xX" and fields[-1].lower() in ("fw_sampler", "fw_thresh", "fw_core")]
+    if parts:
+        return deck
+    return re.sub(r"\b(xslicer\.x\w+)\.(?=\w)", r"\1_", deck, flags=re.IGNORECASE)
 
 
 def slicer_noise_uv(slicer, temperature_c, divider):
@@ -650,8 +664,9 @@ def corner_environment(environment):
 
 def slicer_figures(environment, header, folder):
     """figures of the held slicer: VREF, .noise, the capacitor shares and the record noise's transfer"""
-    copies = capacitor_copies(pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text())
-    output = word.simulate(word.compose(SLICER_DECK.read_text(), header, copies), "model_slicer", folder)
+    netlist = pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text()
+    deck = inner_nets(SLICER_DECK.read_text(), netlist)
+    output = word.simulate(word.compose(deck, header, capacitor_copies(netlist)), "model_slicer", folder)
     return deck_figures(output, SLICER_FIGURES, "model_slicer")
 
 
@@ -682,7 +697,9 @@ def block_parameters(environment):
     # model's divider as signed off, and the fit of a broken array is path-bound (under the
     # planted fault thresh_unit_decimal it read 0.685 at fast with trtol 7 and 2.48 with 14,
     # which the model refuses), see the design notes
-    deck = word.after_netlist(rooted_includes(SEARCH_DECK.read_text()), ".param search_codes=1\n.options trtol=7\n")
+    netlist = pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text()
+    deck = inner_nets(inline_includes(SEARCH_DECK.read_text()), netlist)
+    deck = word.after_netlist(deck, ".param search_codes=1\n.options trtol=7\n")
     output = word.simulate(word.compose(deck, header), "slicer", folder)
     slicer.update(deck_figures(output, ["divider"], "slicer"))
 

@@ -535,14 +535,34 @@ def test_slicer_bench_without_a_divider_fails(printed):
         model.deck_figures(text, ["divider"], "slicer")
 
 
-def test_slicer_deck_includes_resolve_from_anywhere():
-    deck = model.rooted_includes(model.SEARCH_DECK.read_text())
-    included = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
-    assert included and all(pathlib.Path(path).is_absolute() and pathlib.Path(path).is_file() for path in included)
+def test_slicer_deck_includes_are_inlined():
+    deck = model.inline_includes(model.SEARCH_DECK.read_text())
+    assert not re.search(r"^\.include\s+benches/", deck, re.MULTILINE | re.IGNORECASE)
+    assert (model.ROOT / "benches" / "slicer_search.inc").read_text() in deck
     kept = "title\n.include $ROOT/benches/match_net.inc\n.include /abs/file.inc\n"
-    assert model.rooted_includes(kept) == kept
+    assert model.inline_includes(kept) == kept
     with pytest.raises(model.ModelError, match="benches/absent.inc"):
-        model.rooted_includes("title\n.include benches/absent.inc\n")
+        model.inline_includes("title\n.include benches/absent.inc\n")
+
+
+PROBES = "Eplate held 0 xslicer.xsampler.xp xslicer.gp 1\nmeas tran a find v(xslicer.xcore.o1p) at=1n\n"
+
+
+def test_inner_nets_of_an_extracted_slicer_block():
+    flat = ".subckt fw_slicer DET REP GP\nX0 xcore_tr xcore_tr VSS VSS sg13_lv_nmos w=4u l=2u\n.ends\n"
+    deck = model.inner_nets(PROBES, flat)
+    assert "xslicer.xsampler_xp xslicer.gp" in deck
+    assert "v(xslicer.xcore_o1p)" in deck
+
+
+def test_inner_nets_of_the_slicer_schematic_are_kept():
+    schematic = ".subckt fw_slicer DET REP\nXsampler DET REP GP GN TK TKB SH SHB VDD VSS fw_sampler\n.ends\n"
+    assert model.inner_nets(PROBES, schematic) == PROBES
+
+
+def test_inner_nets_without_the_slicer_block_fail():
+    with pytest.raises(model.ModelError, match="fw_slicer"):
+        model.inner_nets(PROBES, ".subckt fw_core GP GN\n.ends\n")
 
 
 def test_shares_out_of_order_fail():
