@@ -16,10 +16,11 @@ XMrepp VSS GATERP REP REP sg13_lv_pmos w=38u l=2.1u ng=4 ad=7.22p as=10.07p pd=3
 XMrepn VSS GATERN REP REP sg13_lv_pmos w=38u l=2.1u ng=4 ad=7.22p as=10.07p pd=39.52u ps=59.12u
 
 * gate bias, 200 kohm nominal so the fast corner stays above 100 kohm
-XRbiasp VB RFP VSS rhigh w=0.5u l=68u
-XRbiasn VB RFN VSS rhigh w=0.5u l=68u
-XRrepp VBR GATERP VSS rhigh w=0.5u l=68u
-XRrepn VBR GATERN VSS rhigh w=0.5u l=68u
+* drawn as twelve 5.045 um stripes with eleven bends, the same 68 um effective length as one straight stripe
+XRbiasp VB RFP VSS rhigh w=0.5u l=5.045u b=11 ps=0.18u
+XRbiasn VB RFN VSS rhigh w=0.5u l=5.045u b=11 ps=0.18u
+XRrepp VBR GATERP VSS rhigh w=0.5u l=5.045u b=11 ps=0.18u
+XRrepn VBR GATERN VSS rhigh w=0.5u l=5.045u b=11 ps=0.18u
 
 * hold caps, about 26 ff
 * The sampling caps load each output with about 430 fF while tracking, so the hold caps only carry
@@ -27,7 +28,7 @@ XRrepn VBR GATERN VSS rhigh w=0.5u l=68u
 XChold DET VSS cap_cmim w=4u l=4u
 XCholdr REP VSS cap_cmim w=4u l=4u
 
-* n-well to substrate junction estimate, about 300 um2 of well each
-Cwelld DET VSS 60f
-Cwellr REP VSS 60f
+* The n-wells' junction to the substrate, about 61 fF on each output at zero bias, is no element
+* here, because Magic does not extract it and LVS refuses an ideal capacitor. benches/det_step.sp
+* adds it as a junction diode.
 .ends
