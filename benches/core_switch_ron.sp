@@ -1,10 +1,13 @@
 on-resistance of the core's reset switches at their operating voltages
 
+.include $ROOT/benches/det_wells.inc
+
 Vdd VDD 0 {vdd}
 Iref 0 IREF 1u
 Rref IREF 0 100meg
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
+Xwells DET REP 0 fw_det_wells
 Xcore GP GN ICORE VDD 0 VDD 0 VDD 0 VDD 0 0 Q QB VDD 0 fw_core
 
 * copies of the switches at their real sizes, each fed 1 nA from its far end

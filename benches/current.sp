@@ -4,6 +4,7 @@ average supply current of the whole circuit, the controller as kit cells, no car
 .param amp100=0 word_value=180 mode_value=1 range_value=0
 Venv env 0 0
 
+.include $ROOT/benches/det_wells.inc
 .include $ROOT/cells/farwake.spice
 .include $ROOT/benches/whole.inc
 .include $ROOT/build/ctrl/farwake_ctrl_gates.spice

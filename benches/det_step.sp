@@ -1,16 +1,8 @@
 detector step with 40 mV peak at 2.4 GHz in antiphase on RFP and RFN
 
 .include $ROOT/cells/fw_bias.spice
+.include $ROOT/benches/det_wells.inc
 .include $ROOT/benches/det_fixture.inc
-
-* Each output's n-wells meet the substrate over 258.2 um2 and 91.0 um of edge (two wells of
-* 10.84 um by 11.91 um in layout/fw_det.py). Neither Magic's extraction nor the cell's schematic
-* holds that junction, so it is added here with the area and edge terms of the kit's n-well to
-* substrate diode (doutcaparea_mod of ddnwpsub in diodes.lib): 61 fF at zero bias, 49 fF at the
-* 0.49 V of DET at tt.
-Dwelld 0 DET nwell_junction area=258.2 pj=91.0
-Dwellr 0 REP nwell_junction area=258.2 pj=91.0
-.model nwell_junction d is=1e-25 cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.2843 php=0.6372
 
 * pins driven stiffly through 1 nF, so the bias resistors still set their dc level
 Vrfp SRCP 0 dc 0 sin(0 40m 2.4g 100n)

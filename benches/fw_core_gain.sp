@@ -1,5 +1,7 @@
 slicer core gain from its inputs GP and GN to the latch inputs, the core drawn or from its schematic
 
+.include $ROOT/benches/det_wells.inc
+
 * the core's real neighbours from their schematics, so GP and GN carry the sampler's Cs and the threshold array
 .include $ROOT/cells/fw_bias.spice
 .include $ROOT/cells/fw_det.spice
@@ -18,6 +20,7 @@ Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Vbrx VBR VB PWL(0 0 880n 0 881n 1m)
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
 
+Xwells DET REP 0 fw_det_wells
 * phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into the top-level buffers
 Vsmp smp_src 0 PULSE(0 {vdd} 250n 0.5n 0.5n 124.5n 250n)
 Vlatr latr_src 0 PULSE({vdd} 0 250n 0.5n 0.5n 124.5n 250n)

@@ -2,6 +2,7 @@ detector steps at four amplitudes, attack and decay, 2.4 GHz through the matchin
 
 .include $ROOT/benches/match_net.inc
 
+.include $ROOT/benches/det_wells.inc
 .include $ROOT/benches/det_fixture.inc
 
 * antiphase 50 ohm ports, each a chain of sine sources that adds or removes one stair; every

@@ -2,6 +2,7 @@ detector step at 2.4 GHz through the matching network
 
 .include $ROOT/benches/match_net.inc
 
+.include $ROOT/benches/det_wells.inc
 .include $ROOT/benches/det_fixture.inc
 
 * peak carrier on each pin; a bench that needs another amplitude sets it after this line,

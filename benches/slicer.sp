@@ -1,5 +1,7 @@
 slicer offset and threshold, successive approximation on the replica gate bias
 
+.include $ROOT/benches/det_wells.inc
+
 Vdd VDD 0 {vdd}
 
 * reference current with 100 Mohm source resistance
@@ -10,6 +12,7 @@ Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Vbrx VBR VB dc 0
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
 
+Xwells DET REP 0 fw_det_wells
 * wire estimates, as at the top level
 Cwiref IREF 0 10f
 Cwidet IDET 0 5f

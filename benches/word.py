@@ -216,6 +216,7 @@ def whole_deck(title, header, amplitude, points, stop, data, noise=None, word_va
         + header
         + parameters
         + f"Venv env 0 PWL({pwl})\n"
+        + f".include {ROOT / 'benches' / 'det_wells.inc'}\n"
         + f".include {ROOT / 'cells' / 'farwake.spice'}\n"
         + f".include {ROOT / 'benches' / 'whole.inc'}\n"
         + record

@@ -1,5 +1,6 @@
 detector step at 100 MHz through the matching network's output impedance
 
+.include $ROOT/benches/det_wells.inc
 .include $ROOT/benches/det_fixture.inc
 
 * antiphase carrier from 0.3 us, amp100 a pin, as the word record drives it, through the

@@ -29,6 +29,6 @@ XChold DET VSS cap_cmim w=4u l=4u
 XCholdr REP VSS cap_cmim w=4u l=4u
 
 * The n-wells' junction to the substrate, about 61 fF on each output at zero bias, is no element
-* here, because Magic does not extract it and LVS refuses an ideal capacitor. benches/det_step.sp
-* adds it as a junction diode.
+* here, because Magic does not extract it and LVS refuses an ideal capacitor. Every deck adds it
+* from benches/det_wells.inc as the kit's n-well diode.
 .ends

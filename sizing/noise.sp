@@ -1,5 +1,7 @@
 record-noise sizing and the held charge's noise, checked with the slicer held in its autozero state
 
+.include $ROOT/benches/det_wells.inc
+
 * the supply is the analysis input, which only the input-referred figures, unused here, depend on
 Vdd VDD 0 dc {vdd} ac 1
 
@@ -10,6 +12,7 @@ Rref IREF 0 100meg
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
 
+Xwells DET REP 0 fw_det_wells
 * carrier-free network and ports as the detector's source impedance, as in the model's deck
 .include $ROOT/benches/match_net.inc
 Rportp INP 0 50
