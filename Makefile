@@ -29,12 +29,15 @@ build/ctrl/farwake_ctrl_cosim.vvp: $(CTRL_RTL) rtl/farwake_ctrl_cosim.sv
 	mkdir -p build/ctrl
 	iverilog -g2012 -s farwake_ctrl_cosim -o $@ rtl/farwake_ctrl_cosim.sv $(CTRL_RTL)
 
-# slicer core layout
-gds: build/gds/fw_core.gds
+# slicer core, then the slicer with its sampler and threshold array around the core
+gds: build/gds/fw_core.gds build/gds/fw_slicer.gds
 
 build/gds/fw_core.gds: layout/fw_core.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_core.py
+
+build/gds/fw_slicer.gds: layout/fw_slicer.py build/gds/fw_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_slicer.py
 
 # controller through the kit's OpenROAD flow, into build/flow
 flow:
@@ -84,6 +87,7 @@ $(VENV)/plotting: $(VENV)/installed
 plots: $(VENV)/plotting
 	$(VENV)/bin/python scripts/datasheet_plots.py build/signoff/farwake -o doc $(if $(wildcard build/codes/codes.csv),--codes build/codes/codes.csv)
 	$(VENV)/bin/python scripts/layout_png.py build/gds/fw_core.gds -o doc/fw_core_layout.png
+	$(VENV)/bin/python scripts/layout_png.py build/gds/fw_slicer.gds -o doc/fw_slicer_layout.png
 
 # tests
 $(VENV)/installed:

@@ -23,10 +23,10 @@ XSHP xp SHB xn VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * its wiring take less of the signal: the divider is 0.87 at fast with no wiring, and each 10 fF of
 * wiring costs it 2%. DET and REP then carry about 430 fF more while tracking, so the detector's
 * hold caps shrink to keep its decay time constant under 60 ns at fast.
-XCPA xp GP cap_cmim w=11.9u l=11.9u
-XCPB xp GP cap_cmim w=11.9u l=11.9u
-XCNA xn GN cap_cmim w=11.9u l=11.9u
-XCNB xn GN cap_cmim w=11.9u l=11.9u
-Cwp xp VSS 3f
-Cwn xn VSS 3f
+* The top plate is on GP and GN. Extracted alone, a half has 2.7 fF from its bottom plate to the substrate
+* and 1.6 fF from its top plate, and only GP and GN divide the signal.
+XCPA GP xp cap_cmim w=11.9u l=11.9u
+XCPB GP xp cap_cmim w=11.9u l=11.9u
+XCNA GN xn cap_cmim w=11.9u l=11.9u
+XCNB GN xn cap_cmim w=11.9u l=11.9u
 .ends fw_sampler

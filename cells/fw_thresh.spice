@@ -40,7 +40,6 @@ XV2A GN VSS cap_cmim w=1.61u l=1.61u
 XV2B GN VSS cap_cmim w=1.61u l=1.61u
 XV2C GN VSS cap_cmim w=1.61u l=1.61u
 XV2D GN VSS cap_cmim w=1.61u l=1.61u
-Cwb b2 VSS 2f
 .ends fw_thresh
 
 .subckt fw_thresh_bit n s step bit VDD VSS
