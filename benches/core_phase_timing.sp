@@ -11,8 +11,8 @@ Rref IREF 0 100meg
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Vbrx VBR VB dc 0
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into the top-level buffers
 Vsmp smp_src 0 PULSE(0 {vdd} 250n 0.5n 0.5n 124.5n 250n)
 Vlatr latr_src 0 PULSE({vdd} 0 250n 0.5n 0.5n 124.5n 250n)

@@ -12,8 +12,8 @@ Rref IREF 0 100meg
 
 Xbias IREF IDET ICORE VB VREF VREFC VDDB 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * core input diode on icore
 XMcore ICORE ICORE 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

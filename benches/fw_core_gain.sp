@@ -19,8 +19,8 @@ Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 * 1 mV on the replica's gate bias once the zero-input cycle has been amplified
 Vbrx VBR VB PWL(0 0 880n 0 881n 1m)
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * phase requests, 4 MHz with 0.5 ns edges, through 1 kOhm into the top-level buffers
 Vsmp smp_src 0 PULSE(0 {vdd} 250n 0.5n 0.5n 124.5n 250n)
 Vlatr latr_src 0 PULSE({vdd} 0 250n 0.5n 0.5n 124.5n 250n)

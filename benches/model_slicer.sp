@@ -10,8 +10,8 @@ Rref IREF 0 100meg
 
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * carrier-free network and ports as the detector's source impedance
 .include $ROOT/benches/match_net.inc
 Rportp INP 0 50
@@ -66,6 +66,7 @@ Rref2 IREF2 0 100meg
 Xbias2 IREF2 IDET2 ICORE2 VB2 VREF2 VREFC2 VDD 0 fw_bias
 Xdet2 RFP2 RFN2 VB2 VB2 IDET2 DET2 REP2 VDD 0 fw_det
 Xwells2 DET2 REP2 0 fw_det_wells
+
 Vin GPH ICORE2 dc 0 ac 1
 Vgn GNH ICORE2 dc 0
 Xcore2 GPH GNH ICORE2 R0 R0B E0 E0B R1 R1B R2 R2B LCK Q2 QB2 VDD 0 fw_core

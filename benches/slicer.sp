@@ -11,8 +11,8 @@ Rref IREF 0 100meg
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Vbrx VBR VB dc 0
 Xdet RFP RFN VB VBR IDET DET REP VDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * wire estimates, as at the top level
 Cwiref IREF 0 10f
 Cwidet IDET 0 5f

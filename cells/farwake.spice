@@ -8,8 +8,8 @@ XBazr AZR AZR_REQ VDD VSS sg13g2_buf_2
 * bias tree and detector, the replica's gates share VB
 Xbias IREF IDET ICORE VB VREF VREFC VDD VSS fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD VSS fw_det
-
 Xwells DET REP VSS fw_det_wells
+
 * slicer
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD VSS fw_phase
 Xslicer DET REP THR2 THR1 THR0 RANGE VREF VREFC ICORE R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK Q

@@ -11,8 +11,8 @@ Rref IREF 0 100meg
 
 Xbias IREF IDET ICORE VB VREF VREFC VDD 0 fw_bias
 Xdet RFP RFN VB VB IDET DET REP VDD 0 fw_det
-
 Xwells DET REP 0 fw_det_wells
+
 * carrier-free network and ports as the detector's source impedance, as in the model's deck
 .include $ROOT/benches/match_net.inc
 Rportp INP 0 50
