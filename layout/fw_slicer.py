@@ -207,7 +207,8 @@ else:
     middle, half = snap((low + high) / 2), snap(min((high - low) / 2, ROW - UNIT / 2 - 1.2))
     take = {"GP": middle - half, "GN": middle + half}
 
-core_shift = pya.DVector(CORE_LEFT - core_box.left, -(take["GP"] + take["GN"]) / 2)
+# on the 5 nm grid, so that every shape of the core stays on it
+core_shift = pya.DVector(snap(CORE_LEFT - core_box.left), snap(-(take["GP"] + take["GN"]) / 2))
 core_trans = pya.DCplxTrans(core_shift) * pya.DCplxTrans(orient.to_itrans(layout.dbu))
 top.insert(pya.DCellInstArray(core.cell_index(), core_trans))
 core_box = core_box.moved(core_shift)
