@@ -47,8 +47,9 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 
 * defined latch state at the operating point
 .ic v(Q)=0 v(QB)={vdd}
-* rshunt keeps the floating sampled nodes from stalling the step control at the strobe
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt keeps the floating sampled nodes from stalling the step control at the strobe, and
+* abstol of 0.1 pA passes the compact drawn core at tt, which stopped at the 1375 ns clock edge
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13
 
 .include benches/core_gain_measure.inc
 .end
