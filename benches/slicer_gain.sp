@@ -2,6 +2,11 @@ Cs divider and gain from the detector to the latch through the drawn slicer fron
 
 .include $ROOT/benches/det_wells.inc
 
+* the slicer's neighbours from their schematics
+.include $ROOT/cells/fw_bias.spice
+.include $ROOT/cells/fw_det.spice
+.include $ROOT/cells/fw_phase.spice
+
 Vdd VDD 0 {vdd}
 
 * reference current with 100 Mohm source resistance

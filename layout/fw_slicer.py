@@ -16,7 +16,6 @@ LAYERS = {
     "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-LEVEL = {"metal1": 1, "metal2": 2, "metal3": 3, "metal4": 4, "metal5": 5}
 
 
 def snap(value):
@@ -139,97 +138,7 @@ CS_FAR = CS_NEAR + CS_PLATE
 EXIT_V = ROW + 3.36   # GP and GN leave the sampling caps clear of the dummies' top plates
 RAIL_V = 21.7         # supply rails above and below the sampling caps
 CORE_LEFT = 25.0
-
-# the core, turned so that the edge with GP and GN faces left and GN lies above GP
-
-TEXT_LAYERS = {8: "metal1", 10: "metal2", 30: "metal3", 50: "metal4", 67: "metal5"}
-
-source = pya.Layout()
-source.read(CORE)
-source_core = source.cell("fw_core")
-if source_core is None:
-    raise SystemExit(f"{CORE}: no cell fw_core")
-core = layout.create_cell("fw_core")
-core.copy_tree(source_core)
-
-core_metal = {}
-for number, metal in TEXT_LAYERS.items():
-    index = source.find_layer(number, 0)
-    region = pya.Region(source_core.begin_shapes_rec(index)) if index is not None else pya.Region()
-    core_metal[metal] = region.merged()
-
-ports = {}
-for index in source.layer_indexes():
-    info = source.get_info(index)
-    if info.layer not in TEXT_LAYERS or info.datatype not in (0, 2, 25):
-        continue
-    metal = TEXT_LAYERS[info.layer]
-    for shape in source_core.shapes(index).each():
-        if not shape.is_text():
-            continue
-        point = pya.Point(shape.text.x, shape.text.y)
-        for polygon in core_metal[metal].each():
-            if polygon.inside(point):
-                ports.setdefault(shape.text.string, []).append((metal, polygon, point))
-                break
-for name in ("GP", "GN", "VDD", "VSS"):
-    if name not in ports:
-        raise SystemExit(f"{CORE}: no {name} labelled on metal")
-
-bbox = source_core.bbox()
-reach_edge = {
-    0: lambda p: p.x - bbox.left, 180: lambda p: bbox.right - p.x,
-    90: lambda p: p.y - bbox.bottom, 270: lambda p: bbox.top - p.y,
-}
-inputs = [ports["GP"][0][2], ports["GN"][0][2]]
-rotation = min(reach_edge, key=lambda r: max(reach_edge[r](p) for p in inputs))
-orient = pya.ICplxTrans(1, {0: 0, 180: 180, 90: 270, 270: 90}[rotation], False, 0, 0)
-if (orient * inputs[0]).y > (orient * inputs[1]).y:
-    orient = pya.ICplxTrans(1, 0, True, 0, 0) * orient
-core_box = source_core.bbox().transformed(orient).to_dtype(layout.dbu)
-
-
-def turned(polygon):
-    return polygon.transformed(orient).to_dtype(layout.dbu).bbox()
-
-
-# the heights at which GP and GN are taken: the middle of a stub that ends at or near the edge, or, where both run
-# along the edge inside the core, two heights as far apart as the Metal4 between the unit rows allows
-stubs = {name: turned(ports[name][0][1]) for name in ("GP", "GN")}
-at_edge = all(stub.left - core_box.left < 2.0 for stub in stubs.values())
-if at_edge:
-    take = {name: stub.center().y for name, stub in stubs.items()}
-else:
-    low = max(stub.bottom for stub in stubs.values()) + 0.5
-    high = min(stub.top for stub in stubs.values()) - 0.5
-    if high - low < 1.6:
-        raise SystemExit(f"{CORE}: GP and GN share no height at which both can be reached")
-    middle, half = snap((low + high) / 2), snap(min((high - low) / 2, ROW - UNIT / 2 - 1.2))
-    take = {"GP": middle - half, "GN": middle + half}
-
-# on the 5 nm grid, so that every shape of the core stays on it
-core_shift = pya.DVector(snap(CORE_LEFT - core_box.left), snap(-(take["GP"] + take["GN"]) / 2))
-core_trans = pya.DCplxTrans(core_shift) * pya.DCplxTrans(orient.to_itrans(layout.dbu))
-top.insert(pya.DCellInstArray(core.cell_index(), core_trans))
-core_box = core_box.moved(core_shift)
-take = {name: snap(v + core_shift.y) for name, v in take.items()}
-placed_metal = {metal: region.transformed(orient).transformed(pya.ICplxTrans(core_shift.to_itype(layout.dbu)))
-                for metal, region in core_metal.items()}
-
-
-def port_box(metal, polygon):
-    return polygon.transformed(orient).transformed(pya.ICplxTrans(core_shift.to_itype(layout.dbu))).to_dtype(
-        layout.dbu).bbox()
-
-
-def clear(metal, box, own=None):
-    """whether a new shape on `metal` keeps 0.3 um from everything in the core but its own port"""
-    others = placed_metal[metal]
-    if own is not None:
-        others = others - pya.Region(own)
-    probe = pya.Region(pya.DBox(box.left - 0.3, box.bottom - 0.3, box.right + 0.3, box.top + 0.3).to_itype(layout.dbu))
-    return (others & probe).is_empty()
-
+FRONT_LEFT = -41.2
 
 # front end: sampling caps and threshold units in one cross-coupled array
 
@@ -241,8 +150,8 @@ slots = {}
 for k in range(5):
     slots[("upper", -1, k)] = ("GP", BITS[k]) if k < 4 else ("VSS", "VSS")
     slots[("lower", 1, k)] = ("GP", BITS[k]) if k < 3 else ("VSS", "VSS")
-    slots[("upper", 1, k)] = ("GN", "VSS") if k < 3 else ("VSS", "VSS")
-    slots[("lower", -1, k)] = ("GN", "VSS") if k < 4 else ("VSS", "VSS")
+    slots[("upper", 1, k)] = ("GN", "bd") if k < 3 else ("VSS", "VSS")
+    slots[("lower", -1, k)] = ("GN", "bd") if k < 4 else ("VSS", "VSS")
 
 
 def slot(row, side, k):
@@ -309,7 +218,7 @@ for u, v in ((-INNER, drop), (INNER, -drop), (INNER, drop), (-INNER, -drop)):
 here.box("metal5", -INNER - 0.15, -0.15, -INNER + 0.15, drop)
 here.box("metal5", -INNER - 0.15, -0.15, INNER + 0.15, 0.15)
 here.box("metal5", INNER - 0.15, -drop, INNER + 0.15, 0.15)
-# GN's runs stay 1.2 um clear of the plates above them, which are VSS and would load GN alone
+# GN's runs stay 1.2 um clear of the bottom plates above them, which are GN's own and would load GN alone
 run = ROW - UNIT / 2 - 0.6 - 1.2
 for sign in (-1, 1):
     here.box("metal5", sign * INNER - 0.31, sign * (run - 0.15), sign * INNER + 0.31, sign * drop)
@@ -329,7 +238,8 @@ for v in EXITS.values():
     here.via(4, 5, JOIN_U, v)
 
 # plate lines under the unit rows
-LINES = {"upper": {"b0": 0.9, "b1": 0.3, "b2": -0.3, "VSS": -0.9}, "lower": {"VSS": 0.9, "b2": 0.3, "b1": -0.3}}
+LINES = {"upper": {"b0": 1.2, "b1": 0.6, "b2": 0.0, "bd": -0.6, "VSS": -1.2},
+         "lower": {"VSS": 1.2, "bd": 0.6, "b2": 0.0, "b1": -0.6}}
 line_v = {(row, net): (ROW if row == "upper" else -ROW) + offset
           for row, offsets in LINES.items() for net, offset in offsets.items()}
 line_end = {}
@@ -362,7 +272,8 @@ logic = here.moved(LOGIC_U, -2 * PITCH)
 
 
 def bit_cell(frame, bit, taps):
-    """NAND of SH and the bit, its inverter, and the plate's two drivers; returns the plate output"""
+    """NAND of SH and the bit (None for the dummy, whose bit is VSS), its inverter, and the plate's two drivers;
+    returns the plate output"""
     n0, n1, n2 = (Mos(frame, "nmos", 0.3, 0.13, X0 + 1.2 * c, 0.6) for c in range(3))
     p0, p1, p2 = (Mos(frame, "pmos", 0.3, 0.13, X0 + 1.2 * c, 2.9) for c in range(3))
     n3 = Mos(frame, "nmos", 0.3, 0.13, X0 + 3.6, 0.6)
@@ -379,9 +290,8 @@ def bit_cell(frame, bit, taps):
         device.strip(side, 0.0)
     for device, side in ((p0, "left"), (p1, "right"), (p2, "left")):
         device.strip(side, PITCH)
-    if taps:
-        tap(frame, "ptap1", 0, -0.5)
-        tap(frame, "ntap1", 0, PITCH - 0.5)
+    for kind in taps:
+        tap(frame, kind, 0, -0.5 if kind == "ptap1" else PITCH - 0.5)
     frame.box("nwell", -0.31, 2.9 - 0.31, X0 + 2.4 + 0.81 + 0.31, PITCH + 0.81)
     frame.box("psd", X0 - 0.18, 2.6, X0 + 2.4 + 0.81 + 0.18, 3.5)
 
@@ -416,8 +326,13 @@ def bit_cell(frame, bit, taps):
     frame.via(1, 3, n3.left, 0.75)
     frame.via(1, 3, n1.gate, 1.55)
     frame.via1(n0.gate, 1.55)
-    frame.box("metal2", -0.6, 1.4, n0.gate + 0.15, 1.7)
-    frame.label(f"THR{bit}", "metal2", -0.45, 1.55)
+    if bit is None:
+        frame.box("metal2", 0.295, 1.4, n0.gate + 0.15, 1.7)
+        frame.box("metal2", 0.295, 0.0, 0.605, 1.7)
+        frame.via1(0.45, 0.0)
+    else:
+        frame.box("metal2", -0.6, 1.4, n0.gate + 0.15, 1.7)
+        frame.label(f"THR{bit}", "metal2", -0.45, 1.55)
 
     plate = (n3.right + n4.left) / 2
     frame.via1(plate, 0.75)
@@ -468,13 +383,15 @@ def range_cell(frame):
 plates = {}
 for bit in range(3):
     frame = logic.moved(0, 2 * PITCH, 0, True) if bit == 1 else logic.moved(0, bit * PITCH)
-    plates[bit] = bit_cell(frame, bit, bit != 1)
+    plates[f"b{bit}"] = bit_cell(frame, bit, () if bit == 1 else ("ptap1", "ntap1"))
 range_cell(logic.moved(0, 4 * PITCH, 0, True))
+# the dummy bit below bit 0, on its ground rail and tie
+plates["bd"] = bit_cell(logic.moved(0, 0, 0, True), None, ("ntap1",))
 
 # SH and vrs buses
 SH_X = X0 + 1.2 + 0.405
-logic.box("metal3", SH_X - 0.15, 1.4, SH_X + 0.15, 13.45)
-logic.box("metal3", X0 + 3.75 - 0.15, 0.6, X0 + 3.75 + 0.15, 4 * PITCH - 0.6)
+logic.box("metal3", SH_X - 0.15, -1.7, SH_X + 0.15, 13.45)
+logic.box("metal3", X0 + 3.75 - 0.15, -0.9, X0 + 3.75 + 0.15, 4 * PITCH - 0.6)
 
 # logic supplies
 VSS_X = X0 + 6.3
@@ -483,25 +400,29 @@ for y in (0.0, 2 * PITCH, 4 * PITCH):
     logic.via(1, 3, VSS_X, y)
 logic.box("metal3", VSS_X - 0.15, 2 * PITCH - RAIL_V, VSS_X + 0.15, 4 * PITCH + 0.15)
 logic.via(2, 3, VSS_X, 2 * PITCH - RAIL_V)
-for y in (PITCH, 3 * PITCH):
+for y in (-PITCH, PITCH, 3 * PITCH):
     logic.via(1, 3, 0.5, y)
-logic.box("metal3", 0.35, PITCH - 0.15, 0.65, 2 * PITCH + RAIL_V)
+logic.box("metal3", 0.35, -PITCH - 0.15, 0.65, 2 * PITCH + RAIL_V)
 
-# plate buses, each row line ending at its own so that none crosses another
-BUS = {"b0": X0 + 6.9, "b1": X0 + 7.5, "b2": X0 + 8.1}
+# plate buses, each row line ending at its own so that none crosses another; bd's bus, right of the others,
+# runs in Metal2 because it spans every line
+BUS = {"b0": X0 + 6.9, "b1": X0 + 7.5, "b2": X0 + 8.1, "bd": X0 + 8.7}
 span = {net: [] for net in BUS}
 for (row, net), v in line_v.items():
     if net == "VSS":
         continue
     here.box("metal3", LOGIC_U + BUS[net] - 0.15, v - 0.15, line_end[(row, net)], v + 0.15)
+    if net == "bd":
+        here.via(2, 3, LOGIC_U + BUS[net], v)
     span[net].append(v)
-for bit, point in plates.items():
-    net = f"b{bit}"
+for net, point in plates.items():
     here.box("metal2", point.x, point.y - 0.15, LOGIC_U + BUS[net] + 0.15, point.y + 0.15)
-    here.via(2, 3, LOGIC_U + BUS[net], point.y)
+    if net != "bd":
+        here.via(2, 3, LOGIC_U + BUS[net], point.y)
     span[net].append(point.y)
 for net, values in span.items():
-    here.box("metal3", LOGIC_U + BUS[net] - 0.15, min(values) - 0.15, LOGIC_U + BUS[net] + 0.15, max(values) + 0.15)
+    metal = "metal2" if net == "bd" else "metal3"
+    here.box(metal, LOGIC_U + BUS[net] - 0.15, min(values) - 0.15, LOGIC_U + BUS[net] + 0.15, max(values) + 0.15)
 
 
 # sampler, the xp side above the axis
@@ -576,160 +497,109 @@ here.box("metal3", vdd.x - 2.25, vdd.y - 0.15, vdd.x + 0.15, vdd.y + 0.15)
 here.box("metal3", vdd.x - 2.25, vdd.y - 0.15, vdd.x - 1.95, RAIL_V)
 
 
-# supply rings round the core, so that the core's supplies may leave it on any side
+# the core, unturned: GP and GN, the switch gates, ICORE, LCK and VDD end at its left edge, Q, QB and VSS at its top
 
-FRONT_LEFT = -41.2
-RINGS = {"VSS": ("metal2", 1.0), "VDD": ("metal3", 2.2)}
-for metal, gap in RINGS.values():
-    left, right = core_box.left - gap - 0.6, core_box.right + gap + 0.6
-    bottom, top_edge = core_box.bottom - gap - 0.6, core_box.top + gap + 0.6
-    for x1, y1, x2, y2 in ((left, bottom, left + 0.6, top_edge), (right - 0.6, bottom, right, top_edge),
-                           (left, bottom, right, bottom + 0.6), (left, top_edge - 0.6, right, top_edge)):
-        here.box(metal, x1, y1, x2, y2)
-    here.box(metal, left, min(bottom, -RAIL_V - 0.3), left + 0.6, max(top_edge, RAIL_V + 0.3))
-ring_u = {net: core_box.left - gap - 0.3 for net, (metal, gap) in RINGS.items()}
+TEXT_LAYERS = {8: "metal1", 10: "metal2", 30: "metal3", 50: "metal4", 67: "metal5"}
 
-# front end rails
-here.box("metal3", FRONT_LEFT, RAIL_V - 0.3, ring_u["VDD"] + 0.3, RAIL_V + 0.3)
-here.box("metal2", FRONT_LEFT, -RAIL_V - 0.3, ring_u["VSS"] + 0.3, -RAIL_V + 0.3)
+source = pya.Layout()
+source.read(CORE)
+source_core = source.cell("fw_core")
+if source_core is None:
+    raise RuntimeError(f"{CORE}: no cell fw_core")
+core = layout.create_cell("fw_core")
+core.copy_tree(source_core)
+outline = source_core.dbbox()
+
+# each port as its metal, its edge and its cross-section there
+ports = {}
+for number, metal in TEXT_LAYERS.items():
+    drawn, texts = source.find_layer(number, 0), source.find_layer(number, 25)
+    if drawn is None or texts is None:
+        continue
+    region = pya.Region(source_core.begin_shapes_rec(drawn)).merged()
+    for shape in source_core.shapes(texts).each():
+        name, x, y = shape.text.string, shape.text.x * source.dbu, shape.text.y * source.dbu
+        if abs(x - outline.left) < 0.2:
+            edge, strip = "left", pya.DBox(outline.left, y - 1.0, outline.left + 0.01, y + 1.0)
+        elif abs(y - outline.top) < 0.2:
+            edge, strip = "top", pya.DBox(x - 1.0, outline.top - 0.01, x + 1.0, outline.top)
+        else:
+            raise RuntimeError(f"{CORE}: {name} is labelled off the left and top edges")
+        point = pya.Point(shape.text.x, shape.text.y)
+        piece = [polygon for polygon in region.each() if polygon.inside(point)]
+        if not piece:
+            raise RuntimeError(f"{CORE}: {name} is labelled off its metal")
+        ports[name] = (metal, edge, (pya.Region(piece[0]) & pya.Region(strip.to_itype(source.dbu))).bbox())
+missing = {"GP", "GN", "VDD", "VSS", "ICORE", "LCK", "Q", "QB"} - set(ports)
+if missing:
+    raise RuntimeError(f"{CORE}: no {', '.join(sorted(missing))} labelled at an edge")
+
+# GP and GN straddle the axis, GN above; on the 5 nm grid, so that every shape of the core stays on it
+middle = (ports["GP"][2].center().y + ports["GN"][2].center().y) * source.dbu / 2
+shift = pya.DVector(snap(CORE_LEFT - outline.left), snap(-middle))
+top.insert(pya.DCellInstArray(core.cell_index(), pya.DCplxTrans(shift)))
+outline = outline.moved(shift)
+ports = {name: (metal, edge, piece.to_dtype(layout.dbu).moved(shift)) for name, (metal, edge, piece) in ports.items()}
+if ports["GN"][2].center().y < ports["GP"][2].center().y:
+    raise RuntimeError(f"{CORE}: GN lies below GP")
+
+
+def stub(name, length):
+    """the port drawn on out of the core; returns its far end"""
+    metal, edge, piece = ports[name]
+    if edge == "left":
+        here.box(metal, piece.left - length, piece.bottom, piece.left, piece.top)
+        return piece.left - length, piece.center().y
+    here.box(metal, piece.left, piece.top, piece.right, piece.top + length)
+    return piece.center().x, piece.top + length
+
+
+# GP and GN up to Metal4 beside the core, apart, and on to the exits, both paths of one length
+GATE_U = CORE_LEFT - 0.5
+APART = 2.4
+for net in ("GP", "GN"):
+    # Both stubs are drawn in Metal1 and Metal2 alike, though the core ends GP in one and GN in the other,
+    # because the extraction charges a shorted dummy with all the Metal1 of its node.
+    v = ports[net][2].center().y
+    for metal in ("metal1", "metal2"):
+        here.box(metal, GATE_U - 0.15, v - 0.15, CORE_LEFT, v + 0.15)
+    here.via(1, 4, GATE_U, v)
+    side = 1 if EXITS[net] > 0 else -1
+    here.box("metal4", GATE_U - 0.15, min(v, side * APART) - 0.15, GATE_U + 0.15, max(v, side * APART) + 0.15)
+    here.box("metal4", JOIN_U - 0.15, side * APART - 0.15, GATE_U + 0.15, side * APART + 0.15)
+    here.box("metal4", JOIN_U - 0.15, min(side * APART, EXITS[net]) - 0.15, JOIN_U + 0.15,
+             max(side * APART, EXITS[net]) + 0.15)
+
+# VDD from the core's left edge up to the front end's rail in Metal3
+VDD_U = CORE_LEFT - 2.5
+u, v = stub("VDD", CORE_LEFT - VDD_U)
+here.box("metal3", VDD_U - 0.3, v - 0.1, VDD_U + 0.3, RAIL_V + 0.3)
+here.box("metal3", FRONT_LEFT, RAIL_V - 0.3, VDD_U + 0.3, RAIL_V + 0.3)
 here.label("VDD", "metal3", FRONT_LEFT + 0.3, RAIL_V)
+
+# VSS from the core's top edge over to its left side and down to the front end's rail in Metal5
+VSS_U = CORE_LEFT - 1.3
+u, v = stub("VSS", 0.8)
+here.via(3, 5, u, v)
+here.box("metal5", VSS_U - 0.3, v - 0.3, u + 0.3, v + 0.3)
+here.box("metal5", VSS_U - 0.3, -RAIL_V - 0.3, VSS_U + 0.3, v + 0.3)
+here.via(2, 5, VSS_U, -RAIL_V)
+here.box("metal2", FRONT_LEFT, -RAIL_V - 0.3, VSS_U + 0.3, -RAIL_V + 0.3)
 here.label("VSS", "metal2", FRONT_LEFT + 0.3, -RAIL_V)
 
-# VSS lines of the unit rows
+# VSS lines of the unit rows, under VDD in Metal2
 for row in ("upper", "lower"):
     v = line_v[(row, "VSS")]
-    here.box("metal3", slot(row, -1, 4)[0] - 0.15, v - 0.15, ring_u["VDD"] - 1.05, v + 0.15)
-    here.via(2, 3, ring_u["VDD"] - 1.2, v)
-    here.box("metal2", ring_u["VDD"] - 1.35, v - 0.15, ring_u["VSS"] + 0.3, v + 0.15)
+    here.box("metal3", slot(row, -1, 4)[0] - 0.15, v - 0.15, VDD_U - 0.9, v + 0.15)
+    here.via(2, 3, VDD_U - 1.05, v)
+    here.box("metal2", VDD_U - 1.2, v - 0.15, VSS_U, v + 0.15)
+    here.via(2, 5, VSS_U, v)
 
-
-# core supplies: each labelled piece goes straight out of its nearest edge, on its own metal where that is clear
-# and otherwise on the first clear metal above, then to its ring
-
-def edge_frame(edge):
-    """(depth into the core, distance along the edge) -> top cell, for one edge of the core"""
-    box = core_box
-    return {
-        "left": lambda d, a: (box.left + d, a), "right": lambda d, a: (box.right - d, a),
-        "bottom": lambda d, a: (a, box.bottom + d), "top": lambda d, a: (a, box.top - d),
-    }[edge]
-
-
-def edge_box(edge, d1, a1, d2, a2):
-    to = edge_frame(edge)
-    (x1, y1), (x2, y2) = to(d1, a1), to(d2, a2)
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def draw(metal, box):
-    here.box(metal, box.left, box.bottom, box.right, box.top)
-
-
-def nearest_edge(box):
-    depths = {"left": box.left - core_box.left, "right": core_box.right - box.right,
-              "bottom": box.bottom - core_box.bottom, "top": core_box.top - box.top}
-    edge = min(depths, key=depths.get)
-    return edge, depths[edge]
-
-
-def escape(metal, own, edge, depth, along):
-    """a path from the port at `along` out to the core's edge; returns its metal"""
-    to = edge_frame(edge)
-    near = max(depth, 0.0)
-    # the port's own metal, where nothing lies between it and the edge
-    path = edge_box(edge, -0.3, along - 0.15, near + 0.15, along + 0.15)
-    if clear(metal, path, own):
-        draw(metal, path)
-        return metal
-    # otherwise straight up at the port to the first clear metal above
-    point = to(near + 0.15, along)
-    for upper in range(LEVEL[metal] + 1, 5):
-        above = f"metal{upper}"
-        stack = [f"metal{level}" for level in range(LEVEL[metal] + 1, upper)]
-        landing = pya.DBox(point[0] - 0.15, point[1] - 0.3, point[0] + 0.15, point[1] + 0.3)
-        path = edge_box(edge, -0.3, along - 0.15, near + 0.3, along + 0.15)
-        if all(clear(level, landing) for level in stack) and clear(above, path):
-            here.via(LEVEL[metal], upper, *point)
-            draw(above, path)
-            return above
-    raise SystemExit(f"{CORE}: no clear way out of the core from {metal} at {point}")
-
-
-def supply(net, metal, polygon):
-    box = port_box(metal, polygon)
-    edge, depth = nearest_edge(box)
-    if edge in ("left", "right"):
-        low, high = box.bottom + 0.3, box.top - 0.3
-    else:
-        low, high = box.left + 0.3, box.right - 0.3
-    middle = (low + high) / 2
-    low, high = min(low, middle), max(high, middle)
-    candidates = sorted({snap(min(max(middle + step * sign, low), high)) for step in range(0, 200)
-                         for sign in (-1, 1)}, key=lambda a: abs(a - middle))
-    own = polygon.transformed(orient).transformed(pya.ICplxTrans(core_shift.to_itype(layout.dbu)))
-    for along in candidates:
-        if edge == "left" and min(abs(along - v) for v in take.values()) < 3.0:
-            continue
-        try:
-            out = escape(metal, own, edge, depth, along)
-        except SystemExit:
-            continue
-        ring_metal, gap = RINGS[net]
-        to = edge_frame(edge)
-        if net == "VDD" and out == "metal2":
-            here.via(2, 3, *to(-0.5, along))
-            draw("metal3", edge_box(edge, -gap - 0.3, along - 0.15, -0.5, along + 0.15))
-            out = "metal3"
-        else:
-            draw(out, edge_box(edge, -gap - 0.3, along - 0.15, -0.3, along + 0.15))
-        if out != ring_metal:
-            here.via(min(LEVEL[out], LEVEL[ring_metal]), max(LEVEL[out], LEVEL[ring_metal]), *to(-gap - 0.3, along))
-        return
-    raise SystemExit(f"{CORE}: {net} on {metal} cannot be brought out")
-
-
-for net in ("VSS", "VDD"):
-    for metal, polygon, _ in ports[net]:
-        supply(net, metal, polygon)
-
-# GP and GN in Metal4 from the exits to the core, both the same length
-reached = {}
-for net in ("GP", "GN"):
-    metal, polygon, _ = ports[net][0]
-    box = port_box(metal, polygon)
-    own = polygon.transformed(orient).transformed(pya.ICplxTrans(core_shift.to_itype(layout.dbu)))
-    if at_edge:
-        path = pya.DBox(CORE_LEFT - 0.5, take[net] - 0.15, box.left + 0.15, take[net] + 0.15)
-        if not clear(metal, path, own):
-            raise SystemExit(f"{CORE}: {net} cannot be extended to the edge")
-        draw(metal, path)
-        here.via(min(LEVEL[metal], 4), max(LEVEL[metal], 4), CORE_LEFT - 0.5, take[net])
-        reached[net] = CORE_LEFT - 0.5
-    else:
-        x = box.center().x
-        landing = pya.DBox(x - 0.15, take[net] - 0.3, x + 0.15, take[net] + 0.3)
-        for level in range(LEVEL[metal] + 1, 4):
-            if not clear(f"metal{level}", landing):
-                raise SystemExit(f"{CORE}: no room to take {net} up at {x}, {take[net]}")
-        here.via(LEVEL[metal], 4, x, take[net])
-        reached[net] = x
-far = max(reached.values())
-for net in ("GP", "GN"):
-    v = take[net]
-    path = pya.DBox(JOIN_U - 0.15, v - 0.15, far + 0.15, v + 0.15)
-    inside = pya.DBox(core_box.left, v - 0.15, far + 0.15, v + 0.15)
-    if not clear("metal4", inside):
-        raise SystemExit(f"{CORE}: Metal4 in the way of {net}")
-    draw("metal4", path)
-    here.box("metal4", JOIN_U - 0.15, min(v, EXITS[net]) - 0.15, JOIN_U + 0.15, max(v, EXITS[net]) + 0.15)
-
-# the core's other ports
-for name, found in ports.items():
-    if name in ("GP", "GN", "VDD", "VSS"):
-        continue
-    metal, polygon, point = found[0]
-    placed = pya.DCplxTrans(core_shift) * (orient.to_itrans(layout.dbu) * point.to_dtype(layout.dbu))
-    here.label(name, metal, placed.x, placed.y)
+# the core's other ports, drawn on out of it and labelled there
+for name, (metal, edge, piece) in ports.items():
+    if name not in ("GP", "GN", "VDD", "VSS"):
+        u, v = stub(name, 1.5 if edge == "left" else 1.0)
+        here.label(name, metal, u + 0.05 if edge == "left" else u, v if edge == "left" else v - 0.05)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
