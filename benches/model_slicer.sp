@@ -44,7 +44,8 @@ XBazr AZR azr_in VDD 0 sg13g2_buf_1
 Vthr2 thr2_src 0 dc 0
 Vthr0 thr0_src 0 dc 0
 Rthr2 thr2_src THR2 1k
-Rthr1 0 THR1 1k
+Vthr1 thr1_src 0 dc 0
+Rthr1 thr1_src THR1 1k
 Rthr0 thr0_src THR0 1k
 
 Xphase SMP LATR AZR R0 R0B E0 E0B R1 R1B R2 R2B TK TKB SH SHB LCK VDD 0 fw_phase
@@ -147,20 +148,25 @@ echo "sampling_ff = $&sampling_ff"
 echo "array_ff = $&array_ff"
 
 * amplify phase: the plates of the code's bits sit at VSS and the rest at VREF, and GP - GN
-* takes the charge of those at VREF over the differential capacitance of GP
+* takes the charge of those at VREF over the differential capacitance of GP, less what the GN
+* dummies take from their own plate node; signed, so that it falls as bits are set
 alter Vazr dc = 0
 alter Vlatr dc = 0
 alter Vsmp dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code0 = abs(v(xslicer.gp) - v(xslicer.gn))
+let share_code0 = real(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code0 = $&share_code0"
 alter Vthr2 dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code4 = abs(v(xslicer.gp) - v(xslicer.gn))
+let share_code4 = real(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code4 = $&share_code4"
 alter Vthr0 dc = $supply
 ac lin 1 $&f_ac $&f_ac
-let share_code5 = abs(v(xslicer.gp) - v(xslicer.gn))
+let share_code5 = real(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code5 = $&share_code5"
+alter Vthr1 dc = $supply
+ac lin 1 $&f_ac $&f_ac
+let share_code7 = real(v(xslicer.gp) - v(xslicer.gn))
+echo "share_code7 = $&share_code7"
 .endc
 .end

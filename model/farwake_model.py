@@ -85,7 +85,7 @@ CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_slicer", "fw_sampler", "fw_thresh"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
 SLICER_FIGURES = ["vref_mv", "vrefc_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
-                  "share_code0", "share_code4", "share_code5", "held_area_det", "held_area_rep"]
+                  "share_code0", "share_code4", "share_code5", "share_code7", "held_area_det", "held_area_rep"]
 
 # trrandom step of the record noise at DET and REP (benches/record_noise.inc)
 RECORD_NOISE_STEP_S = 5e-9
@@ -559,16 +559,21 @@ def slicer_noise_uv(slicer, temperature_c, divider):
     alike, so their own kT/C leaves GP - GN alone. Autozero stores one copy of the first stage's
     noise and the amplify phase adds another.
     """
-    differential_ff = slicer["array_ff"] / slicer["share_code0"]
+    differential_ff = slicer["array_ff"] / array_share(slicer)
     kt = BOLTZMANN * (temperature_c + 273.15)
     ktc_uv = math.sqrt(2 * kt / (differential_ff * 1e-15)) / divider * 1e6
     stage_uv = slicer["stage_noise_uv"] / divider
     return math.sqrt(slicer["det_noise_uv"] ** 2 + 2 * stage_uv**2 + ktc_uv**2), ktc_uv
 
 
+def array_share(slicer):
+    """GP - GN per volt on VREF that the whole array moves, from code 0 (no bit set) to code 7 (all)"""
+    return slicer["share_code0"] - slicer["share_code7"]
+
+
 def static_divider(slicer):
     """Cs over GP's differential capacitance, which the share of the array's plates gives"""
-    return slicer["sampling_ff"] * slicer["share_code0"] / slicer["array_ff"]
+    return slicer["sampling_ff"] * array_share(slicer) / slicer["array_ff"]
 
 
 def record_noise_na(slicer, noise_uv):
@@ -593,12 +598,13 @@ def parameters_from_runs(detector, slicer, temperature_c):
     steps = [detector[f"step_{stair}_mv"] for stair in STAIRS_MV]
     n, k = fit_step_law(amplitudes, steps, ut_mv)
 
-    # GP's differential capacitance, from GP - GN per volt on the plates left at VREF
-    shares = [slicer[f"share_code{code}"] for code in (0, 4, 5)]
-    if not shares[0] > shares[1] > shares[2] > 0:
+    # GP's differential capacitance, from GP - GN per volt on the plates left at VREF; each set bit
+    # takes its plates to VSS, so the share falls with the code, whatever holds the GN dummies
+    shares = [slicer[f"share_code{code}"] for code in (0, 4, 5, 7)]
+    if not shares[0] > shares[1] > shares[2] > shares[3]:
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
     sampling_ff = slicer["sampling_ff"]
-    differential_ff = slicer["array_ff"] / shares[0]
+    differential_ff = slicer["array_ff"] / array_share(slicer)
     divider_static = static_divider(slicer)
     divider = slicer.get("divider")
     if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:

@@ -446,7 +446,7 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 
 def slicer_figures(**changes):
     figures = {"vref_mv": 80.0, "vrefc_mv": 240.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
-               "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02,
+               "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02, "share_code7": 0.0,
                "divider": 1.0, "sampled_noise_uv": 250.0, "held_area_det": 2.5e16, "held_area_rep": 2.5e16}
     figures.update(changes)
     return figures
@@ -472,6 +472,15 @@ def test_parameters_from_known_runs():
     total = math.sqrt(300.0**2 + 2 * 50.0**2 + values["ktc_noise_uv"] ** 2)
     assert values["noise_uv"] == pytest.approx(total)
     assert values["slope_factor"] == pytest.approx(1.3, rel=1e-4)
+
+
+def test_dummies_on_a_plate_node_give_the_same_threshold():
+    # GN's dummies move with VREF too, so every share is 0.07 lower and code 0 reads nothing
+    shifted = slicer_figures(share_code0=0.0, share_code4=-0.04, share_code5=-0.05, share_code7=-0.07)
+    values = model.parameters_from_runs(detector_figures(), shifted, 27.0)
+    assert values["divider"] == pytest.approx(1.0)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
+    assert values["code_step_mv"] == pytest.approx(80.0 * 2.0 / 200.0)
 
 
 def test_divider_refers_the_stage_and_reset_noise():
