@@ -82,6 +82,11 @@ Vct ct_top 0 dc 0 ac 1
 Eplate held_p 0 xslicer.xsampler.xp xslicer.gp 1
 Eheld held held_p xslicer.xsampler.xn xslicer.gn -1
 
+* opposite currents into the input plates, off but in their own .ac run: through the closed short
+* they set xp - xn, and GP - GN follows it by the static divider of the drawn block as it is
+Iplatep 0 xslicer.xsampler.xp dc 0 ac 0
+Iplaten xslicer.xsampler.xn 0 dc 0 ac 0
+
 * unit currents for the record noise's transfer, off but in their own .ac runs
 Irecordd DET 0 dc 0 ac 0
 Irecordr REP 0 dc 0 ac 0
@@ -168,5 +173,13 @@ alter Vthr1 dc = $supply
 ac lin 1 $&f_ac $&f_ac
 let share_code7 = real(v(xslicer.gp) - v(xslicer.gn))
 echo "share_code7 = $&share_code7"
+
+* static divider, VREF still and the plates driven
+alter @vrefac[acmag] = 0
+alter @iplatep[acmag] = 1n
+alter @iplaten[acmag] = 1n
+ac lin 1 $&f_ac $&f_ac
+let plate_divider = real((v(xslicer.gp) - v(xslicer.gn)) / (v(xslicer.xsampler.xp) - v(xslicer.xsampler.xn)))
+echo "plate_divider = $&plate_divider"
 .endc
 .end

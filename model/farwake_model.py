@@ -85,7 +85,8 @@ CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_slicer", "fw_sampler", "fw_thresh"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
 SLICER_FIGURES = ["vref_mv", "vrefc_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
-                  "share_code0", "share_code4", "share_code5", "share_code7", "held_area_det", "held_area_rep"]
+                  "share_code0", "share_code4", "share_code5", "share_code7", "plate_divider", "held_area_det",
+                  "held_area_rep"]
 
 # trrandom step of the record noise at DET and REP (benches/record_noise.inc)
 RECORD_NOISE_STEP_S = 5e-9
@@ -572,8 +573,12 @@ def array_share(slicer):
 
 
 def static_divider(slicer):
-    """Cs over GP's differential capacitance, which the share of the array's plates gives"""
-    return slicer["sampling_ff"] * array_share(slicer) / slicer["array_ff"]
+    """GP - GN over xp - xn in the held slicer, the settled divider of the block as extracted; the
+    copies of the schematic's caps leave out what the drawing adds to Cs and the units"""
+    divider = slicer["plate_divider"]
+    if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
+        raise ModelError(f"the held slicer's divider is {divider}, not a number above 0 and up to 1")
+    return divider
 
 
 def record_noise_na(slicer, noise_uv):
@@ -598,25 +603,20 @@ def parameters_from_runs(detector, slicer, temperature_c):
     steps = [detector[f"step_{stair}_mv"] for stair in STAIRS_MV]
     n, k = fit_step_law(amplitudes, steps, ut_mv)
 
-    # GP's differential capacitance, from GP - GN per volt on the plates left at VREF; each set bit
-    # takes its plates to VSS, so the share falls with the code, whatever holds the GN dummies
+    # GP - GN per volt on the plates left at VREF; each set bit takes its plates to VSS, so the
+    # share falls with the code, whatever holds the GN dummies
     shares = [slicer[f"share_code{code}"] for code in (0, 4, 5, 7)]
     if not shares[0] > shares[1] > shares[2] > shares[3]:
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
-    sampling_ff = slicer["sampling_ff"]
-    differential_ff = slicer["array_ff"] / array_share(slicer)
     divider_static = static_divider(slicer)
     divider = slicer.get("divider")
     if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
         raise ModelError(f"the slicer's transient divider is {divider}, not a number above 0 and up to 1")
 
     # The array's step reaches GP - GN as a settled charge share, and the signal through the
-    # transient divider, so VREF Ct / Cs is scaled by the static over the transient divider.
-    middle_ff = (shares[0] - shares[1]) * differential_ff
-    unit_ff = (shares[1] - shares[2]) * differential_ff
-    static_over_transient = divider_static / divider
-    threshold_mv = slicer["vref_mv"] * middle_ff / sampling_ff * static_over_transient
-    code_step_mv = slicer["vref_mv"] * unit_ff / sampling_ff * static_over_transient
+    # transient divider, so the step on GP - GN is referred back through the transient divider.
+    threshold_mv = slicer["vref_mv"] * (shares[0] - shares[1]) / divider
+    code_step_mv = slicer["vref_mv"] * (shares[1] - shares[2]) / divider
 
     # the coarse range steps the same plates from VREFC
     coarse_per_fine = slicer["vrefc_mv"] / slicer["vref_mv"]

@@ -447,6 +447,7 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 def slicer_figures(**changes):
     figures = {"vref_mv": 80.0, "vrefc_mv": 240.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
                "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02, "share_code7": 0.0,
+               "plate_divider": 1.0,
                "divider": 1.0, "sampled_noise_uv": 250.0, "held_area_det": 2.5e16, "held_area_rep": 2.5e16}
     figures.update(changes)
     return figures
@@ -483,9 +484,15 @@ def test_dummies_on_a_plate_node_give_the_same_threshold():
     assert values["code_step_mv"] == pytest.approx(80.0 * 2.0 / 200.0)
 
 
+@pytest.mark.parametrize("plate_divider", [0.0, 1.2, float("nan"), True])
+def test_held_divider_out_of_range_fails(plate_divider):
+    with pytest.raises(model.ModelError, match="held slicer's divider"):
+        model.parameters_from_runs(detector_figures(), slicer_figures(plate_divider=plate_divider), 27.0)
+
+
 def test_divider_refers_the_stage_and_reset_noise():
     values = model.parameters_from_runs(detector_figures(), slicer_figures(share_code0=0.035,
-                                        share_code4=0.015, share_code5=0.01, divider=0.5), 27.0)
+                                        share_code4=0.015, share_code5=0.01, plate_divider=0.5, divider=0.5), 27.0)
     assert values["divider_static"] == pytest.approx(0.5)
     assert values["divider"] == pytest.approx(0.5)
     assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 200.0)
@@ -496,12 +503,12 @@ def test_divider_refers_the_stage_and_reset_noise():
 
 
 def test_transient_divider_refers_the_threshold_and_noise():
-    # static 160 / 200 = 0.8, transient 0.5: the signal lands at 0.5 and the array's step as settled
-    values = model.parameters_from_runs(detector_figures(), slicer_figures(sampling_ff=160.0, divider=0.5), 27.0)
+    # static 0.8, transient 0.5: the signal lands at 0.5 and the array's step as settled
+    values = model.parameters_from_runs(detector_figures(), slicer_figures(plate_divider=0.8, divider=0.5), 27.0)
     assert values["divider_static"] == pytest.approx(0.8)
     assert values["divider"] == pytest.approx(0.5)
-    assert values["threshold_mv"] == pytest.approx(80.0 * 8.0 / 160.0 * 0.8 / 0.5)
-    assert values["code_step_mv"] == pytest.approx(80.0 * 2.0 / 160.0 * 0.8 / 0.5)
+    assert values["threshold_mv"] == pytest.approx(80.0 * 0.04 / 0.5)
+    assert values["code_step_mv"] == pytest.approx(80.0 * 0.01 / 0.5)
     kt = model.BOLTZMANN * 300.15
     assert values["ktc_noise_uv"] == pytest.approx(math.sqrt(2 * kt / 200e-15) / 0.5 * 1e6)
     total = math.sqrt(300.0**2 + 2 * 100.0**2 + values["ktc_noise_uv"] ** 2)
