@@ -3,20 +3,21 @@
 * track, transmission gates because DET sits mid-supply
 * With slow devices at 1.08 V and -20 C, DET can sit near 0.54 V, where gates of 0.13 um length
 * measured 377 kohm and left Cs unsettled at the end of the track window. The kit's shortest devices
-* have the highest threshold, so the nmos is 0.5 um long and the pmos 0.3 um, the lengths that conduct
-* best per width there. Each gate stays under 28 kohm for DET and REP from 0.25 to 0.85 V at ss,
-* 1.08 V, -20 C.
+* have the highest threshold, so the nmos fingers are 0.5 um long and the pmos 0.3 um, the lengths
+* that conduct best per width there. Each gate has two fingers a device, because the sampling caps
+* are twice the first cut's: with one, the slicer's transient divider at slow stood 5.5% under the
+* held one.
 * The size costs no offset, because the track switches open after the GP/GN release and the short
-* then sets both plates equal, which removes what they inject. Both sides are identical, and their
-* junctions add about 0.5 fF to DET and REP, against about 380 fF there.
-XTP xp TK DET VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XTPP xp TKB DET VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XTN xn TK REP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XTNP xn TKB REP VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* then sets both plates equal, which removes what they inject. Both sides are identical.
+XTP xp TK DET VSS sg13_lv_nmos w=1u l=0.5u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u
+XTPP xp TKB DET VDD sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XTN xn TK REP VSS sg13_lv_nmos w=1u l=0.5u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u
+XTNP xn TKB REP VDD sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 
-* short between the input plates, the track gate's devices because the plates sit at DET's level
-XSH xp SH xn VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XSHP xp SHB xn VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* short between the input plates, the track gate's devices because the plates sit at DET's level;
+* it moves the held difference onto GP - GN, so it is as strong as a track gate
+XSH xp SH xn VSS sg13_lv_nmos w=1u l=0.5u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u
+XSHP xp SHB xn VDD sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 
 * sampling caps, 100 threshold units each, drawn as two halves in a common centroid
 * Twice the first cut's 214 fF, so that GP's own load (the array, the input pair, the switches) and
