@@ -86,24 +86,28 @@ def tap(frame, kind, x, y):
 
 
 class Mos:
-    """a single-finger device with its active's lower left corner at (x, y); left and right are the centres of
-    its contact strips, gate the centre of its poly"""
+    """a device of ng fingers with its active's lower left corner at (x, y); strips are the centres of its contact
+    strips from left to right, gate the centre of its gate contact"""
 
-    def __init__(self, frame, kind, w, l, x, y):
+    def __init__(self, frame, kind, w, l, x, y, ng=1):
         self.frame, self.w, self.l = frame, w, l
-        width = l + 0.68
-        frame.place(pcell(kind, w=f"{w}u", l=f"{l}u", ng="1"), x, y)
-        self.left, self.right, self.gate = x + 0.15, x + width - 0.15, x + 0.34 + l / 2
-        self.bottom, self.top = y, y + w
+        pitch = l + 0.38
+        frame.place(pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y)
+        self.strips = [x + 0.15 + index * pitch for index in range(ng + 1)]
+        self.fingers = [x + 0.34 + l / 2 + index * pitch for index in range(ng)]
+        self.left, self.right = self.strips[0], self.strips[-1]
+        self.gate = (self.fingers[0] + self.fingers[-1]) / 2
+        self.bottom, self.top = y, y + w / ng
 
     def contact(self, y):
-        """a gate contact at height y, above or below the device"""
+        """the gates joined and contacted at height y, above or below the device"""
         frame, half = self.frame, max(0.15, self.l / 2)
-        if y < self.bottom:
-            frame.box("poly", self.gate - self.l / 2, y, self.gate + self.l / 2, self.bottom - 0.18)
-        else:
-            frame.box("poly", self.gate - self.l / 2, self.top + 0.18, self.gate + self.l / 2, y)
-        frame.box("poly", self.gate - half, y - 0.15, self.gate + half, y + 0.15)
+        for finger in self.fingers:
+            if y < self.bottom:
+                frame.box("poly", finger - self.l / 2, y, finger + self.l / 2, self.bottom - 0.18)
+            else:
+                frame.box("poly", finger - self.l / 2, self.top + 0.18, finger + self.l / 2, y)
+        frame.box("poly", self.fingers[0] - half, y - 0.15, self.fingers[-1] + half, y + 0.15)
         frame.square("cont", self.gate, y, 0.08)
         frame.box("metal1", self.gate - 0.08, y - 0.145, self.gate + 0.08, y + 0.145)
 
@@ -429,30 +433,45 @@ for net, values in span.items():
 
 sampler = here.moved(-37.9, 4.0, 270)
 YP = 1.9
-SAMPLER_X = {"p": 1.6, "short": 3.41, "n": 5.22}
-tk_p = Mos(sampler, "nmos", 0.5, 0.5, SAMPLER_X["p"], 0)
-sh_n = Mos(sampler, "nmos", 0.5, 0.5, SAMPLER_X["short"], 0)
-tk_n = Mos(sampler, "nmos", 0.5, 0.5, SAMPLER_X["n"], 0)
-tkb_p = Mos(sampler, "pmos", 1.0, 0.3, SAMPLER_X["p"] + 0.1, YP)
-shb = Mos(sampler, "pmos", 1.0, 0.3, SAMPLER_X["short"] + 0.1, YP)
-tkb_n = Mos(sampler, "pmos", 1.0, 0.3, SAMPLER_X["n"] + 0.1, YP)
-for x in (0.0, 7.0):
+SAMPLER_X = {"p": 1.6, "short": 4.1, "n": 6.6}
+TAPS = (0.0, SAMPLER_X["n"] + 2.66)
+END = TAPS[1] + 1.0
+tk_p = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["p"], 0, ng=2)
+sh_n = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["short"], 0, ng=2)
+tk_n = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["n"], 0, ng=2)
+tkb_p = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["p"] + 0.2, YP, ng=2)
+shb = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["short"] + 0.2, YP, ng=2)
+tkb_n = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["n"] + 0.2, YP, ng=2)
+for x in TAPS:
     tap(sampler, "ptap1", x, -0.25)
     tap(sampler, "ntap1", x, YP)
     sampler.box("metal1", x + 0.1, -2.8, x + 0.9, 0.5)
     sampler.box("metal1", x + 0.1, YP + 0.5, x + 0.9, YP + 3.8)
-sampler.box("nwell", -0.31, YP - 0.31, 8.31, YP + 1.31)
-sampler.box("metal1", -0.6, -2.8, 8.6, -2.4)
-sampler.box("metal1", -0.6, YP + 3.4, 8.6, YP + 3.8)
+sampler.box("nwell", -0.31, YP - 0.31, END + 0.31, YP + 1.31)
+sampler.box("metal1", -0.6, -2.8, END + 0.6, -2.4)
+sampler.box("metal1", -0.6, YP + 3.4, END + 0.6, YP + 3.8)
 
-# DET, xp, xn and REP straps
-for x1, x2, net in ((tk_p.left - 0.08, tkb_p.left + 0.08, "DET"), (tk_n.right - 0.08, tkb_n.right + 0.08, "REP")):
-    sampler.box("metal1", min(x1, x2) - 0.05, 0, max(x1, x2) + 0.05, YP + 1.0)
-    sampler.label(net, "metal1", (x1 + x2) / 2, 1.0)
-for nmos_pair, pmos_pair, x in (((tk_p, sh_n), (tkb_p, shb), 3.0), ((sh_n, tk_n), (shb, tkb_n), 5.0)):
-    sampler.box("metal1", nmos_pair[0].right - 0.08, 0, nmos_pair[1].left + 0.08, 0.5)
-    sampler.box("metal1", pmos_pair[0].right - 0.08, YP, pmos_pair[1].left + 0.08, YP + 1.0)
-    sampler.box("metal1", x - 0.08, 0, x + 0.08, YP + 1.0)
+# straps, outer strips joined in Metal1 between the rows and middle strips in Metal2 over them
+# The track gates have DET and REP outside and xp and xn in the middle. A two-finger short cannot mirror xp onto
+# xn, so it has the schematic's drain (xp) in the middle and xn outside.
+OUTER_V, MIDDLE_V = 0.95, 1.5
+for nmos, pmos in ((tk_p, tkb_p), (sh_n, shb), (tk_n, tkb_n)):
+    for index in (0, 2):
+        x1, x2 = sorted((nmos.strips[index], pmos.strips[index]))
+        sampler.box("metal1", x1 - 0.08, 0.3, x2 + 0.08, YP + 0.2)
+    sampler.box("metal1", nmos.left - 0.08, OUTER_V - 0.1, nmos.right + 0.08, OUTER_V + 0.1)
+    middle = nmos.strips[1]
+    sampler.via1(middle, nmos.bottom + 0.25)
+    sampler.via1(middle, YP + 0.5)
+    sampler.box("metal2", middle - 0.15, nmos.bottom + 0.25, middle + 0.15, YP + 0.5)
+sampler.label("DET", "metal1", tk_p.strips[1], OUTER_V)
+sampler.label("REP", "metal1", tk_n.strips[1], OUTER_V)
+
+# xp from the track gate to the short's middle, xn from the short's right strips to the other track gate
+short_right = (sh_n.right + shb.right) / 2
+sampler.via1(short_right, MIDDLE_V)
+for x1, x2 in ((tk_p.strips[1], sh_n.strips[1]), (short_right, tk_n.strips[1])):
+    sampler.box("metal2", x1 - 0.15, MIDDLE_V - 0.15, x2 + 0.15, MIDDLE_V + 0.15)
 
 # gate lines
 for device in (tk_p, sh_n, tk_n):
@@ -481,9 +500,9 @@ here.box("metal2", sh_start.x - 0.15, 5.35, LOGIC_U + SH_X + 0.15, 5.65)
 here.via(2, 3, LOGIC_U + SH_X, 5.5)
 
 # xp and xn to their risers
-for x, net in ((3.0, "xp"), (5.0, "xn")):
-    start = sampler.point(x, 1.0)
-    here.via(1, 4, start.x, start.y)
+for x, net in ((tk_p.strips[1], "xp"), (tk_n.strips[1], "xn")):
+    start = sampler.point(x, MIDDLE_V)
+    here.via(2, 4, start.x, start.y)
     here.box("metal4", start.x, start.y - 0.15, RISER[net] + 0.15, start.y + 0.15)
     here.via(3, 4, RISER[net], start.y)
 
