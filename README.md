@@ -32,15 +32,16 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
 
 ## Blocks
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/farwake.spice` is the analog top level (`farwake_afe`), which the benches include together with the controller. The controller is `rtl/farwake_ctrl.sv`. The sizing decks are in `sizing/`. fw_core is drawn (see Layout), and every bench that instantiates it simulates its extracted netlist. The other blocks are simulated from their schematics.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/farwake.spice` is the analog top level (`farwake_afe`), which the benches include together with the controller. The controller is `rtl/farwake_ctrl.sv`. The sizing decks are in `sizing/`. fw_det and fw_slicer (the sampler, the threshold array and the core drawn as one block) are drawn (see Layout), and every bench that instantiates them simulates their extracted netlists. fw_bias and fw_phase are simulated from their schematics, and so is fw_sampler in the switch bench, whose figures are resistances that a capacitance extraction does not change.
 
 | Block | Contents |
 |---|---|
 | fw_bias | NMOS diode for IREF, mirrors to the detector (IDET) and the slicer core (ICORE, 1 uA), VB for the detector gates, VREF = 1 uA x 75 kOhm rppd, and a leg of its own for VREFC = 1 uA x three of VREF's rppd units, decoupled to VREF's 76 ns time constant |
-| fw_det | sg13_lv_pmos source-coupled pair (38 um / 2.1 um a device, inversion coefficient 0.07) on RFP/RFN with its n-well on DET, identical replica with output REP, 0.5 uA PMOS tails, rhigh gate bias of 200 kOhm |
-| fw_sampler | 214 fF cap_cmim sampling caps, transmission-gate track switches from DET and REP and a short switch between the input plates, each a 0.5 um / 0.5 um NMOS beside a 1 um / 0.3 um PMOS, sized for DET near mid-supply at 1.08 V, slow and cold (track_switch_range under Results) |
-| fw_thresh | binary array of 2.1 fF cap_cmim units on GP, selected by THR, and a dummy array on GN with its plates at VSS; RANGE passes VREF or VREFC to the plate drivers through one NMOS switch each |
-| fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
+| fw_det | sg13_lv_pmos source-coupled pair (38 um / 2.1 um a device, inversion coefficient 0.07) on RFP/RFN with its n-well on DET, identical replica with output REP, 0.5 uA PMOS tails, rhigh gate bias of 200 kOhm, 4 um hold caps; the n-wells' junction to the substrate is added by every deck from `benches/det_wells.inc`, because the extraction does not give it |
+| fw_sampler | 428 fF sampling caps (two 11.9 um cap_cmim halves a side, top plate on GP and GN), transmission-gate track switches from DET and REP and a short switch between the input plates, each three 0.5 um / 0.5 um NMOS fingers beside three 1 um / 0.3 um PMOS fingers, sized for DET near mid-supply at 1.08 V, slow and cold (track_switch_range under Results) and for the settling of the doubled caps |
+| fw_thresh | binary array of 4.2 fF cap_cmim units (1.61 um) on GP, selected by THR, and a dummy array on GN whose plates hang on a fourth plate driver whose bit is never set; RANGE passes VREF or VREFC to the plate drivers through one NMOS switch each |
+| fw_core | GP/GN reset to VCM and one equalising switch, two rppd-loaded NMOS stages (270 kOhm, 4 uA tails; the second pair 3 um / 0.3 um for a larger C1 divider), C1 and C2 of 100 fF with resets to VCM and VCML, StrongARM latch and SR latch; VCM and VCML are made here, beside the devices that they track |
+| fw_slicer | fw_sampler, fw_thresh and fw_core, the block that is drawn, so that GP and GN are extracted whole |
 | fw_phase | orders the switch edges from the controller's three phase requests with long-channel delay taps |
 | farwake_ctrl | phase requests, 64-sample decision window, a vote on the two newest samples of each group of four, correlator against WORD at every sample in either mode, MODE synchroniser, WAKE |
 
@@ -82,11 +83,19 @@ The table gives each code's flip less the code-0 flip in the slicer's transient 
 
 ## Layout
 
-fw_core is drawn by `layout/fw_core.py`, a KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/fw_core.gds`, which is not committed). The devices stand in nine rows, each terminal on a Metal2 track of its net, and the nets meet on Metal3 trunks in a channel on the left. The input pairs of both stages are split into four fingers a side as `dummy a b b a dummy b a a b dummy`, and the latch inputs likewise, so each pair has a common centroid and dummies at its ends. Every finger of a matched device, and each of the four load resistors, carries its current in the same direction. C1 and C2 stand in one row between dummy capacitors, mirrored about the row's centre, so the two pairs share a centroid but the two members of each pair stand about 30 um apart, as do the two load resistors of each stage. Each net of a pair has its complement's neighbours, its two tracks run side by side between grounded shields, and every clock and bias track runs under the whole of the pair, so the extracted core adds no systematic offset.
+Three blocks are drawn, each by a short KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/`, which is not committed). Magic extracts capacitance only.
 
-![fw_core layout](doc/fw_core_layout.png)
+`layout/fw_core.py` draws the core. Each stage stands about its own axis: its input pair split into four fingers a side as `dummy a b b a dummy b a a b dummy` in one row, its reset switches in an NMOS and a PMOS row below. The input gates land on two straps, Metal1 below and Metal2 above, which change places at the axis, so the switches and the pair meet both nets alike. C1 and C2 are each a common centroid of four halves, with Metal4 of the top plate's net under each bottom plate. The four load resistors stand in the order o1p, o2n, o2p, o1n, and every matched device carries its current in one direction. GP and GN leave as short equal stubs beside the first pair.
 
-`signoff/fw_core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an LVS match, the capacitance extraction that every other bench simulates, the gain row and a planted layout fault. `scripts/kit_rules.py` measures two of the kit's rules on the same GDS as a second check: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
+`layout/fw_slicer.py` draws the slicer block around the core: the four halves of the sampling caps in two columns, GP's upper left and lower right, with the two rows of threshold units between them, each unit tabbed to the sampling cap of its own net. GP and GN cross once at the centre with both paths one length, and each sampling cap's top plate is framed by TopMetal1 of its own bottom plate. The sampler's switches stand side by side on the left, and the plate drivers and gating cells beside the array. This arrangement was chosen over separate leaves because the sampling caps, the units and the core's input share GP and GN, which are then extracted whole, with their coupling to each other.
+
+`layout/fw_det.py` draws the detector: four n-wells in the order DET, REP, REP, DET, each holding half of its pair's fingers with gates in the order p, n, n, p, so both pairs share one centroid and each well sits on its own output. The tails and their diode share one well, sources on one side, and the four rhigh bias resistors stand as b a a b between grounded dummies in one current direction.
+
+![fw_slicer layout](doc/fw_slicer_layout.png)
+
+![fw_det layout](doc/fw_det_layout.png)
+
+Each drawn block has a configuration of kind analog: `signoff/fw_core.toml` (the core alone, its gain from GP - GN to the latch, and a planted layout fault), `signoff/fw_slicer.toml` (the slicer block, its gain and divider from REP - DET) and `signoff/fw_det.toml` (the detector, its step on its own pins, and a planted layout fault). Each requires zero errors in the kit's DRC deck and an LVS match. `scripts/kit_rules.py` measures two more of the kit's rules on each GDS: every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines.
 
 ## Benches
 
@@ -105,12 +114,14 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 | jam | the Manchester record with WORD = 0xFF and a constant carrier at 40 mV-equivalent from the start | wake, ones |
 | coarse | the word record with RANGE high through the top level's pin: two carrier-free bits, 0xB4 at 30 mV-equivalent, whose step lies between the two middle codes' thresholds, two carrier-free bits, then 0xB4 at 80 mV-equivalent, each amplitude calibrated as the word record's (22.09 us) | reject_wake (the flag before the second word's last bit), reject_ones, wake, bit_errors (the second word and the two bits before it) |
 | current | the whole circuit with the controller as the kit's transistor cells, MODE high, no carrier, averaged over the four clock periods from 1.25 to 2.25 us; IREF's 1 uA is counted as supply current | idd_ua |
-| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's and sampling capacitors' shares of GP by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal and searching code 0 alone, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
+| model | the model's block runs at this corner (`benches/model_det.sp`: detector steps at 15, 25, 40 and 60 mV in one 2.4 GHz run with the carrier's start and stop; `benches/model_slicer.sp`: VREF, the threshold array's shares of GP - GN at codes 0, 4, 5 and 7 and the held divider from the input plates by .ac, .noise of the detector and the first stage, and of the charge held on Cs; `benches/slicer.sp`, nominal and searching code 0 alone, for the divider that its transient measures), then `model/farwake_model.py` on 10,000 fixed-seed words in each mode | missed_words, false_wakes_per_min, sensitivity_mv, their manchester_ forms, manchester_worst_part_false_wakes_per_min, divider_error_pct, the lowest codes, and the parameters |
 | agreement | the model's block runs at tt and its smallest detected amplitude on the two-bit record, the rf record at that amplitude, 100 MHz trials to match its step, then six noise-free two-bit records of the whole circuit (3.51 us each), stepping 20% from the prediction until detected and missed amplitudes bracket the threshold, then halving | error_pct, model_mv, transistor_mv |
 | ctrl, ctrlreset | self-checking Icarus bench of the controller against its own reference model, and a reset test that counts unknown outputs | failures, unknown_outputs |
 | flow | `flow/run.sh`: the kit's stock OpenROAD flow on `rtl/farwake_ctrl.sv` (`flow/config.mk`, `flow/constraint.sdc`), 250 ns clock with a 5% derate, timed and repaired at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners; `scripts/flow_figures.py` reads the flow's own metrics | route_violations, worst_slack_slow_ns, worst_slack_fast_ns |
-| rules | `scripts/kit_rules.py` on the drawn core: N+ areas outside a well farther than 20 um from a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines | lu_b_violations, wide_space_violations |
+| rules, rules_slicer, rules_det | `scripts/kit_rules.py` on the GDS of the drawn core, slicer block and detector: N+ areas outside a well farther than 20 um from a substrate tie (LU.b), and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines | lu_b_violations, wide_space_violations |
 | core_gain (in `signoff/fw_core.toml`) | the extracted core between its real neighbours, a zero-input period and a 1 mV period, from GP - GN to the latch inputs | gain |
+| slicer_gain (in `signoff/fw_slicer.toml`) | the extracted slicer block with the bias tree, detector and phase generator from their schematics, as core_gain | cs_divider, gain_total |
+| det_step (in `signoff/fw_det.toml`) | the extracted detector with the bias tree, 40 mV peak at 2.4 GHz in antiphase on RFP and RFN through 1 nF, DET and REP loaded with the sampling caps, 1 us | step_mv |
 
 The word and manchester benches read each registered decision on DOUT one period after its sample. Every decision whose sample lies 150 ns or more after the edge of its bit (or chip) is counted against what was sent, over the lead-in and the word, and bit_errors is the number that differ. Each sample is placed in a bit by its time, so a clock off 4 MHz, which gives a bit three or five samples, is counted as it comes. The decisions are also replayed through the controller's window, votes and correlator, and the bench prints the alignment at which the correlator first matched and the votes that it compared, apart from the count. The carrier-free and jam records count their one-decisions.
 
