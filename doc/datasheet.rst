@@ -467,10 +467,38 @@ The full-word records use a 100 MHz carrier, which simulates 24 times faster. It
 Layout
 ------
 
-The slicer core (fw_core: both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches) is drawn in KLayout from the kit's PCells. It measures 28,592 um2 and adds 1,511 fF of wiring (capacitance extraction of the sign-off run of ``signoff/fw_core.toml``). Both input pairs and the latch inputs are split into four fingers a side as ``dummy a b b a dummy b a a b dummy``, every matched device and load resistor carries its current in one direction, and C1 and C2 stand mirrored in one row between dummy capacitors. C1, C2 and the load resistors are mirror-symmetric pairs, not common-centroid within each pair: the two members of a pair stand about 30 um apart. The other blocks are simulated from their schematics with junction areas and estimated wire loads.
+Three blocks are drawn in KLayout from the kit's PCells and simulated from their capacitance extraction in every bench that holds them. fw_bias and fw_phase are simulated from their schematics with junction areas and estimated wire loads, and the detector's n-well junction to the substrate, which the extraction does not give, is added as the kit's n-well diode for the drawn wells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Area
+     - Extracted wiring
+   * - fw_slicer
+     - sampling caps, threshold array with its dummies and drivers, sampler switches, and fw_core
+     - AREA_SLICER um2
+     - WIRE_SLICER fF
+   * - fw_core (inside fw_slicer)
+     - both preamplifier stages, C1 and C2, the StrongARM and SR latches and their switches
+     - AREA_CORE um2
+     - WIRE_CORE fF
+   * - fw_det
+     - detector and replica pairs, tails, bias resistors, hold caps
+     - AREA_DET um2
+     - WIRE_DET fF
+
+Areas and wiring are signoff's figures from the sign-off run of each block's own configuration. In the core each input pair is split as ``dummy a b b a dummy b a a b dummy``, C1 and C2 are each a common centroid of four halves, and the four loads stand as o1p, o2n, o2p, o1n, all with one current direction. In the slicer block the four halves of the sampling caps stand in two columns with GP's at opposite corners and the two rows of threshold units between them, so the units of both arrays share one centroid within about 0.5 um, and GP and GN see the same wiring (GP_GN). The detector's pairs stand in four n-wells as DET, REP, REP, DET with their fingers as p, n, n, p, so the detector and its replica share one centroid, and each pair's wells sit on its own output.
+
+.. image:: fw_slicer_layout.png
+   :alt: fw_slicer layout
 
 .. image:: fw_core_layout.png
    :alt: fw_core layout
+
+.. image:: fw_det_layout.png
+   :alt: fw_det layout
 
 Model predictions
 -----------------
