@@ -433,15 +433,15 @@ for net, values in span.items():
 
 sampler = here.moved(-37.9, 4.0, 270)
 YP = 1.9
-SAMPLER_X = {"p": 1.6, "short": 4.1, "n": 6.6}
-TAPS = (0.0, SAMPLER_X["n"] + 2.66)
+SAMPLER_X = {"p": 1.6, "short": 5.0, "n": 8.4}
+TAPS = (0.0, SAMPLER_X["n"] + 3.54)
 END = TAPS[1] + 1.0
-tk_p = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["p"], 0, ng=2)
-sh_n = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["short"], 0, ng=2)
-tk_n = Mos(sampler, "nmos", 1.0, 0.5, SAMPLER_X["n"], 0, ng=2)
-tkb_p = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["p"] + 0.2, YP, ng=2)
-shb = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["short"] + 0.2, YP, ng=2)
-tkb_n = Mos(sampler, "pmos", 2.0, 0.3, SAMPLER_X["n"] + 0.2, YP, ng=2)
+tk_p = Mos(sampler, "nmos", 1.5, 0.5, SAMPLER_X["p"], 0, ng=3)
+sh_n = Mos(sampler, "nmos", 1.5, 0.5, SAMPLER_X["short"], 0, ng=3)
+tk_n = Mos(sampler, "nmos", 1.5, 0.5, SAMPLER_X["n"], 0, ng=3)
+tkb_p = Mos(sampler, "pmos", 3.0, 0.3, SAMPLER_X["p"] + 0.3, YP, ng=3)
+shb = Mos(sampler, "pmos", 3.0, 0.3, SAMPLER_X["short"] + 0.3, YP, ng=3)
+tkb_n = Mos(sampler, "pmos", 3.0, 0.3, SAMPLER_X["n"] + 0.3, YP, ng=3)
 for x in TAPS:
     tap(sampler, "ptap1", x, -0.25)
     tap(sampler, "ntap1", x, YP)
@@ -451,27 +451,30 @@ sampler.box("nwell", -0.31, YP - 0.31, END + 0.31, YP + 1.31)
 sampler.box("metal1", -0.6, -2.8, END + 0.6, -2.4)
 sampler.box("metal1", -0.6, YP + 3.4, END + 0.6, YP + 3.8)
 
-# straps, outer strips joined in Metal1 between the rows and middle strips in Metal2 over them
-# The track gates have DET and REP outside and xp and xn in the middle. A two-finger short cannot mirror xp onto
-# xn, so it has the schematic's drain (xp) in the middle and xn outside.
-OUTER_V, MIDDLE_V = 0.95, 1.5
-for nmos, pmos in ((tk_p, tkb_p), (sh_n, shb), (tk_n, tkb_n)):
-    for index in (0, 2):
+# straps: outer strips in Metal1 and inner strips in Metal2 from the NMOS to the PMOS, each terminal's pair
+# joined by a Metal1 bar between the rows
+# Strips 0 and 2 carry one terminal and 1 and 3 the other, so the row mirrors about the short: DET, xp | xp, xn |
+# xn, REP. DET and REP take the lower bar of their track gates, and only the short's two bars differ in height.
+LOW_V, HIGH_V, JOIN_V = 0.9, 1.5, 1.2
+for nmos, pmos, low in ((tk_p, tkb_p, 0), (sh_n, shb, 0), (tk_n, tkb_n, 1)):
+    for index in (0, 3):
         x1, x2 = sorted((nmos.strips[index], pmos.strips[index]))
         sampler.box("metal1", x1 - 0.08, 0.3, x2 + 0.08, YP + 0.2)
-    sampler.box("metal1", nmos.left - 0.08, OUTER_V - 0.1, nmos.right + 0.08, OUTER_V + 0.1)
-    middle = nmos.strips[1]
-    sampler.via1(middle, nmos.bottom + 0.25)
-    sampler.via1(middle, YP + 0.5)
-    sampler.box("metal2", middle - 0.15, nmos.bottom + 0.25, middle + 0.15, YP + 0.5)
-sampler.label("DET", "metal1", tk_p.strips[1], OUTER_V)
-sampler.label("REP", "metal1", tk_n.strips[1], OUTER_V)
+    for index in (1, 2):
+        x1, x2 = sorted((nmos.strips[index], pmos.strips[index]))
+        sampler.via1(nmos.strips[index], nmos.bottom + 0.25)
+        sampler.via1(pmos.strips[index], YP + 0.5)
+        sampler.box("metal2", x1 - 0.15, nmos.bottom + 0.25, x2 + 0.15, YP + 0.5)
+    for first, y in ((low, LOW_V), (1 - low, HIGH_V)):
+        inner = nmos.strips[2 - first]
+        sampler.via1(inner, y)
+        sampler.box("metal1", nmos.strips[3 * first], y - 0.1, inner, y + 0.1)
+sampler.label("DET", "metal1", (tk_p.strips[0] + tk_p.strips[1]) / 2, LOW_V)
+sampler.label("REP", "metal1", (tk_n.strips[2] + tk_n.strips[3]) / 2, LOW_V)
 
-# xp from the track gate to the short's middle, xn from the short's right strips to the other track gate
-short_right = (sh_n.right + shb.right) / 2
-sampler.via1(short_right, MIDDLE_V)
-for x1, x2 in ((tk_p.strips[1], sh_n.strips[1]), (short_right, tk_n.strips[1])):
-    sampler.box("metal2", x1 - 0.15, MIDDLE_V - 0.15, x2 + 0.15, MIDDLE_V + 0.15)
+# xp and xn across the gaps between the devices
+for left, right in ((tk_p, sh_n), (sh_n, tk_n)):
+    sampler.box("metal1", left.right, JOIN_V - 0.1, right.left, JOIN_V + 0.1)
 
 # gate lines
 for device in (tk_p, sh_n, tk_n):
@@ -500,8 +503,8 @@ here.box("metal2", sh_start.x - 0.15, 5.35, LOGIC_U + SH_X + 0.15, 5.65)
 here.via(2, 3, LOGIC_U + SH_X, 5.5)
 
 # xp and xn to their risers
-for x, net in ((tk_p.strips[1], "xp"), (tk_n.strips[1], "xn")):
-    start = sampler.point(x, MIDDLE_V)
+for x, net in ((tk_p.strips[1], "xp"), (tk_n.strips[2], "xn")):
+    start = sampler.point(x, JOIN_V)
     here.via(2, 4, start.x, start.y)
     here.box("metal4", start.x, start.y - 0.15, RISER[net] + 0.15, start.y + 0.15)
     here.via(3, 4, RISER[net], start.y)
