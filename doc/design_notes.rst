@@ -116,6 +116,8 @@ Flip that depends on the decision before it
 Slicer core layout
 ------------------
 
+The entries below describe the first drawing of the core, which has since been redrawn compactly (see Drawn front end and detector).
+
 Offset from tracks beside the switch rows
    In the first drawing the Metal2 track nearest each switch row coupled 0.15 to 0.19 fF to that row's NMOS gate lines (E0B, R0), which step at every phase edge, and left 0.79 mV between GP and GN. The tracks were reordered so that no signal track runs beside a switch gate line, which brought it to 0.06 mV (zero-input period of ``benches/fw_core_gain.sp``, extracted, tt).
 
@@ -129,10 +131,50 @@ Gain lost with the stray feedback
    The first drawing had 4.8 and 6.4 fF between each second-stage input and the output of its own side (i2p to o2p, i2n to o2n), which raised the gain by accident. Without it the gain from GP - GN to the latch fell to between 23 and 30 at fast in trial drawings. The second-stage and latch inputs now run between two lines of their offset capacitor's other plate, whose coupling adds to C1 and C2. The core row gives 43.82, 48.61 and 36.94 at tt, slow and fast (``signoff run signoff/fw_core.toml``, extracted), so the fast corner has 2.6% margin over the 36 that the row asks.
 
 Gain to the latch lost to the input wiring
-   On the extracted core the gain from REP - DET to the latch inputs is 32.2, 36.0 and 26.7 at tt, slow and fast (``signoff sim sweeps/design.toml core_gain``), against 41.5, 45.1 and 35.7 on the schematic and the 36 that the plan budgets. The 26.8 fF of wiring and shields on each of GP and GN take the Cs divider from 0.82 to 0.73, and the wiring on the second-stage and latch inputs lowers the C1 and C2 dividers. The latch offset is then divided by less, but the offset sigma on the extracted core is 0.225 mV and the threshold stays within 1.95 to 3.79 mV over 120 runs, so the rows that gate the slicer are met. No fix has been made yet. Larger sampling capacitors or a shorter route from the sampler to the core would restore the divider, at the cost of the detector's time constant or the layout's symmetry, and the case stands in signoff/pending.
+   On the extracted core the gain from REP - DET to the latch inputs is 32.2, 36.0 and 26.7 at tt, slow and fast (``signoff sim sweeps/design.toml core_gain``), against 41.5, 45.1 and 35.7 on the schematic and the 36 that the plan budgets. The 26.8 fF of wiring and shields on each of GP and GN take the Cs divider from 0.82 to 0.73, and the wiring on the second-stage and latch inputs lowers the C1 and C2 dividers. The latch offset is then divided by less, but the offset sigma on the extracted core is 0.225 mV and the threshold stays within 1.95 to 3.79 mV over 120 runs, so the rows that gate the slicer are met. Larger sampling capacitors and a shorter route from the sampler to the core restored it in the drawn slicer block (see Drawn front end and detector).
 
 Junctions of the shorted dummy switches
    The four dummies beside the equalising switch have their source tied to their drain. Magic then writes that terminal with no area, and its SPICE writer gives the whole Metal1 area of the node to the first such dummy that it visits and none to the other. In the first drawing this put 10.75 um2 on XD0N (on GN) and 7.15 um2 on XD0PP (on GP). GP and GN are now wired identically, so both nodes carry the same 3.82 um2 on their NMOS dummies. Which device type receives the area still depends on the visiting order, so the case stays in signoff/pending, and the slicer's offset on the extracted core is what would show an imbalance.
+
+Drawn front end and detector
+----------------------------
+
+Gain lever before the drawing
+   With no wiring at all the schematic gave 35.7 from REP - DET to the latch at fast (Cs divider 0.819, first stage 7.75, C1 divider 0.761, second stage 7.75, C2 divider 0.954; ``signoff sim signoff/farwake.toml core_gain --corner fast --samples 0 --schematic``, 2026-12-26), so no drawing could reach 36. Cs and the threshold units were scaled together by 1.5, 2 and 2.5 in area, which gave 37.2, 38.1 and 38.6 at fast: the divider saturates, because the C1 divider then limits. The second-stage pair's gate is most of what C1 drives, so it was tried at 4 um x 0.25 um, 2 um x 0.5 um, 2 um x 0.25 um (the run stopped with a time step too small), 3 um x 0.35 um and 3 um x 0.3 um with Cs doubled: 39.2, 37.8, none, 39.8 and 40.1. A narrower pair at 0.5 um loses gm, since it leaves weak inversion. Narrowing the first-stage pair to 2 um raised the divider to 0.871 but cost 13% of the first stage's gain (33.1 in all). Cs doubled with the second-stage pair at 3 um x 0.3 um was taken: 40.1 at fast on the schematic, with the C1 divider at 0.824. At 0.67 uA/um the 0.3 um device has a gm/ID of 24.5, as the 4 um x 0.5 um pair had at 0.5 uA/um (``sizing/gmid_nmos.sp``, tt). Doubling Cs adds about 430 fF to DET and REP while they track. The detector's hold caps were cut from 8 um to 4 um squares, which holds its decay time constant at 55.4 ns at fast against 44.2 ns before (rf bench, schematic), under the 60 ns that the votes allow. The drawing's targets were then set from it: a divider of 0.85 or more at every corner (about 10 fF of wiring on each of GP and GN), and a gain of 36 or more, so the drawn core may lose up to 7% of its own gain.
+
+Coarse ratio of a paired-unit array
+   Doubling the threshold units was first done by placing two 1.14 um squares for each unit, with each half of Cs an 11.9 um square, which keeps VREF Ct / Cs exactly as before. The slicer at tt then read 3.13 mV at the fine middle code and 8.79 mV at the coarse one, a ratio of 2.81 against 3.09 on the landed schematic (slicer bench, nominal, schematic). A 26 um decoupling cap on VREFC in place of 15 um changed nothing (2.81). With single 1.61 um units the same bench read 2.90 and 8.83 mV (ratio 3.05), and with the paired units and the old 8 um hold caps 2.94 and 9.07 mV (ratio 3.09), so the paired units and the smaller hold caps together moved the fine flip by 0.23 mV. Its cause was not found; the single 1.61 um unit was kept, as in the flips before.
+
+Code-0 offset from the dummy plates
+   With the lever the slicer's nominal offset at fast was -0.188 mV on the schematic, against -0.073 mV before it (slicer bench, schematic). It grew as DET and REP lost capacitance: -0.142 mV with the old 8 um hold caps, -0.281 mV without the n-well junctions. Moving the second-stage pair back or the sampling caps to one 11.9 um square each changed it little (-0.186 and -0.131 mV), and the GN dummies' plates on VREF in place of VSS changed nothing (-0.188 mV). The GP units' plates hang on driven nodes whose gating cells see every SH edge, while the GN dummies' plates sat on VSS. The dummies now sit on the plate node of a fourth gating cell whose bit is tied low, with its own driver pair, which gives +0.066, +0.011 and -0.002 mV at fast, tt and slow (schematic). On the extracted block with the three-finger sampler switches the nominal offset is +0.016, -0.016 and +0.120 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner C --samples 0``, 2026-12-26), so the fast corner is 0.02 mV over the 0.1 mV that the drawing aimed at. It was +0.065 mV with two-finger switches, whose short could not be drawn as its own mirror image. It was not pursued further, because the offset rows judge the spread over 40 samples and the threshold window is far wider.
+
+N-well junctions of the detector
+   The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``, the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
+
+Detector drawing
+   With 0.6 um between the rhigh bodies, DRC failed pSD.b, EXTB.b, EXTB.c, Sal.b and Sal.d, and no smaller gap lets every implant and block layer merge, so the resistors stand 0.9 um apart. The tails at 0.6 um failed pSD.b and stand 0.7 um apart. The first extraction gave 21.8 fF on RFP and 25.4 fF on RFN, because RFN's track ran beside the resistor row's ground track and RFP's beside the short VB track. A grounded track below RFP brings them to 26.2 and 25.7 fF. The drawn detector's step on its own pins is 10.57, 12.11 and 9.09 mV at tt, slow and fast against 10.57, 12.10 and 9.09 mV on its schematic (``signoff run signoff/fw_det.toml``), and extraction adds 38.57 fF to DET and 38.21 fF to REP, 3.80 fF of it between the two.
+
+Compact core
+   The first drawing ran every net on its own track along each device row, which cost the two stages 17% of their gain at fast once the new second-stage pair was in it (37.98 against 45.89, ``signoff sim signoff/fw_core.toml core_gain --corner fast --samples 0`` on a scratch copy). Each stage now stands about its own axis with its reset switches below it, and the input gates land on two straps that change places at the axis. In the first compact draft i2p against i2n (3.0 fF) and lp against ln (3.1 fF) held the gain at 38.65 at fast, and sn to x2 against rn to x1 (2.66 against 0.12 fF) gave -0.737 mV of offset at tt (slicer bench, extracted); the twisted two-layer bus and a symmetric strap order in the latch removed both. E0 coupled 0.231 fF to GP against 0.059 fF to GN until the switch drops moved beside the row and a substrate tie went under the stubs (0.004 fF apart now). Metal4 of the top plate's net under each offset cap's bottom plate, and strips of it in the gaps, took the fast gain from 40.4 to 43.6, and o1p against o2n (2.65 fF) cost 0.34 of gain until the VSS trunk ran between them. The core measures 5,745 um2 with 400 fF of wiring, against 28,592 um2 and 1,511 fF, and GP and GN carry 3.10 and 2.96 fF inside it against the 3 fF aimed at (the PMOS switch row and its riser take 0.93 fF of GP's); and its gain row reads 50.5, 54.2 and 43.8 (``signoff run signoff/fw_core.toml``). The gain bench stopped once at tt with a time step too small at the 1375 ns edge, ngspice naming IREF, and now takes the slicer deck's abstol of 1e-13 (50.5354 against 50.5356 on a hand run with and without it).
+
+Sampling caps and threshold units in one array
+   The four Cs halves stand in two columns with GP upper left and lower right, and the two rows of units lie between them, each tabbed in TopMetal1 to the Cs half of its own net. In the first drawing the inner units and the caps' inner edges stood about 5 um apart and GP and GN had 1.94 fF between them outside the core. The inner units now sit 4.94 um off the centre line, beyond the extraction's 8 um halo, and GP and GN cross once in Metal5 and Metal4 with both paths one length, which leaves 0.75 fF. One 11.9 um cap_cmim extracts with 1.62 fF from its top plate to the substrate and 2.67 fF from its bottom plate, so the top plate is on GP and GN. Each top plate is framed on three sides by TopMetal1 tied to its own bottom plate, which turns its fringe into sampling capacitance: GP's load to VSS outside the core fell from 6.76 to 4.63 fF. The cmim PCell draws a 1.26 um TopMetal1 patch on a 1.61 um unit, which fails TM1.a (1.64 um), so each unit carries its own 1.64 um patch. The ntap1 PCell's nBuLay reaches 0.24 um beyond its active, and NBL.e wants 1.0 um from it to other N+ active, so the sampler's PMOS row stands 1.4 um above its NMOS row.
+
+Faults that no longer reached the simulation
+   Two planted circuit faults patched the schematics of blocks that are now drawn, the detector's tails (det_tail_4x) and the threshold units (thresh_unit_decimal). A drawn block is simulated from its extraction, so a patch to its schematic alone would only break LVS. The detector fault now widens the bias tree's leg that feeds the detector's tail diode (det_bias_4x), which puts the same 2 uA in each tail: the rf bench read 7.89, 8.06 and 7.40 mV at tt, slow and fast with it (extracted detector), so detector_step fails at tt and fast.
+   The threshold array is drawn too, so the model's fault (thresh_unit_decimal, the units typed ten times too wide) now patches VREF's resistor instead (vref_three_units, the coarse leg's three units typed into VREF), which triples the threshold at every fine code. A model bench on a patched copy read 9.16 and 8.47 mV at the middle code and missed 863 and 4,029 words of 10,000 at tt and fast (``signoff sim signoff/farwake.toml model --corner tt,fast --samples 0``, 2026-12-26, before the held divider below). A consistent patch of the units in both the schematic and the layout script was tried first: units of 3.61 um overlapped the array's wiring and the block no longer matched its schematic.
+
+Sampler unsettled at slow
+   With the sampling caps doubled and the switches as before, the model bench read the slicer's transient divider 5.55% under the held one at slow (0.816 against 0.864, ``signoff sim signoff/farwake.toml model --corner tt,slow,fast --samples 0``, extracted block), against 1.3% and 0.7% at tt and fast, so divider_match failed there. On the schematic at slow, wider track gates alone took the transient divider from 0.835 to 0.862 (two fingers) and 0.872 (three), and widening the short as well, which moves the held difference onto GP - GN, mattered as much. With two fingers on all six devices the extracted block read 2.13% under at slow. Each switch now has three fingers of the old size.
+
+Static divider from copies of the schematic's caps
+   Once the front end was drawn, the model's static divider, which placed copies of the schematic's sampling caps and units on probes, read 0.902 against a transient 0.849 at tt (-5.8%). The drawing adds capacitance that the copies lack: the frames round each sampling cap's top plate (7.8 fF a side) and the units' TopMetal1 tabs. The held slicer deck now drives opposite currents into the input plates through the closed short and reads GP - GN over xp - xn on the block as extracted, which gave 0.860 against 0.849 at tt. The threshold itself never used the copies: it is VREF times the share of GP - GN that the code's plates move, over the transient divider.
+
+Model refused the dummy bit
+   With the GN dummies on the dummy bit's plate node, the model refused the held slicer's run ("threshold array shares of GP out of order"): its shares were GP - GN per volt on VREF as magnitudes, which assumed dummies at VSS, and code 0 now reads almost nothing. The shares are now signed and the whole array's span is read from code 0 to code 7, which gives the same threshold with the dummies on either node (``tests/test_model.py``).
+
+Inner nets of the drawn slicer block
+   GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.
 
 Manchester records at slow and fast
 -----------------------------------
