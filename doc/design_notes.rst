@@ -155,7 +155,7 @@ Detector drawing
    With 0.6 um between the rhigh bodies, DRC failed pSD.b, EXTB.b, EXTB.c, Sal.b and Sal.d, and no smaller gap lets every implant and block layer merge, so the resistors stand 0.9 um apart. The tails at 0.6 um failed pSD.b and stand 0.7 um apart. The first extraction gave 21.8 fF on RFP and 25.4 fF on RFN, because RFN's track ran beside the resistor row's ground track and RFP's beside the short VB track. A grounded track below RFP brings them to 26.2 and 25.7 fF. The drawn detector's step on its own pins is 10.57, 12.11 and 9.09 mV at tt, slow and fast against 10.57, 12.10 and 9.09 mV on its schematic (``signoff run signoff/fw_det.toml``), and extraction adds 38.57 fF to DET and 38.21 fF to REP, 3.80 fF of it between the two.
 
 Compact core
-   The first drawing ran every net on its own track along each device row, which cost the two stages 17% of their gain at fast once the new second-stage pair was in it (37.98 against 45.89, ``signoff sim signoff/fw_core.toml core_gain --corner fast --samples 0`` on a scratch copy). Each stage now stands about its own axis with its reset switches below it, and the input gates land on two straps that change places at the axis. In the first compact draft i2p against i2n (3.0 fF) and lp against ln (3.1 fF) held the gain at 38.65 at fast, and sn to x2 against rn to x1 (2.66 against 0.12 fF) gave -0.737 mV of offset at tt (slicer bench, extracted); the twisted two-layer bus and a symmetric strap order in the latch removed both. E0 coupled 0.231 fF to GP against 0.059 fF to GN until the switch drops moved beside the row and a substrate tie went under the stubs (0.004 fF apart now). Metal4 of the top plate's net under each offset cap's bottom plate, and strips of it in the gaps, took the fast gain from 40.4 to 43.6, and o1p against o2n (2.65 fF) cost 0.34 of gain until the VSS trunk ran between them. The core measures 5,745 um2 with 400 fF of wiring, against 28,592 um2 and 1,511 fF, and GP and GN carry 3.10 and 2.96 fF inside it against the 3 fF aimed at (the PMOS switch row and its riser take 0.93 fF of GP's); and its gain row reads 50.5, 54.2 and 43.8 (``signoff run signoff/fw_core.toml``). The gain bench stopped once at tt with a time step too small at the 1375 ns edge, ngspice naming IREF, and now takes the slicer deck's abstol of 1e-13 (50.5354 against 50.5356 on a hand run with and without it).
+   The first drawing ran every net on its own track along each device row, which cost the two stages 17% of their gain at fast once the new second-stage pair was in it (37.98 against 45.89, ``signoff sim signoff/fw_core.toml core_gain --corner fast --samples 0`` on a scratch copy). Each stage now stands about its own axis with its reset switches below it, and the input gates land on two straps that change places at the axis. In the first compact draft i2p against i2n (3.0 fF) and lp against ln (3.1 fF) held the gain at 38.65 at fast, and sn to x2 against rn to x1 (2.66 against 0.12 fF) gave -0.737 mV of offset at tt (slicer bench, extracted); the twisted two-layer bus and a symmetric strap order in the latch removed both. E0 coupled 0.231 fF to GP against 0.059 fF to GN until the switch drops moved beside the row and a substrate tie went under the stubs (0.004 fF apart now). Metal4 of the top plate's net under each offset cap's bottom plate, and strips of it in the gaps, took the fast gain from 40.4 to 43.6, and o1p against o2n (2.65 fF) cost 0.34 of gain until the VSS trunk ran between them. The core measures 5,745 um2 with 400 fF of wiring, against 28,592 um2 and 1,511 fF, and its gain row reads 50.5, 54.2 and 43.8 (``signoff run signoff/fw_core.toml``). GP and GN carry 3.10 and 2.96 fF inside it against the 3 fF aimed at, of which the PMOS switch row and its riser take 0.93 fF of GP's. The gain bench stopped once at tt with a time step too small at the 1375 ns edge, ngspice naming IREF, and now takes the slicer deck's abstol of 1e-13 (50.5354 against 50.5356 on a hand run with and without it).
 
 Sampling caps and threshold units in one array
    The four Cs halves stand in two columns with GP upper left and lower right, and the two rows of units lie between them, each tabbed in TopMetal1 to the Cs half of its own net. In the first drawing the inner units and the caps' inner edges stood about 5 um apart and GP and GN had 1.94 fF between them outside the core. The inner units now sit 4.94 um off the centre line, beyond the extraction's 8 um halo, and GP and GN cross once in Metal5 and Metal4 with both paths one length, which leaves 0.75 fF. One 11.9 um cap_cmim extracts with 1.62 fF from its top plate to the substrate and 2.67 fF from its bottom plate, so the top plate is on GP and GN. Each top plate is framed on three sides by TopMetal1 tied to its own bottom plate, which turns its fringe into sampling capacitance: GP's load to VSS outside the core fell from 6.76 to 4.63 fF. The cmim PCell draws a 1.26 um TopMetal1 patch on a 1.61 um unit, which fails TM1.a (1.64 um), so each unit carries its own 1.64 um patch. The ntap1 PCell's nBuLay reaches 0.24 um beyond its active, and NBL.e wants 1.0 um from it to other N+ active, so the sampler's PMOS row stands 1.4 um above its NMOS row.
