@@ -59,11 +59,12 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * With gear, a few mismatch runs stop 0.15 ns into a phase-request edge, where Newton fails
 * at every step size. Trapezoidal integration passes those, and abstol of 0.1 pA passes the one
 * run of the extracted core that still stopped at the autozero edge (fast, sample 16).
-* The truncation error sets the step at the clock edges, and trtol 12 takes fewer iterations
-* than the default 7 with each flip within the search's path noise; 14 saved 18% but stopped one
-* mismatch run of the drawn slicer block 0.6 ns into the transient. chgtol sets the step too, and
-* is left at its default, because 3e-14 moved the nominal offset by 15 uV.
-.options method=trap reltol=1e-4 rshunt=1e12 abstol=1e-13 trtol=12
+* The truncation error sets the step at the clock edges, and trtol 14 takes about 18% fewer
+* iterations than the default 7 with each flip within the search's path noise; chgtol sets it
+* too, and is left at its default, because 3e-14 moved the nominal offset by 15 uV. On the drawn
+* slicer block trtol 14 stopped one mismatch run 0.6 ns into the transient and trtol 12 four at
+* phase-request edges, naming IREF; xmu 0.4 damps the trapezoidal steps and carried all five.
+.options method=trap reltol=1e-4 rshunt=1e12 abstol=1e-13 trtol=14 xmu=0.4
 
 .include benches/slicer_search.inc
 .end

@@ -1,9 +1,9 @@
 farwake datasheet
 =================
 
-farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 26.9 uA (current bench at tt in the Manchester mode, extracted core, CI run of commit d61ba5d).
+farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 26.4 uA (current bench at tt in the Manchester mode, extracted blocks, sign-off run of 2026-12-26).
 
-Unless a figure names another run, it comes from the sign-off run of 2026-12-25 (``signoff run`` on ``signoff/farwake.toml`` and ``signoff/fw_core.toml``, by ``make signoff``), and says whether it comes from the model, the schematic or the extracted core.
+Unless a figure names another run, it comes from the sign-off run of 2026-12-26 (``signoff run`` on ``signoff/farwake.toml``, ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml``, by ``.ci/run``), and says whether it comes from the model, the schematic or the extracted blocks.
 
 The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 64 decisions, votes on two samples of each bit or chip and compares the votes with WORD at every sample.
 
@@ -164,7 +164,7 @@ Read one chip late, a word gives valid bits only where its neighbouring bits are
 Threshold codes
 ---------------
 
-The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, as long as the sampling capacitors settle to DET and REP in every track window. The track switches measure 6.1 to 24.9 kOhm at the three corners and 25.1 kOhm at the worst crossing of the specification's ranges (slow MOS with fast passives at 1.08 V and -20 C), so the divider from REP - DET to GP - GN that the slicer's transient measures lies within 1.1% of the capacitor ratio at every corner. At that crossing the slicer reads 2.62 mV against 2.65 mV from the ratio, where the first switches, near their threshold there, gave 3.61 mV. The table gives VREF Ct / Cs and VREFC Ct / Cs from the model's block runs (extracted core, CI run of commit d61ba5d on 2026-12-26), scaled by the ratio of the static to the transient divider. The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
+The threshold referred to the detector output is VREF Ct / Cs, where Ct is the part of the binary array on GP selected by THR. It does not depend on the preamplifier gain. Over corners it follows VREF, which is IREF times an rppd resistor, as long as the sampling capacitors settle to DET and REP in every track window. The track switches measure 2.5 to 8.3 kOhm at the three corners, and the divider from REP - DET to GP - GN that the slicer's transient measures lies within 1% of the held block's at every corner (divider_match). The table gives the code steps from the model's block runs (extracted, sign-off run of 2026-12-26): VREF, or VREFC, times the share of GP - GN that the code's plates move, over the transient divider. The slicer bench's measured threshold at code 4, which includes the residual offset, is given under Electrical characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -187,61 +187,61 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
    * - 1 (001)
      - 0.81
      - 0.75
-     - 0.69
+     - 0.70
      - 2.42
-     - 2.25
-     - 2.08
+     - 2.26
+     - 2.09
    * - 2 (010)
      - 1.61
-     - 1.50
-     - 1.39
-     - 4.83
-     - 4.50
-     - 4.17
+     - 1.51
+     - 1.40
+     - 4.84
+     - 4.52
+     - 4.19
    * - 3 (011)
      - 2.42
-     - 2.25
-     - 2.08
-     - 7.25
-     - 6.75
-     - 6.25
+     - 2.26
+     - 2.09
+     - 7.26
+     - 6.78
+     - 6.28
    * - 4 (100)
-     - 3.22
-     - 3.00
-     - 2.78
-     - 9.66
-     - 9.00
-     - 8.34
+     - 3.23
+     - 3.01
+     - 2.79
+     - 9.68
+     - 9.04
+     - 8.38
    * - 5 (101)
      - 4.03
-     - 3.75
-     - 3.47
-     - 12.08
-     - 11.25
-     - 10.42
+     - 3.77
+     - 3.49
+     - 12.10
+     - 11.29
+     - 10.47
    * - 6 (110)
-     - 4.83
-     - 4.50
-     - 4.17
-     - 14.49
-     - 13.50
-     - 12.51
+     - 4.84
+     - 4.52
+     - 4.19
+     - 14.52
+     - 13.55
+     - 12.57
    * - 7 (111)
      - 5.64
-     - 5.25
-     - 4.86
-     - 16.91
-     - 15.75
-     - 14.59
+     - 5.27
+     - 4.89
+     - 16.93
+     - 15.81
+     - 14.66
 
 At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV and VREFC 242.3, 225.8 and 207.9 mV at slow, tt and fast (the same runs, schematic bias tree).
 
-RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.991 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. The threshold plot under Plots shows both ranges against code.
+RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code {RATIO} times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the sign-off run, except the rows whose source names a ``signoff sim`` run of 2026-12-26. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted core simulate the capacitance-extracted netlist of the drawn fw_core, with the other blocks from their schematics; rows marked schematic use no drawn block. A record's decisions are counted from 150 ns after each bit's or chip's edge.
+Every figure in this section comes from the sign-off run, except the rows whose source names a ``signoff sim`` run of 2026-12-26. Min and max are taken over the slow, tt and fast corners and, where the row says so, over fixed-seed mismatch samples. Typ is the tt figure. Rows marked extracted simulate the capacitance-extracted netlists of the drawn blocks that their bench holds (fw_slicer, fw_det and fw_core), with fw_bias and fw_phase from their schematics; rows marked schematic use no drawn block. A record's decisions are counted from 150 ns after each bit's or chip's edge.
 
 .. list-table::
    :header-rows: 1
@@ -257,94 +257,94 @@ Every figure in this section comes from the sign-off run, except the rows whose 
    * - Supply current
      - tt, no carrier, MODE high, controller as kit cells, IREF included, four clock periods from 1.25 us
      - 
-     - 26.9
+     - 26.4
      - 
      - uA
-     - current bench, extracted core, CI run of commit d61ba5d (2026-12-26)
+     - current bench, extracted, sign-off run of 2026-12-26
    * - Wake on the word, MODE low
      - word 0xB4 at 40 mV-equivalent after two carrier-free bits, bit edges 90 ns after a CLK edge
      - 
      - woke, 0 of 40 decisions wrong
      - 
      - 
-     - word bench, three corners, extracted core
+     - word bench, three corners, extracted
    * - WAKE time in the word record, MODE low
      - from the start of the record, the last word bit ending at 11.09 us; the same at every corner
      - 
      - 10.75
      - 
      - us
-     - word bench, three corners, extracted core
+     - word bench, three corners, extracted
    * - Wake on the word, MODE high
      - 0xB4 Manchester-coded at 40 mV-equivalent after 2 us without carrier, chip edges 90 ns after a CLK edge
      - 
      - woke at 18.75 us, 0 of 72 decisions wrong
      - 
      - 
-     - manchester bench, tt, extracted core
+     - manchester bench, tt, extracted
    * - Constant carrier, MODE high
      - 40 mV-equivalent from the start, WORD = 0xFF, 20.09 us
      - 
      - no wake, all 75 decisions taken one
      - 
      - 
-     - jam bench, tt, extracted core, sign-off run of 2026-12-26
+     - jam bench, tt, extracted, sign-off run of 2026-12-26
    * - Carrier-free record
      - 10 us, middle code, seeded noise at DET and REP
      - 
      - no wake, 0 of 43 decisions taken one
      - 
      - 
-     - quiet bench, three corners, extracted core, sign-off run of 2026-12-26
+     - quiet bench, three corners, extracted, sign-off run of 2026-12-26
    * - Detector step
      - 40 mV peak a pin, 2.4 GHz, settled
-     - 9.14
-     - 10.59
-     - 12.12
+     - 9.31
+     - 10.86
+     - 12.45
      - mV
-     - rf bench, schematic
+     - rf bench, extracted detector
    * - Detector attack time constant
      - carrier start, 63% point
-     - 29.2
-     - 33.1
-     - 39.6
+     - 45.0
+     - 48.4
+     - 55.5
      - ns
-     - rf bench, schematic
+     - rf bench, extracted detector, sampling caps on DET and REP throughout
    * - Detector decay time constant
      - carrier stop, 63% point
-     - 35.7
-     - 38.5
-     - 44.2
+     - 47.4
+     - 51.1
+     - 58.2
      - ns
-     - rf bench, schematic
+     - rf bench, extracted detector, sampling caps on DET and REP throughout
    * - Detector-to-replica mismatch
      - tt, sigma of 40 samples
      - 
-     - 0.278
+     - 0.225
      - 
      - mV
-     - detmatch bench, schematic, CI run of commit d61ba5d
+     - detmatch bench, extracted detector, sign-off run of 2026-12-26
    * - Track switch resistance
      - at DET, tracking
-     - 6.1
-     - 8.1
-     - 24.9
+     - 2.5
+     - 2.7
+     - 8.3
      - kOhm
-     - switch_ron bench, schematic
+     - switch_ron bench, schematic (the extraction is capacitance only)
    * - Track and short switch resistance, worst
      - DET and REP from 0.25 to 0.85 V
-     - 6.4
-     - 9.6
-     - 27.7
+     - 2.7
+     - 3.2
+     - 9.2
      - kOhm
-     - switch_ron bench, schematic, ``signoff sim`` of 2026-12-26
+     - switch_ron bench, schematic, sign-off run of 2026-12-26
    * - Sampler divider, transient against static
      - REP - DET to GP - GN
-     - -0.93
-     - -0.19
-     - 0.04
+     - -0.95
+     - -0.39
+     - -0.25
      - %
-     - model bench, extracted core, CI run of commit d61ba5d
+     - model bench, extracted, sign-off run of 2026-12-26
    * - Slicer offset after autozero
      - code 0, referred to REP - DET, sigma of 40 samples at each corner
      - 0.216
@@ -388,70 +388,70 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - 
      - slicer bench, extracted core, CI run of commit d61ba5d
    * - Coarse range record, RANGE high
-     - 0xB4 at 30 mV-equivalent (a 6.17 mV step at tt), two carrier-free bits, then 0xB4 at 80 mV-equivalent
+     - 0xB4 at 30 mV-equivalent (a 6.27 mV step at tt), two carrier-free bits, then 0xB4 at 80 mV-equivalent
      - 
      - no wake on the first word, woke at 20.75 us, 0 of 40 decisions wrong
      - 
      - 
-     - coarse bench, tt, extracted core, CI run of commit d61ba5d; the same at slow and fast by ``make coarse``
+     - coarse bench, tt, extracted blocks, sign-off run of 2026-12-26; the same at slow and fast by ``make coarse`` before the gain lever
    * - The same record, RANGE low
      - 
      - 
      - woke at 10.75 us, on the first word
      - 
      - 
-     - ``make coarse``, tt, extracted core, 2026-12-26
+     - ``make coarse``, tt, extracted core, 2026-12-26, before the gain lever
    * - Threshold code step
-     - VREF Cu / Cs, scaled by the static over the transient divider
-     - 0.695
-     - 0.750
-     - 0.805
+     - VREF times the share of GP - GN that one unit moves, over the transient divider
+     - 0.698
+     - 0.753
+     - 0.806
      - mV
-     - model block runs, extracted core, CI run of commit d61ba5d
+     - model block runs, extracted, sign-off run of 2026-12-26
    * - Threshold code step, RANGE high
-     - VREFC Cu / Cs, scaled as above
-     - 2.084
-     - 2.250
-     - 2.415
+     - VREFC in place of VREF
+     - 2.095
+     - 2.259
+     - 2.419
      - mV
-     - model block runs, extracted core, CI run of commit d61ba5d
+     - model block runs, extracted, sign-off run of 2026-12-26
    * - Noise at the slicer input
      - referred to REP - DET, .noise estimate with kT/C by formula
-     - 403
-     - 419
-     - 464
+     - 379
+     - 379
+     - 407
      - uV rms
-     - model block runs, extracted core
+     - model block runs, extracted, sign-off run of 2026-12-26
    * - Gain from GP - GN to the latch inputs
      - 
-     - 36.9
      - 43.8
-     - 48.6
+     - 50.6
+     - 54.2
      - 
      - preamp_gain row of fw_core.toml, extracted core
    * - Gain from REP - DET to the latch inputs
      - 
-     - 26.7
-     - 32.2
-     - 36.2
+     - 37.6
+     - 43.5
+     - 46.8
      - 
-     - core_gain bench, extracted core
+     - core_gain bench, extracted slicer block
    * - Sensitivity, MODE low
      - at most 1 missed word in 1000
-     - 27.3
-     - 29.1
-     - 31.2
+     - 27.5
+     - 29.2
+     - 31.3
      - mV peak
-     - model, block runs on the extracted core
+     - model, block runs on the extracted blocks
    * - Sensitivity, MODE high
      - at most 1 missed word in 1000
-     - 27.8
+     - 27.9
      - 29.6
-     - 31.8
+     - 31.9
      - mV peak
-     - model, block runs on the extracted core
+     - model, block runs on the extracted blocks
 
-At the crossings of the specification's ranges (slow MOS and passives cold at 1.32 V, fast MOS and passives hot at 1.08 V, slow MOS with fast passives at 1.08 V and -20 C, fast MOS with slow passives at 1.32 V and 85 C), the word record woke with no wrong decision and the carrier-free record stayed asleep with no one-decision at each, the track switch measured 6.3 to 25.1 kOhm, and the slicer's nominal threshold at code 4 lay between 2.62 and 3.38 mV (``make crossings``, 2026-12-25, extracted core; the design notes give every figure).
+Before the gain lever and the drawn front end, at the crossings of the specification's ranges (slow MOS and passives cold at 1.32 V, fast MOS and passives hot at 1.08 V, slow MOS with fast passives at 1.08 V and -20 C, fast MOS with slow passives at 1.32 V and 85 C), the word record woke with no wrong decision and the carrier-free record stayed asleep with no one-decision at each, the track switch measured 6.3 to 25.1 kOhm, and the slicer's nominal threshold at code 4 lay between 2.62 and 3.38 mV (``make crossings``, 2026-12-25, extracted core; the design notes give every figure). The crossings have not been run on the present design.
 
 The detector step is judged once it has settled. It overshoots for 100 to 140 ns after the carrier starts, by up to 2.3 mV at slow, because the gates dip through their capacitance to DET and recover through the 200 kOhm bias resistors. The overshoot adds signal to a one and takes it from the following zero.
 
@@ -462,7 +462,7 @@ Matching network
 
 The benches drive the detector through a lumped differential match from two antiphase 50 Ohm ports: a 201 fF series capacitor from each port to its pin, and a shunt inductor of 19.8 nH across the pins in two halves, each with 9.95 Ohm of loss for a Q of 15 at 2.4 GHz. The network is part of the testbench, not of the IP. An .ac run sets each port's source to 12.06, 12.07 and 12.20 mV peak at slow, tt and fast for 40 mV at its pin, a gain of 3.3 from the source to the pin, and a 150 ns trial with the carrier on trims it to within 0.3% (rf bench, schematic).
 
-The full-word records use a 100 MHz carrier, which simulates 24 times faster. It reaches each pin through the network's 1.1 kOhm output impedance and its 201 fF series capacitor, and its amplitude is set at every corner so that the detector's step equals the 2.4 GHz step at 40 mV peak. That amplitude, behind 1.1 kOhm, is 87.4, 88.4 and 89.8 mV at slow, tt and fast (word bench calibration, schematic detector copy).
+The full-word records use a 100 MHz carrier, which simulates 24 times faster. It reaches each pin through the network's 1.1 kOhm output impedance and its 201 fF series capacitor, and its amplitude is set at every corner so that the detector's step equals the 2.4 GHz step at 40 mV peak. That amplitude, behind 1.1 kOhm, is 93.0, 93.7 and 94.9 mV at slow, tt and fast (word bench calibration, extracted detector copy).
 
 Layout
 ------
@@ -503,7 +503,7 @@ Areas and wiring are signoff's figures from the sign-off run of each block's own
 Model predictions
 -----------------
 
-``model/farwake_model.py`` predicts what the transistor records are too short to show: how many words a population of parts misses, the smallest amplitude it receives, and how often noise alone wakes it, in either mode. Its parameters come from three short block runs that the model bench makes at each corner, on the same netlists as the other benches (fw_core extracted).
+``model/farwake_model.py`` predicts what the transistor records are too short to show: how many words a population of parts misses, the smallest amplitude it receives, and how often noise alone wakes it, in either mode. Its parameters come from three short block runs that the model bench makes at each corner, on the same netlists as the other benches (fw_slicer and fw_det extracted).
 
 .. list-table::
    :header-rows: 1
@@ -519,10 +519,10 @@ Model predictions
      - first order towards s(A) with the attack time constant while the carrier is on, towards 0 with the decay time constant while it is off, over bits or chips
      - the same run, at the carrier's start and stop
    * - Divider
-     - d from REP - DET to GP - GN as the slicer's transient measures it; the static d0 = Cs / C_GP beside it
+     - d from REP - DET to GP - GN as the slicer's transient measures it; the static d0 beside it, GP - GN over xp - xn with the plates driven through the closed short
      - a nominal run of the slicer bench (``benches/slicer.sp``); .ac of the held slicer for d0
    * - Threshold
-     - VREF Ct / Cs x d0 / d, code step VREF Cu / Cs x d0 / d
+     - VREF times the share of GP - GN that the code's plates move per volt, over d
      - .op and .ac of the slicer held in its amplify state (``benches/model_slicer.sp``)
    * - Noise
      - detector and twice the first stage (stored, then added again), plus kT/C of the GP/GN release, referred to REP - DET through d
@@ -540,7 +540,7 @@ Model predictions
      - 4 x 10^6 checks a second times (p^2 (1 - p^2))^8, since each bit of either value needs one chip vote of each value
      - the noise above
 
-The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the simulated steps within 0.6% from 15 to 60 mV. The predictions from the sign-off run, and in the row for the worst part at the middle code from the model run of 2026-12-26 (``signoff sim``, the same netlists):
+The fitted slope factor is 1.38 to 1.41 with k of 1.02 to 1.03, and at tt the law meets the simulated steps within 0.7% from 15 to 60 mV. The predictions from the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -563,34 +563,34 @@ The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the si
      - 1
    * - False wakes a minute, threshold 1.0 mV, MODE low
      - 1 or fewer
-     - 7.5e-10
-     - 6.6e-9
-     - 7.9e-7
+     - 1.2e-10
+     - 2.1e-11
+     - 1.4e-9
    * - False wakes a minute, threshold 1.0 mV, MODE high
      - 1 or fewer
-     - 2.4e-27
-     - 1.8e-25
-     - 2.6e-21
+     - 5.6e-29
+     - 1.8e-30
+     - 8.7e-27
    * - False wakes a minute, middle code, worst part within 3 sigma, MODE high
      - 1 or fewer
-     - 2.3e-30
-     - 1.1e-18
-     - 4.3e-9
+     - 2.1e-36
+     - 1.5e-26
+     - 1.6e-14
    * - Sensitivity, 1 word in 1000 missed (mV peak), MODE low
      - 25 (stretch)
-     - 27.3
-     - 29.1
-     - 31.2
+     - 27.5
+     - 29.2
+     - 31.3
    * - Sensitivity, MODE high (mV peak)
      - printed only
-     - 27.8
+     - 27.9
      - 29.6
-     - 31.8
+     - 31.9
    * - Missed words of 10,000 by a part at +3 sigma offset, MODE low and high
      - printed only
      - 0, 0
      - 0, 0
-     - 14, 37
+     - 3, 2
    * - Missed words of 10,000 by a part at -3 sigma offset, MODE low and high
      - printed only
      - 0, 0
@@ -598,14 +598,14 @@ The fitted slope factor is 1.37 to 1.40 with k of 1.02, and the law meets the si
      - 0, 0
    * - Margin of the ones at the 90 ns bit phase (mV)
      - printed only
-     - 8.96
-     - 7.61
-     - 6.33
+     - 8.93
+     - 7.55
+     - 6.26
    * - Smallest detected amplitude, two-bit record (mV peak)
      - 
-     - 19.87
-     - 20.75
-     - 21.71
+     - 20.08
+     - 21.03
+     - 22.04
 
 The one word missed at 40 mV at tt and at fast, and in Manchester mode at fast, is received by the draw's largest offset, +2.80 mV (3.9 sigma): with that part's offset set to zero no word is missed. It lies close enough to the threshold that noise turns carrier-free samples into ones, and the +3 sigma part at fast shows the same. The 25 mV sensitivity stretch goal is missed at every corner. The noise that sets it is a conservative .noise estimate, because the detector's noise is integrated to 10 GHz with no credit for the track switch's bandwidth: the .noise of the charge held on Cs through the real switches is 274 to 295 uV against the estimate's 403 to 464 uV.
 
@@ -624,27 +624,27 @@ For each mode and corner the model gives the lowest threshold code whose false-w
      - Sensitivity at that code (slow, tt, fast)
    * - 8-bit
      - 0.72 mV
-     - 4, 4, 5
-     - 27.3, 29.1, 33.1 mV
+     - 4, 4, 4
+     - 27.3, 29.0, 31.1 mV
    * - Manchester
      - 0.72 mV
      - 3, 4, 4
-     - 26.3, 29.6, 31.8 mV
+     - 26.3, 29.4, 31.6 mV
    * - 8-bit
      - 0.362 mV
-     - 3, 3, 3
-     - 22.6, 24.1, 26.0 mV
+     - 2, 3, 3
+     - 20.3, 23.8, 25.6 mV
    * - Manchester
      - 0.362 mV
      - 2, 2, 2
-     - 20.6, 22.2, 24.5 mV
+     - 20.6, 21.9, 24.1 mV
 
-A part set to the worst corner's code therefore needs code 5 in the 8-bit mode and code 4 in Manchester mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely about once a minute (1.01), which the Manchester mode brings to 4e-9. A part of the measured spread receives the Manchester word at 20.6 to 24.5 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 22.6 to 26.0 mV at code 3.
+A part set to the worst corner's code therefore needs code 4 in either mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely 0.045 times a minute. A part of the measured spread receives the Manchester word at 20.6 to 24.1 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 20.3 to 25.6 mV at codes 2 and 3.
 
 Coarse range in the model
 -------------------------
 
-The model takes the coarse range's threshold from the same block runs, VREFC Ct / Cs scaled by the static over the transient divider, and judges the 8-bit mode at the coarse middle code (CI run of commit d61ba5d, 2026-12-26, model with block parameters from the extracted core):
+The model takes the coarse range's threshold from the same block runs, with VREFC in place of VREF, and judges the 8-bit mode at the coarse middle code (sign-off run of 2026-12-26, model with block parameters from the extracted blocks):
 
 .. list-table::
    :header-rows: 1
@@ -654,28 +654,28 @@ The model takes the coarse range's threshold from the same block runs, VREFC Ct 
      - tt
      - fast
    * - Threshold at coarse code 4 (mV)
-     - 9.66
-     - 9.00
-     - 8.34
+     - 9.90
+     - 9.27
+     - 8.61
    * - Missed words of 10,000 at 80 mV
      - 0
      - 0
      - 0
    * - Sensitivity at coarse code 4 (mV)
-     - 40.4
-     - 42.3
-     - 44.6
+     - 40.9
+     - 42.8
+     - 45.1
    * - False wakes a minute at coarse code 1, no offset, 8-bit mode
-     - 1.8e-64
-     - 1.3e-51
-     - 4.5e-36
+     - 6.2e-69
+     - 1.2e-63
+     - 2.7e-47
 
-At every coarse code above 1 the rate of a part with no offset lies below 1e-140 a minute in either mode, and at code 0 it is that of the fine range's code 0 (3.0e5 a minute in the 8-bit mode, 367 in Manchester mode). The model bench prints the rate at every code of both ranges and both modes.
+At every coarse code above 1 the rate of a part with no offset lies below 1e-180 a minute in either mode, and at code 0 it is that of the fine range's code 0 (3.0e5 a minute in the 8-bit mode, 367 in Manchester mode). The model bench prints the rate at every code of both ranges and both modes.
 
 Agreement with the transistors
 ------------------------------
 
-The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench). Six records of 3.51 us bracketed the transistor figure between 21.01 mV (missed) and 21.27 mV (detected), so it is 21.14 mV, against 20.75 mV from the model, an error of 1.84% against a limit of 15%. Before the sampler's switches were repaired the bracket was 20.72 to 20.98 mV and the error 0.62%. The repair moved the transistor figure up: a record of the same deck at 21.01 mV, with only the old sampler in its netlist, was detected (one run, tt, extracted core). The shift lies between 0.03 and 0.55 mV of amplitude, and the slicer bench's static threshold at tt moved by 0.003 mV, so the shift does not come from the static threshold.
+The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench, sign-off run of 2026-12-26, extracted blocks). Four records of 3.51 us bracketed the transistor figure between 21.82 mV (missed) and 22.08 mV (detected), so it is 21.95 mV, against 21.03 mV from the model, an error of 4.19% against a limit of 15%. Before the front end was drawn the error was 1.84% (20.75 mV from the model, 21.14 mV from the transistors), and before the sampler's switches were repaired 0.62%. The detector's attack time constant grew from 33.1 to 48.4 ns at tt with the doubled sampling caps on its outputs in the same change; whether that accounts for the larger error was not looked for.
 
 Plots
 -----

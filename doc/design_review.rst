@@ -35,8 +35,8 @@ The plan was checked against the specification before design work began, by work
    * - R5
      - medium
      - Stage gains of 7 and the Cs, C1 and C2 dividers leave only 32 to 36 from REP - DET to the latch, so a 12.5 mV latch offset is 0.35 mV at the input and the threshold window edge is only 3 sigma away.
-     - Each stage has a gain of 7.1 or more, the effective gain is 36 or more and the latch offset sigma is 8 mV or less.
-     - The core_gain bench and its row gain_to_latch at tt, slow and fast in every sign-off run, which give 32.2, 36.2 and 26.7 at tt, slow and fast on the extracted core, so the effective gain of 36 is not held (listed in signoff/pending); the slicer offset over 40 runs and threshold over 40 runs at three corners, which are met on the extracted core.
+     - Each stage has a gain of 7.1 or more, the effective gain is 36 or more and the latch offset sigma is 8 mV or less. The drawn front end reaches it with the lever of P4.
+     - The core_gain bench and its row gain_to_latch at tt, slow and fast in every sign-off run, 43.5, 46.8 and 37.6 on the extracted slicer block; the slicer offset over 40 runs and threshold over 40 runs at three corners, on the same block.
    * - R6
      - medium
      - Ramped slicer runs, a 10 us current record with the controller as transistors, a long agreement bisection and unbudgeted faults would take far more CPU time than CI has.
@@ -55,8 +55,8 @@ The plan was checked against the specification before design work began, by work
    * - S1
      - high
      - The word, quiet and offset rows are bound to the extracted core, but the benches include the hand-written schematic of fw_core, so lost gain from routing at C1 and C2 would go unseen while every row passes.
-     - fw_core is drawn, and the word, quiet, slicer and current benches include its extracted netlist in place of the schematic.
-     - ``signoff/farwake.toml`` gives fw_core its layout with capacitance extraction, so the slicer, word, carrier-free and current benches simulate the extracted netlist, and a missing netlist fails them. ``signoff/fw_core.toml`` holds the gain from GP - GN to the latch on the extracted core at tt, slow and fast.
+     - fw_core is drawn, and since the front end was drawn the sampler, the threshold array and the core are one drawn block, fw_slicer, beside the drawn detector. Every bench that holds them includes their extracted netlists.
+     - ``signoff/farwake.toml`` gives fw_slicer, fw_det and fw_core their layouts with capacitance extraction, so the slicer, word, carrier-free, current and model benches simulate the extracted netlists, and a missing netlist fails them. ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml`` hold each block alone.
    * - V1
      - medium
      - The carrier-free record had no noise, so every sample saw the same input. With the threshold array disconnected, inverted or at code 0 the decisions were all 0 or all 1, the votes 0x00 or 0xFF, never the word, and the flag stayed low.
@@ -100,8 +100,8 @@ The plan was checked against the specification before design work began, by work
    * - F2
      - medium
      - The plan's budget of 36 from REP - DET to the latch was judged nowhere. The row in fw_core.toml starts from GP - GN and passes.
-     - The core_gain bench, which reads the gain from REP - DET through the real sampler, runs in signoff/farwake.toml with the project row gain_to_latch. The row stands in signoff/pending until the drawn front end brings a circuit lever for it.
-     - The core_gain bench at tt, slow and fast in every sign-off run, 32.2, 36.2 and 26.7 at tt, slow and fast (extracted core).
+     - The core_gain bench, which reads the gain from REP - DET through the real sampler, runs in signoff/farwake.toml with the project row gain_to_latch, and with sampler_divider for the divider. The lever of P4 and the drawn slicer block meet both, so the row has left signoff/pending.
+     - The core_gain bench at tt, slow and fast in every sign-off run: 43.5, 46.8 and 37.6, with a divider of 0.861, 0.862 and 0.857 (extracted slicer block); slicer_gain and slicer_divider in signoff/fw_slicer.toml on the block alone.
    * - F3
      - medium
      - bit_errors counted errors only on the pair of samples at which the correlator matched, so the word's bits could never read wrong.
@@ -115,8 +115,8 @@ The plan was checked against the specification before design work began, by work
    * - F5
      - low
      - C1, C2 and the four load resistors are mirror-symmetric, not common-centroid within each pair, although the documents called them common-centroid.
-     - Not changed in this drawing. The README and the datasheet describe the drawing as it is, and the next drawing of the core splits each pair ABBA.
-     - The drawn core's offset over 40 samples in every sign-off run.
+     - The core was redrawn: C1 and C2 are each a common centroid of four halves, and the four load resistors stand as o1p, o2n, o2p, o1n with one current direction. The README and the datasheet describe the drawing as it is.
+     - The offset over 40 samples on the extracted slicer block in every sign-off run ({OFFSET} mV at tt); the nominal offset at each corner in the design notes; the layout picture.
    * - P1
      - high
      - A coarse reference tapped from the VREF string cannot reach three times VREF below VB, and a tap on the rhigh part or more rppd under VB would swing the coarse-to-fine ratio from 2.44 to 3.55 over the corners and lift DET out of the detector tails' headroom.
@@ -132,6 +132,11 @@ The plan was checked against the specification before design work began, by work
      - The Manchester mode was said to let the threshold sit lower, while a part at -3 sigma of the specification's spread still needs the middle code.
      - The mode's gain is stated as immunity to a constant carrier and a stuck slicer, plus about 0.4 mV of threshold margin. The model prints the lowest code and its sensitivity in both modes under the specification's spread and a measured one.
      - The model bench at tt, slow and fast in every sign-off run; the datasheet's code table.
+   * - P4
+     - medium
+     - The gain and divider targets of the drawing: on the schematic, with no wiring, the gain from REP - DET to the latch was 35.7 at fast, and a divider of 0.80 with Cs of 214 fF left about 6.5 fF for GP's wiring. Drawing alone could not reach either.
+     - Cs and the threshold units doubled together (VREF Ct / Cs unchanged), the second-stage pair at 3 um x 0.3 um for a larger C1 divider, the detector's hold caps cut to 4 um, and the sampler's switches given three fingers to settle the larger Cs: 40.1 at fast on the schematic. The targets were then set to a divider of 0.85 and a gain of 36 on the extracted block, and the sampler, the array and the core were drawn as one block in 14,002 um2, under the 28,592 um2 of the first core alone.
+     - gain_to_latch and sampler_divider at tt, slow and fast, extracted, in every sign-off run; divider_match (within 1% at every corner); the rf bench's decay time constant at fast (58.2 ns, under 60 ns).
    * - P5
      - medium
      - The Manchester current row at 60 uA could not fail at the 30 uA budget, and coarse-range rows would pass with RANGE unwired.
@@ -169,8 +174,8 @@ The plan was checked against the specification before design work began, by work
      - CI's printed pending list.
    * - D1
      - medium
-     - The planted fault thresh_unit_decimal is caught through model_yield, which needs the model to run at every corner. Under the fault the model's transient divider is a fit of the code-0 periods of a broken array, whose GP - GN swing jumps by about 270 uV between periods 8 uV of input apart. At fast it read 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14; above 1 the model refuses it, model_yield gives no value there, and the fault is not caught. A slicer run with trtol 14 throughout made a clean-clone CI run fail this way.
-     - The model's one nominal slicer run a corner keeps the default trtol of 7, which also keeps its divider as signed off; the slicer bench's 120 runs take trtol 14. The fit itself was not made robust to a broken array, so the catch at fast rests on a path-bound fit of that circuit.
-     - The planted fault in every sign-off run; the hand runs of the fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
+     - The planted fault thresh_unit_decimal was caught through model_yield, which needs the model to run at every corner. Under the fault the model's transient divider was a fit of the code-0 periods of a broken array, whose GP - GN swing jumps by about 270 uV between periods 8 uV of input apart. At fast it read 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14; above 1 the model refuses it, model_yield gives no value there, and the fault is not caught. A slicer run with trtol 14 throughout made a clean-clone CI run fail this way.
+     - The model's one nominal slicer run a corner keeps the default trtol of 7; the slicer bench's 120 runs take trtol 12. The threshold array is now drawn, so that fault became vref_three_units in VREF's resistor, which leaves the array whole. The fit itself was not made robust to a broken array.
+     - The planted fault vref_three_units in every sign-off run (15 to 3,728 words missed); the hand runs of the old fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

@@ -699,7 +699,7 @@ def block_parameters(environment):
 
     # the slicer bench, nominal, for the divider that its transient measures; its code-0 search
     # alone gives the divider, so the code-4 search is left out. This one run a corner keeps
-    # ngspice's default trtol of 7, where the bench's 120 runs take 12 to save time, because the
+    # ngspice's default trtol of 7, where the bench's 120 runs take 14 to save time, because the
     # fit of a broken array is path-bound (under an earlier planted fault, threshold units ten
     # times too wide, it read 0.685 at fast with trtol 7 and 2.48 with 14, which the model
     # refuses), see the design notes
