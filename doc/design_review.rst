@@ -175,7 +175,7 @@ The plan was checked against the specification before design work began, by work
    * - D1
      - medium
      - The planted fault thresh_unit_decimal was caught through model_yield, which needs the model to run at every corner. Under the fault the model's transient divider was a fit of the code-0 periods of a broken array, whose GP - GN swing jumps by about 270 uV between periods 8 uV of input apart. At fast it read 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14; above 1 the model refuses it, model_yield gives no value there, and the fault is not caught. A slicer run with trtol 14 throughout made a clean-clone CI run fail this way.
-     - The model's one nominal slicer run a corner keeps the default trtol of 7; the slicer bench's 120 runs take trtol 12. The threshold array is now drawn, so that fault became vref_three_units in VREF's resistor, which leaves the array whole. The fit itself was not made robust to a broken array.
+     - The model's one nominal slicer run a corner keeps the default trtol of 7; the slicer bench's 120 runs take trtol 14 with xmu 0.4. The threshold array is now drawn, so that fault became vref_three_units in VREF's resistor, which leaves the array whole. The fit itself was not made robust to a broken array.
      - The planted fault vref_three_units in every sign-off run (15 to 3,728 words missed); the hand runs of the old fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.
