@@ -201,7 +201,7 @@ Runs outside CI have make targets or configurations of their own in `sweeps/`, s
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF OPEN, because the project's own row gain_to_latch is missed at tt and fast and stands in `signoff/pending`. Every row, cell and fault of the specification is built and met there. `signoff/pending` holds four rows of the project's own. The gain from REP - DET to the latch falls short of the 36 that the plan budgets on the extracted core, which a circuit lever for the drawn front end must bring. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's offset on the extracted core stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while fw_core is simulated extracted, for which the netlist column of the results above stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above every configuration ended in {VERDICTS}. Every row, cell and fault of the specification is built and met. `signoff/pending` holds three rows of the project's own. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's nominal offset on the extracted block stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while the drawn blocks are simulated extracted, for which the netlist column of the results above stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
