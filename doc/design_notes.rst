@@ -149,7 +149,7 @@ Code-0 offset from the dummy plates
    With the lever the slicer's nominal offset at fast was -0.188 mV on the schematic, against -0.073 mV before it (slicer bench, schematic). It grew as DET and REP lost capacitance: -0.142 mV with the old 8 um hold caps, -0.281 mV without the n-well junctions. Moving the second-stage pair back or the sampling caps to one 11.9 um square each changed it little (-0.186 and -0.131 mV), and the GN dummies' plates on VREF in place of VSS changed nothing (-0.188 mV). The GP units' plates hang on driven nodes whose gating cells see every SH edge, while the GN dummies' plates sat on VSS. The dummies now sit on the plate node of a fourth gating cell whose bit is tied low, with its own driver pair, which gives +0.066, +0.011 and -0.002 mV at fast, tt and slow (schematic). On the extracted block with the three-finger sampler switches the nominal offset is +0.016, -0.016 and +0.120 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner C --samples 0``, 2026-12-26), so the fast corner is 0.02 mV over the 0.1 mV that the drawing aimed at. It was +0.065 mV with two-finger switches, whose short could not be drawn as its own mirror image. It was not pursued further, because the offset rows judge the spread over 40 samples and the threshold window is far wider.
 
 N-well junctions of the detector
-   The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``, the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
+   The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``: the area and edge capacitance of the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. The whole kit diode, with its leakage branches, was used first and stopped two slicer runs (below). Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
 
 Detector drawing
    With 0.6 um between the rhigh bodies, DRC failed pSD.b, EXTB.b, EXTB.c, Sal.b and Sal.d, and no smaller gap lets every implant and block layer merge, so the resistors stand 0.9 um apart. The tails at 0.6 um failed pSD.b and stand 0.7 um apart. The first extraction gave 21.8 fF on RFP and 25.4 fF on RFN, because RFN's track ran beside the resistor row's ground track and RFP's beside the short VB track. A grounded track below RFP brings them to 26.2 and 25.7 fF. The drawn detector's step on its own pins is 10.57, 12.11 and 9.09 mV at tt, slow and fast against 10.57, 12.10 and 9.09 mV on its schematic (``signoff run signoff/fw_det.toml``), and extraction adds 38.57 fF to DET and 38.21 fF to REP, 3.80 fF of it between the two.
@@ -174,7 +174,7 @@ Model refused the dummy bit
    With the GN dummies on the dummy bit's plate node, the model refused the held slicer's run ("threshold array shares of GP out of order"): its shares were GP - GN per volt on VREF as magnitudes, which assumed dummies at VSS, and code 0 now reads almost nothing. The shares are now signed and the whole array's span is read from code 0 to code 7, which gives the same threshold with the dummies on either node (``tests/test_model.py``).
 
 Slicer runs that stopped on the drawn block
-   The first sign-off run with the drawn slicer block stopped one slicer run of 120 (slow, sample 6) 0.6 ns into its transient with a time step too small, ngspice naming the detector's n-well diode, and without the diode the bias tree's PDIODE. The same deck passed with trtol 7, with gear, with a charge tolerance of 1e-15 C, with trtol 10 or 12, with xmu 0.4 and with a 1 ns print step (which also limits the step, 34.9 s against 29.4 s for trtol 7), and failed with abstol 1e-12 or itl4 50. A second run at trtol 12 stopped four other runs (fast sample 29, slow samples 17, 20 and 23) at phase-request edges 1.4 to 5.9 us in, naming IREF, which all passed at trtol 14. With trtol 14 and xmu 0.4, which damps the trapezoidal steps, all five passed in 22 to 25 s each, about the 22.7 s that a run took at trtol 14 alone (hand runs of the sign-off decks, 2026-12-26), but a third sign-off run stopped another (slow, sample 40) 4.1 us in, naming ICORE. That deck passed with trtol 10 or 12 beside xmu 0.4 (26 and 28 s) and with rshunt at 10 GOhm in place of 1 TOhm (24.5 s), and failed its search with xmu 0.3 or a charge tolerance of 1e-14 C. With rshunt at 10 GOhm, trtol 14 and xmu 0.4 all six decks ran. The shunt leaks about 13 uV from GP and GN alike over an amplify phase. Which runs stop changes with every change of the netlist, so only the whole sign-off run shows that none does.
+   The first sign-off run with the drawn slicer block stopped one slicer run of 120 (slow, sample 6) 0.6 ns into its transient with a time step too small, ngspice naming the detector's n-well diode, and without the diode the bias tree's PDIODE. The same deck passed with trtol 7, with gear, with a charge tolerance of 1e-15 C, with trtol 10 or 12, with xmu 0.4 and with a 1 ns print step (which also limits the step, 34.9 s against 29.4 s for trtol 7), and failed with abstol 1e-12 or itl4 50. A second run at trtol 12 stopped four other runs (fast sample 29, slow samples 17, 20 and 23) at phase-request edges 1.4 to 5.9 us in, naming IREF, which all passed at trtol 14. With trtol 14 and xmu 0.4, which damps the trapezoidal steps, all five passed in 22 to 25 s each, about the 22.7 s that a run took at trtol 14 alone (hand runs of the sign-off decks, 2026-12-26), but a third sign-off run stopped another (slow, sample 40) 4.1 us in, naming ICORE. That deck passed with trtol 10 or 12 beside xmu 0.4 (26 and 28 s) and with rshunt at 10 GOhm in place of 1 TOhm (24.5 s), and failed its search with xmu 0.3 or a charge tolerance of 1e-14 C. With rshunt at 10 GOhm, trtol 14 and xmu 0.4 all six decks ran, but the next sign-off run stopped three others (fast samples 16 and 31, slow sample 32), two of them naming the leakage branch of the kit's n-well diode, whose inner node sits behind 500 kOhm, and one IREF. With the wells as their junction capacitance alone all nine decks ran, in 23 to 29 s each (nine at once). The shunt leaks about 13 uV from GP and GN alike over an amplify phase. Which runs stop changes with every change of the netlist, so only the whole sign-off run shows that none does.
 
 Inner nets of the drawn slicer block
    GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.
