@@ -65,7 +65,8 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * too, and is left at its default, because 3e-14 moved the nominal offset by 15 uV. On the drawn
 * slicer block trtol 14 stopped one mismatch run 0.6 ns into the transient, trtol 12 four at
 * phase-request edges naming IREF, and trtol 14 with xmu 0.4, which damps the trapezoidal steps,
-* one at an edge naming ICORE; with rshunt at 10 GOhm in place of 1 TOhm all six ran.
+* one at an edge naming ICORE; with rshunt at 10 GOhm in place of 1 TOhm and the detector's
+* wells as their junction capacitance alone, those and three more that stopped then all ran.
 .options method=trap reltol=1e-4 rshunt=1e10 abstol=1e-13 trtol=14 xmu=0.4
 
 .include benches/slicer_search.inc

@@ -467,7 +467,7 @@ The full-word records use a 100 MHz carrier, which simulates 24 times faster. It
 Layout
 ------
 
-Three blocks are drawn in KLayout from the kit's PCells and simulated from their capacitance extraction in every bench that holds them. fw_bias and fw_phase are simulated from their schematics with junction areas and estimated wire loads, and the detector's n-well junction to the substrate, which the extraction does not give, is added as the kit's n-well diode for the drawn wells.
+Three blocks are drawn in KLayout from the kit's PCells and simulated from their capacitance extraction in every bench that holds them. fw_bias and fw_phase are simulated from their schematics with junction areas and estimated wire loads, and the detector's n-well junction to the substrate, which the extraction does not give, is added as the area and edge capacitance of the kit's n-well diode for the drawn wells.
 
 .. list-table::
    :header-rows: 1
