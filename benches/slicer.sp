@@ -58,16 +58,17 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * rshunt keeps the floating sampled nodes from stalling the step control at the strobe; 10 GOhm
 * leaks about 13 uV from GP and GN, alike, over an amplify phase.
 * With gear, a few mismatch runs stop 0.15 ns into a phase-request edge, where Newton fails
-* at every step size. Trapezoidal integration passes those, and abstol of 0.1 pA passes the one
-* run of the extracted core that still stopped at the autozero edge (fast, sample 16).
+* at every step size. Trapezoidal integration passes those. An abstol of 0.1 pA passed one run of
+* the first drawn core, but on the drawn slicer block it stopped one more run (fast, sample 20),
+* which the default abstol passes.
 * The truncation error sets the step at the clock edges, and trtol 14 takes about 18% fewer
 * iterations than the default 7 with each flip within the search's path noise; chgtol sets it
 * too, and is left at its default, because 3e-14 moved the nominal offset by 15 uV. On the drawn
 * slicer block trtol 14 stopped one mismatch run 0.6 ns into the transient, trtol 12 four at
 * phase-request edges naming IREF, and trtol 14 with xmu 0.4, which damps the trapezoidal steps,
-* one at an edge naming ICORE; with rshunt at 10 GOhm in place of 1 TOhm and the detector's
-* wells as their junction capacitance alone, those and three more that stopped then all ran.
-.options method=trap reltol=1e-4 rshunt=1e10 abstol=1e-13 trtol=14 xmu=0.4
+* one at an edge naming ICORE; with rshunt at 10 GOhm in place of 1 TOhm, the detector's wells
+* as their junction capacitance alone and the default abstol, those and four more all ran.
+.options method=trap reltol=1e-4 rshunt=1e10 trtol=14 xmu=0.4
 
 .include benches/slicer_search.inc
 .end
