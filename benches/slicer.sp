@@ -66,9 +66,10 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * too, and is left at its default, because 3e-14 moved the nominal offset by 15 uV. On the drawn
 * slicer block trtol 14 stopped one mismatch run 0.6 ns into the transient, trtol 12 four at
 * phase-request edges naming IREF, and trtol 14 with xmu 0.4, which damps the trapezoidal steps,
-* one at an edge naming ICORE; with rshunt at 10 GOhm in place of 1 TOhm, the detector's wells
-* as their junction capacitance alone and the default abstol, those and four more all ran.
-.options method=trap reltol=1e-4 rshunt=1e10 trtol=14 xmu=0.4
+* one at an edge naming ICORE. With rshunt at 10 GOhm in place of 1 TOhm, the detector's wells
+* as their junction capacitance alone, the default abstol and vntol 10 uV, those and six more
+* that stopped on the way all ran.
+.options method=trap reltol=1e-4 rshunt=1e10 trtol=14 xmu=0.4 vntol=1e-5
 
 .include benches/slicer_search.inc
 .end
