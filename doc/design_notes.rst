@@ -174,7 +174,7 @@ Model refused the dummy bit
    With the GN dummies on the dummy bit's plate node, the model refused the held slicer's run ("threshold array shares of GP out of order"): its shares were GP - GN per volt on VREF as magnitudes, which assumed dummies at VSS, and code 0 now reads almost nothing. The shares are now signed and the whole array's span is read from code 0 to code 7, which gives the same threshold with the dummies on either node (``tests/test_model.py``).
 
 Slicer runs that stopped on the drawn block
-   The first sign-off run with the drawn slicer block stopped one slicer run of 120 (slow, sample 6) 0.6 ns into its transient with a time step too small, ngspice naming the detector's n-well diode, and without the diode the bias tree's PDIODE. The same deck passed with trtol 7, with gear, with a charge tolerance of 1e-15 C, with trtol 10 or 12, with xmu 0.4 and with a 1 ns print step (which also limits the step, 34.9 s against 29.4 s for trtol 7), and failed with abstol 1e-12 or itl4 50. A second run at trtol 12 stopped four other runs (fast sample 29, slow samples 17, 20 and 23) at phase-request edges 1.4 to 5.9 us in, naming IREF, which all passed at trtol 14. With trtol 14 and xmu 0.4, which damps the trapezoidal steps, all five passed in 22 to 25 s each, about the 22.7 s that a run took at trtol 14 alone (hand runs of the sign-off decks, 2026-12-26), but a third sign-off run stopped another (slow, sample 40) 4.1 us in, naming ICORE. That deck passed with trtol 10 or 12 beside xmu 0.4 (26 and 28 s) and with rshunt at 10 GOhm in place of 1 TOhm (24.5 s), and failed its search with xmu 0.3 or a charge tolerance of 1e-14 C. With rshunt at 10 GOhm, trtol 14 and xmu 0.4 all six decks ran, but the next sign-off run stopped three others (fast samples 16 and 31, slow sample 32), two of them naming the leakage branch of the kit's n-well diode, whose inner node sits behind 500 kOhm, and one IREF. With the wells as their junction capacitance alone all nine decks ran, in 23 to 29 s each (nine at once), but the next sign-off run stopped one more (fast, sample 20, naming ICORE). That deck passed with abstol at its default of 1 pA in place of 0.1 pA, with vntol 10 uV, with gmin 10 pS or with reltol 2e-4. Of these the default abstol and vntol passed all ten decks with offsets within 40 uV of the runs that ended before (reltol 2e-4 moved two by 0.13 and 0.14 mV, and gmin failed one search), so the slicer runs keep the default abstol. The shunt leaks about 13 uV from GP and GN alike over an amplify phase. Which runs stop changes with every change of the netlist, so only the whole sign-off run shows that none does.
+   The first sign-off run with the drawn slicer block stopped one slicer run of 120 (slow, sample 6) 0.6 ns into its transient with a time step too small, ngspice naming the detector's n-well diode, and without the diode the bias tree's PDIODE. The same deck passed with trtol 7, with gear, with a charge tolerance of 1e-15 C, with trtol 10 or 12, with xmu 0.4 and with a 1 ns print step (which also limits the step, 34.9 s against 29.4 s for trtol 7), and failed with abstol 1e-12 or itl4 50. A second run at trtol 12 stopped four other runs (fast sample 29, slow samples 17, 20 and 23) at phase-request edges 1.4 to 5.9 us in, naming IREF, which all passed at trtol 14. With trtol 14 and xmu 0.4, which damps the trapezoidal steps, all five passed in 22 to 25 s each, about the 22.7 s that a run took at trtol 14 alone (hand runs of the sign-off decks, 2026-12-26), but a third sign-off run stopped another (slow, sample 40) 4.1 us in, naming ICORE. That deck passed with trtol 10 or 12 beside xmu 0.4 (26 and 28 s) and with rshunt at 10 GOhm in place of 1 TOhm (24.5 s), and failed its search with xmu 0.3 or a charge tolerance of 1e-14 C. With rshunt at 10 GOhm, trtol 14 and xmu 0.4 all six decks ran, but the next sign-off run stopped three others (fast samples 16 and 31, slow sample 32), two of them naming the leakage branch of the kit's n-well diode, whose inner node sits behind 500 kOhm, and one IREF. With the wells as their junction capacitance alone all nine decks ran, in 23 to 29 s each (nine at once), but the next sign-off run stopped one more (fast, sample 20, naming ICORE). That deck passed with abstol at its default of 1 pA in place of 0.1 pA, with vntol 10 uV, with gmin 10 pS or with reltol 2e-4. Of these the default abstol and vntol passed all ten decks with offsets within 40 uV of the runs that ended before (reltol 2e-4 moved two by 0.13 and 0.14 mV, and gmin failed one search), so the slicer runs took the default abstol. The run after that stopped two more (slow sample 19 and tt sample 22, both naming IREF), and the default abstol with vntol at 10 uV passed all twelve decks, with offsets within 40 uV of the earlier runs. The stops look like one class, Newton failing at a bias node of the schematic bias tree at a phase-request edge in 1 to 4 of 120 runs, which each setting moves to other samples rather than removes, and the cause in the circuit or the models was not found. The shunt leaks about 13 uV from GP and GN alike over an amplify phase. Which runs stop changes with every change of the netlist, so only the whole sign-off run shows that none does.
 
 Inner nets of the drawn slicer block
    GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.
