@@ -680,7 +680,7 @@ The model's smallest detected amplitude on a two-bit record (a carrier-free bit,
 Plots
 -----
 
-The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the CI run of commit d61ba5d (2026-12-26), and, in the threshold plot, from the thresholds of every code that ``make codes`` measured at tt on the same day.
+The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the CI run of commit d61ba5d (2026-12-26), and, in the threshold plot, from the thresholds of every code that ``make codes`` measured at tt on the same day. Both runs came before the gain lever and the drawn front end, and the plots have not been made again from the present design.
 
 .. image:: detector_step.png
    :alt: detector step against amplitude

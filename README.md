@@ -79,7 +79,7 @@ THR sets the threshold code and RANGE the range. Both ranges step the same binar
 | 6 | 4.534 mV | 13.462 mV |
 | 7 | 5.289 mV | 15.729 mV |
 
-The table gives each code's flip less the code-0 flip in the slicer's transient at tt, nominal (`make codes`, 2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 and 0.095 mV. The model's block runs give 0.695 to 0.805 mV and 2.084 to 2.415 mV a code over the three corners (datasheet, with the plot of both ranges).
+The table gives each code's flip less the code-0 flip in the slicer's transient at tt, nominal, measured by `make codes` on 2026-12-26 before the gain lever and the drawn front end (extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 and 0.095 mV. It has not been run on the present design. The model's block runs of the present design give 0.698 to 0.806 mV and 2.095 to 2.419 mV a code over the three corners (datasheet, sign-off run of 2026-12-26).
 
 ## Layout
 
@@ -184,7 +184,7 @@ The model's lowest threshold code whose false-wake rate stays at one a minute or
 
 The measured spread is the root sum of squares of the slicer's offset sigma (0.225 mV) and the detector's mismatch sigma (0.284 mV) in the sign-off run that preceded the Manchester mode. At the worst corner the Manchester mode allows one code less than the 8-bit mode under either spread (4 against 5, and 2 against 3). One false wake a minute needs a one-probability of 0.32 or less a sample in the Manchester mode against 0.09 in the 8-bit mode, 0.36 to 0.40 mV of threshold at the corners' noise, and a constant carrier or a stuck slicer never wakes it.
 
-Runs outside the sign-off, each with `signoff sim`: the latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The noise deck (`signoff sim sweeps/design.toml noise`, tt, extracted) predicts 291.8 uV on the sampling caps from 10 nA at DET and REP in 5 ns steps by the .ac transfer that the records use, and a 50 us transient of the same currents gives 288.5 uV. A word record with the bit edges 240 ns after a clock edge (`signoff sim sweeps/design.toml word_late`, tt, extracted) woke at 11.00 us with no wrong decision among the 30 counted, each bit's first sample lying 10 ns after its edge, and the correlator matched on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges, and `make manchester` ran the Manchester and constant-carrier records at slow and fast (figures in the design notes). The controller as kit cells draws 8.26 uA of the supply current at tt with MODE high, against 4.69 uA for the 8-bit controller before the mode was added (`tests/cases/ctrl_gates.sp`).
+Runs outside the sign-off, each with `signoff sim` and each made before the gain lever and the drawn front end, so on the first drawn core with the other blocks from their schematics (none has been run on the present design): the latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The noise deck (`signoff sim sweeps/design.toml noise`, tt, extracted) predicts 291.8 uV on the sampling caps from 10 nA at DET and REP in 5 ns steps by the .ac transfer that the records use, and a 50 us transient of the same currents gives 288.5 uV. A word record with the bit edges 240 ns after a clock edge (`signoff sim sweeps/design.toml word_late`, tt, extracted) woke at 11.00 us with no wrong decision among the 30 counted, each bit's first sample lying 10 ns after its edge, and the correlator matched on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges, and `make manchester` ran the Manchester and constant-carrier records at slow and fast (figures in the design notes). The controller as kit cells draws 8.26 uA of the supply current at tt with MODE high, against 4.69 uA for the 8-bit controller before the mode was added (`tests/cases/ctrl_gates.sp`).
 
 ## Running
 
