@@ -3,7 +3,7 @@ farwake datasheet
 
 farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 26.4 uA (current bench at tt in the Manchester mode, extracted blocks, sign-off run of 2026-12-26).
 
-Unless a figure names another run, it comes from the sign-off run of 2026-12-26 (``signoff run`` on ``signoff/farwake.toml``, ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml``, by ``.ci/run``), and says whether it comes from the model, the schematic or the extracted blocks.
+Unless a figure names another run, it comes from the sign-off run of 2026-12-26 on commit 248c4b2 (``signoff run`` on ``signoff/farwake.toml``, ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml``, by ``.ci/run``), and says whether it comes from the model, the schematic or the extracted blocks. That run ended in SIGNOFF FAIL for ``farwake.toml`` because one of its 120 slicer runs stopped with a time step too small; the README's Sign-off section says what followed.
 
 The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 64 decisions, votes on two samples of each bit or chip and compares the votes with WORD at every sample.
 
@@ -236,7 +236,7 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
 
 At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV and VREFC 242.3, 225.8 and 207.9 mV at slow, tt and fast (the same runs, schematic bias tree).
 
-RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code {RATIO} times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
+RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.968 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
 
 Electrical characteristics
 --------------------------
@@ -347,46 +347,46 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - model bench, extracted, sign-off run of 2026-12-26
    * - Slicer offset after autozero
      - code 0, referred to REP - DET, sigma of 40 samples at each corner
-     - 0.216
-     - 0.216
-     - 0.251
+     - 0.187
+     - 0.180
+     - 0.239
      - mV
-     - slicer bench, extracted core (tt, slow, fast), CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
    * - Slicer offset after autozero, single runs
-     - code 0, 120 runs
-     - -0.717
+     - code 0, 119 runs
+     - -0.541
      - 
-     - 0.873
+     - 0.474
      - mV
-     - slicer bench, extracted core, CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
    * - Offset before autozero
      - sigma of 40 samples at each corner
-     - 6.13
-     - 6.19
-     - 6.32
+     - 4.90
+     - 4.95
+     - 4.98
      - mV
-     - slicer bench, extracted core, CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
    * - Threshold at code 4
      - including residual offset, 120 runs
-     - 2.014
-     - 3.062
-     - 4.169
+     - 2.29
+     - 3.087
+     - 3.85
      - mV
-     - slicer bench, extracted core (typ is the tt mean), CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6), typ is the tt mean
    * - Threshold at code 4, RANGE high
      - including residual offset, 120 runs
-     - 7.609
-     - 9.020
-     - 10.602
+     - 7.98
+     - 9.074
+     - 10.00
      - mV
-     - slicer bench, extracted core (typ is the tt mean), CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6), typ is the tt mean
    * - Coarse over fine step
      - code 4 less the code-0 flip, tt, nominal
      - 
-     - 2.991
+     - 2.968
      - 
      - 
-     - slicer bench, extracted core, CI run of commit d61ba5d
+     - slicer bench, extracted slicer block, CI run of commit 248c4b2
    * - Coarse range record, RANGE high
      - 0xB4 at 30 mV-equivalent (a 6.27 mV step at tt), two carrier-free bits, then 0xB4 at 80 mV-equivalent
      - 

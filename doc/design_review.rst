@@ -116,7 +116,7 @@ The plan was checked against the specification before design work began, by work
      - low
      - C1, C2 and the four load resistors are mirror-symmetric, not common-centroid within each pair, although the documents called them common-centroid.
      - The core was redrawn: C1 and C2 are each a common centroid of four halves, and the four load resistors stand as o1p, o2n, o2p, o1n with one current direction. The README and the datasheet describe the drawing as it is.
-     - The offset over 40 samples on the extracted slicer block in every sign-off run ({OFFSET} mV at tt); the nominal offset at each corner in the design notes; the layout picture.
+     - The offset over 40 samples on the extracted slicer block in every sign-off run (0.180 mV at tt); the nominal offset at each corner in the design notes; the layout picture.
    * - P1
      - high
      - A coarse reference tapped from the VREF string cannot reach three times VREF below VB, and a tap on the rhigh part or more rppd under VB would swing the coarse-to-fine ratio from 2.44 to 3.55 over the corners and lift DET out of the detector tails' headroom.
