@@ -223,8 +223,9 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | commit d61ba5d, with the coarse range | 16.1 min | 83.7 CPU-minutes |
 | commit 581dfb7, the same code with later documents | 16.5 min | 87.0 CPU-minutes |
 | commit 248c4b2, the drawn slicer block and detector (one slicer run stopped, rc 1) | 17.7 min | 91.6 CPU-minutes |
+| commit 0d254c3, the same with the slicer runs' settings of the design notes (one slicer run stopped, rc 1) | 18.5 min | 97.0 CPU-minutes |
 
-Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run, with about 8% to spare in the last, whose exit code was 1 (see Sign-off).
+Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run, with 3% to spare in the last, whose exit code was 1 (see Sign-off). The slicer runs' later settings (xmu 0.4, a 10 GOhm shunt, vntol 10 uV) cost about 5 CPU-minutes of that, so the budget leaves little room for a costlier cure of the stopped runs.
 
 Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 46 minutes for commit 248c4b2 on a machine like the one above and about 85 minutes on the slower one, against CI's stop at 120 minutes.
 
