@@ -572,13 +572,16 @@ def array_share(slicer):
     return slicer["share_code0"] - slicer["share_code7"]
 
 
+def checked_divider(divider, name):
+    if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
+        raise ModelError(f"{name} is {divider}, not a number above 0 and up to 1")
+    return divider
+
+
 def static_divider(slicer):
     """GP - GN over xp - xn in the held slicer, the settled divider of the block as extracted; the
     copies of the schematic's caps leave out what the drawing adds to Cs and the units"""
-    divider = slicer["plate_divider"]
-    if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
-        raise ModelError(f"the held slicer's divider is {divider}, not a number above 0 and up to 1")
-    return divider
+    return checked_divider(slicer["plate_divider"], "the held slicer's divider")
 
 
 def record_noise_na(slicer, noise_uv):
@@ -609,9 +612,7 @@ def parameters_from_runs(detector, slicer, temperature_c):
     if not shares[0] > shares[1] > shares[2] > shares[3]:
         raise ModelError(f"threshold array shares of GP out of order: {shares}")
     divider_static = static_divider(slicer)
-    divider = slicer.get("divider")
-    if isinstance(divider, bool) or not isinstance(divider, (int, float)) or not 0 < divider <= 1:
-        raise ModelError(f"the slicer's transient divider is {divider}, not a number above 0 and up to 1")
+    divider = checked_divider(slicer.get("divider"), "the slicer's transient divider")
 
     # The array's step reaches GP - GN as a settled charge share, and the signal through the
     # transient divider, so the step on GP - GN is referred back through the transient divider.
