@@ -68,7 +68,8 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 * phase-request edges naming IREF, and trtol 14 with xmu 0.4, which damps the trapezoidal steps,
 * one at an edge naming ICORE. With rshunt at 10 GOhm in place of 1 TOhm, the detector's wells
 * as their junction capacitance alone, the default abstol and vntol 10 uV, those and six more
-* that stopped on the way all ran.
+* that stopped on the way ran by hand, but a whole sign-off run still stopped one other (tt,
+* sample 40), so the stops are not cured.
 .options method=trap reltol=1e-4 rshunt=1e10 trtol=14 xmu=0.4 vntol=1e-5
 
 .include benches/slicer_search.inc
