@@ -72,9 +72,7 @@ Vin GPH ICORE2 dc 0 ac 1
 Vgn GNH ICORE2 dc 0
 Xcore2 GPH GNH ICORE2 R0 R0B E0 E0B R1 R1B R2 R2B LCK Q2 QB2 VDD 0 fw_core
 
-* probes for the copies of the sampling caps (cs_top) and the threshold array (ct_top), which
-* the model places from the netlist
-Vcs cs_top 0 dc 0 ac 1
+* probe for the copy of the threshold array (ct_top), which the model places from the netlist
 Vct ct_top 0 dc 0 ac 1
 
 * charge held on the sampling caps when the reset and track switches open, as a voltage:
@@ -145,11 +143,9 @@ echo "held_area_rep = $&held_area_rep"
 alter @irecordr[acmag] = 0
 alter @vrefac[acmag] = 1
 
-* capacitance of the copies
+* capacitance of the copy
 ac lin 1 $&f_ac $&f_ac
-let sampling_ff = abs(i(Vcs)) / (2 * pi * f_ac) * 1e15
 let array_ff = abs(i(Vct)) / (2 * pi * f_ac) * 1e15
-echo "sampling_ff = $&sampling_ff"
 echo "array_ff = $&array_ff"
 
 * amplify phase: the plates of the code's bits sit at VSS and the rest at VREF, and GP - GN

@@ -55,21 +55,29 @@ XBq q_load Q VDD 0 sg13g2_buf_1
 
 * defined latch state at the operating point
 .ic v(Q)=0 v(QB)={vdd}
-* rshunt keeps the floating sampled nodes from stalling the step control at the strobe; 10 GOhm
-* leaks about 13 uV from GP and GN, alike, over an amplify phase.
-* With gear, a few mismatch runs stop 0.15 ns into a phase-request edge, where Newton fails
-* at every step size. Trapezoidal integration passes those. An abstol of 0.1 pA passed one run of
-* the first drawn core, but on the drawn slicer block it stopped one more run (fast, sample 20),
-* which the default abstol passes.
-* The truncation error sets the step at the clock edges, and trtol 14 takes about 18% fewer
-* iterations than the default 7 with each flip within the search's path noise; chgtol sets it
-* too, and is left at its default, because 3e-14 moved the nominal offset by 15 uV. On the drawn
-* slicer block trtol 14 stopped one mismatch run 0.6 ns into the transient, trtol 12 four at
-* phase-request edges naming IREF, and trtol 14 with xmu 0.4, which damps the trapezoidal steps,
-* one at an edge naming ICORE. With rshunt at 10 GOhm in place of 1 TOhm, the detector's wells
-* as their junction capacitance alone, the default abstol and vntol 10 uV, those and six more
-* that stopped on the way ran by hand, but a whole sign-off run still stopped one other (tt,
-* sample 40), so the stops are not cured.
+
+* Step-control monitors of the two latches, copies that load nothing. The latch's nodes sn and
+* rn, and Q and QB of the set-reset latch after it, hold a few fF, whose charge is under chgtol,
+* so the truncation error does not see them and the step grew to 150-300 ps while sn and rn part
+* with a time constant near 100 ps (fast). A trapezoidal step near twice that time constant leaves
+* the Newton matrix nearly singular: the iterate ran to kilovolts, PSP returned NaN, and ngspice
+* starts the OSDI devices' retry from that iterate, so every smaller step failed too, down to
+* "Timestep too small". Each pair's difference is copied onto 1 pF, whose charge the step control
+* sees, through a tanh with its knee at 0.3 V, so that a settled latch costs no steps; with the
+* knee at 50 mV one run still stopped, its sn and rn 40 mV apart and still near mid-rail. The
+* copies also moved the flips by about 40 uV rms against runs without them, the latch's own
+* integration error (mismatch runs of the sign-off set, 2026-12-26; design notes).
+Bmon latch_mon 0 V=0.3*tanh((v(xslicer.xcore.sn)-v(xslicer.xcore.rn))/0.3)
+Cmon latch_mon 0 1p
+Bmonq sr_mon 0 V=0.3*tanh((v(Q)-v(QB))/0.3)
+Cmonq sr_mon 0 1p
+
+* Trapezoidal integration, reltol 1e-4 for the search's microvolt flips; trtol 14 takes about 18%
+* fewer iterations than the default 7 with each flip within the search's path noise. chgtol stays
+* at its default, because 3e-14 moved the nominal offset by 15 uV. rshunt holds the floating
+* sampled nodes; 10 GOhm leaks about 13 uV from GP and GN, alike, over an amplify phase. rshunt at
+* 10 GOhm, xmu 0.4 (damped trapezoidal steps) and vntol 10 uV were set while the stopped runs'
+* cause was looked for; none of them cured the stops, and every full run since has used them.
 .options method=trap reltol=1e-4 rshunt=1e10 trtol=14 xmu=0.4 vntol=1e-5
 
 .include benches/slicer_search.inc

@@ -101,7 +101,10 @@ let origin = sentinel
 let tstop = edge_first + (edges - 1) * period + decide_delay + 5e-9
 let tnext = edge_first + decide_delay
 stop when time > $&tnext
-tran 5n $&tstop
+* a step ceiling of 10 ns: in the quiet parts of each period the step sat at the 5 ns print step,
+* and 10 ns takes about 3% fewer iterations, with the offsets within 2 uV and the thresholds within
+* 8 uV, inside the code-4 search's bracket (eight decks, 2026-12-26)
+tran 5n $&tstop 0 10n
 
 let k = 1
 while k <= edges

@@ -168,13 +168,15 @@ Sampler unsettled at slow
    With the sampling caps doubled and the switches as before, the model bench read the slicer's transient divider 5.55% under the held one at slow (0.816 against 0.864, ``signoff sim signoff/farwake.toml model --corner tt,slow,fast --samples 0``, extracted block), against 1.3% and 0.7% at tt and fast, so divider_match failed there. On the schematic at slow, wider track gates alone took the transient divider from 0.835 to 0.862 (two fingers) and 0.872 (three), and widening the short as well, which moves the held difference onto GP - GN, mattered as much. With two fingers on all six devices the extracted block read 2.13% under at slow. Each switch now has three fingers of the old size.
 
 Static divider from copies of the schematic's caps
-   Once the front end was drawn, the model's static divider, which placed copies of the schematic's sampling caps and units on probes, read 0.902 against a transient 0.849 at tt (-5.8%). The drawing adds capacitance that the copies lack: the frames round each sampling cap's top plate (7.8 fF a side) and the units' TopMetal1 tabs. The held slicer deck now drives opposite currents into the input plates through the closed short and reads GP - GN over xp - xn on the block as extracted, which gave 0.860 against 0.849 at tt. The threshold itself never used the copies: it is VREF times the share of GP - GN that the code's plates move, over the transient divider.
+   Once the front end was drawn, the model's static divider, which placed copies of the schematic's sampling caps and units on probes, read 0.902 against a transient 0.849 at tt (-5.8%). The drawing adds capacitance that the copies lack: the frames round each sampling cap's top plate (7.8 fF a side) and the units' TopMetal1 tabs. The held slicer deck now drives opposite currents into the input plates through the closed short and reads GP - GN over xp - xn on the block as extracted, which gave 0.860 against 0.849 at tt. The threshold itself never used the copies: it is VREF times the share of GP - GN that the code's plates move, over the transient divider. The copies of the sampling caps then served nothing and were removed with their probe; the array's copy stays, since its capacitance over the array's share gives GP's capacitance for the kT/C of the noise estimate.
 
 Model refused the dummy bit
    With the GN dummies on the dummy bit's plate node, the model refused the held slicer's run ("threshold array shares of GP out of order"): its shares were GP - GN per volt on VREF as magnitudes, which assumed dummies at VSS, and code 0 now reads almost nothing. The shares are now signed and the whole array's span is read from code 0 to code 7, which gives the same threshold with the dummies on either node (``tests/test_model.py``).
 
 Slicer runs that stopped on the drawn block
-   The first sign-off run with the drawn slicer block stopped one slicer run of 120 (slow, sample 6) 0.6 ns into its transient with a time step too small, ngspice naming the detector's n-well diode, and without the diode the bias tree's PDIODE. The same deck passed with trtol 7, with gear, with a charge tolerance of 1e-15 C, with trtol 10 or 12, with xmu 0.4 and with a 1 ns print step (which also limits the step, 34.9 s against 29.4 s for trtol 7), and failed with abstol 1e-12 or itl4 50. A second run at trtol 12 stopped four other runs (fast sample 29, slow samples 17, 20 and 23) at phase-request edges 1.4 to 5.9 us in, naming IREF, which all passed at trtol 14. With trtol 14 and xmu 0.4, which damps the trapezoidal steps, all five passed in 22 to 25 s each, about the 22.7 s that a run took at trtol 14 alone (hand runs of the sign-off decks, 2026-12-26), but a third sign-off run stopped another (slow, sample 40) 4.1 us in, naming ICORE. That deck passed with trtol 10 or 12 beside xmu 0.4 (26 and 28 s) and with rshunt at 10 GOhm in place of 1 TOhm (24.5 s), and failed its search with xmu 0.3 or a charge tolerance of 1e-14 C. With rshunt at 10 GOhm, trtol 14 and xmu 0.4 all six decks ran, but the next sign-off run stopped three others (fast samples 16 and 31, slow sample 32), two of them naming the leakage branch of the kit's n-well diode, whose inner node sits behind 500 kOhm, and one IREF. With the wells as their junction capacitance alone all nine decks ran, in 23 to 29 s each (nine at once), but the next sign-off run stopped one more (fast, sample 20, naming ICORE). That deck passed with abstol at its default of 1 pA in place of 0.1 pA, with vntol 10 uV, with gmin 10 pS or with reltol 2e-4. Of these the default abstol and vntol passed all ten decks with offsets within 40 uV of the runs that ended before (reltol 2e-4 moved two by 0.13 and 0.14 mV, and gmin failed one search), so the slicer runs took the default abstol. The run after that stopped two more (slow sample 19 and tt sample 22, both naming IREF), and the default abstol with vntol at 10 uV passed all twelve decks, with offsets within 40 uV of the earlier runs. The stops look like one class, Newton failing at a bias node of the schematic bias tree at a phase-request edge in 1 to 4 of 120 runs, which each setting moves to other samples rather than removes, and the cause in the circuit or the models was not found. The shunt leaks about 13 uV from GP and GN alike over an amplify phase. Which runs stop changes with every change of the netlist, so only the whole sign-off run shows that none does.
+   Every sign-off run with the drawn slicer block stopped one to four of the 120 slicer runs with a time step too small, at a phase-request edge or 0.6 ns into the transient, ngspice naming the detector's n-well junction or a node of the bias tree (IREF, ICORE, PDIODE). Integration settings tried one after another (trtol 7 to 14, gear, xmu 0.4, rshunt 10 GOhm, abstol 0.1 and 1 pA, vntol 10 uV, itl4, the wells as their capacitance alone) each let the stopped decks through and stopped others in the next run. The named node was not the cause: ngspice keeps it from an earlier failed iteration, and with its debug output a stopped deck (fast sample 24, with the wells as linear capacitors) printed NaN at IREF at each retry. A wrapper round the OSDI models' evaluation, a diagnostic preload outside the project, showed the failing step: 0.5 ns after the latch strobe the step had grown to 146 ps and was tried at 292 ps, and on its first Newton iterate the latch's PSP devices saw sn, rn, Q and QB at -1600 to +720 V, and NaN came out of the PSP junctions once the iterate reached 6e7 V. The latch's nodes hold a few fF, under the charge tolerance of 10 fC, so the truncation error did not see them, while sn and rn parted with a time constant of 80 to 135 ps (from the accepted points). A trapezoidal step near twice that time constant leaves the Newton matrix nearly singular. ngspice's OSDI devices start each Newton iteration from the last iterate, not from a prediction out of the accepted states, so every retry at an eighth of the step started from the NaN, down to the least step.
+
+   The slicer deck now copies the differences sn - rn and Q - QB (the set-reset latch after it regenerates too) onto 1 pF each through behavioural sources that load nothing, each through a tanh with its knee at 0.3 V so that a settled latch costs no steps. That charge is above the tolerance, so the step control follows each latch as it parts. With the knee at 50 mV and the latch's copy alone, all 120 decks of the sign-off set ran and so did 120 decks with the seeds moved (11 to 19 and 110 to 140 in place of 1 to 40); with Q - QB copied too and a step ceiling of 10 ns, one of the sign-off set stopped (slow, sample 9): its sn and rn were 40 mV apart and still near mid-rail, where the knee had already flattened the copy, and the next step blew up in the set-reset latch. With the knee at 0.3 V all 120 decks of the sign-off set ran, and so did the 120 decks with the seeds moved (hand runs of signoff's decks, 2026-12-26), where the same decks without the copies stopped one (tt, sample 40), and five with the wells as linear capacitors. The copies moved the flips by 37 uV rms (offset), 42 uV rms (threshold) and 64 uV rms (coarse threshold) against the runs without them, with means within 6 uV: the latch's own integration error. On eight decks (seven of them with the wells as linear capacitors) the latch's copy matched runs with a charge tolerance of 1 fC within 7 uV, which take about 1.7 times as long, while the two of those decks that ran without it lay 94 and 103 uV away. The slicer runs now take 1082 Newton iterations a clock period against 1025, with the step ceiling raised from 5 to 10 ns, which takes about 3% fewer.
 
 Inner nets of the drawn slicer block
    GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.
@@ -385,7 +387,7 @@ Each setting was weighed on the nominal tt run (extracted core) against the land
    * - step ceiling 10 ns
      - none beyond 5 ns
      - threshold 3 uV lower
-     - no
+     - no; taken later with the latches' copies, which it saves about 3% beside (see the note on the slicer runs that stopped)
    * - step ceiling 20 ns
      - none
      - the run failed

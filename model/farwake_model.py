@@ -84,7 +84,7 @@ SEARCH_DECK = ROOT / "benches" / "slicer.sp"
 CELLS = ["fw_bias", "fw_det", "fw_phase", "fw_slicer", "fw_sampler", "fw_thresh", "fw_core"]
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAIRS_MV = (15, 25, 40, 60)
-SLICER_FIGURES = ["vref_mv", "vrefc_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "sampling_ff", "array_ff",
+SLICER_FIGURES = ["vref_mv", "vrefc_mv", "det_noise_uv", "stage_noise_uv", "sampled_noise_uv", "array_ff",
                   "share_code0", "share_code4", "share_code5", "share_code7", "plate_divider", "held_area_det",
                   "held_area_rep"]
 
@@ -501,13 +501,10 @@ def capacitors_on_port(bodies, cell, port):
 
 
 def capacitor_copies(netlist_text):
-    """deck lines that place the sampling caps and the threshold array on the probes cs_top and ct_top"""
+    """deck lines that place the threshold array's caps on GP on the probe ct_top"""
     bodies = netlist_subcircuits(netlist_text)
-    lines = []
-    for probe, cell in (("cs_top", "fw_sampler"), ("ct_top", "fw_thresh")):
-        for number, parameters in enumerate(capacitors_on_port(bodies, cell, "gp")):
-            lines.append(f"Xcopy_{probe}_{number} {probe} 0 cap_cmim {parameters}\n")
-    return "".join(lines)
+    return "".join(f"Xcopy_ct_top_{number} ct_top 0 cap_cmim {parameters}\n"
+                   for number, parameters in enumerate(capacitors_on_port(bodies, "fw_thresh", "gp")))
 
 
 def includes(environment):

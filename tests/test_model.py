@@ -445,7 +445,7 @@ def test_two_bit_record_uses_the_earlier_vote_sample():
 # block parameters
 
 def slicer_figures(**changes):
-    figures = {"vref_mv": 80.0, "vrefc_mv": 240.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0, "sampling_ff": 200.0,
+    figures = {"vref_mv": 80.0, "vrefc_mv": 240.0, "det_noise_uv": 300.0, "stage_noise_uv": 50.0,
                "array_ff": 14.0, "share_code0": 0.07, "share_code4": 0.03, "share_code5": 0.02, "share_code7": 0.0,
                "plate_divider": 1.0,
                "divider": 1.0, "sampled_noise_uv": 250.0, "held_area_det": 2.5e16, "held_area_rep": 2.5e16}
@@ -594,10 +594,9 @@ def test_truncated_deck_output_fails():
 
 def test_capacitor_copies_from_the_netlist():
     lines = model.capacitor_copies((CASES / "model_netlist.spice").read_text()).splitlines()
-    sampling = [line.split(None, 4)[4] for line in lines if " cs_top " in line]
     array = [line.split(None, 4)[4] for line in lines if " ct_top " in line]
-    assert sampling == ["w=10u l=10u", "w=5u l=4u"]
     assert array == ["w=1u l=1u", "w=2u l=1u", "w=3u l=1u"]
+    assert len(lines) == len(array)
 
 
 def test_netlist_without_the_array_fails():
