@@ -3,7 +3,7 @@ farwake datasheet
 
 farwake is an always-on wake-up receiver for 2.4 GHz on-off keying on IHP SG13G2. It raises WAKE when an 8-bit word arrives at 1 Mb/s, or the same word Manchester-coded at 500 kb/s, with 40 mV peak on each detector input, from 1.08 to 1.32 V and from -20 to 85 C, at 26.4 uA (current bench at tt in the Manchester mode, extracted blocks, sign-off run of 2026-12-26).
 
-Unless a figure names another run, it comes from the sign-off run of 2026-12-26 on commit 248c4b2 (``signoff run`` on ``signoff/farwake.toml``, ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml``, by ``.ci/run``), and says whether it comes from the model, the schematic or the extracted blocks. That run ended in SIGNOFF FAIL for ``farwake.toml`` because one of its 120 slicer runs stopped with a time step too small; the README's Sign-off section says what followed.
+Unless a figure names another run, it comes from the sign-off run of 2026-12-26 on commit 71d8177 (``signoff run`` on ``signoff/farwake.toml``, ``signoff/fw_core.toml``, ``signoff/fw_slicer.toml`` and ``signoff/fw_det.toml``, by ``.ci/run``), in which every configuration ended in SIGNOFF PASS, and says whether it comes from the model, the schematic or the extracted blocks.
 
 The carrier reaches a source-coupled PMOS envelope detector through a lumped matching network. A matched replica gives the detector's idle output, so the signal is the difference REP - DET. An autozeroed slicer samples that difference four times per bit. Its two rppd-loaded NMOS preamplifier stages store their own output offset on cap_cmim capacitors while their inputs are reset, then drive a StrongARM latch. The threshold is a capacitor ratio, VREF Ct / Cs, set by the THR pins. A synthesised controller generates the phases, keeps the last 64 decisions, votes on two samples of each bit or chip and compares the votes with WORD at every sample.
 
@@ -190,7 +190,7 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
      - 0.70
      - 2.42
      - 2.26
-     - 2.09
+     - 2.10
    * - 2 (010)
      - 1.61
      - 1.51
@@ -201,42 +201,42 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
    * - 3 (011)
      - 2.42
      - 2.26
-     - 2.09
+     - 2.10
      - 7.26
-     - 6.78
-     - 6.28
+     - 6.77
+     - 6.29
    * - 4 (100)
      - 3.23
      - 3.01
-     - 2.79
+     - 2.80
      - 9.68
-     - 9.04
-     - 8.38
+     - 9.03
+     - 8.39
    * - 5 (101)
      - 4.03
-     - 3.77
+     - 3.76
      - 3.49
      - 12.10
      - 11.29
-     - 10.47
+     - 10.48
    * - 6 (110)
      - 4.84
      - 4.52
      - 4.19
      - 14.52
      - 13.55
-     - 12.57
+     - 12.58
    * - 7 (111)
-     - 5.64
+     - 5.65
      - 5.27
      - 4.89
-     - 16.93
-     - 15.81
-     - 14.66
+     - 16.94
+     - 15.80
+     - 14.68
 
 At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV and VREFC 242.3, 225.8 and 207.9 mV at slow, tt and fast (the same runs, schematic bias tree).
 
-RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.968 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
+RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.891 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
 
 Electrical characteristics
 --------------------------
@@ -299,22 +299,22 @@ Every figure in this section comes from the sign-off run, except the rows whose 
    * - Detector step
      - 40 mV peak a pin, 2.4 GHz, settled
      - 9.31
-     - 10.86
+     - 10.85
      - 12.45
      - mV
      - rf bench, extracted detector
    * - Detector attack time constant
      - carrier start, 63% point
-     - 45.0
-     - 48.4
-     - 55.5
+     - 44.4
+     - 48.0
+     - 54.6
      - ns
      - rf bench, extracted detector, sampling caps on DET and REP throughout
    * - Detector decay time constant
      - carrier stop, 63% point
-     - 47.4
-     - 51.1
-     - 58.2
+     - 46.9
+     - 50.4
+     - 57.4
      - ns
      - rf bench, extracted detector, sampling caps on DET and REP throughout
    * - Detector-to-replica mismatch
@@ -340,53 +340,53 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - switch_ron bench, schematic, sign-off run of 2026-12-26
    * - Sampler divider, transient against static
      - REP - DET to GP - GN
-     - -0.95
-     - -0.39
-     - -0.25
+     - -0.99
+     - -0.34
+     - -0.34
      - %
      - model bench, extracted, sign-off run of 2026-12-26
    * - Slicer offset after autozero
      - code 0, referred to REP - DET, sigma of 40 samples at each corner
-     - 0.187
-     - 0.180
-     - 0.239
+     - 0.179
+     - 0.179
+     - 0.231
      - mV
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26
    * - Slicer offset after autozero, single runs
-     - code 0, 119 runs
-     - -0.541
+     - code 0, 120 runs
+     - -0.492
      - 
-     - 0.474
+     - 0.447
      - mV
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26
    * - Offset before autozero
      - sigma of 40 samples at each corner
-     - 4.90
-     - 4.95
-     - 4.98
+     - 4.89
+     - 4.89
+     - 4.92
      - mV
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6)
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26
    * - Threshold at code 4
      - including residual offset, 120 runs
-     - 2.29
-     - 3.087
+     - 2.35
+     - 3.085
      - 3.85
      - mV
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6), typ is the tt mean
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26, typ is the tt mean
    * - Threshold at code 4, RANGE high
      - including residual offset, 120 runs
-     - 7.98
-     - 9.074
-     - 10.00
+     - 8.00
+     - 9.078
+     - 10.08
      - mV
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2 (one of 120 runs stopped, slow sample 6), typ is the tt mean
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26, typ is the tt mean
    * - Coarse over fine step
      - code 4 less the code-0 flip, tt, nominal
      - 
-     - 2.968
+     - 2.891
      - 
      - 
-     - slicer bench, extracted slicer block, CI run of commit 248c4b2
+     - slicer bench, extracted slicer block, sign-off run of 2026-12-26
    * - Coarse range record, RANGE high
      - 0xB4 at 30 mV-equivalent (a 6.27 mV step at tt), two carrier-free bits, then 0xB4 at 80 mV-equivalent
      - 
@@ -403,23 +403,23 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - ``make coarse``, tt, extracted core, 2026-12-26, before the gain lever
    * - Threshold code step
      - VREF times the share of GP - GN that one unit moves, over the transient divider
-     - 0.698
+     - 0.699
      - 0.753
-     - 0.806
+     - 0.807
      - mV
      - model block runs, extracted, sign-off run of 2026-12-26
    * - Threshold code step, RANGE high
      - VREFC in place of VREF
-     - 2.095
-     - 2.259
-     - 2.419
+     - 2.097
+     - 2.258
+     - 2.420
      - mV
      - model block runs, extracted, sign-off run of 2026-12-26
    * - Noise at the slicer input
      - referred to REP - DET, .noise estimate with kT/C by formula
-     - 379
-     - 379
-     - 407
+     - 387
+     - 387
+     - 417
      - uV rms
      - model block runs, extracted, sign-off run of 2026-12-26
    * - Gain from GP - GN to the latch inputs
@@ -440,7 +440,7 @@ Every figure in this section comes from the sign-off run, except the rows whose 
      - at most 1 missed word in 1000
      - 27.5
      - 29.2
-     - 31.3
+     - 31.4
      - mV peak
      - model, block runs on the extracted blocks
    * - Sensitivity, MODE high
@@ -453,16 +453,16 @@ Every figure in this section comes from the sign-off run, except the rows whose 
 
 Before the gain lever and the drawn front end, at the crossings of the specification's ranges (slow MOS and passives cold at 1.32 V, fast MOS and passives hot at 1.08 V, slow MOS with fast passives at 1.08 V and -20 C, fast MOS with slow passives at 1.32 V and 85 C), the word record woke with no wrong decision and the carrier-free record stayed asleep with no one-decision at each, the track switch measured 6.3 to 25.1 kOhm, and the slicer's nominal threshold at code 4 lay between 2.62 and 3.38 mV (``make crossings``, 2026-12-25, extracted core; the design notes give every figure). The crossings have not been run on the present design.
 
-The detector step is judged once it has settled. It overshoots for 100 to 140 ns after the carrier starts, by up to 2.3 mV at slow, because the gates dip through their capacitance to DET and recover through the 200 kOhm bias resistors. The overshoot adds signal to a one and takes it from the following zero.
+The detector step is judged once it has settled. It overshoots for 100 to 140 ns after the carrier starts, by up to 2.3 mV at slow in the run that the design notes give, because the gates dip through their capacitance to DET and recover through the 200 kOhm bias resistors. The overshoot adds signal to a one and takes it from the following zero.
 
 The controller takes 217 cells (5,206 um2, of which 77 are flip-flops, 27 hold buffers and 22 clock buffers and inverters) in the kit's stock OpenROAD flow on a 150 um square die. It routes with no violation, and its worst slack with a 5% derate is 0.265 ns at the slow Liberty corner (1.08 V, 125 C) and 0.112 ns at the fast one (1.32 V, -40 C), both hold (flow bench, the same sign-off run). As kit transistor cells it draws 8.26 uA at tt with MODE high (``tests/cases/ctrl_gates.sp``, schematic), against 4.69 uA for the 8-bit controller before the mode was added.
 
 Matching network
 ----------------
 
-The benches drive the detector through a lumped differential match from two antiphase 50 Ohm ports: a 201 fF series capacitor from each port to its pin, and a shunt inductor of 19.8 nH across the pins in two halves, each with 9.95 Ohm of loss for a Q of 15 at 2.4 GHz. The network is part of the testbench, not of the IP. An .ac run sets each port's source to 12.06, 12.07 and 12.20 mV peak at slow, tt and fast for 40 mV at its pin, a gain of 3.3 from the source to the pin, and a 150 ns trial with the carrier on trims it to within 0.3% (rf bench, schematic).
+The benches drive the detector through a lumped differential match from two antiphase 50 Ohm ports: a 201 fF series capacitor from each port to its pin, and a shunt inductor of 19.8 nH across the pins in two halves, each with 9.95 Ohm of loss for a Q of 15 at 2.4 GHz. The network is part of the testbench, not of the IP. An .ac run sets each port's source for 40 mV at its pin, and a 150 ns trial with the carrier on trims it, to 12.75, 13.00 and 13.49 mV peak at slow, tt and fast, a gain of about 3.1 from the source to the pin (rf bench, extracted detector).
 
-The full-word records use a 100 MHz carrier, which simulates 24 times faster. It reaches each pin through the network's 1.1 kOhm output impedance and its 201 fF series capacitor, and its amplitude is set at every corner so that the detector's step equals the 2.4 GHz step at 40 mV peak. That amplitude, behind 1.1 kOhm, is 93.0, 93.7 and 94.9 mV at slow, tt and fast (word bench calibration, extracted detector copy).
+The full-word records use a 100 MHz carrier, which simulates 24 times faster. It reaches each pin through the network's 1.1 kOhm output impedance and its 201 fF series capacitor, and its amplitude is set at every corner so that the detector's step equals the 2.4 GHz step at 40 mV peak. That amplitude, behind 1.1 kOhm, is 93.0, 93.7 and 94.8 mV at slow, tt and fast (word bench calibration, extracted detector copy).
 
 Layout
 ------
@@ -563,24 +563,24 @@ The fitted slope factor is 1.38 to 1.41 with k of 1.02 to 1.03, and at tt the la
      - 1
    * - False wakes a minute, threshold 1.0 mV, MODE low
      - 1 or fewer
-     - 1.2e-10
-     - 2.1e-11
-     - 1.4e-9
+     - 3.9e-10
+     - 7.3e-11
+     - 4.8e-9
    * - False wakes a minute, threshold 1.0 mV, MODE high
      - 1 or fewer
-     - 5.6e-29
-     - 1.8e-30
-     - 8.7e-27
+     - 6.4e-28
+     - 2.2e-29
+     - 9.7e-26
    * - False wakes a minute, middle code, worst part within 3 sigma, MODE high
      - 1 or fewer
-     - 2.1e-36
-     - 1.5e-26
-     - 1.6e-14
+     - 3.9e-35
+     - 1.6e-25
+     - 4.8e-14
    * - Sensitivity, 1 word in 1000 missed (mV peak), MODE low
      - 25 (stretch)
      - 27.5
      - 29.2
-     - 31.3
+     - 31.4
    * - Sensitivity, MODE high (mV peak)
      - printed only
      - 27.9
@@ -603,11 +603,11 @@ The fitted slope factor is 1.38 to 1.41 with k of 1.02 to 1.03, and at tt the la
      - 6.26
    * - Smallest detected amplitude, two-bit record (mV peak)
      - 
-     - 20.08
+     - 20.09
      - 21.03
-     - 22.04
+     - 22.05
 
-The one word missed at 40 mV at tt and at fast, and in Manchester mode at fast, is received by the draw's largest offset, +2.80 mV (3.9 sigma): with that part's offset set to zero no word is missed. It lies close enough to the threshold that noise turns carrier-free samples into ones, and the +3 sigma part at fast shows the same. The 25 mV sensitivity stretch goal is missed at every corner. The noise that sets it is a conservative .noise estimate, because the detector's noise is integrated to 10 GHz with no credit for the track switch's bandwidth: the .noise of the charge held on Cs through the real switches is 274 to 295 uV against the estimate's 403 to 464 uV.
+The one word missed at 40 mV at tt and at fast, and in Manchester mode at fast, is received by the draw's largest offset, +2.80 mV (3.9 sigma): with that part's offset set to zero no word is missed. It lies close enough to the threshold that noise turns carrier-free samples into ones, and the +3 sigma part at fast shows the same. The 25 mV sensitivity stretch goal is missed at every corner. The noise that sets it is a conservative .noise estimate, because the detector's noise is integrated to 10 GHz with no credit for the track switch's bandwidth: the .noise of the charge held on Cs through the real switches is 201 to 220 uV against the estimate's 387 to 417 uV.
 
 Threshold codes for each mode
 -----------------------------
@@ -625,21 +625,21 @@ For each mode and corner the model gives the lowest threshold code whose false-w
    * - 8-bit
      - 0.72 mV
      - 4, 4, 4
-     - 27.3, 29.0, 31.1 mV
+     - 27.3, 29.0, 31.2 mV
    * - Manchester
      - 0.72 mV
      - 3, 4, 4
-     - 26.3, 29.4, 31.6 mV
+     - 26.4, 29.4, 31.7 mV
    * - 8-bit
      - 0.362 mV
-     - 2, 3, 3
-     - 20.3, 23.8, 25.6 mV
+     - 3, 3, 3
+     - 22.6, 23.9, 25.7 mV
    * - Manchester
      - 0.362 mV
      - 2, 2, 2
-     - 20.6, 21.9, 24.1 mV
+     - 20.7, 22.0, 24.2 mV
 
-A part set to the worst corner's code therefore needs code 4 in either mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely 0.045 times a minute. A part of the measured spread receives the Manchester word at 20.6 to 24.1 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 20.3 to 25.6 mV at codes 2 and 3.
+A part set to the worst corner's code therefore needs code 4 in either mode under the specification's spread, and codes 3 and 2 under the measured one. At the middle code the 8-bit mode's worst part at fast wakes falsely 0.070 times a minute. A part of the measured spread receives the Manchester word at 20.7 to 24.2 mV at code 2, within the 25 mV stretch goal at every corner, where the 8-bit mode reaches 22.6 to 25.7 mV at code 3.
 
 Coarse range in the model
 -------------------------
@@ -654,9 +654,9 @@ The model takes the coarse range's threshold from the same block runs, with VREF
      - tt
      - fast
    * - Threshold at coarse code 4 (mV)
-     - 9.90
-     - 9.27
-     - 8.61
+     - 9.91
+     - 9.26
+     - 8.62
    * - Missed words of 10,000 at 80 mV
      - 0
      - 0
@@ -664,18 +664,18 @@ The model takes the coarse range's threshold from the same block runs, with VREF
    * - Sensitivity at coarse code 4 (mV)
      - 40.9
      - 42.8
-     - 45.1
+     - 45.2
    * - False wakes a minute at coarse code 1, no offset, 8-bit mode
-     - 6.2e-69
-     - 1.2e-63
-     - 2.7e-47
+     - 3.5e-66
+     - 5.1e-61
+     - 2.7e-45
 
-At every coarse code above 1 the rate of a part with no offset lies below 1e-180 a minute in either mode, and at code 0 it is that of the fine range's code 0 (3.0e5 a minute in the 8-bit mode, 367 in Manchester mode). The model bench prints the rate at every code of both ranges and both modes.
+At every coarse code above 1 the rate of a part with no offset lies below 1e-178 a minute in either mode, and at code 0 it is that of the fine range's code 0 (3.0e5 a minute in the 8-bit mode, 367 in Manchester mode). The model bench prints the rate at every code of both ranges and both modes.
 
 Agreement with the transistors
 ------------------------------
 
-The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench, sign-off run of 2026-12-26, extracted blocks). Four records of 3.51 us bracketed the transistor figure between 21.82 mV (missed) and 22.08 mV (detected), so it is 21.95 mV, against 21.03 mV from the model, an error of 4.19% against a limit of 15%. Before the front end was drawn the error was 1.84% (20.75 mV from the model, 21.14 mV from the transistors), and before the sampler's switches were repaired 0.62%. The detector's attack time constant grew from 33.1 to 48.4 ns at tt with the doubled sampling caps on its outputs in the same change; whether that accounts for the larger error was not looked for.
+The model's smallest detected amplitude on a two-bit record (a carrier-free bit, then a bit whose two vote samples, 660 and 910 ns after the carrier starts, must both decide one; no noise, no offset) was compared with the whole transistor circuit at tt (agreement bench, sign-off run of 2026-12-26, extracted blocks). Four records of 3.51 us bracketed the transistor figure between 21.82 mV (missed) and 22.08 mV (detected), so it is 21.95 mV, against 21.03 mV from the model, an error of 4.19% against a limit of 15%. Before the front end was drawn the error was 1.84% (20.75 mV from the model, 21.14 mV from the transistors), and before the sampler's switches were repaired 0.62%. The detector's attack time constant grew from 33.1 to 48.0 ns at tt with the doubled sampling caps on its outputs in the same change; whether that accounts for the larger error was not looked for.
 
 Plots
 -----

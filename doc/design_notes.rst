@@ -146,7 +146,7 @@ Coarse ratio of a paired-unit array
    Doubling the threshold units was first done by placing two 1.14 um squares for each unit, with each half of Cs an 11.9 um square, which keeps VREF Ct / Cs exactly as before. The slicer at tt then read 3.13 mV at the fine middle code and 8.79 mV at the coarse one, a ratio of 2.81 against 3.09 on the landed schematic (slicer bench, nominal, schematic). A 26 um decoupling cap on VREFC in place of 15 um changed nothing (2.81). With single 1.61 um units the same bench read 2.90 and 8.83 mV (ratio 3.05), and with the paired units and the old 8 um hold caps 2.94 and 9.07 mV (ratio 3.09), so the paired units and the smaller hold caps together moved the fine flip by 0.23 mV. Its cause was not found; the single 1.61 um unit was kept, as in the flips before.
 
 Code-0 offset from the dummy plates
-   With the lever the slicer's nominal offset at fast was -0.188 mV on the schematic, against -0.073 mV before it (slicer bench, schematic). It grew as DET and REP lost capacitance: -0.142 mV with the old 8 um hold caps, -0.281 mV without the n-well junctions. Moving the second-stage pair back or the sampling caps to one 11.9 um square each changed it little (-0.186 and -0.131 mV), and the GN dummies' plates on VREF in place of VSS changed nothing (-0.188 mV). The GP units' plates hang on driven nodes whose gating cells see every SH edge, while the GN dummies' plates sat on VSS. The dummies now sit on the plate node of a fourth gating cell whose bit is tied low, with its own driver pair, which gives +0.066, +0.011 and -0.002 mV at fast, tt and slow (schematic). On the extracted block with the three-finger sampler switches the nominal offset is +0.016, -0.016 and +0.120 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner C --samples 0``, 2026-12-26), so the fast corner is 0.02 mV over the 0.1 mV that the drawing aimed at. It was +0.065 mV with two-finger switches, whose short could not be drawn as its own mirror image. It was not pursued further, because the offset rows judge the spread over 40 samples and the threshold window is far wider.
+   With the lever the slicer's nominal offset at fast was -0.188 mV on the schematic, against -0.073 mV before it (slicer bench, schematic). It grew as DET and REP lost capacitance: -0.142 mV with the old 8 um hold caps, -0.281 mV without the n-well junctions. Moving the second-stage pair back or the sampling caps to one 11.9 um square each changed it little (-0.186 and -0.131 mV), and the GN dummies' plates on VREF in place of VSS changed nothing (-0.188 mV). The GP units' plates hang on driven nodes whose gating cells see every SH edge, while the GN dummies' plates sat on VSS. The dummies now sit on the plate node of a fourth gating cell whose bit is tied low, with its own driver pair, which gives +0.066, +0.011 and -0.002 mV at fast, tt and slow (schematic). On the extracted block with the three-finger sampler switches the nominal offset is +0.016, -0.016 and +0.120 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner C --samples 0``, 2026-12-26), so the fast corner is 0.02 mV over the 0.1 mV that the drawing aimed at. It was +0.065 mV with two-finger switches, whose short could not be drawn as its own mirror image. It was not pursued further, because the offset rows judge the spread over 40 samples and the threshold window is far wider. With the latches' step-control copies in the slicer deck (see the note on the slicer runs that stopped) the same runs read +0.023, -0.005 and +0.062 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner tt,slow,fast --samples 0``, commit 71d8177), within the 0.1 mV: most of the 0.12 mV at fast had been the latch's integration error.
 
 N-well junctions of the detector
    The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``: the area and edge capacitance of the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. The whole kit diode, with its leakage branches, was used first and stopped two slicer runs (below). Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
@@ -174,9 +174,9 @@ Model refused the dummy bit
    With the GN dummies on the dummy bit's plate node, the model refused the held slicer's run ("threshold array shares of GP out of order"): its shares were GP - GN per volt on VREF as magnitudes, which assumed dummies at VSS, and code 0 now reads almost nothing. The shares are now signed and the whole array's span is read from code 0 to code 7, which gives the same threshold with the dummies on either node (``tests/test_model.py``).
 
 Slicer runs that stopped on the drawn block
-   Every sign-off run with the drawn slicer block stopped one to four of the 120 slicer runs with a time step too small, at a phase-request edge or 0.6 ns into the transient, ngspice naming the detector's n-well junction or a node of the bias tree (IREF, ICORE, PDIODE). Integration settings tried one after another (trtol 7 to 14, gear, xmu 0.4, rshunt 10 GOhm, abstol 0.1 and 1 pA, vntol 10 uV, itl4, the wells as their capacitance alone) each let the stopped decks through and stopped others in the next run. The named node was not the cause: ngspice keeps it from an earlier failed iteration, and with its debug output a stopped deck (fast sample 24, with the wells as linear capacitors) printed NaN at IREF at each retry. A wrapper round the OSDI models' evaluation, a diagnostic preload outside the project, showed the failing step: 0.5 ns after the latch strobe the step had grown to 146 ps and was tried at 292 ps, and on its first Newton iterate the latch's PSP devices saw sn, rn, Q and QB at -1600 to +720 V, and NaN came out of the PSP junctions once the iterate reached 6e7 V. The latch's nodes hold a few fF, under the charge tolerance of 10 fC, so the truncation error did not see them, while sn and rn parted with a time constant of 80 to 135 ps (from the accepted points). A trapezoidal step near twice that time constant leaves the Newton matrix nearly singular. ngspice's OSDI devices start each Newton iteration from the last iterate, not from a prediction out of the accepted states, so every retry at an eighth of the step started from the NaN, down to the least step.
+   Until the copies below, every sign-off run with the drawn slicer block stopped one to four of the 120 slicer runs with a time step too small, at a phase-request edge or 0.6 ns into the transient, ngspice naming the detector's n-well junction or a node of the bias tree (IREF, ICORE, PDIODE). Integration settings tried one after another (trtol 7 to 14, gear, xmu 0.4, rshunt 10 GOhm, abstol 0.1 and 1 pA, vntol 10 uV, itl4, the wells as their capacitance alone) each let the stopped decks through and stopped others in the next run. The named node was not the cause: ngspice keeps it from an earlier failed iteration, and with its debug output a stopped deck (fast sample 24, with the wells as linear capacitors) printed NaN at IREF at each retry. A wrapper round the OSDI models' evaluation, a diagnostic preload outside the project, showed the failing step: 0.5 ns after the latch strobe the step had grown to 146 ps and was tried at 292 ps, and on its first Newton iterate the latch's PSP devices saw sn, rn, Q and QB at -1600 to +720 V, and NaN came out of the PSP junctions once the iterate reached 6e7 V. The latch's nodes hold a few fF, under the charge tolerance of 10 fC, so the truncation error did not see them, while sn and rn parted with a time constant of 80 to 135 ps (from the accepted points). A trapezoidal step near twice that time constant leaves the Newton matrix nearly singular. ngspice's OSDI devices start each Newton iteration from the last iterate, not from a prediction out of the accepted states, so every retry at an eighth of the step started from the NaN, down to the least step.
 
-   The slicer deck now copies the differences sn - rn and Q - QB (the set-reset latch after it regenerates too) onto 1 pF each through behavioural sources that load nothing, each through a tanh with its knee at 0.3 V so that a settled latch costs no steps. That charge is above the tolerance, so the step control follows each latch as it parts. With the knee at 50 mV and the latch's copy alone, all 120 decks of the sign-off set ran and so did 120 decks with the seeds moved (11 to 19 and 110 to 140 in place of 1 to 40); with Q - QB copied too and a step ceiling of 10 ns, one of the sign-off set stopped (slow, sample 9): its sn and rn were 40 mV apart and still near mid-rail, where the knee had already flattened the copy, and the next step blew up in the set-reset latch. With the knee at 0.3 V all 120 decks of the sign-off set ran, and so did the 120 decks with the seeds moved (hand runs of signoff's decks, 2026-12-26), where the same decks without the copies stopped one (tt, sample 40), and five with the wells as linear capacitors. The copies moved the flips by 37 uV rms (offset), 42 uV rms (threshold) and 64 uV rms (coarse threshold) against the runs without them, with means within 6 uV: the latch's own integration error. On eight decks (seven of them with the wells as linear capacitors) the latch's copy matched runs with a charge tolerance of 1 fC within 7 uV, which take about 1.7 times as long, while the two of those decks that ran without it lay 94 and 103 uV away. The slicer runs now take 1082 Newton iterations a clock period against 1025, with the step ceiling raised from 5 to 10 ns, which takes about 3% fewer.
+   The slicer deck now copies the differences sn - rn and Q - QB (the set-reset latch after it regenerates too) onto 1 pF each through behavioural sources that load nothing, each through a tanh with its knee at 0.3 V so that a settled latch costs no steps. That charge is above the tolerance, so the step control follows each latch as it parts. With the knee at 50 mV and the latch's copy alone, all 120 decks of the sign-off set ran and so did 120 decks with the seeds moved (11 to 19 and 110 to 140 in place of 1 to 40); with Q - QB copied too and a step ceiling of 10 ns, one of the sign-off set stopped (slow, sample 9): its sn and rn were 40 mV apart and still near mid-rail, where the knee had already flattened the copy, and the next step blew up in the set-reset latch. With the knee at 0.3 V all 120 decks of the sign-off set ran, where the same decks without the copies had stopped one (tt, sample 40) and five with the wells as linear capacitors, and so did the 120 decks with the seeds moved (hand runs of signoff's decks, 2026-12-26) and the 120 slicer runs of the clean-clone CI run of commit 71d8177. The copies moved the flips by 37 uV rms (offset), 42 uV rms (threshold) and 64 uV rms (coarse threshold) against the runs without them, with means within 6 uV: the latch's own integration error. On eight decks (seven of them with the wells as linear capacitors) the latch's copy matched runs with a charge tolerance of 1 fC within 7 uV, which take about 1.7 times as long, while the two of those decks that ran without it lay 94 and 103 uV away. The slicer runs now take 1082 Newton iterations a clock period against 1025, with the step ceiling raised from 5 to 10 ns, which takes about 3% fewer.
 
 Inner nets of the drawn slicer block
    GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler, which also measured the whole CI run on a clean clone, added cases M1 to M6. Making the slicer's runs cheaper after that review added case D1. Each row names the test or run that now covers the case.
+The plan was checked against the specification before design work began, by working concrete cases through it without simulation. A second reading of the plan added case S1. A review of the first cut read the landed netlists and benches and ran copies of the benches with other stimuli, and added cases V1 to V7. A review of the drawn core, the model and the flow added cases F1 to F5, and a reading of the plan for the Manchester word, the coarse threshold range and more drawn blocks added cases P1 to P5. A review of the Manchester mode and the repaired sampler, which also measured the whole CI run on a clean clone, added cases M1 to M6. Making the slicer's runs cheaper after that review added case D1, and the slicer runs that stopped on the drawn slicer block added case D2. Each row names the test or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The plan was checked against the specification before design work began, by work
      - low
      - C1, C2 and the four load resistors are mirror-symmetric, not common-centroid within each pair, although the documents called them common-centroid.
      - The core was redrawn: C1 and C2 are each a common centroid of four halves, and the four load resistors stand as o1p, o2n, o2p, o1n with one current direction. The README and the datasheet describe the drawing as it is.
-     - The offset over 40 samples on the extracted slicer block in every sign-off run (0.180 mV at tt); the nominal offset at each corner in the design notes; the layout picture.
+     - The offset over 40 samples on the extracted slicer block in every sign-off run (0.179 mV at tt, sign-off run of commit 71d8177); the nominal offset at each corner in the design notes; the layout picture.
    * - P1
      - high
      - A coarse reference tapped from the VREF string cannot reach three times VREF below VB, and a tap on the rhigh part or more rppd under VB would swing the coarse-to-fine ratio from 2.44 to 3.55 over the corners and lift DET out of the detector tails' headroom.
@@ -176,6 +176,11 @@ The plan was checked against the specification before design work began, by work
      - medium
      - The planted fault thresh_unit_decimal was caught through model_yield, which needs the model to run at every corner. Under the fault the model's transient divider was a fit of the code-0 periods of a broken array, whose GP - GN swing jumps by about 270 uV between periods 8 uV of input apart. At fast it read 0.685 with trtol 7, 0.506 with 10 and 2.48 with 14; above 1 the model refuses it, model_yield gives no value there, and the fault is not caught. A slicer run with trtol 14 throughout made a clean-clone CI run fail this way.
      - The model's one nominal slicer run a corner keeps the default trtol of 7; the slicer bench's 120 runs take trtol 14 with xmu 0.4. The threshold array is now drawn, so that fault became vref_three_units in VREF's resistor, which leaves the array whole. The fit itself was not made robust to a broken array.
-     - The planted fault vref_three_units in every sign-off run (15 to 3,728 words missed); the hand runs of the old fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
+     - The planted fault vref_three_units in every sign-off run (15 to 3,811 words missed in the run of commit 71d8177); the hand runs of the old fault's slicer deck at fast with trtol 7, 10 and 14 (2026-12-26), recorded in the design notes' CI cost section.
+   * - D2
+     - high
+     - On the drawn slicer block one to four of the 120 slicer mismatch runs stopped in every sign-off run with a time step too small, so the offset and threshold rows had no value. The latch and the set-reset latch after it regenerate on nodes of a few fF, whose charge is under ngspice's charge tolerance, so the step grew to about twice the latch's time constant; the Newton matrix was then nearly singular, the iterate ran to kilovolts, PSP returned NaN, and every retry of the OSDI devices started from it. The same long steps put about 40 uV rms of integration error into each flip.
+     - The slicer deck copies sn - rn and Q - QB onto 1 pF each through tanh sources with a 0.3 V knee, whose charge the step control sees, so that the step follows each latch as it parts.
+     - The 120 slicer runs of every sign-off run (none stopped in the run of commit 71d8177); hand runs of the 120 decks of the sign-off set and of 120 with other seeds, none of which stopped (design notes, the note on the slicer runs that stopped).
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

@@ -105,7 +105,7 @@ The benches are plain ngspice decks in `benches/`, except the whole-circuit reco
 |---|---|---|
 | rf | fw_bias and fw_det behind the 2.4 GHz matching network (inductors of Q 15), 40 mV peak on each pin from 0.1 us to 0.8 us, set by an .ac run and trimmed on a 150 ns trial, then 0.2 us without carrier | step_mv, tau_ns (attack), tau_decay_ns |
 | detmatch | fw_bias and fw_det, no carrier, with mismatch | offset_mv (REP - DET) |
-| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV, at code 4 to 36 uV, and at code 4 of the coarse range to 110 uV, and ends when all three are found (40 clocks before it fails) | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv, threshold_coarse_mv, coarse_ratio (the coarse flip over the fine one, both less the code-0 flip) |
+| slicer | the slicer with its detector and bias, no carrier, real phases; a successive approximation on the replica's gate bias inside one transient finds the flip at code 0 to 18 uV, at code 4 to 36 uV, and at code 4 of the coarse range to 110 uV, and ends when all three are found (40 clocks before it fails); sn - rn and Q - QB are copied through tanh sources onto 1 pF each, so that the step control follows both latches as they part | offset_mv, offset_raw_mv (referred to REP - DET through the measured sampler divider), threshold_mv, threshold_coarse_mv, coarse_ratio (the coarse flip over the fine one, both less the code-0 flip) |
 | switch_ron | fw_bias, fw_det and the sampler, tracking; 1 nA into each input plate, then the short alone, first at the detector's operating point, then with DET and REP driven together from 0.25 to 0.85 V in 10 mV steps | track_det_kohm, track_rep_kohm, short_kohm at the operating point; track_worst_kohm, short_worst_kohm and the level of each worst (track_worst_v, short_worst_v) over the sweep |
 | core_gain | the slicer with its detector and bias, real phases, a zero-input period and a 1 mV period at REP - DET, read through the sampler, both stages and C1 and C2 to the latch inputs | cs_divider, gain_one, gain_two, gain_total |
 | word | the rf record at this corner, then 100 MHz trials on a detector copy until its step matches within 0.3%, the record noise sized at this corner, then the whole circuit with the controller in Icarus: 1.09 us of autozero, two carrier-free bits, the word 0xB4 with bit edges 90 ns after a clock edge, and 1 us of tail; the carrier reaches the pins through 1.1 kOhm and the network's 201 fF series capacitance | wake, bit_errors, record_noise_uv |
@@ -131,7 +131,7 @@ The word and manchester benches read each registered decision on DOUT one period
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 248c4b2 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml`, `signoff/fw_core.toml`, `signoff/fw_det.toml` and `signoff/fw_slicer.toml`). That run ended in SIGNOFF FAIL for `farwake.toml`, because one of the 120 slicer runs (slow, sample 6) stopped with a time step too small (see Sign-off). The commits after it change the slicer runs' integration settings and leave out the leakage branches of the detector's well junctions; a later run of those gave figures within about 2% of these (the record noise, for example, 386 against 378 uV at tt). Rows marked extracted simulate the extracted netlists (capacitance only) of every drawn block that their bench holds: the slicer block fw_slicer (sampler, threshold array and core), the detector fw_det, and fw_core where a bench holds the core alone. fw_bias and fw_phase come from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
+Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 71d8177 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml`, `signoff/fw_core.toml`, `signoff/fw_det.toml` and `signoff/fw_slicer.toml`), in which every configuration ended in SIGNOFF PASS. Rows marked extracted simulate the extracted netlists (capacitance only) of every drawn block that their bench holds: the slicer block fw_slicer (sampler, threshold array and core), the detector fw_det, and fw_core where a bench holds the core alone. fw_bias and fw_phase come from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
@@ -139,12 +139,12 @@ Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a cle
 | bit_errors | 0 | 0 of the 40 decisions counted; the correlator matched on samples 1 and 2 of each bit | extracted | tt, slow, fast |
 | asleep | no wake | no wake | extracted | tt, slow, fast |
 | asleep_ones (project row) | 0 | 0 of the 43 decisions that the controller took | extracted | tt, slow, fast |
-| detector_step | 8 to 13 mV | 10.86, 12.45 and 9.31 mV | extracted | tt, slow, fast |
+| detector_step | 8 to 13 mV | 10.85, 12.45 and 9.31 mV | extracted | tt, slow, fast |
 | detector_match | sigma 0.4 mV or less | 0.225 mV | extracted | tt, 40 samples |
-| offset | sigma 0.6 mV or less | 0.180 mV | extracted | tt, 40 samples |
-| threshold | 1.0 to 5.0 mV in every run | 2.59 to 3.56, 2.61 to 3.85 and 2.29 to 3.45 mV (tt, slow, fast; slow over the 39 runs that ended) | extracted | tt, slow, fast, 40 samples each |
-| threshold_coarse (project row) | 6.0 to 12.0 mV in every run | 8.43 to 9.53, 8.74 to 10.00 and 7.98 to 9.05 mV (tt, slow, fast; slow over 39 runs) | extracted | tt, slow, fast, 40 samples each |
-| coarse_step_ratio (project row) | 2.7 to 3.3 | 2.968 | extracted | tt, nominal |
+| offset | sigma 0.6 mV or less | 0.179 mV | extracted | tt, 40 samples |
+| threshold | 1.0 to 5.0 mV in every run | 2.58 to 3.56, 2.61 to 3.85 and 2.35 to 3.43 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| threshold_coarse (project row) | 6.0 to 12.0 mV in every run | 8.43 to 9.53, 8.74 to 10.08 and 8.00 to 8.99 mV (tt, slow, fast) | extracted | tt, slow, fast, 40 samples each |
+| coarse_step_ratio (project row) | 2.7 to 3.3 | 2.891 | extracted | tt, nominal |
 | supply_current | 60 uA or less | 26.4 uA, MODE high | extracted | tt |
 | supply_current_budget (project row) | 30 uA or less | 26.4 uA, MODE high | extracted | tt |
 | manchester_wake (project row) | flag raised | raised at 18.75 us of the 20.09 us record | extracted | tt |
@@ -155,7 +155,7 @@ Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a cle
 | coarse_wake, coarse_bit_errors (project rows) | flag raised, 0 | raised at 20.75 us on 0xB4 at 80 mV-equivalent, 0 of 40 decisions counted | extracted | tt |
 | track_switch (project row) | 80 kOhm or less | 2.7, 8.3 and 2.5 kOhm at the detector's operating point | schematic (a resistance, which the capacitance extraction does not change) | tt, slow, fast |
 | track_switch_range, short_switch_range (project rows) | 40 kOhm or less | 3.2, 9.2 and 2.7 kOhm for each, the worst with DET and REP from 0.25 to 0.85 V | schematic | tt, slow, fast |
-| divider_match (project row) | within 2% | -0.39, -0.95 and -0.25% | model, extracted | tt, slow, fast |
+| divider_match (project row) | within 2% | -0.34, -0.99 and -0.35% | model, extracted | tt, slow, fast |
 | gain_to_latch (project row) | 36 or more | 43.5, 46.8 and 37.6 | extracted | tt, slow, fast |
 | sampler_divider (project row) | 0.85 or more | 0.861, 0.862 and 0.857 | extracted | tt, slow, fast |
 | logic_bench | 0 failures | 0 of 636 records | RTL | |
@@ -166,26 +166,26 @@ Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a cle
 | pin_step (project row, `fw_det.toml`) | 8 to 13 mV | 10.57, 12.11 and 9.09 mV | extracted | tt, slow, fast |
 | fw_core, fw_slicer and fw_det drc, lvs | zero errors, a match | zero errors in each; 62, 122 and 13 devices matched with 16, 26 and 9 ports | drawn blocks | |
 | model_yield | 10 of 10,000 or fewer | 1, 0 and 1 | model, extracted | tt, slow, fast |
-| model_false_wakes | 1 a minute or fewer | 2.1e-11, 1.2e-10 and 1.4e-9 | model, extracted | tt, slow, fast |
+| model_false_wakes | 1 a minute or fewer | 7.3e-11, 3.9e-10 and 4.8e-9 | model, extracted | tt, slow, fast |
 | manchester_yield (project row) | 10 of 10,000 or fewer | 0, 0 and 1 | model, extracted | tt, slow, fast |
-| manchester_false_wakes (project row) | 1 a minute or fewer | 1.8e-30, 5.6e-29 and 8.7e-27 | model, extracted | tt, slow, fast |
-| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.5e-26, 2.1e-36 and 1.6e-14 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
+| manchester_false_wakes (project row) | 1 a minute or fewer | 2.2e-29, 6.4e-28 and 9.7e-26 | model, extracted | tt, slow, fast |
+| manchester_worst_part_false_wakes (project row) | 1 a minute or fewer | 1.6e-25, 3.9e-35 and 4.8e-14 at the middle code, the part 3 sigma toward more ones | model, extracted | tt, slow, fast |
 | model_agreement | 15% or less | 4.19% (21.03 mV from the model, 21.95 mV from the transistor records) | model and extracted | tt |
 | flow_routing | 0 | 0 | OpenROAD, routed | |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.265 and 0.112 ns, both hold | OpenROAD, routed | Liberty slow and fast, 5% derate |
 
-The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.180 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.2, 27.5 and 31.3 mV at tt, slow and fast. The offset after autozero has a sigma of 0.239 and 0.187 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 4.95 mV at tt (extracted). The detector's attack time constant (tau_ns) is 48.4, 45.0 and 55.5 ns and its decay time constant 51.1, 47.4 and 58.2 ns at tt, slow and fast (rf bench, extracted detector), with the sampling caps on DET and REP throughout. The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 93.7, 93.0 and 94.9 mV a pin. The model's block runs give a threshold of 3.09, 3.30 and 2.87 mV at the middle code, 9.27, 9.90 and 8.61 mV at the coarse middle code, where no word of 10,000 at 80 mV is missed and the sensitivity is 42.8, 40.9 and 45.1 mV, and a noise of 379, 390 and 407 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 15.9, 18.1 and 16.6 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 207, 201 and 219 uV. The drawn blocks measure 14,002 um2 with 560 fF of extracted wiring (fw_slicer, of which the core takes 5,745 um2 and 400 fF) and 2,327 um2 with 204 fF (fw_det), and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All six planted faults were caught: the bias leg that feeds the detector's tails typed four times too wide (detector_step, 7.40 to 8.06 mV, under 8 mV at tt and fast), a controller voting on the wrong pair of samples (logic_bench, 287 failures), VREF's resistor typed with the coarse leg's three units, which takes the model's middle code to about 9 mV and makes it miss 15 to 3,728 words (model_yield), the sampler's track and short gates typed as the minimum devices that they were before the repair (386 kOhm at slow in the switch sweep, track_switch_range), a latch cross-coupling wired to its own drain in the core's layout (lvs of fw_core), and the replica's wells tied to DET in the detector's layout (lvs of fw_det).
+The same run printed these figures that gate nothing: the offset stretch row (0.3 mV) is met with 0.179 mV, and the model's sensitivity stretch row (25 mV) is missed with 29.2, 27.5 and 31.4 mV at tt, slow and fast. The offset after autozero has a sigma of 0.231 and 0.187 mV at slow and fast over the same 40 samples, and the offset before autozero, referred to REP - DET, a sigma of 4.89 mV at tt (extracted). The detector's attack time constant (tau_ns) is 48.0, 44.4 and 54.6 ns and its decay time constant 50.4, 46.9 and 57.4 ns at tt, slow and fast (rf bench, extracted detector), with the sampling caps on DET and REP throughout. The 100 MHz carrier that matches the 2.4 GHz step at 40 mV peak through the network's 201 fF series capacitance is 93.7, 93.0 and 94.8 mV a pin. The model's block runs give a threshold of 3.09, 3.30 and 2.87 mV at the middle code, 9.26, 9.91 and 8.62 mV at the coarse middle code, where no word of 10,000 at 80 mV is missed and the sensitivity is 42.8, 40.9 and 45.2 mV, and a noise of 387, 398 and 417 uV rms at the slicer input, a .noise estimate with kT/C by formula, and the records inject 16.1, 18.5 and 16.8 nA at DET and REP to carry it. The .noise of the charge held on Cs alone, through the real switches, is 208, 201 and 220 uV. The drawn blocks measure 14,002 um2 with 560 fF of extracted wiring (fw_slicer, of which the core takes 5,745 um2 and 400 fF) and 2,327 um2 with 204 fF (fw_det), and the controller takes 217 cells (5,206 um2, 77 flip-flops) in the flow. All six planted faults were caught: the bias leg that feeds the detector's tails typed four times too wide (detector_step, 7.40 to 8.05 mV, under 8 mV at tt and fast), a controller voting on the wrong pair of samples (logic_bench, 287 failures), VREF's resistor typed with the coarse leg's three units, which takes the model's middle code to about 9 mV and makes it miss 15 to 3,811 words (model_yield), the sampler's track and short gates typed as the minimum devices that they were before the repair (386 kOhm at slow in the switch sweep, track_switch_range), a latch cross-coupling wired to its own drain in the core's layout (lvs of fw_core), and the replica's wells tied to DET in the detector's layout (lvs of fw_det).
 
 The model's lowest threshold code whose false-wake rate stays at one a minute or less, for the worst part within 3 sigma of the offset spread, and the sensitivity at that code (model bench, the same run):
 
 | Mode | Offset spread | Lowest code, tt, slow, fast | Sensitivity at that code, tt, slow, fast |
 |---|---|---|---|
-| 8-bit | 0.72 mV (the specification's limits) | 4, 4, 4 | 29.0, 27.3, 31.1 mV |
-| Manchester | 0.72 mV | 4, 3, 4 | 29.4, 26.3, 31.6 mV |
-| 8-bit | 0.362 mV (measured) | 3, 2, 3 | 23.8, 20.3, 25.6 mV |
-| Manchester | 0.362 mV | 2, 2, 2 | 21.9, 20.6, 24.1 mV |
+| 8-bit | 0.72 mV (the specification's limits) | 4, 4, 4 | 29.0, 27.3, 31.2 mV |
+| Manchester | 0.72 mV | 4, 3, 4 | 29.4, 26.4, 31.7 mV |
+| 8-bit | 0.362 mV (measured) | 3, 3, 3 | 23.9, 22.6, 25.7 mV |
+| Manchester | 0.362 mV | 2, 2, 2 | 22.0, 20.7, 24.2 mV |
 
-The measured spread is the root sum of squares of the slicer's offset sigma (0.225 mV) and the detector's mismatch sigma (0.284 mV) in the sign-off run that preceded the Manchester mode. The Manchester mode allows one code less than the 8-bit mode at slow under the specification's spread and one less at tt and fast under the measured one. One false wake a minute needs a one-probability of 0.32 or less a sample in the Manchester mode against 0.09 in the 8-bit mode, and a constant carrier or a stuck slicer never wakes it.
+The measured spread is the root sum of squares of the slicer's offset sigma (0.225 mV) and the detector's mismatch sigma (0.284 mV) in the sign-off run that preceded the Manchester mode. The Manchester mode allows one code less than the 8-bit mode at slow under the specification's spread and one less at every corner under the measured one. One false wake a minute needs a one-probability of 0.32 or less a sample in the Manchester mode against 0.09 in the 8-bit mode, and a constant carrier or a stuck slicer never wakes it.
 
 Runs outside the sign-off, each with `signoff sim` and each made before the gain lever and the drawn front end, so on the first drawn core with the other blocks from their schematics (none has been run on the present design): the latch resolves in about 0.75 ns at slow (`sizing/latch_delay.sp`), and autozero starts 5.1 to 6.2 ns after the strobe (`benches/core_phase_timing.sp`). At 1.08 V, slow and cold, the reset switch at VCM measures 72 kOhm (`benches/core_switch_ron.sp`). Each is a schematic figure. The noise deck (`signoff sim sweeps/design.toml noise`, tt, extracted) predicts 291.8 uV on the sampling caps from 10 nA at DET and REP in 5 ns steps by the .ac transfer that the records use, and a 50 us transient of the same currents gives 288.5 uV. A word record with the bit edges 240 ns after a clock edge (`signoff sim sweeps/design.toml word_late`, tt, extracted) woke at 11.00 us with no wrong decision among the 30 counted, each bit's first sample lying 10 ns after its edge, and the correlator matched on samples 2 and 3. `make crossings` ran every block's shortest bench at the four crossings of the specification's ranges, and `make manchester` ran the Manchester and constant-carrier records at slow and fast (figures in the design notes). The controller as kit cells draws 8.26 uA of the supply current at tt with MODE high, against 4.69 uA for the 8-bit controller before the mode was added (`tests/cases/ctrl_gates.sp`).
 
@@ -204,7 +204,7 @@ Runs outside CI have make targets or configurations of their own in `sweeps/`, s
 
 ## Sign-off
 
-Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `fw_core.toml`, `fw_slicer.toml` and `fw_det.toml` ended in SIGNOFF PASS and `farwake.toml` in SIGNOFF FAIL: one of the 120 slicer runs stopped with a time step too small, so threshold and threshold_coarse had no value at slow. Every other row, cell and fault of the specification is built and met, and every row met in the runs that ended. Each later setting of the slicer runs' integration (design notes) let those runs through and stopped one to four others, so CI is not green with the drawn slicer block. `signoff/pending` holds three rows of the project's own. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's nominal offset on the extracted block stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while the drawn blocks are simulated extracted, for which the netlist column of the results above stands in.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. In the sign-off run above `farwake.toml`, `fw_core.toml`, `fw_slicer.toml` and `fw_det.toml` all ended in SIGNOFF PASS, and every row, cell and fault of the specification is built and met. `signoff/pending` holds three rows of the project's own. The model's sensitivity misses the 25 mV stretch goal, which gates nothing. Two rows starting with 'tool:' record faults of signoff itself: its extraction around the shorted dummy switches, for which the slicer's nominal offset on the extracted block stands in, and its netlist label, which calls every figure of `farwake.toml` schematic while the drawn blocks are simulated extracted, for which the netlist column of the results above stands in.
 
 The datasheet (`doc/datasheet.rst`) gives every figure with the run that made it. Its plots are made by `make plots` from the last sign-off run.
 
@@ -224,12 +224,13 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | commit 581dfb7, the same code with later documents | 16.5 min | 87.0 CPU-minutes |
 | commit 248c4b2, the drawn slicer block and detector (one slicer run stopped, rc 1) | 17.7 min | 91.6 CPU-minutes |
 | commit 0d254c3, the same with the slicer runs' settings of the design notes (one slicer run stopped, rc 1) | 18.5 min | 97.0 CPU-minutes |
+| commit 71d8177, the latches' step-control copies in the slicer runs (rc 0) | 17.6 min | 91.2 CPU-minutes |
 
-Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run, with 3% to spare in the last, whose exit code was 1 (see Sign-off). The slicer runs' later settings (xmu 0.4, a 10 GOhm shunt, vntol 10 uV) cost about 5 CPU-minutes of that, so the budget leaves little room for a costlier cure of the stopped runs.
+Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run, with 9% to spare in the last. Its slicer runs take about 6% more Newton iterations a clock period with the latches' copies, the 10 ns step ceiling included (design notes). Commits 248c4b2 and 0d254c3 differ by 5.4 CPU-minutes (6%), within the 5 to 7% by which the same code varied from run to run.
 
-Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 46 minutes for commit 248c4b2 on a machine like the one above and about 85 minutes on the slower one, against CI's stop at 120 minutes.
+Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 46 minutes for commit 71d8177 on a machine like the one above and about 85 minutes on the slower one, against CI's stop at 120 minutes.
 
-The times of the benches below are wall-clock times of single runs in the run of commit d61ba5d, read from the run folders' file times, with fw_core extracted; in the run of commit 248c4b2 a slicer run took 22.7 s on average (45.8 CPU-minutes for the 121), the model bench 114 s and the rf bench 37 s. With all cores loaded a run takes longer than alone.
+The times of the benches below are wall-clock times of single runs in the run of commit d61ba5d, read from the run folders' file times, with fw_core extracted; in the run of commit 71d8177 a slicer run took 22.9 s on average (46.3 CPU-minutes for the 121), the model bench 106 to 112 s and the rf bench 33 to 36 s. With all cores loaded a run takes longer than alone.
 
 | Bench | Runs | One run | CPU minutes |
 |---|---|---|---|
