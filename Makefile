@@ -32,15 +32,15 @@ build/ctrl/farwake_ctrl_cosim.vvp: $(CTRL_RTL) rtl/farwake_ctrl_cosim.sv
 # detector, slicer core, then the slicer with its sampler and threshold array around the core
 gds: build/gds/fw_det.gds build/gds/fw_core.gds build/gds/fw_slicer.gds
 
-build/gds/fw_core.gds: layout/fw_core.py
+build/gds/fw_core.gds: layout/fw_core.py layout/drawing.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_core.py
 
-build/gds/fw_det.gds: layout/fw_det.py
+build/gds/fw_det.gds: layout/fw_det.py layout/drawing.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_det.py
 
-build/gds/fw_slicer.gds: layout/fw_slicer.py build/gds/fw_core.gds
+build/gds/fw_slicer.gds: layout/fw_slicer.py layout/drawing.py build/gds/fw_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fw_slicer.py
 
 # controller through the kit's OpenROAD flow, into build/flow

@@ -1,35 +1,18 @@
 import os
+import sys
 
 import pya
 
+sys.path.insert(0, "layout")
+from drawing import Sheet, dbu  # noqa: E402
+
 OUTPUT = "build/gds/fw_core.gds"
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("fw_core")
-
-LAYERS = {
-    "active": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-    "psd": (14, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+sheet = Sheet("fw_core")
+layout, top, layer = sheet.layout, sheet.top, sheet.layer
+box, square, via, label, pcell = sheet.box, sheet.square, sheet.via, sheet.label, sheet.pcell
 WIRE = 0.2
 STRAP = 0.3
-
-
-def dbu(value):
-    return int(round(value * 1000))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(name, x, y, half):
-    box(name, x - half, y - half, x + half, y + half)
 
 
 def hwire(name, y, x1, x2, width=WIRE):
@@ -40,32 +23,6 @@ def hwire(name, y, x1, x2, width=WIRE):
 
 def vwire(name, x, y1, y2, width=WIRE):
     box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def via(lower, upper, x, y, flat=False):
-    """a via stack from metal lower up to metal upper (1..5); flat lays the inner pads across"""
-    across, along = (0.3, 0.15) if flat else (0.15, 0.3)
-    for level in range(lower, upper):
-        square(f"via{level}", x, y, 0.095)
-        for metal in (level, level + 1):
-            if metal not in (lower, upper):
-                box(f"metal{metal}", x - across, y - along, x + across, y + along)
-    for metal in (lower, upper):
-        square(f"metal{metal}", x, y, 0.15)
-
-
-def label(name, net, x, y):
-    top.shapes(layout.layer(LAYERS[name][0], 25)).insert(pya.Text(net, dbu(x), dbu(y)))
-
-
-cells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
 
 
 def shapes_of(cell, name):

@@ -1,60 +1,22 @@
 import os
+import sys
 
 import pya
 
+sys.path.insert(0, "layout")
+from drawing import Sheet, dbu  # noqa: E402
+
 OUTPUT = "build/gds/fw_det.gds"
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("fw_det")
-
-LAYERS = {
-    "active": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-text_layer = layout.layer(10, 25)
+sheet = Sheet("fw_det")
+layout, top = sheet.layout, sheet.top
+box, square, via, label, pcell = sheet.box, sheet.square, sheet.via, sheet.label, sheet.pcell
 
 WIRE = 0.3
 
 
-def dbu(value):
-    return int(round(value * 1000))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(name, x, y, half):
-    box(name, x - half, y - half, x + half, y + half)
-
-
-def via(lower, upper, x, y):
-    """a via stack from metal `lower` up to metal `upper` (1..5) at one point"""
-    for level in range(lower, upper):
-        square(f"via{level}", x, y, 0.095)
-        for metal in (level, level + 1):
-            if metal not in (lower, upper):
-                box(f"metal{metal}", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
-    for metal in (lower, upper):
-        square(f"metal{metal}", x, y, 0.15)
-
-
 def stub(x, y1, y2, metal="metal1"):
     box(metal, x - WIRE / 2, y1, x + WIRE / 2, y2)
-
-
-cells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
 
 
 def place(cell, x, y):
@@ -156,7 +118,7 @@ box("metal2", tail_left, -11.45, tail_right, -11.15)
 for index in range(4):
     via(1, 2, round(tail_left + 0.5 + index * (tail_right - tail_left - 1.0) / 3, 2), -11.3)
 box("nwell", tail_left - 0.31, -12.1, tail_right + 0.31, -6.69)
-top.shapes(text_layer).insert(pya.Text("VDD", dbu(tail_left + 0.3), dbu(-11.3)))
+label("metal2", "VDD", tail_left + 0.3, -11.3)
 
 # bias resistors, b a a b between grounded dummies, each with its bias end on the left; twelve 5.045 um
 # stripes and eleven bends give the 68 um of one straight stripe
@@ -230,7 +192,7 @@ for net, y in TRACKS.items():
     box("metal2", min(spread) - 0.15, y - WIRE / 2, max(spread) + 0.15, y + WIRE / 2)
     name = {"VSS_d": "VSS"}.get(net, net)
     if name in PORTS:
-        top.shapes(text_layer).insert(pya.Text(name, dbu(min(spread)), dbu(y)))
+        label("metal2", name, min(spread), y)
 
 # origin at the lower left corner
 bbox = top.bbox()

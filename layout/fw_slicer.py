@@ -1,21 +1,16 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, "layout")
+from drawing import LAYERS, Sheet, stack  # noqa: E402
 
 CORE = "build/gds/fw_core.gds"
 OUTPUT = "build/gds/fw_slicer.gds"
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("fw_slicer")
-
-LAYERS = {
-    "active": (1, 0), "psd": (14, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "metal1": (8, 0),
-    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+sheet = Sheet("fw_slicer")
+layout, top, layer, pcell = sheet.layout, sheet.top, sheet.layer, sheet.pcell
 
 
 def snap(value):
@@ -50,14 +45,7 @@ class Frame:
         top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(pya.DText(text, point.x, point.y))
 
     def via(self, lower, upper, x, y):
-        """a stack from metal `lower` up to metal `upper` (1..5) at one point"""
-        for level in range(lower, upper):
-            self.square(f"via{level}", x, y, 0.095)
-            for metal in (level, level + 1):
-                if metal not in (lower, upper):
-                    self.box(f"metal{metal}", x - 0.15, y - 0.3, x + 0.15, y + 0.3)
-        for metal in (lower, upper):
-            self.square(f"metal{metal}", x, y, 0.15)
+        stack(self, lower, upper, x, y)
 
     def via1(self, x, y):
         self.square("via1", x, y, 0.095)
@@ -71,14 +59,6 @@ class Frame:
 
 
 here = Frame()
-cells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
 
 
 def tap(frame, kind, x, y):

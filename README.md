@@ -83,7 +83,7 @@ The table gives each code's flip less the code-0 flip in the slicer's transient 
 
 ## Layout
 
-Three blocks are drawn, each by a short KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/`, which is not committed). Magic extracts capacitance only.
+Three blocks are drawn, each by a short KLayout script that places the kit's PCells and draws its own wires (`make gds` writes `build/gds/`, which is not committed). The scripts share the layer table, boxes, via stacks, labels and PCell placement from `layout/drawing.py`. Magic extracts capacitance only.
 
 `layout/fw_core.py` draws the core. Each stage stands about its own axis: its input pair split into four fingers a side as `dummy a b b a dummy b a a b dummy` in one row, its reset switches in an NMOS and a PMOS row below. The input gates land on two straps, Metal1 below and Metal2 above, which change places at the axis, so the switches and the pair meet both nets alike. C1 and C2 are each a common centroid of four halves, with Metal4 of the top plate's net under each bottom plate. The four load resistors stand in the order o1p, o2n, o2p, o1n, and every matched device carries its current in one direction. GP and GN leave as short equal stubs beside the first pair.
 
