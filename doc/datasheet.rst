@@ -236,7 +236,7 @@ The threshold referred to the detector output is VREF Ct / Cs, where Ct is the p
 
 At code 0 no capacitor steps, and the slicer decides on the sign of REP - DET plus its residual offset. VREF is 80.7, 75.3 and 69.3 mV and VREFC 242.3, 225.8 and 207.9 mV at slow, tt and fast (the same runs, schematic bias tree).
 
-RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.891 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. Before the gain lever and the drawn front end, ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (2026-12-26, extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 mV and 0.095 mV. It has not been run on the present design. The threshold plot under Plots shows both ranges against code.
+RANGE high steps the same capacitors from VREFC, a 1 uA mirror leg into three of VREF's rppd units in series, so the coarse step is three times the fine one at every corner, set by matched resistors and mirror legs. RANGE is a static pin. The slicer's transient reads the coarse middle code 2.891 times as far from the code-0 flip as the fine middle code at tt, nominal (coarse_step_ratio), because the coarse plates' recharge droops VREFC a little more than the fine plates' droops VREF. ``make codes`` measured every code of both ranges in the slicer's transient at tt, nominal (commit 71d8177, extracted slicer block): 0.773 mV a code in the fine range and 2.264 mV in the coarse range, with largest step errors of +0.106 mV (from code 3 to 4) and -0.100 mV (from code 4 to 5). The design notes give every code. The threshold plot under Plots shows both ranges against code.
 
 Electrical characteristics
 --------------------------
@@ -680,7 +680,7 @@ The model's smallest detected amplitude on a two-bit record (a carrier-free bit,
 Plots
 -----
 
-The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the CI run of commit d61ba5d (2026-12-26), and, in the threshold plot, from the thresholds of every code that ``make codes`` measured at tt on the same day. Both runs came before the gain lever and the drawn front end, and the plots have not been made again from the present design.
+The plots are made by ``make plots`` (``scripts/datasheet_plots.py``) from the model parameters and slicer figures of the CI run of commit 71d8177 (2026-12-26), and, in the threshold plot, from the thresholds of every code that ``make codes`` measured at tt on the same commit.
 
 .. image:: detector_step.png
    :alt: detector step against amplitude

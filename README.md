@@ -71,15 +71,15 @@ THR sets the threshold code and RANGE the range. Both ranges step the same binar
 | THR | Fine range, tt | Coarse range, tt |
 |---|---|---|
 | 0 | 0 | 0 |
-| 1 | 0.767 mV | 2.320 mV |
-| 2 | 1.519 mV | 4.558 mV |
-| 3 | 2.271 mV | 6.799 mV |
-| 4 | 3.025 mV | 9.048 mV |
-| 5 | 3.779 mV | 11.203 mV |
-| 6 | 4.534 mV | 13.462 mV |
-| 7 | 5.289 mV | 15.729 mV |
+| 1 | 0.825 mV | 2.241 mV |
+| 2 | 1.577 mV | 4.523 mV |
+| 3 | 2.265 mV | 6.814 mV |
+| 4 | 3.144 mV | 9.089 mV |
+| 5 | 3.845 mV | 11.254 mV |
+| 6 | 4.629 mV | 13.591 mV |
+| 7 | 5.415 mV | 15.873 mV |
 
-The table gives each code's flip less the code-0 flip in the slicer's transient at tt, nominal, measured by `make codes` on 2026-12-26 before the gain lever and the drawn front end (extracted core): 0.756 mV a code in the fine range and 2.249 mV in the coarse range, with worst step errors of 0.011 and 0.095 mV. It has not been run on the present design. The model's block runs of the present design give 0.698 to 0.806 mV and 2.095 to 2.419 mV a code over the three corners (datasheet, sign-off run of 2026-12-26).
+The table gives each code's flip less the code-0 flip in the slicer's transient at tt, nominal, measured by `make codes` on commit 71d8177 (extracted slicer block): 0.773 mV a code in the fine range and 2.264 mV in the coarse range, with largest step errors of +0.106 mV (from code 3 to 4) and -0.100 mV (from code 4 to 5), which the design notes discuss. The model's block runs give 0.699 to 0.807 mV and 2.097 to 2.420 mV a code over the three corners (datasheet, the sign-off run below).
 
 ## Layout
 
