@@ -176,7 +176,7 @@ Model refused the dummy bit
 Slicer runs that stopped on the drawn block
    Until the copies below, every sign-off run with the drawn slicer block stopped one to four of the 120 slicer runs with a time step too small, at a phase-request edge or 0.6 ns into the transient, ngspice naming the detector's n-well junction or a node of the bias tree (IREF, ICORE, PDIODE). Integration settings tried one after another (trtol 7 to 14, gear, xmu 0.4, rshunt 10 GOhm, abstol 0.1 and 1 pA, vntol 10 uV, itl4, the wells as their capacitance alone) each let the stopped decks through and stopped others in the next run. The named node was not the cause: ngspice keeps it from an earlier failed iteration, and with its debug output a stopped deck (fast sample 24, with the wells as linear capacitors) printed NaN at IREF at each retry. A wrapper round the OSDI models' evaluation, a diagnostic preload outside the project, showed the failing step: 0.5 ns after the latch strobe the step had grown to 146 ps and was tried at 292 ps, and on its first Newton iterate the latch's PSP devices saw sn, rn, Q and QB at -1600 to +720 V, and NaN came out of the PSP junctions once the iterate reached 6e7 V. The latch's nodes hold a few fF, under the charge tolerance of 10 fC, so the truncation error did not see them, while sn and rn parted with a time constant of 80 to 135 ps (from the accepted points). A trapezoidal step near twice that time constant leaves the Newton matrix nearly singular. ngspice's OSDI devices start each Newton iteration from the last iterate, not from a prediction out of the accepted states, so every retry at an eighth of the step started from the NaN, down to the least step.
 
-   The slicer deck now copies the differences sn - rn and Q - QB (the set-reset latch after it regenerates too) onto 1 pF each through behavioural sources that load nothing, each through a tanh with its knee at 0.3 V so that a settled latch costs no steps. That charge is above the tolerance, so the step control follows each latch as it parts. With the knee at 50 mV and the latch's copy alone, all 120 decks of the sign-off set ran and so did 120 decks with the seeds moved (11 to 19 and 110 to 140 in place of 1 to 40); with Q - QB copied too and a step ceiling of 10 ns, one of the sign-off set stopped (slow, sample 9): its sn and rn were 40 mV apart and still near mid-rail, where the knee had already flattened the copy, and the next step blew up in the set-reset latch. With the knee at 0.3 V all 120 decks of the sign-off set ran, where the same decks without the copies had stopped one (tt, sample 40) and five with the wells as linear capacitors, and so did the 120 decks with the seeds moved (hand runs of signoff's decks, 2026-12-26) and the 120 slicer runs of the clean-clone CI run of commit 71d8177. The copies moved the flips by 37 uV rms (offset), 42 uV rms (threshold) and 64 uV rms (coarse threshold) against the runs without them, with means within 6 uV: the latch's own integration error. On eight decks (seven of them with the wells as linear capacitors) the latch's copy matched runs with a charge tolerance of 1 fC within 7 uV, which take about 1.7 times as long, while the two of those decks that ran without it lay 94 and 103 uV away. The slicer runs now take 1082 Newton iterations a clock period against 1025, with the step ceiling raised from 5 to 10 ns, which takes about 3% fewer. The other decks that hold the latch (the records, core_gain and the current and agreement benches) carry no copy: they decide with the signal well away from the flip, except where noise or the agreement bench's bracket brings a sample near it, and none of them stopped in the sign-off runs of the drawn design.
+   The slicer deck now copies the differences sn - rn and Q - QB (the set-reset latch after it regenerates too) onto 1 pF each through behavioural sources that load nothing, each through a tanh with its knee at 0.3 V so that a settled latch costs no steps. That charge is above the tolerance, so the step control follows each latch as it parts. With the knee at 50 mV and the latch's copy alone, all 120 decks of the sign-off set ran and so did 120 decks with the seeds moved (11 to 19 and 110 to 140 in place of 1 to 40); with Q - QB copied too and a step ceiling of 10 ns, one of the sign-off set stopped (slow, sample 9): its sn and rn were 40 mV apart and still near mid-rail, where the knee had already flattened the copy, and the next step blew up in the set-reset latch. With the knee at 0.3 V all 120 decks of the sign-off set ran, where the same decks without the copies had stopped one (tt, sample 40) and five with the wells as linear capacitors, and so did the 120 decks with the seeds moved (hand runs of signoff's decks, 2026-12-26) and the 120 slicer runs of the clean-clone CI run of commit 71d8177. The copies moved the flips by 37 uV rms (offset), 42 uV rms (threshold) and 64 uV rms (coarse threshold) against the runs without them, with means within 6 uV: the latch's own integration error. On eight decks (seven of them with the wells as linear capacitors) the latch's copy matched runs with a charge tolerance of 1 fC within 7 uV, which take about 1.7 times as long, while the two of those decks that ran without it lay 94 and 103 uV away. The slicer runs now take 1082 Newton iterations a clock period against 1025, with the step ceiling raised from 5 to 10 ns, which takes about 3% fewer. With the copies, trtol 20 in place of 14 took 16% fewer iterations a period on ten decks, with the flips within 11 uV (offset) and 36 uV (threshold) of trtol 14, but stopped one run of the sign-off set (fast, sample 34): at the first strobe the latch's iterate already ran to 35 V, because the step that the copies allow grows with trtol and the parting begins within one step. trtol stays at 14. The other decks that hold the latch (the records, core_gain and the current and agreement benches) carry no copy: they decide with the signal well away from the flip, except where noise or the agreement bench's bracket brings a sample near it, and none of them stopped in the sign-off runs of the drawn design.
 
 Inner nets of the drawn slicer block
    GP and GN are inner nets of fw_slicer now, and the benches probe them as v(xslicer.gp) and the core's nets as v(xslicer.xcore.o1p). signoff renames the latter in its own decks to the extracted block's flat names (xslicer.xcore_o1p), but not in the decks that the model writes, so the model renames them itself when the netlist's fw_slicer is flat. The core placed in the block at a position off the 5 nm grid put every core shape off the grid in DRC, so the placement is snapped.
