@@ -131,7 +131,7 @@ The word and manchester benches read each registered decision on DOUT one period
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 71d8177 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml`, `signoff/fw_core.toml`, `signoff/fw_det.toml` and `signoff/fw_slicer.toml`), in which every configuration ended in SIGNOFF PASS. Rows marked extracted simulate the extracted netlists (capacitance only) of every drawn block that their bench holds: the slicer block fw_slicer (sampler, threshold array and core), the detector fw_det, and fw_core where a bench holds the core alone. fw_bias and fw_phase come from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
+Every figure below comes from the sign-off run of 2026-12-26 (`.ci/run` on a clean clone of commit 71d8177 with an empty HOME, which runs `signoff run` on `signoff/farwake.toml`, `signoff/fw_core.toml`, `signoff/fw_det.toml` and `signoff/fw_slicer.toml`), in which every configuration ended in SIGNOFF PASS. The run of commit 166a790, whose layout scripts draw the same GDS through a shared module, gave every figure of `farwake.toml` the same. Rows marked extracted simulate the extracted netlists (capacitance only) of every drawn block that their bench holds: the slicer block fw_slicer (sampler, threshold array and core), the detector fw_det, and fw_core where a bench holds the core alone. fw_bias and fw_phase come from their schematics, which carry junction areas and estimated wire loads. Rows marked schematic use no drawn block. signoff's own spec table labels every row of `farwake.toml` 'schematic', which is a fault of the tool recorded in `signoff/pending`; this column is the project's.
 
 | Row | Limit | Result | Netlist | Corners and samples |
 |---|---|---|---|---|
