@@ -149,7 +149,7 @@ Code-0 offset from the dummy plates
    With the lever the slicer's nominal offset at fast was -0.188 mV on the schematic, against -0.073 mV before it (slicer bench, schematic). It grew as DET and REP lost capacitance: -0.142 mV with the old 8 um hold caps, -0.281 mV without the n-well junctions. Moving the second-stage pair back or the sampling caps to one 11.9 um square each changed it little (-0.186 and -0.131 mV), and the GN dummies' plates on VREF in place of VSS changed nothing (-0.188 mV). The GP units' plates hang on driven nodes whose gating cells see every SH edge, while the GN dummies' plates sat on VSS. The dummies now sit on the plate node of a fourth gating cell whose bit is tied low, with its own driver pair, which gives +0.066, +0.011 and -0.002 mV at fast, tt and slow (schematic). On the extracted block with the three-finger sampler switches the nominal offset is +0.016, -0.016 and +0.120 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner C --samples 0``, 2026-12-26), so the fast corner is 0.02 mV over the 0.1 mV that the drawing aimed at. It was +0.065 mV with two-finger switches, whose short could not be drawn as its own mirror image. It was not pursued further, because the offset rows judge the spread over 40 samples and the threshold window is far wider. With the latches' step-control copies in the slicer deck (see the note on the slicer runs that stopped) the same runs read +0.023, -0.005 and +0.062 mV at tt, slow and fast (``signoff sim signoff/farwake.toml slicer --corner tt,slow,fast --samples 0``, commit 71d8177), within the 0.1 mV: most of the 0.12 mV at fast had been the latch's integration error.
 
 N-well junctions of the detector
-   The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``: the area and edge capacitance of the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. The whole kit diode, with its leakage branches, was used first and stopped two slicer runs (below). Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
+   The schematic carried each output's n-well junction as an ideal 60 fF. LVS refuses an ideal capacitor in a drawn cell, and refused the kit's cparasitic too. Magic's extraction gives no n-well capacitance to the substrate: widening the DET wells by 28.6 um2 moved DET's capacitance to VSS by -0.15 fF (``signoff extract signoff/fw_det.toml fw_det``). Every deck that holds the detector now adds ``benches/det_wells.inc``: the area and edge capacitance of the kit's n-well diode (ddnwpsub) for the four drawn wells of 10.84 um by 11.91 um, about 61 fF an output at zero bias. The whole kit diode, with its leakage branches, was used first; two slicer runs that stopped with it named its inner node, but the cause lay in the latch's step control (below), and the capacitance alone stays. Without it the rf bench read attack time constants of 38.6, 34.6 and 45.5 ns against 42.1, 37.5 and 49.8 ns at tt, slow and fast (schematic).
 
 Detector drawing
    With 0.6 um between the rhigh bodies, DRC failed pSD.b, EXTB.b, EXTB.c, Sal.b and Sal.d, and no smaller gap lets every implant and block layer merge, so the resistors stand 0.9 um apart. The tails at 0.6 um failed pSD.b and stand 0.7 um apart. The first extraction gave 21.8 fF on RFP and 25.4 fF on RFN, because RFN's track ran beside the resistor row's ground track and RFP's beside the short VB track. A grounded track below RFP brings them to 26.2 and 25.7 fF. The drawn detector's step on its own pins is 10.57, 12.11 and 9.09 mV at tt, slow and fast against 10.57, 12.10 and 9.09 mV on its schematic (``signoff run signoff/fw_det.toml``), and extraction adds 38.57 fF to DET and 38.21 fF to REP, 3.80 fF of it between the two.
