@@ -226,8 +226,9 @@ Each ngspice run uses one thread, and signoff runs the runs of every bench in pa
 | commit 0d254c3, the same with the slicer runs' settings of the design notes (one slicer run stopped, rc 1) | 18.5 min | 97.0 CPU-minutes |
 | commit 71d8177, the latches' step-control copies in the slicer runs (rc 0) | 17.6 min | 91.2 CPU-minutes |
 | commit 166a790, the same benches with the layout scripts' shared drawing module and later documents (rc 0) | 19.4 min | 98.6 CPU-minutes |
+| commit 1096857, the same benches with later documents and comments (rc 0) | 18.5 min | 97.5 CPU-minutes |
 
-Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run. The last two runs simulated the same benches with the same figures, and the second took 5 to 15% longer in every bench (file times), so it had 1% to spare where the first had 9%. Their slicer runs take about 6% more Newton iterations a clock period with the latches' copies, the 10 ns step ceiling included (design notes); trtol 20, which would save 16%, stopped a run again. Commits 248c4b2 and 0d254c3 differ by 5.4 CPU-minutes (6%), within the 5 to 7% by which the same code varied from run to run.
+Commits 40127a5 and 214094b differ only in one test. Commit 4e07697 adds the slicer's step control of trtol 14, which took the slicer's 120 runs from 33 to 29 CPU-minutes. Commit d61ba5d adds the coarse range: a third search in every slicer run and a nominal run at tt for the coarse step ratio, and the coarse record at tt. The same code took 5 to 7% more or less time from run to run, in every bench alike, so the third pair's 58% lies below two thirds by more than that spread. The drawn blocks add their own three configurations (DRC, LVS, extraction and a short bench at three corners each, about 2 CPU-minutes together) and the extracted sampler and threshold array in every bench that holds the slicer. The user time stays under 100 CPU-minutes and the wall time under 30 minutes in every run. The last three runs simulated the same benches with the same figures, and the second took 5 to 15% longer in every bench (file times) than the first, so it had 1% to spare where the first had 9% and the third 2.5%. Their slicer runs take about 6% more Newton iterations a clock period with the latches' copies, the 10 ns step ceiling included (design notes); trtol 20, which would save 16%, stopped a run again. Commits 248c4b2 and 0d254c3 differ by 5.4 CPU-minutes (6%), within the 5 to 7% by which the same code varied from run to run.
 
 Machines of this kind differ about twofold in speed: commit 55bbda7 took 38.2 minutes and 213 CPU-minutes on a slower one. On 2 cores the runs queue, so the wall time comes to about half the user time, about 46 to 50 minutes for commits 71d8177 and 166a790 on a machine like the one above and about 85 minutes on the slower one, against CI's stop at 120 minutes.
 
