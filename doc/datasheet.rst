@@ -44,7 +44,7 @@ Pins
      - 4 MHz sample clock, one sample per period, both edges used
    * - RST_N
      - in
-     - asynchronous reset, active low
+     - asynchronous reset, active low, held low for 10 us or more after VDD and IREF reach their values
    * - WORD[7:0]
      - in
      - wake-up word, bit 7 sent first
@@ -111,11 +111,18 @@ Operating conditions
      -
      -
      - mV peak
+   * - RST_N held low after VDD and IREF reach their values
+     - 10
+     -
+     -
+     - us
 
 The corners used for every figure below are typical (tt models, 1.2 V, 27 C), slow (ss models, slow resistors and capacitors, 1.08 V, -20 C) and fast (ff models, fast resistors and capacitors, 1.32 V, 85 C).
 
 Operation
 ---------
+
+RST_N must stay low for 10 us or more after VDD and IREF reach their values, because the bias tree settles over several microseconds after power-up. Released earlier after a fast supply ramp, the slicer takes one-decisions with no carrier, and a receiver set to a word such as 0x80 or 0xC0 can wake.
 
 After RST_N is released, the controller synchronises the release over two rising edges of CLK and then starts its phases. Each 250 ns period holds one sample:
 

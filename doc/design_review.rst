@@ -182,5 +182,10 @@ The plan was checked against the specification before design work began, by work
      - On the drawn slicer block one to four of the 120 slicer mismatch runs stopped in every sign-off run with a time step too small, so the offset and threshold rows had no value. The latch and the set-reset latch after it regenerate on nodes of a few fF, whose charge is under ngspice's charge tolerance, so the step grew to about twice the latch's time constant; the Newton matrix was then nearly singular, the iterate ran to kilovolts, PSP returned NaN, and every retry of the OSDI devices started from it. The same long steps put about 40 uV rms of integration error into each flip.
      - The slicer deck copies sn - rn and Q - QB onto 1 pF each through tanh sources with a 0.3 V knee, whose charge the step control sees, so that the step follows each latch as it parts.
      - The 120 slicer runs of every sign-off run (none stopped in the run of commit 71d8177); hand runs of the 120 decks of the sign-off set and of 120 with other seeds, none of which stopped (design notes, the note on the slicer runs that stopped).
+   * - D3
+     - medium
+     - Released 0.3 us after a 0.2 us supply ramp, the unsettled bias tree gives one-decisions with no carrier; WORD 0xC0 wakes.
+     - RST_N held low 10 us after power-up, a condition of use.
+     - Power-up runs; no project bench.
 
 The first review did not check whether the reset and track switches turn on at VCM and DET at 1.08 V, slow and cold. The run ``benches/core_switch_ron.sp`` shows that an NMOS switch alone is off there (1.8 GOhm at VCM), so every reset and track switch is a transmission gate. The reset gate measures 72 kOhm at VCM and the repaired track gate 24.9 kOhm at DET (schematic, slow corner), and case F1 below covers the track gate at the crossings.

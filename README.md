@@ -22,7 +22,7 @@ The slicer is what sets the design apart. Two rppd-loaded NMOS preamplifier stag
 | RFP, RFN | analog in | detector gates, driven in antiphase by the matching network |
 | IREF | analog in | 1 uA reference current from the bench |
 | CLK | in | 4 MHz, one sample per period |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low, held low for 10 us or more after VDD and IREF reach their values |
 | WORD[7:0] | in | wake-up word, bit 7 sent first |
 | MODE | in | 0: the 8-bit word at 1 Mb/s; 1: the same word Manchester-coded at 500 kb/s. A change restarts the decision count |
 | THR[2:0] | in | threshold code, 4 is the middle code |
@@ -47,7 +47,7 @@ Every analog block is a hand-written SPICE subcircuit in `cells/`, with the reas
 
 The controller's phase requests are each the XOR of two flops clocked on opposite edges, so no request can glitch. fw_phase releases the GP/GN reset (the sampling instant), the C1 reset, the C2 reset and the track switches in that order at the rising edge, at least 1 ns apart, then closes the short switch and steps the threshold array. The latch regenerates at the falling edge, and autozero starts 5 to 6 ns after it.
 
-No block contains a feedback amplifier or a self-biased loop. Every current is a mirror of IREF and the preamplifiers are open loop with resistor loads, so no stability or start-up figure applies.
+No block contains a feedback amplifier or a self-biased loop. Every current is a mirror of IREF and the preamplifiers are open loop with resistor loads, so no stability figure applies and no start-up circuit is needed. The bias tree still settles over several microseconds after power-up, which sets the reset hold under Pins.
 
 ## Word modes
 
